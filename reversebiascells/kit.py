@@ -1,0 +1,96 @@
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "sky130A"
+PREFIX = "sky130_fd_pr__"
+
+# only these generators are laid out by the writers; the rest of the kit is not yet drawn
+MOS_DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: str
+    wmin: float
+    lmin: float
+    rules: tuple
+
+    def rule(self, key):
+        return dict(self.rules)[key]
+
+
+def _root(pdk_root=None):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set, so kit {KIT_NAME} cannot be found")
+    path = Path(root) / KIT_NAME
+    if not path.is_dir():
+        raise KitError(f"kit {KIT_NAME} is not under PDK_ROOT={root}")
+    return path
+
+
+def _proc_body(text, name):
+    match = re.search(r"proc sky130::" + re.escape(name) + r" \{[^}]*\} \{(.*?)\n\}", text, re.S)
+    return match.group(1) if match else None
+
+
+def _numbers(body):
+    values = {}
+    for key, value in re.findall(r"\b([a-z_]+)\s+(-?\d+(?:\.\d+)?)\b", body):
+        values[key] = float(value)
+    return values
+
+
+@lru_cache(maxsize=None)
+def _tables(root):
+    magic_tcl = Path(root) / "libs.tech" / "magic" / "sky130A.tcl"
+    models = Path(root) / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    for path in (magic_tcl, models):
+        if not path.is_file():
+            raise KitError(f"kit {KIT_NAME} at {root} has no {path.relative_to(root)}")
+    tcl = magic_tcl.read_text()
+    model_names = set(re.findall(r"^\.subckt\s+(\S+)", models.read_text(), re.M | re.I))
+    ruleset = dict(re.findall(r"dict set ruleset\s+(\w+)\s+(-?[\d.]+)", tcl))
+    if not ruleset:
+        raise KitError(f"kit {KIT_NAME} at {root}: no device ruleset in sky130A.tcl")
+    return tcl, model_names, {key: float(value) for key, value in ruleset.items()}
+
+
+def device(name, pdk_root=None):
+    root = _root(pdk_root)
+    tcl, model_names, ruleset = _tables(str(root))
+    model = PREFIX + name
+    if name not in MOS_DEVICES or model not in model_names:
+        raise KitError(f"device '{name}' is not a MOS device of kit {KIT_NAME} at {root}")
+    defaults = _proc_body(tcl, model + "_defaults")
+    draw = _proc_body(tcl, model + "_draw")
+    if defaults is None or draw is None:
+        raise KitError(f"device '{name}' has no Magic generator in kit {KIT_NAME} at {root}")
+    limits = _numbers(defaults)
+    rules = dict(ruleset)
+    rules.update(_numbers(draw))
+    return Device(
+        name=name,
+        model=model,
+        polarity=name[0],
+        wmin=limits["wmin"],
+        lmin=limits["lmin"],
+        rules=tuple(sorted(rules.items())),
+    )
+
+
+def xschem_rcfile(pdk_root=None):
+    return _root(pdk_root) / "libs.tech" / "xschem" / "xschemrc"
+
+
+def magic_rcfile(pdk_root=None):
+    return _root(pdk_root) / "libs.tech" / "magic" / "sky130A.magicrc"

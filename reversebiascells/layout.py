@@ -1,0 +1,195 @@
+from dataclasses import dataclass, field
+
+CONTACT = 170
+VIA = 260
+VIA_PAD = 320
+GATE_PAD_HALF = 115
+BUS = 400
+BUS_GAP = 300
+UNIT_GAP = 500
+RING_CLEARANCE = 600
+RING_BAND = 600
+
+
+def nm(key, device):
+    return round(device.rule(key) * 1000)
+
+
+@dataclass(frozen=True)
+class UnitShape:
+    half_x: int
+    half_y: int
+    stripes: tuple
+    gates: tuple
+    gate_y: int
+    gate_half_x: int
+
+
+def unit_shape(unit):
+    device = unit.device
+    l, w, nf = unit.l_nm, unit.w_nm, unit.nf
+    g2dc = nm("gate_to_diffcont", device)
+    g2pc = nm("gate_to_polycont", device)
+    diff_surround = nm("diff_surround", device)
+    poly_surround = nm("poly_surround", device)
+    diff_poly_space = nm("diff_poly_space", device)
+
+    # the generator moves the poly contact out for a short gate
+    poly_contact_min = CONTACT + 2 * poly_surround
+    if l < poly_contact_min:
+        grow = diff_poly_space - (g2pc - poly_contact_min // 2)
+        if grow > 0:
+            g2pc += grow
+
+    finger = l + 2 * (g2dc + CONTACT // 2 + diff_surround)
+    pitch = finger - (2 * diff_surround + CONTACT)
+    width = (nf - 1) * pitch + finger
+    stripes = tuple(-nf * pitch // 2 + j * pitch for j in range(nf + 1))
+    gates = tuple(-(nf - 1) * pitch // 2 + i * pitch for i in range(nf))
+    contact_length = max(l - 2 * poly_surround, CONTACT)
+    return UnitShape(
+        half_x=width // 2,
+        half_y=w // 2 + g2pc + CONTACT // 2 + poly_surround,
+        stripes=stripes,
+        gates=gates,
+        gate_y=w // 2 + g2pc,
+        gate_half_x=contact_length // 2 + 60,
+    )
+
+
+def is_drain_stripe(index, nf):
+    return (index + nf) % 2 == 1
+
+
+def row_pitch(unit):
+    return 2 * unit_shape(unit).half_x + UNIT_GAP
+
+
+@dataclass
+class Drawing:
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    extent: tuple = (0, 0, 0, 0)
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.rects.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via1(self, x, y1, y2):
+        self.add("m1", x - VIA // 2, y1, x + VIA // 2, y2)
+        self.add("m2", x - VIA // 2, y1, x + VIA // 2, y2)
+        middle = (y1 + y2) // 2
+        self.add("v1", x - VIA // 2, middle - VIA // 2, x + VIA // 2, middle + VIA // 2)
+
+
+def route_row(geometry, rail):
+    """Straps for one row of MOS units: sources and dummies down to the rail,
+    gates along a bar above the units, drains up to one bus per net."""
+    units = geometry.units
+    shapes = {placed.name: unit_shape(placed.unit) for placed in units}
+    half_y = max(shape.half_y for shape in shapes.values())
+    w_half = max(placed.unit.w_nm // 2 for placed in units)
+    gate_y = max(shape.gate_y for shape in shapes.values())
+    drawing = Drawing()
+
+    gate_bar_low = gate_y - GATE_PAD_HALF
+    rail_top = -gate_y - GATE_PAD_HALF - BUS_GAP
+    rail_bottom = rail_top - BUS
+
+    active = [placed for placed in units if not placed.is_dummy]
+    gate_nets = sorted({placed.gate for placed in active})
+    if len(gate_nets) != 1 or gate_nets[0] == rail:
+        raise ValueError("a row is routed with one shared gate net")
+    gate_net = gate_nets[0]
+    drain_nets = []
+    for placed in active:
+        if placed.source != rail:
+            raise ValueError(f"unit {placed.name}: only sources on {rail} are routed")
+        if placed.drain not in drain_nets and placed.drain not in (gate_net, rail):
+            drain_nets.append(placed.drain)
+
+    bus_low = {gate_net: gate_bar_low}
+    next_low = gate_bar_low + VIA_PAD + BUS_GAP
+    for net in drain_nets:
+        bus_low[net] = next_low
+        next_low += BUS + BUS_GAP
+    top = next_low - BUS_GAP
+
+    spans = {}
+    for placed in units:
+        shape = shapes[placed.name]
+        x0, y0 = placed.x_nm, placed.y_nm
+        nf = placed.unit.nf
+        hw = placed.unit.w_nm // 2
+        for index, offset in enumerate(shape.stripes):
+            x = x0 + offset
+            net = placed.drain if is_drain_stripe(index, nf) else placed.source
+            if placed.is_dummy or net == rail:
+                drawing.via1(x, y0 - hw, y0 - hw + VIA_PAD)
+                drawing.add("m2", x - VIA // 2, y0 - hw + VIA_PAD, x + VIA // 2, rail_bottom)
+                drawing.add("v1", x - VIA // 2, rail_bottom + (BUS - VIA) // 2,
+                            x + VIA // 2, rail_bottom + (BUS + VIA) // 2)
+                continue
+            drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
+            low = bus_low[net]
+            if net == gate_net:
+                drawing.via1(x, low, low + VIA_PAD)
+                drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, low)
+            else:
+                drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, low + BUS)
+                drawing.add("v1", x - VIA // 2, low + (BUS - VIA) // 2, x + VIA // 2, low + (BUS + VIA) // 2)
+            span = spans.setdefault(net, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        if placed.is_dummy:
+            for offset in shape.gates:
+                x = x0 + offset
+                drawing.add("m1", x - shape.gate_half_x, y0 - shape.gate_y, x + shape.gate_half_x, rail_top)
+        else:
+            for offset in shape.gates:
+                span = spans.setdefault(gate_net, [x0 + offset, x0 + offset])
+                span[0] = min(span[0], x0 + offset - shape.gate_half_x)
+                span[1] = max(span[1], x0 + offset + shape.gate_half_x)
+
+    for net, (left, right) in spans.items():
+        low = bus_low[net]
+        height = 2 * GATE_PAD_HALF if net == gate_net else BUS
+        drawing.add("m1", left - VIA // 2, low, right + VIA // 2, low + height)
+        drawing.labels.append((net, (left + right) // 2, low + height // 2, "m1"))
+
+    left = min(placed.x_nm - shapes[placed.name].half_x for placed in units)
+    right = max(placed.x_nm + shapes[placed.name].half_x for placed in units)
+    bottom = min(rail_bottom, -half_y)
+    drawing.extent = (left, bottom, right, max(top, half_y, w_half))
+    drawing.rail = (rail, rail_bottom, rail_top)
+    return drawing
+
+
+def ring_rects(ring):
+    left, bottom, right, top = ring.inner_nm
+    band = ring.band_nm
+    outer = (left - band, bottom - band, right + band, top + band)
+    sides = [
+        (outer[0], outer[1], left, outer[3]),
+        (right, outer[1], outer[2], outer[3]),
+        (left, outer[1], right, bottom),
+        (left, top, right, outer[3]),
+    ]
+    rects = []
+    for x1, y1, x2, y2 in sides:
+        for layer in ("psd", "li", "m1"):
+            rects.append((layer, x1, y1, x2, y2))
+    middle = band // 2
+    cuts = [
+        (left - middle - CONTACT // 2, outer[1] + middle - CONTACT // 2,
+         left - middle + CONTACT // 2, outer[3] - middle + CONTACT // 2),
+        (right + middle - CONTACT // 2, outer[1] + middle - CONTACT // 2,
+         right + middle + CONTACT // 2, outer[3] - middle + CONTACT // 2),
+        (outer[0] + middle - CONTACT // 2, bottom - middle - CONTACT // 2,
+         outer[2] - middle + CONTACT // 2, bottom - middle + CONTACT // 2),
+        (outer[0] + middle - CONTACT // 2, top + middle - CONTACT // 2,
+         outer[2] - middle + CONTACT // 2, top + middle + CONTACT // 2),
+    ]
+    for x1, y1, x2, y2 in cuts:
+        rects.append(("psc", x1, y1, x2, y2))
+        rects.append(("mcon", x1, y1, x2, y2))
+    return rects, outer

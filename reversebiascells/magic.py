@@ -1,0 +1,80 @@
+from pathlib import Path
+
+from . import layout
+from .geometry import GRID_NM, generated_by, write_text
+
+
+def _i(value_nm):
+    if value_nm % GRID_NM:
+        raise ValueError(f"{value_nm} nm is off the {GRID_NM} nm grid")
+    return value_nm // GRID_NM
+
+
+def _paint(lines, layer, x1, y1, x2, y2):
+    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}; paint {layer}")
+
+
+def tcl(obj, cell, command):
+    geometry = obj.geometry
+    drawing = layout.route_row(geometry, obj.rail)
+    rail, rail_bottom, rail_top = drawing.rail
+    rail_left, _, rail_right, _ = drawing.extent
+
+    lines = [generated_by(command, "#"), ""]
+    lines += ["drc off", "snap internal", "tech unlock *", ""]
+
+    for ring in geometry.rings:
+        ring_cell = f"{cell}_{ring.name}"
+        rects, outer = layout.ring_rects(ring)
+        rail_left = min(rail_left, ring.inner_nm[0] - ring.band_nm // 2)
+        rail_right = max(rail_right, ring.inner_nm[2] + ring.band_nm // 2)
+        lines += ["# guard ring " + ring.name, f"load {ring_cell} -silent", "select top cell", "erase *"]
+        for layer, x1, y1, x2, y2 in rects:
+            _paint(lines, layer, x1, y1, x2, y2)
+        lines.append("")
+
+    lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
+    for ring in geometry.rings:
+        lines.append(f"getcell {cell}_{ring.name} child 0 0 parent 0 0")
+    lines.append("")
+
+    lines.append("# units")
+    for placed in geometry.units:
+        shape = layout.unit_shape(placed.unit)
+        x1 = placed.x_nm - shape.half_x
+        y1 = placed.y_nm - shape.half_y
+        expected = f"{_i(x1)} {_i(y1)} {_i(x1 + 2 * shape.half_x)} {_i(y1 + 2 * shape.half_y)}"
+        unit = placed.unit
+        lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
+        lines.append(
+            f"magic::gencell sky130::{unit.device.model} {placed.name} "
+            f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
+        )
+        lines.append(f"select cell {placed.name}")
+        lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
+    lines.append("")
+
+    lines.append("# straps")
+    for layer, x1, y1, x2, y2 in drawing.rects:
+        _paint(lines, layer, x1, y1, x2, y2)
+    _paint(lines, "m1", rail_left, rail_bottom, rail_right, rail_top)
+    lines.append("")
+
+    lines.append("# ports")
+    labels = list(drawing.labels) + [(rail, 0, (rail_bottom + rail_top) // 2, "m1")]
+    directions = {port.name: port.direction for port in geometry.ports}
+    for index, (net, x, y, layer) in enumerate(sorted(labels, key=lambda item: obj.port_order.index(item[0])), 1):
+        lines.append(f"box values {_i(x) - 10} {_i(y) - 10} {_i(x) + 10} {_i(y) + 10}")
+        lines.append(f"label {net} c {layer}")
+        lines.append(f"port make {index}")
+        lines.append(f"port {net} class {directions[net]}")
+        lines.append(f"port {net} use {'ground' if net == rail else 'signal'}")
+    lines.append("")
+
+    lines += ["select top cell", f"writeall force", f"gds write {cell}.gds", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def write(obj, path, command):
+    path = Path(path)
+    return write_text(path, tcl(obj, path.stem, command))

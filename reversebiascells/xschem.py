@@ -1,0 +1,2 @@
+def write(obj, path, command):
+    raise NotImplementedError("the xschem writer is not written yet")
