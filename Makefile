@@ -4,16 +4,22 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG = signoff/channel.toml
 CELLS = $(basename $(notdir $(wildcard lay/*.tcl)))
 
-.PHONY: views layout schematics lvs drc pex signoff test
+.PHONY: views fresh-views layout schematics lvs drc pex signoff test
 
 views:
 	$(PYTHON) -m reversebiascells views
+
+# a fresh copy for the [[rebuilt]] comparison with the committed views
+fresh-views:
+	rm -rf build/views
+	$(PYTHON) -m reversebiascells views --root build/views
 
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: lay/%.tcl
 	mkdir -p build/mag/$* build/gds
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	! grep -A3 "Error parsing" build/mag/$*/magic.log
 	mv build/mag/$*/$*.gds $@
 
 schematics: $(CELLS:%=build/xschem/%.spice)
@@ -29,7 +35,8 @@ lvs drc pex: layout schematics
 signoff: layout schematics
 	signoff run $(CONFIG)
 
-test: views layout schematics
+test: fresh-views layout schematics
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
-	cat signoff/pending
+	@echo "open items in signoff/pending:"
+	@grep -v '^#' signoff/pending

@@ -71,7 +71,14 @@ def tcl(obj, cell, command):
         lines.append(f"port {net} use {'ground' if net == rail else 'signal'}")
     lines.append("")
 
-    lines += ["select top cell", f"writeall force", f"gds write {cell}.gds", "quit -noprompt", ""]
+    # the start-up cell has no name and cannot be written
+    lines += [
+        "select top cell",
+        'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
+        f"gds write {cell}.gds",
+        "quit -noprompt",
+        "",
+    ]
     return "\n".join(lines)
 
 
