@@ -24,10 +24,15 @@ build/gds/%.gds: lay/%.tcl
 
 schematics: $(CELLS:%=build/xschem/%.spice)
 
+# xschem writes its settings under HOME, so it gets a private one that holds no user settings
 build/xschem/%.spice: sch/%.sch sch/%.sym
-	mkdir -p build/xschem
-	HOME=$${HOME:-/tmp} xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { tail -20 build/xschem/$*.log; exit 1; }
-	test -s $@
+	mkdir -p build/xschem/home
+	rm -f $@
+	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 \
+	  || { tail -20 build/xschem/$*.log; exit 1; }
+	if grep -n 'IS MISSING' $@; then echo "$@: xschem did not find a symbol"; rm $@; exit 1; fi
+	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm $@; exit 1; }
 
 lvs drc pex: layout schematics
 	signoff run $(CONFIG) --only $@

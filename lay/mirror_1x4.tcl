@@ -162,6 +162,6 @@ port VSS class inout
 port VSS use ground
 
 select top cell
-writeall force
+writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
 gds write mirror_1x4.gds
 quit -noprompt

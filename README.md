@@ -1,0 +1,55 @@
+# reversebiascells
+
+reversebiascells is a Python library of matched analog primitives for the SKY130 process and the receiver channel that proves them. A primitive is one geometry object. The Magic layout script, the xschem schematic and symbol and the SPICE netlist are all written from that object, so every view reads the same finger order.
+
+The first cell is `mirror_1x4`, the channel's 1:4 NMOS output mirror. It holds one A unit and four B units of nfet_01v8_lvt (finger width 2 µm, length 0.5 µm) in the row D B B A B B D, with one dummy at each end, inside a closed ptap guard ring.
+
+```python
+from reversebiascells import Mirror, GuardRing
+m = Mirror('nfet_01v8_lvt', w=2.0, l=0.5, ratio='1:4', pattern='ABBA', dummies=1)
+ring = GuardRing(around=[m], tap='ptap')
+m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
+```
+
+## Primitives
+
+| Primitive | Call | Units |
+|---|---|---|
+| Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
+| GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 |
+
+`w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
+
+Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
+
+## Cell mirror_1x4
+
+| Port | Connects |
+|---|---|
+| IN | A drain and all gates |
+| OUT | B drains |
+| VSS | sources, dummies and the guard ring |
+
+## Setting up a new machine
+
+The project needs Magic, netgen, ngspice, xschem, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The first command installs the library and builds the cells. The second runs the tests and the sign-off.
+
+```sh
+python3 -m pip install -e '.[test]' && make layout schematics
+make test
+```
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `views` | writes `lay/`, `sch/` and `netlist/` from the Python sources |
+| `layout` | runs Magic in batch on `lay/*.tcl` and writes `build/mag/` and `build/gds/` |
+| `schematics` | writes the LVS schematic of each cell with xschem into `build/xschem/` |
+| `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check |
+| `signoff` | `signoff run signoff/channel.toml` |
+| `test` | builds fresh views, layouts and schematics, runs pytest, then the whole sign-off, and prints `signoff/pending` |
+
+## Sign-off
+
+`signoff run signoff/channel.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which the test target prints. `signoff/channel.limits.toml` is a copy of the locked limits of the specification.
