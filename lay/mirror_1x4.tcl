@@ -76,6 +76,7 @@ box values -895 -200 -843 -136; paint m2
 box values -895 -194 -843 -142; paint v1
 box values -895 -418 -843 -136; paint m2
 box values -895 -404 -843 -352; paint v1
+box values -994 232 -902 278; paint m1
 box values -994 -338 -902 -255; paint m1
 box values -737 136 -685 200; paint m1
 box values -737 136 -685 200; paint m2
@@ -87,6 +88,7 @@ box values -579 -200 -527 -136; paint m2
 box values -579 -194 -527 -142; paint v1
 box values -579 -418 -527 -136; paint m2
 box values -579 -404 -527 -352; paint v1
+box values -678 -278 -586 -232; paint m1
 box values -421 136 -369 200; paint m1
 box values -421 136 -369 200; paint m2
 box values -421 142 -369 194; paint v1
@@ -97,6 +99,7 @@ box values -263 -200 -211 -136; paint m2
 box values -263 -194 -211 -142; paint v1
 box values -263 -418 -211 -136; paint m2
 box values -263 -404 -211 -352; paint v1
+box values -362 -278 -270 -232; paint m1
 box values -105 136 -53 200; paint m1
 box values -105 136 -53 200; paint m2
 box values -105 142 -53 194; paint v1
@@ -109,6 +112,7 @@ box values 53 -200 105 -136; paint m2
 box values 53 -194 105 -142; paint v1
 box values 53 -418 105 -136; paint m2
 box values 53 -404 105 -352; paint v1
+box values -46 -278 46 -232; paint m1
 box values 211 136 263 200; paint m1
 box values 211 136 263 200; paint m2
 box values 211 142 263 194; paint v1
@@ -119,6 +123,7 @@ box values 369 -200 421 -136; paint m2
 box values 369 -194 421 -142; paint v1
 box values 369 -418 421 -136; paint m2
 box values 369 -404 421 -352; paint v1
+box values 270 -278 362 -232; paint m1
 box values 527 136 579 200; paint m1
 box values 527 136 579 200; paint m2
 box values 527 142 579 194; paint v1
@@ -129,6 +134,7 @@ box values 685 -200 737 -136; paint m2
 box values 685 -194 737 -142; paint v1
 box values 685 -418 737 -136; paint m2
 box values 685 -404 737 -352; paint v1
+box values 586 -278 678 -232; paint m1
 box values 843 -200 895 -136; paint m1
 box values 843 -200 895 -136; paint m2
 box values 843 -194 895 -142; paint v1
@@ -139,6 +145,7 @@ box values 1001 -200 1053 -136; paint m2
 box values 1001 -194 1053 -142; paint v1
 box values 1001 -418 1053 -136; paint m2
 box values 1001 -404 1053 -352; paint v1
+box values 902 232 994 278; paint m1
 box values 902 -338 994 -255; paint m1
 box values -737 356 579 436; paint m1
 box values -704 232 704 278; paint m1

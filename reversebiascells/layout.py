@@ -9,6 +9,7 @@ BUS_GAP = 300
 UNIT_GAP = 500
 RING_CLEARANCE = 600
 RING_BAND = 600
+MIN_PAD_HALF = 200
 
 
 def nm(key, device):
@@ -139,6 +140,12 @@ def route_row(geometry, rail):
                 drawing.add("v1", x - VIA // 2, low + (BUS - VIA) // 2, x + VIA // 2, low + (BUS + VIA) // 2)
             span = spans.setdefault(net, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        # the gate contacts that join no strap are widened to meet the metal 1 minimum area
+        side = -1 if not placed.is_dummy else 1
+        half = max(shape.gate_half_x, MIN_PAD_HALF)
+        drawing.add("m1", x0 + shape.gates[0] - half, y0 + side * shape.gate_y - GATE_PAD_HALF,
+                    x0 + shape.gates[-1] + half, y0 + side * shape.gate_y + GATE_PAD_HALF)
 
         if placed.is_dummy:
             for offset in shape.gates:

@@ -1,0 +1,63 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from printed import printed  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def mirror_run(tmp_path_factory):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    folder = tmp_path_factory.mktemp("mirror")
+
+    # the models, temperature and supply that signoff would add
+    title, *body = (ROOT / "benches/mirror.sp").read_text().split("\n")
+    setup = [
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 20",
+        ".param vdd=1.2",
+        f'.include "{ROOT}/netlist/mirror_1x4.spice"',
+    ]
+    (folder / "run.sp").write_text("\n".join([title, *setup, *body]))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    errors = [line for line in done.stdout.split("\n") if line.lower().startswith("error")]
+    assert done.returncode == 0 and not errors, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def test_ratio_matches_branch_currents(mirror_run):
+    values = printed(mirror_run, ["iin", "iout", "ratio", "ratio_offset"])
+    assert values["iin"] == pytest.approx([10e-6, 50e-6], rel=1e-3)
+    assert len(values["iout"]) == len(values["ratio"]) == len(values["ratio_offset"]) == 2
+
+    for iin, iout, ratio in zip(values["iin"], values["iout"], values["ratio"]):
+        assert ratio == pytest.approx(iout / iin, rel=0.005)
+        assert 3.9 < ratio < 4.1
+
+
+@pytest.mark.parametrize("text", [
+    "iin = 1.0e-05\n",
+    "ratio = 4.0000000000e+0x\n",
+    "ratio = \n",
+    "ratio = nan\n",
+])
+def test_parse_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        printed(text, ["ratio"])
+
+
+def test_parse_keeps_every_value_in_order():
+    text = "iin = 1e-05\nratio = 4.0000000000e+00\nratio_offset = 4.23e+00\nratio = 3.99e+00\n"
+    assert printed(text, ["ratio"]) == {"ratio": [4.0, 3.99]}
