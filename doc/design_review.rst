@@ -1,0 +1,107 @@
+Design review
+=============
+
+The first table holds each finding of the plan's design review (Design review of the channel plan), R1 to R11, with the failing case, its severity, the change it caused and the test or run that covers it. Where that test is not built yet, the row says so and names its open item in ``signoff/pending``. The second table holds the four cases of a second review of the plan, S1 to S4, with the rule that each part must follow and where it stands.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With IN set by an NMOS Vgs less a PMOS Vsg, IN spreads by 0.25 V over the corners in a window 0.02 V wide. The sinks leave saturation at ss, 20 °C, and M1 enters triode at ff, 100 °C.
+     - high
+     - The booster is a differential stage that holds IN at a reference VRI, about 0.1 V above the sinks' saturation voltage, through matched followers on IN and VRI.
+     - The IN margin of the headroom bench, a binding row at all 18 points and at Ipheff of -150 and +150 µA. Not built yet, ``todo:bench:headroom``.
+   * - R2
+     - G1 was checked without body effect. With IN at 0.25 V it reaches 0.944 V at ss, 20 °C, 1.08 V, above its 0.93 V limit, and ff was checked only at 1.32 V.
+     - medium
+     - M1 sits in an isolated p-well with its body on IN and W about 160 µm. The booster load has at most 0.1 V saturation voltage, and the headroom table includes ff at 1.08 V.
+     - The G1 margin of the headroom bench. Not built yet, ``todo:bench:headroom``.
+   * - R3
+     - The fold source's output conductance takes signal current from D1, and the output mirror's drains differ by up to 0.8 V. At Ipheff = 0 the gain falls to 3.47 A/A at tt and 3.77 A/A at ss, 1.08 V, under the 3.8 A/A row.
+     - high
+     - The fold source is cascoded with 1 % budgeted for its loss, and low-voltage cascodes hold both mirror drains near 0.3 V.
+     - The ac and step gain rows at 18 points and the headroom row for drain matching. Not built yet, ``channel:spec:gain_ac``, ``channel:spec:gain_step`` and ``todo:bench:headroom``. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
+   * - R4
+     - The output mirror, sized for matching, carried only 50 µA at Ipheff = -150 µA, and its pole gave 31 to 49 MHz.
+     - high
+     - Ib = 300 µA and IF = 600 µA keep the mirror and M1 at 150 µA or more. The ac bench reports the lowest bandwidth of Ipheff -150, 0 and +150 µA.
+     - The bandwidth row of the ac bench. Not built yet, ``channel:spec:bandwidth`` and ``todo:cell:rx_channel``.
+   * - R5
+     - Settling was measured on the rising edge only and relative to the step. On the falling edge the ±1 % band of the end value is under 0.2 % of the step, which took 15.3 ns at ff, 100 °C, 1.32 V.
+     - high
+     - ``settle_ns`` is the worse of both edges, each to ±1 % of its end value. M1's lowest current is raised (R4), the offset sink has its own small unit, and Cin is budgeted at 0.3 pF above the diode.
+     - The settling row of the step bench and a test against a single-pole response. Not built yet, ``channel:spec:settling`` and ``todo:crosscheck:figures``.
+   * - R6
+     - The mismatch row at 18 points needed 720 pair runs, about 100 CPU-minutes, more than a 60-minute CI on 2 cores.
+     - high
+     - CI runs 40 samples at each of the three corners as they stand (120 runs). The full draw runs before a release, and CI is budgeted at 10 s a run.
+     - The measured time of a whole CI run on 8 and on 2 cores, recorded in each closing note. The full draw is ``todo:study:mc_full``.
+   * - R7
+     - Magic's device generator takes w as the width of one finger, while SPICE and xschem take the total W. An nf = 8 unit would be drawn eight times wider than its netlist, and LVS would fail on every multi-finger device.
+     - high
+     - The geometry object stores finger width and nf. Magic gets the finger width, and SPICE and xschem get nf times it.
+     - ``tests/test_extract_width.py`` extracts an nf = 8 unit from its Magic layout and compares W with the netlist. ``tests/test_xschem.py`` compares the xschem netlist with ``write_spice`` device by device. LVS in signoff passes on mirror_1x4.
+   * - R8
+     - The ring check wanted one tap polygon around every device of the cell, so a clean rx_channel would print ``ring open`` and ``broken_ring`` had no passing baseline. A cell whose groups sit in subcells passed with nothing judged.
+     - medium
+     - Units are drawn with ``guard 0``, and each GuardRing is named and judged alone. The check flattens the cell first and fails when an expected group or ring is missing or nothing is judged.
+     - The layout check's tests and the ``broken_ring`` fault. Not built yet, ``todo:check:layout`` and ``todo:fault:broken_ring``. The units of mirror_1x4 are already drawn with ``guard 0`` (``lay/mirror_1x4.tcl``).
+   * - R9
+     - Every fault patch edits Python, but the copy that signoff plants it in holds the clean build, so the faulty views would never reach a check.
+     - medium
+     - Every ``[[fault]]`` entry has ``build = "make views layout"``.
+     - The faults check in signoff. No fault is planted yet, the six ``todo:fault:`` rows.
+   * - R10
+     - A matching budget of 0.6 % per unit left no margin, because a 3σ estimated from 40 samples carries about 11 % error.
+     - medium
+     - The design target is 3σ under 2.3 %, with the unit area set from a Monte Carlo of the unit.
+     - The gain mismatch row and a Monte Carlo of the mirror unit. Not built yet, ``channel:spec:gain_mismatch`` and ``todo:study:mc_full``. The unit of mirror_1x4 (2 × 0.5 µm) is not yet sized by that Monte Carlo.
+   * - R11
+     - With the raised currents, power reaches 3.3 mW at Ipheff = +150 µA and 1.32 V, and noise is 90 to 105 nA once the sinks keep a 0.2 V saturation voltage.
+     - low (stretch)
+     - None in the first release. Both stay stretch rows, printed with their values, because the power goal needs a class-AB output or adaptive bias.
+     - The noise and power stretch rows. Not built yet, ``todo:cell:rx_channel``.
+
+Cases of the second review
+--------------------------
+
+The studies behind S1, S2 and S4 are described, with their commands and figures, in ``doc/second_review_studies.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - The offset sink's small unit can miss the 0.5 LSB step limit under mismatch while a nominal dac bench reads about 1 LSB. A 4 × 0.5 µm nfet_01v8_lvt unit at 25 µA gives 0.49 to 0.53 LSB for the step from code 7 to 8 at 3σ.
+     - high
+     - The sink unit is sized so that the dac bench, run with mismatch samples, keeps ``step_min_lsb`` at or above 0.5 LSB at 3σ with room for the error of a 40-sample estimate. nfet_01v8 at 4 × 0.5 µm (0.65 to 0.67 LSB) and nfet_01v8_lvt at 8 × 1 µm (0.74 to 0.76 LSB) both meet it.
+     - The unit Monte Carlo in ``studies/``, run once. dac4 and the dac bench are not built yet, ``todo:cell:dac4`` and ``channel:spec:offset_monotonic``.
+   * - S2
+     - The NMOS pair of the booster has no room for its tail source. Behind 10/0.35 µm PMOS followers at 20 µA the tail node is at -0.056 V at ff, 100 °C (0.008 V with the followers' wells on VDD), and at 0.074 V at tt. Raising Vsg to lift it leaves the follower sources too little room at ss, 20 °C, 1.08 V.
+     - high
+     - The headroom bench prints a margin for the booster tail source and for each follower or input-pair current source against its saturation voltage, as binding rows at all 18 points. The booster input stage is chosen so that these margins are positive, and the study shows that an NMOS pair behind PMOS followers does not fit at VIN = 0.25 V.
+     - The single-device study in ``studies/``, run once at four corners. The headroom bench is not built yet, ``todo:bench:headroom``.
+   * - S3
+     - The ac, step and headroom benches leave the offset code open, so they could pass with the sinks off. Code 0 reaches Ipheff = -150 µA only with current drawn out of IN.
+     - medium
+     - Every bench that sets Ipheff names its code and drives Iph = Iphoff + Ipheff, with Iphoff taken at the same corner and supply. ac, step, inl and xtalk run at code 6 (0110), as the specification states for those rows (CMS Tracker Optical Readout Link Specification, Part 5.1, section 2.3, note 1). Headroom runs at codes 6 and 15, and a project row runs the step at code 15 for the sinks' capacitance.
+     - No run. The benches are not built yet, ``channel:spec:bandwidth``, ``channel:spec:settling`` and ``todo:bench:headroom``.
+   * - S4
+     - The ring check as planned merges tap diffusion, implant and met1 into one polygon, so it passes a ring whose tap diffusion is open under continuous met1.
+     - medium
+     - Each named ring is one polygon with one hole on each of tap diffusion within psdm, li1 and met1 taken separately, and the hole holds every device of the arrays it was drawn around. The check's tests include a ring cut in one layer only, once for each layer, and ``broken_ring`` cuts the tap diffusion and its contacts alone.
+     - A KLayout probe in ``studies/`` shows the drawn ring of mirror_1x4 closed on each layer, and that the merged reading passes a cut in any one layer. The check is not built yet, ``todo:check:layout`` and ``todo:fault:broken_ring``.
