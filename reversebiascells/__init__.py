@@ -1,5 +1,7 @@
-from .geometry import Unit, unit
+from .composite import Composite
+from .geometry import Unit, capacitor_unit, resistor_unit, unit
 from .kit import KitError
-from .primitives import GuardRing, Mirror, expand
+from .primitives import CapBank, GuardRing, Mirror, UnitArray, binary_order, expand
 
-__all__ = ["GuardRing", "KitError", "Mirror", "Unit", "expand", "unit"]
+__all__ = ["CapBank", "Composite", "GuardRing", "KitError", "Mirror", "Unit", "UnitArray", "binary_order",
+           "capacitor_unit", "expand", "resistor_unit", "unit"]

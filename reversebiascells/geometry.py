@@ -19,8 +19,20 @@ class Unit:
     nf: int = 1
 
     @property
+    def kind(self):
+        return self.device.kind
+
+    @property
     def total_width(self):
         return round(self.nf * self.w, 6)
+
+    @property
+    def capacitance_fF(self):
+        if self.kind != "capacitor":
+            raise ValueError(f"{self.device.name} is not a capacitor")
+        area = self.device.rule("area_fF")
+        growth = self.device.rule("edge_growth")
+        return area * (self.w + growth) * (self.l + growth)
 
     @property
     def w_nm(self):
@@ -40,10 +52,27 @@ class Placed:
     column: int
     x_nm: int
     y_nm: int
-    drain: str
-    gate: str
-    source: str
-    body: str
+    drain: str = ""
+    gate: str = ""
+    source: str = ""
+    body: str = ""
+    terminals: tuple = ()
+
+    def __post_init__(self):
+        names = self.unit.device.terminals
+        if self.unit.kind == "mos":
+            if self.terminals or not all(self.nets):
+                raise ValueError(f"unit {self.name} needs drain, gate, source and body nets")
+        elif len(self.terminals) != len(names) or not all(self.terminals) or any(
+                (self.drain, self.gate, self.source, self.body)):
+            raise ValueError(f"unit {self.name} needs nets for {', '.join(names)} as terminals")
+
+    @property
+    def nets(self):
+        """Terminal nets in the order of the kit's model subcircuit."""
+        if self.unit.kind == "mos":
+            return (self.drain, self.gate, self.source, self.body)
+        return tuple(self.terminals)
 
     @property
     def is_dummy(self):
@@ -92,6 +121,50 @@ def unit(device_name, w, l, nf=1, pdk_root=None):
     if nf > 1 and l < device.rule("min_allc"):
         raise ValueError(f"l={l} um with nf={nf} needs staggered gate contacts, which are not drawn yet")
     return Unit(device, float(w), float(l), int(nf))
+
+
+def _on_grid(name, value, device_name):
+    if to_nm(value) != round(value * 1000, 6):
+        raise ValueError(f"{name}={value} um of {device_name} must lie on the {GRID_NM} nm grid")
+
+
+def _within(name, value, low, high, device_name):
+    if value < low - 1e-9:
+        raise ValueError(f"{name}={value} um is under the kit minimum {low} um for {device_name}")
+    if high is not None and value > high + 1e-9:
+        raise ValueError(f"{name}={value} um is over the kit maximum {high} um for {device_name}")
+
+
+def capacitor_unit(device_name, w=None, l=None, unit_fF=None, pdk_root=None):
+    """A MIM unit given by its sides, or a square of the given capacitance."""
+    device = kit.capacitor(device_name, pdk_root)
+    if unit_fF is not None:
+        if w is not None or l is not None:
+            raise ValueError("a MIM unit is given by w and l or by unit_fF, not both")
+        if unit_fF <= 0:
+            raise ValueError(f"unit_fF must be positive, not {unit_fF}")
+        side = (unit_fF / device.rule("area_fF")) ** 0.5 - device.rule("edge_growth")
+        side = to_nm(side) / 1000
+        if side < device.wmin - 1e-9 or side < device.lmin - 1e-9:
+            smallest = device.rule("area_fF") * (max(device.wmin, device.lmin) + device.rule("edge_growth")) ** 2
+            raise ValueError(f"unit_fF={unit_fF} is under the kit minimum size of {device_name} "
+                             f"({max(device.wmin, device.lmin):g} um square, {smallest:.2f} fF)")
+        w = l = side
+    elif w is None or l is None:
+        raise ValueError("a MIM unit needs w and l in um, or unit_fF")
+    _within("w", w, device.wmin, device.wmax, device_name)
+    _within("l", l, device.lmin, device.lmax, device_name)
+    _on_grid("w", w, device_name)
+    _on_grid("l", l, device_name)
+    return Unit(device, float(w), float(l))
+
+
+def resistor_unit(device_name, l, pdk_root=None):
+    """A poly resistor unit of the kit's fixed width and the given length."""
+    device = kit.resistor(device_name, pdk_root)
+    _within("l", l, device.lmin, device.lmax, device_name)
+    _on_grid("l", l, device_name)
+    return Unit(device, device.wmin, float(l))
 
 
 def generated_by(command, comment):

@@ -86,6 +86,9 @@ def route_row(geometry, rail):
     """Straps for one row of MOS units: sources and dummies down to the rail,
     gates along a bar above the units, drains up to one bus per net."""
     units = geometry.units
+    passive = sorted({placed.unit.device.name for placed in units if placed.unit.kind != "mos"})
+    if passive:
+        raise ValueError(f"{', '.join(passive)} units are not drawn yet; only rows of MOS units are laid out")
     shapes = {placed.name: unit_shape(placed.unit) for placed in units}
     half_y = max(shape.half_y for shape in shapes.values())
     w_half = max(placed.unit.w_nm // 2 for placed in units)

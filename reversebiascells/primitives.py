@@ -1,7 +1,7 @@
 from fractions import Fraction
 
 from . import layout, magic, spice, xschem
-from .geometry import Geometry, Placed, Port, Ring, unit
+from .geometry import Geometry, Placed, Port, Ring, Unit, capacitor_unit, to_nm, unit
 
 PATTERNS = ("ABBA", "ABAB")
 
@@ -64,6 +64,34 @@ def centred(order):
     return all(Fraction(sum(found), len(found)) == centre for found in positions.values())
 
 
+def binary_order(bits, centroid=True):
+    """Row order of bits 0 to bits-1 with 2^k units of bit k; common-centroid puts bit 0 in the middle."""
+    if int(bits) != bits or bits < 1:
+        raise ValueError(f"bits must be a whole number of at least 1, not {bits}")
+    bits = int(bits)
+    if not centroid:
+        return [bit for bit in range(bits) for _ in range(2 ** bit)]
+
+    # each half holds half of every bit above 0, each unit in the middle of its share of the half
+    slots = []
+    for bit in range(1, bits):
+        count = 2 ** (bit - 1)
+        slots += [(Fraction(2 * index + 1, 2 * count), bit) for index in range(count)]
+    half = [bit for _, bit in sorted(slots)]
+    return list(reversed(half)) + [0] + half
+
+
+def _check_mos(unit, role):
+    if not isinstance(unit, Unit) or unit.kind != "mos":
+        raise ValueError(f"{role} must be a MOS unit from reversebiascells.unit(), not {unit!r}")
+
+
+def _check_dummies(dummies):
+    if int(dummies) != dummies or dummies < 0:
+        raise ValueError(f"dummies must be zero or a positive whole number, not {dummies}")
+    return int(dummies)
+
+
 class Primitive:
     rail = "VSS"
     port_order = ()
@@ -85,12 +113,11 @@ class Mirror(Primitive):
     port_order = ("IN", "OUT", "VSS")
 
     def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, pdk_root=None):
-        if int(dummies) != dummies or dummies < 0:
-            raise ValueError(f"dummies must be zero or a positive whole number, not {dummies}")
+        dummies = _check_dummies(dummies)
         self.unit = unit(device, w, l, nf, pdk_root)
         self.ratio = ratio
         self.pattern = pattern
-        self.dummies = int(dummies)
+        self.dummies = dummies
         self.order = ["D"] * self.dummies + expand(ratio, pattern) + ["D"] * self.dummies
         self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
 
@@ -118,6 +145,121 @@ class Mirror(Primitive):
                 source=self.rail,
                 body=self.rail,
             ))
+
+
+class UnitArray(Primitive):
+    """Binary-weighted groups of one MOS unit in one row, drains per bit, gates and sources shared."""
+
+    def __init__(self, unit, bits=4, centroid=True, dummies=1):
+        _check_mos(unit, "the unit of a UnitArray")
+        dummies = _check_dummies(dummies)
+        bits_order = binary_order(bits, centroid)
+        self.unit = unit
+        self.bits = int(bits)
+        self.centroid = bool(centroid)
+        self.dummies = dummies
+        self.order = ["D"] * dummies + [f"bit{bit}" for bit in bits_order] + ["D"] * dummies
+        self.port_order = tuple(f"D{bit}" for bit in range(self.bits)) + ("G", self.rail)
+        self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
+
+        pitch = layout.row_pitch(unit)
+        count = len(self.order)
+        numbers = {}
+        for column, group in enumerate(self.order):
+            numbers[group] = numbers.get(group, 0) + 1
+            if group == "D":
+                name, drain, gate = f"XD{numbers[group]}", self.rail, self.rail
+            else:
+                bit = int(group[3:])
+                name, drain, gate = f"XU{bit}_{numbers[group]}", f"D{bit}", "G"
+            self.geometry.units.append(Placed(
+                name=name,
+                unit=unit,
+                group=group,
+                row=0,
+                column=column,
+                x_nm=(2 * column - (count - 1)) * pitch // 2,
+                y_nm=0,
+                drain=drain,
+                gate=gate,
+                source=self.rail,
+                body=self.rail,
+            ))
+
+
+class CapBank(Primitive):
+    """Binary-weighted MIM groups on TOP, each group's bottom plates switched to VSS by its own NMOS."""
+
+    def __init__(self, device, unit_fF=None, *, switch, bits=3, w=None, l=None, dummies=1, pdk_root=None):
+        if isinstance(device, Unit):
+            if device.kind != "capacitor" or unit_fF is not None or w is not None or l is not None:
+                raise ValueError("a CapBank takes a MIM unit, or a kit name with unit_fF or w and l")
+            self.unit = device
+        else:
+            self.unit = capacitor_unit(device, w, l, unit_fF, pdk_root)
+        _check_mos(switch, "the switch of a CapBank")
+        if switch.device.polarity != "n":
+            raise ValueError(f"the switch of a CapBank pulls to {self.rail}, so it must be an NMOS unit, "
+                             f"not {switch.device.name}")
+        dummies = _check_dummies(dummies)
+        bits_order = binary_order(bits)
+        self.switch = switch
+        self.bits = int(bits)
+        self.dummies = dummies
+        self.port_order = ("TOP",) + tuple(f"C{bit}" for bit in range(self.bits)) + (self.rail,)
+        self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
+
+        # MIM array with a border of dummies
+        device = self.unit.device
+        pitch_x = 2 * to_nm((self.unit.w + 2 * device.rule("bot_surround") + device.rule("end_spacing")) / 2)
+        pitch_y = 2 * to_nm((self.unit.l + 2 * device.rule("bot_surround") + device.rule("cap_spacing")) / 2)
+        columns = len(bits_order) + 2 * dummies
+        rows = 1 + 2 * dummies
+        numbers = {}
+        for row in range(rows):
+            for column in range(columns):
+                inside = row == dummies and dummies <= column < columns - dummies
+                group = f"bit{bits_order[column - dummies]}" if inside else "D"
+                numbers[group] = numbers.get(group, 0) + 1
+                if inside:
+                    bit = bits_order[column - dummies]
+                    name, terminals = f"XC{bit}_{numbers[group]}", ("TOP", f"BOT{bit}")
+                else:
+                    name, terminals = f"XCD{numbers[group]}", (self.rail, self.rail)
+                self.geometry.units.append(Placed(
+                    name=name,
+                    unit=self.unit,
+                    group=group,
+                    row=1 + row,
+                    column=column,
+                    x_nm=(2 * column - (columns - 1)) * pitch_x // 2,
+                    y_nm=(row - dummies) * pitch_y,
+                    terminals=terminals,
+                ))
+
+        # switches below the array, bit k as 2^k units in parallel
+        pitch = layout.row_pitch(switch)
+        count = 2 ** self.bits - 1
+        column = 0
+        for bit in range(self.bits):
+            for number in range(1, 2 ** bit + 1):
+                self.geometry.units.append(Placed(
+                    name=f"XS{bit}_{number}",
+                    unit=switch,
+                    group=f"switch{bit}",
+                    row=0,
+                    column=column,
+                    x_nm=(2 * column - (count - 1)) * pitch // 2,
+                    y_nm=-(dummies + 1) * pitch_y,
+                    drain=f"BOT{bit}",
+                    gate=f"C{bit}",
+                    source=self.rail,
+                    body=self.rail,
+                ))
+                column += 1
+
+    def capacitance_fF(self, bit):
+        return sum(placed.unit.capacitance_fF for placed in self.geometry.units if placed.group == f"bit{bit}")
 
 
 class GuardRing:

@@ -3,10 +3,17 @@ from pathlib import Path
 from .geometry import generated_by, write_text
 
 
+def parameters(unit):
+    """Instance parameters as the kit's xschem symbols write them for LVS."""
+    if unit.kind == "capacitor":
+        return f"W={unit.w:g} L={unit.l:g} m=1"
+    if unit.kind == "resistor":
+        return f"L={unit.l:g} mult=1 m=1"
+    return f"W={unit.total_width:g} L={unit.l:g} nf={unit.nf} m=1"
+
+
 def device_line(placed):
-    unit = placed.unit
-    return (f"{placed.name} {placed.drain} {placed.gate} {placed.source} {placed.body} "
-            f"{unit.device.model} W={unit.total_width:g} L={unit.l:g} nf={unit.nf} m=1")
+    return " ".join([placed.name, *placed.nets, placed.unit.device.model, parameters(placed.unit)])
 
 
 def netlist(obj, cell, command):

@@ -16,7 +16,12 @@ ROW_PITCH = 160
 PORT_X = -200
 PORT_PITCH = 40
 
-TERMINALS = {"D": "drain", "G": "gate", "S": "source", "B": "body"}
+# the kit symbols' pins in netlist order, which is the order of the model's terminals
+PINS = {
+    "mos": ("D", "G", "S", "B"),
+    "capacitor": ("c0", "c1"),
+    "resistor": ("M", "P", "B"),
+}
 
 
 @dataclass(frozen=True)
@@ -27,8 +32,8 @@ class KitSymbol:
 
 
 @lru_cache(maxsize=None)
-def kit_symbol(device_name):
-    """Pin centres and netlist prefix of the kit's 4-terminal symbol for a device."""
+def kit_symbol(device_name, kind="mos"):
+    """Pin centres and netlist prefix of the kit's symbol for a device."""
     path = kit.xschem_rcfile().parent / "sky130_fd_pr" / f"{device_name}.sym"
     if not path.is_file():
         raise kit.KitError(f"kit {kit.KIT_NAME} has no xschem symbol {path}")
@@ -37,11 +42,19 @@ def kit_symbol(device_name):
     for x1, y1, x2, y2, name in re.findall(
             r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) ", text, re.M):
         pins.append((name, (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2))
-    prefix = re.search(r"^spiceprefix=(\w*)$", text, re.M)
-    # pin order is netlist order, so anything but D G S B would reorder the nets
-    if [pin[0] for pin in pins] != list(TERMINALS) or prefix is None:
-        raise kit.KitError(f"{path} is not a 4-terminal MOS symbol with pins D G S B and a spiceprefix")
+    prefix = re.search(r"(?:^|\s)spiceprefix=(\w*)", text)
+    # pin order is netlist order, so any other order would reorder the nets
+    if [pin[0] for pin in pins] != list(PINS[kind]) or prefix is None:
+        raise kit.KitError(f"{path} is not a symbol with pins {' '.join(PINS[kind])} and a spiceprefix")
     return KitSymbol(f"sky130_fd_pr/{device_name}.sym", prefix.group(1), tuple(pins))
+
+
+def attributes(unit):
+    if unit.kind == "capacitor":
+        return f"W={unit.w:g} L={unit.l:g} MF=1 model={unit.device.name}"
+    if unit.kind == "resistor":
+        return f"L={unit.l:g} mult=1 model={unit.device.name}"
+    return f"W={unit.total_width:g} L={unit.l:g} nf={unit.nf} mult=1 model={unit.device.name}"
 
 
 def header(command):
@@ -83,19 +96,16 @@ def schematic(obj, command):
     label = 0
     for placed in obj.geometry.units:
         unit = placed.unit
-        device = kit_symbol(unit.device.name)
+        device = kit_symbol(unit.device.name, unit.kind)
         x = placed.column * COLUMN_PITCH
         y = -placed.row * ROW_PITCH
-        lines.append(
-            f"C {{{device.path}}} {x} {y} 0 0 "
-            f"{{name={_instance_name(placed, device.prefix)} W={unit.total_width:g} L={unit.l:g} "
-            f"nf={unit.nf} mult=1 model={unit.device.name}}}"
-        )
-        for pin, dx, dy in device.pins:
+        lines.append(f"C {{{device.path}}} {x} {y} 0 0 "
+                     f"{{name={_instance_name(placed, device.prefix)} {attributes(unit)}}}")
+        for (pin, dx, dy), net in zip(device.pins, placed.nets):
             label += 1
             flip = 1 if dx > 0 else 0
             lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 {flip} "
-                         f"{{name=l{label} sig_type=std_logic lab={getattr(placed, TERMINALS[pin])}}}")
+                         f"{{name=l{label} sig_type=std_logic lab={net}}}")
 
     return "\n".join(lines) + "\n"
 
