@@ -3,16 +3,19 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG = signoff/channel.toml
 CELLS = $(basename $(notdir $(wildcard lay/*.tcl)))
+SCHEMATICS = $(basename $(notdir $(wildcard sch/*.sch)))
 
 .PHONY: views fresh-views layout schematics lvs drc pex signoff test
 
 views:
 	$(PYTHON) -m reversebiascells views
+	$(PYTHON) -m channel views
 
 # a fresh copy for the [[rebuilt]] comparison with the committed views
 fresh-views:
 	rm -rf build/views
 	$(PYTHON) -m reversebiascells views --root build/views
+	$(PYTHON) -m channel views --root build/views
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -22,7 +25,7 @@ build/gds/%.gds: lay/%.tcl
 	! grep -A3 "Error parsing" build/mag/$*/magic.log
 	mv build/mag/$*/$*.gds $@
 
-schematics: $(CELLS:%=build/xschem/%.spice)
+schematics: $(SCHEMATICS:%=build/xschem/%.spice)
 
 # xschem writes its settings under HOME, so it gets a private one that holds no user settings
 build/xschem/%.spice: sch/%.sch sch/%.sym

@@ -118,8 +118,6 @@ def unit(device_name, w, l, nf=1, pdk_root=None):
         raise ValueError(f"l={l} um is under the kit minimum {device.lmin} um for {device_name}")
     if to_nm(w) != round(w * 1000, 6) or to_nm(l) != round(l * 1000, 6):
         raise ValueError(f"w={w} um and l={l} um must lie on the {GRID_NM} nm grid")
-    if nf > 1 and l < device.rule("min_allc"):
-        raise ValueError(f"l={l} um with nf={nf} needs staggered gate contacts, which are not drawn yet")
     return Unit(device, float(w), float(l), int(nf))
 
 

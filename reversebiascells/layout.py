@@ -29,6 +29,8 @@ class UnitShape:
 def unit_shape(unit):
     device = unit.device
     l, w, nf = unit.l_nm, unit.w_nm, unit.nf
+    if nf > 1 and l < nm("min_allc", device):
+        raise ValueError(f"l={unit.l} um with nf={nf} needs staggered gate contacts, which are not drawn yet")
     g2dc = nm("gate_to_diffcont", device)
     g2pc = nm("gate_to_polycont", device)
     diff_surround = nm("diff_surround", device)

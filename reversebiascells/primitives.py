@@ -112,13 +112,21 @@ class Primitive:
 class Mirror(Primitive):
     port_order = ("IN", "OUT", "VSS")
 
-    def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, pdk_root=None):
+    def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, diode=True, pdk_root=None):
         dummies = _check_dummies(dummies)
         self.unit = unit(device, w, l, nf, pdk_root)
         self.ratio = ratio
         self.pattern = pattern
         self.dummies = dummies
         self.order = ["D"] * self.dummies + expand(ratio, pattern) + ["D"] * self.dummies
+
+        # a mirror under cascodes takes its gate from above the A cascode, so A is no diode
+        if diode:
+            nets = {"A": ("IN", "IN"), "B": ("OUT", "IN")}
+        else:
+            self.port_order = ("G", "DA", "DB", "VSS")
+            nets = {"A": ("DA", "G"), "B": ("DB", "G")}
+        nets["D"] = (self.rail, self.rail)
         self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
 
         pitch = layout.row_pitch(self.unit)
@@ -127,11 +135,6 @@ class Mirror(Primitive):
         for column, group in enumerate(self.order):
             numbers[group] = numbers.get(group, 0) + 1
             x = (2 * column - (count - 1)) * pitch // 2
-            nets = {
-                "A": ("IN", "IN"),
-                "B": ("OUT", "IN"),
-                "D": (self.rail, self.rail),
-            }[group]
             self.geometry.units.append(Placed(
                 name=f"X{group}{numbers[group]}",
                 unit=self.unit,
@@ -140,8 +143,8 @@ class Mirror(Primitive):
                 column=column,
                 x_nm=x,
                 y_nm=0,
-                drain=nets[0],
-                gate=nets[1],
+                drain=nets[group][0],
+                gate=nets[group][1],
                 source=self.rail,
                 body=self.rail,
             ))

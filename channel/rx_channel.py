@@ -1,0 +1,82 @@
+from reversebiascells import CapBank, Composite, Mirror, UnitArray, resistor_unit, unit
+
+PORTS = ("VDD", "VSS", "IN", "OUT", "IREF", "X0", "X1", "X2", "X3", "C0", "C1", "C2")
+DIRECTIONS = {"VDD": "supply", "VSS": "supply", "IREF": "input", "OUT": "output",
+              **{f"X{bit}": "input" for bit in range(4)}, **{f"C{bit}": "input" for bit in range(3)}}
+
+# CapBank code C0 C1 C2 with the shortest settling at 1.0 pF; every bench drives it
+CAPBANK_CODE = (1, 0, 0)
+
+# one bias unit of 25 uA; every NMOS sink, the offset units and the IREF diode share its finger
+BIAS_FINGER = dict(w=8, l=1)
+IB_UNITS = 14
+TAIL_UNITS = 2
+FOLD_BIAS_FINGERS = 5
+
+# PMOS current sources of 25 uA at a low current density, for at most 0.1 V saturation voltage
+SOURCE_FINGER = dict(w=10, l=1)
+SOURCE_FINGERS = 16
+
+
+def bias_unit(fingers):
+    return unit("nfet_01v8", nf=fingers, **BIAS_FINGER)
+
+
+def source_unit():
+    return unit("pfet_01v8_lvt", nf=SOURCE_FINGERS, **SOURCE_FINGER)
+
+
+def rx_channel():
+    cell = Composite(PORTS, DIRECTIONS)
+
+    # reference and NMOS sinks
+    cell.device("XMREF", bias_unit(2), "IREF", "IREF", "VSS", "VSS")
+    cell.device("XMIB", bias_unit(2 * IB_UNITS), "IN", "IREF", "VSS", "VSS")
+    cell.device("XMTAIL", bias_unit(2 * TAIL_UNITS), "TAIL", "IREF", "VSS", "VSS")
+    cell.device("XMNB", bias_unit(2), "PB", "IREF", "VSS", "VSS")
+    cell.device("XMNF", bias_unit(FOLD_BIAS_FINGERS), "PBF", "IREF", "VSS", "VSS")
+    cell.device("XMNC", bias_unit(2), "PBC", "IREF", "VSS", "VSS")
+
+    # offset sink: 15 bias units switched onto IN per bit
+    offset = UnitArray(bias_unit(2), bits=4, centroid=True, dummies=1)
+    cell.add(offset, "off_", {"D0": "U0", "D1": "U1", "D2": "U2", "D3": "U3", "G": "IREF", "VSS": "VSS"})
+    for bit in range(4):
+        switch = unit("nfet_01v8_lvt", w=2 * 2 ** bit, l=0.15)
+        cell.device(f"XMS{bit}", switch, "IN", f"X{bit}", f"U{bit}", "VSS")
+
+    # PMOS sources from the bias line PB
+    cell.device("XMPB", source_unit(), "PB", "PB", "VDD", "VDD")
+    cell.device("XMPS1", source_unit(), "SH1", "PB", "VDD", "VDD")
+    cell.device("XMPS2", source_unit(), "SH2", "PB", "VDD", "VDD")
+    cell.device("XMLOAD", source_unit(), "G1", "PB", "VDD", "VDD")
+    cell.device("XMPC", source_unit(), "VBC", "PB", "VDD", "VDD")
+
+    # input device in its own p-well, body on IN
+    cell.device("XM1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "D1", "G1", "IN", "IN")
+
+    # booster: diode level shifts on IN and VRI into an NMOS pair loaded on G1
+    shift = unit("nfet_01v8_lvt", w=10, l=0.5, nf=2)
+    cell.device("XMSH1", shift, "SH1", "SH1", "IN", "VSS")
+    cell.device("XMSH2", shift, "SH2", "SH2", "VRI", "VSS")
+    cell.resistor("XRRI", resistor_unit("res_xhigh_po_0p35", l=1.7), "VRI", "VSS", "VSS")
+    cell.device("XMP1", shift, "G1", "SH1", "TAIL", "VSS")
+    cell.device("XMP2", shift, "VDD", "SH2", "TAIL", "VSS")
+
+    # CapBank on G1
+    bank = CapBank("cap_mim_m3_1", w=7, l=7, bits=3, switch=unit("nfet_01v8_lvt", w=4, l=0.15))
+    cell.add(bank, "cb_", {"TOP": "G1", "C0": "C0", "C1": "C1", "C2": "C2", "VSS": "VSS"})
+
+    # fold source, cascoded, and its bias
+    cell.device("XMF1", unit("pfet_01v8_lvt", w=10, l=0.7, nf=130), "FS", "PBF", "VDD", "VDD")
+    cell.device("XMF2", unit("pfet_01v8_lvt", w=10, l=0.35, nf=60), "D1", "PBC", "FS", "VDD")
+    cell.device("XMFD", unit("pfet_01v8_lvt", w=10, l=0.7, nf=10), "PBF", "PBF", "VDD", "VDD")
+    cell.device("XMCD", unit("pfet_01v8_lvt", w=11.5, l=1.5, nf=2), "PBC", "PBC", "VDD", "VDD")
+
+    # output mirror under low-voltage cascodes, and the cascode bias
+    mirror = Mirror("nfet_01v8_lvt", w=10, l=0.5, nf=8, ratio="1:4", pattern="ABBA", dummies=1, diode=False)
+    cell.add(mirror, "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
+    cell.device("XMCA", unit("nfet_01v8_lvt", w=10, l=0.5, nf=8), "D1", "VBC", "NA", "VSS")
+    cell.device("XMCB", unit("nfet_01v8_lvt", w=10, l=0.5, nf=32), "OUT", "VBC", "NB", "VSS")
+    cell.device("XMCR", unit("nfet_01v8_lvt", w=10, l=0.5, nf=1), "VBC", "VBC", "NRC", "VSS")
+    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=2.0), "NRC", "VSS", "VSS")
+    return cell
