@@ -40,8 +40,10 @@ def rx_channel():
     # offset sink: 15 bias units switched onto IN per bit
     offset = UnitArray(bias_unit(2), bits=4, centroid=True, dummies=1)
     cell.add(offset, "off_", {"D0": "U0", "D1": "U1", "D2": "U2", "D3": "U3", "G": "IREF", "VSS": "VSS"})
+    # switch widths in proportion to the bit current, for one switch drop at every bit
     for bit in range(4):
-        switch = unit("nfet_01v8_lvt", w=2 * 2 ** bit, l=0.15)
+        fingers = max(1, 2 ** bit // 2)
+        switch = unit("nfet_01v8_lvt", w=5 * 2 ** bit / fingers, l=0.15, nf=fingers)
         cell.device(f"XMS{bit}", switch, "IN", f"X{bit}", f"U{bit}", "VSS")
 
     # PMOS sources from the bias line PB

@@ -1,0 +1,185 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from channel.rx_channel import CAPBANK_CODE
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches/headroom.py"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from printed import printed  # noqa: E402
+
+FIGURES = ["in_mv", "g1_mv", "m1_mv", "fold_mv", "drains_mv", "out_mv", "tail_mv", "shift_mv"]
+POINTS = {"m150_c6": "Ipheff -150 uA and offset code 0110", "p150_c6": "Ipheff +150 uA and offset code 0110",
+          "m150_c15": "Ipheff -150 uA and offset code 1111", "p150_c15": "Ipheff +150 uA and offset code 1111"}
+BITS = {6: (1, 2), 15: (0, 1, 2, 3)}
+
+# node and device voltages in V, the same at every point unless a test changes them
+HEALTHY = {
+    "vdd": 1.2, "vin": 0.30, "vout": 1.02, "vg1": 0.95, "vd1": 0.60, "vna": 0.300, "vnb": 0.312,
+    "vtail": 0.16, "vsh1": 0.74, "vsh2": 0.75,
+    "vdsat_mib": 0.11, "vdsat_mtail": 0.105, "vdsat_mcb": 0.12, "vdsat_mload": 0.09,
+    "vdsat_mf1": 0.125, "vdsat_mf2": 0.14, "vdsat_mps1": 0.092, "vdsat_mps2": 0.094,
+    "vdsat_u0": 0.11, "vdsat_u1": 0.11, "vdsat_u2": 0.11, "vdsat_u3": 0.11,
+    "vds_ms0": 0.031, "vds_ms1": 0.028, "vds_ms2": 0.027, "vds_ms3": 0.026,
+}
+
+# each case sets one value so that its figure's margin is m volts at that point
+CASES = {
+    "in bias sink": ("in_mv", lambda v, m: {"vdsat_mib": v["vin"] - 0.1 - m}),
+    "in offset sink": ("in_mv", lambda v, m: {"vds_ms1": v["vin"] - 0.1 - v["vdsat_u1"] - m}),
+    "g1": ("g1_mv", lambda v, m: {"vg1": v["vdd"] - v["vdsat_mload"] - m}),
+    "m1": ("m1_mv", lambda v, m: {"vd1": v["vin"] + 0.15 + m}),
+    "fold": ("fold_mv", lambda v, m: {"vdsat_mf2": v["vdd"] - v["vd1"] - v["vdsat_mf1"] - m}),
+    "drains, B above": ("drains_mv", lambda v, m: {"vnb": v["vna"] + 0.02 - m}),
+    "drains, B below": ("drains_mv", lambda v, m: {"vnb": v["vna"] - 0.02 + m}),
+    "out": ("out_mv", lambda v, m: {"vdsat_mcb": v["vout"] - v["vnb"] - 0.2 - m}),
+    "tail": ("tail_mv", lambda v, m: {"vdsat_mtail": v["vtail"] - m}),
+    "shift 1": ("shift_mv", lambda v, m: {"vdsat_mps1": v["vdd"] - v["vsh1"] - m}),
+    "shift 2": ("shift_mv", lambda v, m: {"vdsat_mps2": v["vdd"] - v["vsh2"] - m}),
+}
+
+
+def write_log(path, changes=None):
+    """A run log as the deck prints it, from HEALTHY with changes[point] applied at that point."""
+    lines = ["Circuit: * run at tt, 1.2 v, 20 c", "No. of Data Rows : 1", "iphoff_c6 = 0.000142913"]
+    for point in POINTS:
+        code = int(point.split("_c")[1])
+        value = HEALTHY | (changes or {}).get(point, {})
+        names = [name for name in HEALTHY if not name.startswith(("vdsat_u", "vds_ms"))]
+        names += [name for bit in BITS[code] for name in (f"vdsat_u{bit}", f"vds_ms{bit}")]
+        lines += [f"{name}_{point} = {value[name]:.6g}" for name in names]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+def margins(*arguments, env=None):
+    """The figures in mV, and the text after 'is least at' for each."""
+    done = run(*arguments, env=env)
+    assert done.returncode == 0, done.stderr
+    values = {name: found[0] for name, found in printed(done.stdout, FIGURES).items()}
+    notes = dict(re.findall(r"(?m)^note: (\w+) is least at (.*)$", done.stdout))
+    assert sorted(notes) == sorted(FIGURES)
+    return values, notes
+
+
+def test_hand_calculation(tmp_path):
+    values, notes = margins(write_log(tmp_path / "run.log"))
+
+    # in: 300 - 100 - (110 + 31) at code 1111, where the bit 0 switch counts; 62 mV at 0110
+    # g1: 1200 - 90 - 950; m1: 600 - 300 - 150; fold: 1200 - 600 - (125 + 140)
+    # drains: 20 - 12; out: 1020 - 312 - 120 - 200; tail: 160 - 105
+    # shift: the smaller of 1200 - 740 - 92 and 1200 - 750 - 94
+    expected = {"in_mv": 59, "g1_mv": 160, "m1_mv": 150, "fold_mv": 335, "drains_mv": 8, "out_mv": 388,
+                "tail_mv": 55, "shift_mv": 356}
+    assert values == pytest.approx(expected, abs=0.005)
+    assert notes["in_mv"] == POINTS["m150_c15"]
+
+
+@pytest.mark.parametrize("margin", [-0.001, 0.001])
+@pytest.mark.parametrize("case", CASES)
+def test_just_past_each_limit(tmp_path, case, margin):
+    figure, change = CASES[case]
+    changes = {point: change(HEALTHY, margin) for point in POINTS}
+    values, _ = margins(write_log(tmp_path / "run.log", changes))
+    assert values[figure] == pytest.approx(margin * 1e3, abs=0.005)
+    assert all(values[other] > 0 for other in FIGURES if other != figure)
+
+
+@pytest.mark.parametrize("worse", POINTS)
+@pytest.mark.parametrize("case", CASES)
+def test_worse_point_wins(tmp_path, case, worse):
+    # 5 mV at one point and 30 mV at the other three, so the worse one comes first, between or last
+    figure, change = CASES[case]
+    changes = {point: change(HEALTHY, 0.005 if point == worse else 0.030) for point in POINTS}
+    values, notes = margins(write_log(tmp_path / "run.log", changes))
+    assert values[figure] == pytest.approx(5, abs=0.005)
+    assert notes[figure] == POINTS[worse]
+
+
+def test_signoff_folder(tmp_path):
+    write_log(tmp_path / "run.log")
+    values, _ = margins(env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert values["tail_mv"] == pytest.approx(55, abs=0.005)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "not printed: vtail_p150_c15"),
+    ("garbled", "not a number"),
+    ("not finite", "not a finite number"),
+    ("empty", "empty"),
+    ("no file", "cannot read"),
+    ("twice", "more than once"),
+    ("negative", "negative"),
+])
+def test_fails(tmp_path, case, message):
+    path = write_log(tmp_path / "run.log")
+    text = path.read_text()
+    if case == "missing":
+        text = re.sub(r"(?m)^vtail_p150_c15 = .*\n", "", text)
+    elif case == "garbled":
+        text = text.replace("vin_m150_c6 = 0.3\n", "vin_m150_c6 = 0.3x\n")
+    elif case == "not finite":
+        text = text.replace("vin_m150_c6 = 0.3\n", "vin_m150_c6 = nan\n")
+    elif case == "empty":
+        text = ""
+    elif case == "twice":
+        text += "vg1_p150_c6 = 0.95\n"
+    elif case == "negative":
+        text = text.replace("vdsat_mload_m150_c15 = 0.09\n", "vdsat_mload_m150_c15 = -0.09\n")
+    path.write_text(text)
+    if case == "no file":
+        path.unlink()
+
+    done = run(path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr
+
+
+def test_capbank_code_is_the_channels():
+    deck = (ROOT / "benches/headroom.sp").read_text()
+    levels = dict(re.findall(r"(?m)^Vc(\d) c\1 0 (\S+)$", deck))
+    assert {int(bit): level != "0" for bit, level in levels.items()} == dict(enumerate(map(bool, CAPBANK_CODE)))
+
+
+def test_ngspice_tt(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+    # the models, temperature, supply and cell that signoff would add
+    title, *body = (ROOT / "benches/headroom.sp").read_text().split("\n")
+    setup = [
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 20",
+        ".param vdd=1.2",
+        f'.include "{ROOT}/netlist/rx_channel.spice"',
+    ]
+    (tmp_path / "run.sp").write_text("\n".join([title, *setup, *body]))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    errors = [line for line in done.stdout.split("\n") if re.match(r"(?i)error|warning", line)]
+    assert done.returncode == 0 and not errors, done.stdout[-2000:] + done.stderr[-2000:]
+    (tmp_path / "run.log").write_text(done.stdout)
+
+    values, _ = margins(tmp_path / "run.log")
+    assert all(value > 0 for value in values.values()), values
+
+    # the same Ipheff at both codes gives the same output, and the range spans about 4 x 300 uA
+    out = {name: found[0] for name, found in printed(done.stdout, [f"vout_{point}" for point in POINTS]).items()}
+    assert out["vout_m150_c6"] == pytest.approx(out["vout_m150_c15"], abs=1e-3)
+    assert out["vout_p150_c6"] == pytest.approx(out["vout_p150_c15"], abs=1e-3)
+    assert (out["vout_m150_c6"] - out["vout_p150_c6"]) / 100 == pytest.approx(1.2e-3, rel=0.05)

@@ -30,6 +30,21 @@ Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centr
 | OUT | B drains |
 | VSS | sources, dummies and the guard ring |
 
+## Channel rx_channel
+
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. The channel exists as a schematic and netlist so far, and signoff judges its rows on the schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V ± 10 %, and ground |
+| IN | input | photodiode anode; the photocurrent flows into IN |
+| OUT | output | sinks the output current from the load |
+| IREF | input | 25 µA reference, sunk by the channel |
+| X0 to X3 | input | offset sink code, Iphoff = (X0 + 2·X1 + 4·X2 + 8·X3) · 25 µA |
+| C0 to C2 | input | CapBank code on the input loop |
+
+`python -m channel views` writes its schematic, symbol and netlist, and `make views` writes those of every cell.
+
 ## Setting up a new machine
 
 The project needs Magic, netgen, ngspice, xschem, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The first command installs the library and builds the cells. The second runs the tests and the sign-off.
@@ -43,7 +58,7 @@ make test
 
 | Target | Does |
 |---|---|
-| `views` | writes `lay/`, `sch/` and `netlist/` from the Python sources |
+| `views` | writes `lay/`, `sch/` and `netlist/` from the Python sources of the library cells and the channel |
 | `layout` | runs Magic in batch on `lay/*.tcl` and writes `build/mag/` and `build/gds/` |
 | `schematics` | writes the LVS schematic of each cell with xschem into `build/xschem/` |
 | `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check |
