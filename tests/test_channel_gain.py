@@ -1,0 +1,107 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from channel.rx_channel import CAPBANK_CODE, PORTS
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from printed import printed  # noqa: E402
+
+OFFSET_CODE = (0, 1, 1, 0)
+
+
+def deck_with_setup(name):
+    """The bench with the models, temperature, supply and cell that signoff would add."""
+    title, *body = (ROOT / f"benches/{name}.sp").read_text().split("\n")
+    setup = [
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 20",
+        ".param vdd=1.2",
+        f'.include "{ROOT}/netlist/rx_channel.spice"',
+    ]
+    return "\n".join([title, *setup, *body])
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+    # both benches at once, one thread each
+    started = {}
+    for name in ("ac", "step"):
+        folder = tmp_path_factory.mktemp(name)
+        (folder / "run.sp").write_text(deck_with_setup(name))
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+        started[name] = folder, subprocess.Popen(
+            [ngspice, "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+            text=True, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+
+    outputs = {}
+    for name, (folder, process) in started.items():
+        stdout, stderr = process.communicate()
+        errors = [line for line in stdout.split("\n") if line.lower().startswith("error")]
+        assert process.returncode == 0 and not errors, f"{name}: " + stdout[-2000:] + stderr[-2000:]
+        outputs[name] = folder, stdout
+    return outputs
+
+
+def step_figures(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/settle.py")], cwd=ROOT,
+                          capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    assert done.returncode == 0, done.stderr
+    return printed(done.stdout, ["gain", "settle_ns"])
+
+
+def test_gain_by_ac_and_by_step_agree(runs):
+    ac_folder, ac_output = runs["ac"]
+    ac = printed(ac_output, ["gain", "bw_mhz", "iphoff_ua"])
+    assert len(ac["gain"]) == len(ac["bw_mhz"]) == 1
+
+    step_folder, step_output = runs["step"]
+    assert (step_folder / "step.txt").is_file(), "the step bench did not write step.txt in its run folder"
+    step = step_figures(step_folder)
+
+    ac_gain, step_gain = ac["gain"][0], step["gain"][0]
+    assert 3.8 <= ac_gain <= 4.2
+    assert 3.8 <= step_gain <= 4.2
+    assert step_gain == pytest.approx(ac_gain, rel=0.01)
+
+    # both benches found the same offset current at code 0110
+    assert printed(step_output, ["iphoff_ua"])["iphoff_ua"] == pytest.approx(ac["iphoff_ua"], rel=1e-6)
+
+
+def sources(deck):
+    """Code driven on each port of the rx_channel instance, from its ideal sources at 0 or {vdd}."""
+    lines = [line.split() for line in deck.splitlines() if line.strip() and not line.startswith("*")]
+    instances = [fields for fields in lines if fields[0].lower().startswith("x") and fields[-1] == "rx_channel"]
+    assert len(instances) == 1, "the bench holds one rx_channel instance"
+    nets = dict(zip(PORTS, (net.lower() for net in instances[0][1:-1])))
+
+    levels = {}
+    for fields in lines:
+        if fields[0].lower().startswith("v") and len(fields) == 4 and fields[2] == "0":
+            levels[fields[1].lower()] = fields[3]
+
+    code = {}
+    for port in PORTS:
+        if port[0] in "XC":
+            level = levels.get(nets[port])
+            assert level in ("0", "{vdd}"), f"{port} is not driven by a source at 0 or {{vdd}}"
+            code[port] = int(level == "{vdd}")
+    return code
+
+
+@pytest.mark.parametrize("name", ["ac", "step"])
+def test_bench_drives_the_codes(name):
+    code = sources((ROOT / f"benches/{name}.sp").read_text())
+    assert tuple(code[f"X{bit}"] for bit in range(4)) == OFFSET_CODE
+    assert tuple(code[f"C{bit}"] for bit in range(3)) == tuple(CAPBANK_CODE)
