@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -76,7 +78,8 @@ def test_gain_by_ac_and_by_step_agree(runs):
     assert step_gain == pytest.approx(ac_gain, rel=0.01)
 
     # both benches found the same offset current at code 0110
-    assert printed(step_output, ["iphoff_ua"])["iphoff_ua"] == pytest.approx(ac["iphoff_ua"], rel=1e-6)
+    # the two decks take Iphoff by different superpositions, so they check each other
+    assert printed(step_output, ["iphoff_ua"])["iphoff_ua"] == pytest.approx(ac["iphoff_ua"], rel=2e-3)
 
 
 def sources(deck):
@@ -86,17 +89,23 @@ def sources(deck):
     assert len(instances) == 1, "the bench holds one rx_channel instance"
     nets = dict(zip(PORTS, (net.lower() for net in instances[0][1:-1])))
 
+    # a deck may set the offset code through .param code, with each X level an expression of it
+    parameter = re.search(r"^\.param\s+code\s*=\s*(\d+)\s*$", deck, re.M)
+    names = {"vdd": 1, "floor": math.floor, "code": int(parameter.group(1)) if parameter else None}
+
     levels = {}
     for fields in lines:
-        if fields[0].lower().startswith("v") and len(fields) == 4 and fields[2] == "0":
-            levels[fields[1].lower()] = fields[3]
+        if fields[0].lower().startswith("v") and len(fields) >= 4 and fields[2] == "0":
+            levels[fields[1].lower()] = "".join(fields[3:])
 
     code = {}
     for port in PORTS:
         if port[0] in "XC":
             level = levels.get(nets[port])
-            assert level in ("0", "{vdd}"), f"{port} is not driven by a source at 0 or {{vdd}}"
-            code[port] = int(level == "{vdd}")
+            assert level is not None, f"{port} is not driven by an ideal source"
+            value = 0 if level == "0" else eval(level.strip("{}"), {"__builtins__": {}}, names)
+            assert value in (0, 1), f"{port} is not driven at 0 or {{vdd}}"
+            code[port] = int(value)
     return code
 
 
