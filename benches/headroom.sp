@@ -87,6 +87,20 @@ foreach code 6 15
       echo "v{$node}_$point = $&value"
     end
 
+    * branch currents for the operating-point report; no margin reads them
+    let value = i(vout)
+    echo "iout_$point = $&value"
+    let value = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_m1_$point = $&value"
+    let value = @m.xdut.xom_a1.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_mirror_$point = $&value"
+    let value = @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "id_fold_$point = $&value"
+    let value = @m.xdut.xmib.msky130_fd_pr__nfet_01v8[id]
+    echo "id_bias_$point = $&value"
+    let value = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id]
+    echo "id_tail_$point = $&value"
+
     let value = @m.xdut.xmib.msky130_fd_pr__nfet_01v8[vdsat]
     echo "vdsat_mib_$point = $&value"
     let value = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat]

@@ -20,10 +20,11 @@ Vx1 x1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vx2 x2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vx3 x3 0 {vdd * floor(code / 8)}
 
-* CapBank code 100 (CAPBANK_CODE in channel/rx_channel.py)
-Vc0 c0 0 {vdd}
-Vc1 c1 0 0
-Vc2 c2 0 0
+* CapBank code C0 C1 C2 as capbank = C0 + 2 C1 + 4 C2, by default 100 (CAPBANK_CODE in channel/rx_channel.py)
+.param capbank = 1
+Vc0 c0 0 {vdd * (capbank - 2 * floor(capbank / 2))}
+Vc1 c1 0 {vdd * (floor(capbank / 2) - 2 * floor(capbank / 4))}
+Vc2 c2 0 {vdd * floor(capbank / 4)}
 
 Xdut vdd 0 in_port out_port iref_port x0 x1 x2 x3 c0 c1 c2 rx_channel
 

@@ -89,9 +89,9 @@ def sources(deck):
     assert len(instances) == 1, "the bench holds one rx_channel instance"
     nets = dict(zip(PORTS, (net.lower() for net in instances[0][1:-1])))
 
-    # a deck may set the offset code through .param code, with each X level an expression of it
-    parameter = re.search(r"^\.param\s+code\s*=\s*(\d+)\s*$", deck, re.M)
-    names = {"vdd": 1, "floor": math.floor, "code": int(parameter.group(1)) if parameter else None}
+    # a deck may set a code through a .param, with each level an expression of it
+    names = {"vdd": 1, "floor": math.floor}
+    names.update((name, int(value)) for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\d+)\s*$", deck, re.M))
 
     levels = {}
     for fields in lines:
