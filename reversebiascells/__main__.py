@@ -1,35 +1,32 @@
 import argparse
 import sys
 
-from .cells import CELLS
 from .kit import KitError
 
-VIEWS_COMMAND = "python -m reversebiascells views"
 
-
-def views(args):
-    names = args.cells or sorted(CELLS)
+def views(cells, names, root, command):
     for name in names:
-        if name not in CELLS:
-            raise SystemExit(f"no cell named {name}; cells are {', '.join(sorted(CELLS))}")
+        if name not in cells:
+            raise ValueError(f"no cell named {name}; cells are {', '.join(sorted(cells))}")
     for name in names:
-        obj = CELLS[name]()
-        obj.write_magic(f"{args.root}/lay/{name}.tcl", VIEWS_COMMAND)
-        obj.write_xschem(f"{args.root}/sch/{name}.sch", VIEWS_COMMAND)
-        obj.write_spice(f"{args.root}/netlist/{name}.spice", VIEWS_COMMAND)
+        obj = cells[name]()
+        if obj.drawn:
+            obj.write_magic(f"{root}/lay/{name}.tcl", command)
+        obj.write_xschem(f"{root}/sch/{name}.sch", command)
+        obj.write_spice(f"{root}/netlist/{name}.spice", command)
         print(f"views of {name} written")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m reversebiascells")
+def main(cells, prog, argv=None):
+    """The views command for a set of cells, shared by the library and the channel."""
+    parser = argparse.ArgumentParser(prog=prog)
     commands = parser.add_subparsers(dest="command", required=True)
     views_parser = commands.add_parser("views", help="write lay/, sch/ and netlist/ for the cells")
     views_parser.add_argument("cells", nargs="*")
     views_parser.add_argument("--root", default=".")
-    views_parser.set_defaults(run=views)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        views(cells, args.cells or sorted(cells), args.root, f"{prog} views")
     except (KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -37,4 +34,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .cells import CELLS
+
+    sys.exit(main(CELLS, "python -m reversebiascells"))

@@ -9,6 +9,8 @@ from .xschem import PIN_SYMBOLS
 class Composite(Primitive):
     """A flat cell of parts and single devices, written as one subcircuit and one schematic."""
 
+    drawn = False
+
     def __init__(self, ports, directions=None):
         self.port_order = tuple(ports)
         directions = dict(directions or {})

@@ -84,19 +84,24 @@ def _tables(root):
     return tcl, model_names, {key: float(value) for key, value in ruleset.items()}
 
 
+def _generator(tcl, ruleset, name, root):
+    """Size limits and drawing rules of a device's Magic generator."""
+    defaults = _proc_body(tcl, PREFIX + name + "_defaults")
+    draw = _proc_body(tcl, PREFIX + name + "_draw")
+    if defaults is None or draw is None:
+        raise KitError(f"device '{name}' has no Magic generator in kit {KIT_NAME} at {root}")
+    rules = dict(ruleset)
+    rules.update(_numbers(draw))
+    return _numbers(defaults), rules
+
+
 def device(name, pdk_root=None):
     root = _root(pdk_root)
     tcl, model_names, ruleset = _tables(str(root))
     model = PREFIX + name
     if name not in MOS_DEVICES or model not in model_names:
         raise KitError(f"device '{name}' is not a MOS device of kit {KIT_NAME} at {root}")
-    defaults = _proc_body(tcl, model + "_defaults")
-    draw = _proc_body(tcl, model + "_draw")
-    if defaults is None or draw is None:
-        raise KitError(f"device '{name}' has no Magic generator in kit {KIT_NAME} at {root}")
-    limits = _numbers(defaults)
-    rules = dict(ruleset)
-    rules.update(_numbers(draw))
+    limits, rules = _generator(tcl, ruleset, name, root)
     return Device(
         name=name,
         model=model,
@@ -140,13 +145,7 @@ def _passive(name, names, kind, description, pdk_root):
     model = PREFIX + name
     if name not in names or model not in model_names:
         raise KitError(f"device '{name}' is not a {description} of kit {KIT_NAME} at {root}")
-    defaults = _proc_body(tcl, model + "_defaults")
-    draw = _proc_body(tcl, model + "_draw")
-    if defaults is None or draw is None:
-        raise KitError(f"device '{name}' has no Magic generator in kit {KIT_NAME} at {root}")
-    limits = _numbers(defaults)
-    rules = dict(ruleset)
-    rules.update(_numbers(draw))
+    limits, rules = _generator(tcl, ruleset, name, root)
     if kind == "capacitor":
         # The model takes 2 fF/um2 over the drawn sides each grown by 0.15 um, which adds 0.15 fF per um
         # of perimeter. Magic's defaults give 0.19 fF/um, but simulation uses the model's value.

@@ -94,6 +94,7 @@ def _check_dummies(dummies):
 
 class Primitive:
     rail = "VSS"
+    drawn = True
     port_order = ()
 
     def write_magic(self, path, command=None):

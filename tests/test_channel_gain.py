@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,46 +12,20 @@ from channel.rx_channel import CAPBANK_CODE, PORTS
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import benchrun  # noqa: E402
 from printed import printed  # noqa: E402
 
 OFFSET_CODE = (0, 1, 1, 0)
 
 
-def deck_with_setup(name):
-    """The bench with the models, temperature, supply and cell that signoff would add."""
-    title, *body = (ROOT / f"benches/{name}.sp").read_text().split("\n")
-    setup = [
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".temp 20",
-        ".param vdd=1.2",
-        f'.include "{ROOT}/netlist/rx_channel.spice"',
-    ]
-    return "\n".join([title, *setup, *body])
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
     # both benches at once, one thread each
     started = {}
     for name in ("ac", "step"):
         folder = tmp_path_factory.mktemp(name)
-        (folder / "run.sp").write_text(deck_with_setup(name))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-        started[name] = folder, subprocess.Popen(
-            [ngspice, "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-            text=True, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-
-    outputs = {}
-    for name, (folder, process) in started.items():
-        stdout, stderr = process.communicate()
-        errors = [line for line in stdout.split("\n") if line.lower().startswith("error")]
-        assert process.returncode == 0 and not errors, f"{name}: " + stdout[-2000:] + stderr[-2000:]
-        outputs[name] = folder, stdout
-    return outputs
+        started[name] = folder, benchrun.start(name, "rx_channel", folder)
+    return {name: (folder, benchrun.finish(process, name)) for name, (folder, process) in started.items()}
 
 
 def step_figures(folder):

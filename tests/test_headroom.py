@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/headroom.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import benchrun  # noqa: E402
 from printed import printed  # noqa: E402
 
 FIGURES = ["in_mv", "g1_mv", "m1_mv", "fold_mv", "drains_mv", "out_mv", "tail_mv", "shift_mv"]
@@ -155,31 +155,14 @@ def test_capbank_code_is_the_channels():
 
 
 def test_ngspice_tt(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
-    # the models, temperature, supply and cell that signoff would add
-    title, *body = (ROOT / "benches/headroom.sp").read_text().split("\n")
-    setup = [
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".temp 20",
-        ".param vdd=1.2",
-        f'.include "{ROOT}/netlist/rx_channel.spice"',
-    ]
-    (tmp_path / "run.sp").write_text("\n".join([title, *setup, *body]))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    errors = [line for line in done.stdout.split("\n") if re.match(r"(?i)error|warning", line)]
-    assert done.returncode == 0 and not errors, done.stdout[-2000:] + done.stderr[-2000:]
-    (tmp_path / "run.log").write_text(done.stdout)
+    output = benchrun.run("headroom", "rx_channel", tmp_path)
+    (tmp_path / "run.log").write_text(output)
 
     values, _ = margins(tmp_path / "run.log")
     assert all(value > 0 for value in values.values()), values
 
     # the same Ipheff at both codes gives the same output, and the range spans about 4 x 300 uA
-    out = {name: found[0] for name, found in printed(done.stdout, [f"vout_{point}" for point in POINTS]).items()}
+    out = {name: found[0] for name, found in printed(output, [f"vout_{point}" for point in POINTS]).items()}
     assert out["vout_m150_c6"] == pytest.approx(out["vout_m150_c15"], abs=1e-3)
     assert out["vout_p150_c6"] == pytest.approx(out["vout_p150_c15"], abs=1e-3)
     assert (out["vout_m150_c6"] - out["vout_p150_c6"]) / 100 == pytest.approx(1.2e-3, rel=0.05)

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,32 +6,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import benchrun  # noqa: E402
 from printed import printed  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def mirror_run(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("mirror")
-
-    # the models, temperature and supply that signoff would add
-    title, *body = (ROOT / "benches/mirror.sp").read_text().split("\n")
-    setup = [
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".temp 20",
-        ".param vdd=1.2",
-        f'.include "{ROOT}/netlist/mirror_1x4.spice"',
-    ]
-    (folder / "run.sp").write_text("\n".join([title, *setup, *body]))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    errors = [line for line in done.stdout.split("\n") if line.lower().startswith("error")]
-    assert done.returncode == 0 and not errors, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    return benchrun.run("mirror", "mirror_1x4", folder)
 
 
 def test_ratio_matches_branch_currents(mirror_run):

@@ -1,0 +1,38 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def start(bench, cell, folder):
+    """Start one bench deck at tt, 20 C and 1.2 V with the models and cell that signoff would add."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    title, *body = (ROOT / f"benches/{bench}.sp").read_text().split("\n")
+    setup = [
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 20",
+        ".param vdd=1.2",
+        f'.include "{ROOT}/netlist/{cell}.spice"',
+    ]
+    (folder / "run.sp").write_text("\n".join([title, *setup, *body]))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    return subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+
+
+def finish(process, name):
+    """The run's output, after checking that ngspice ended cleanly and reported no error or warning."""
+    stdout, stderr = process.communicate()
+    errors = [line for line in stdout.split("\n") if re.match(r"(?i)error|warning", line)]
+    assert process.returncode == 0 and not errors, f"{name}: " + stdout[-2000:] + stderr[-2000:]
+    return stdout
+
+
+def run(bench, cell, folder):
+    return finish(start(bench, cell, folder), bench)
