@@ -69,3 +69,20 @@ The figures are from the whole `signoff run signoff/channel.toml` of `make test`
 | settling_code15 | at most 15 ns | 11.23 ns | ff, 100 °C, 1.08 V |
 
 At the worst point the falling edge is the slower one, as design review R5 expects, because the band of ±1 % of the lower end value is narrower.
+
+## CapBank code
+
+`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point.
+
+| C0 C1 C2 | Worst settling | Point |
+|---|---|---|
+| 0 0 0 | 10.25 ns | ff, 100 °C, 1.08 V |
+| 1 0 0 | 8.44 ns | ss, 100 °C, 1.08 V |
+| 0 1 0 | 9.48 ns | ss, 100 °C, 1.08 V |
+| 1 1 0 | 10.72 ns | ss, 100 °C, 1.08 V |
+| 0 0 1 | 11.79 ns | ss, 100 °C, 1.08 V |
+| 1 0 1 | 12.71 ns | ss, 100 °C, 1.08 V |
+| 0 1 1 | 13.52 ns | ss, 100 °C, 1.08 V |
+| 1 1 1 | 14.24 ns | ss, 100 °C, 1.08 V |
+
+Settling grows with every code above 100, so the larger codes are left for the larger diode capacitances that the CapBank study will cover.

@@ -8,7 +8,7 @@ A second review of the plan (issue 6) raised four cases, S1 to S4 in `doc/design
 | booster tail (S2) | `studies/booster_tail.sp` | `python3 studies/run_second_review.py --only booster --work DIR` | 4 ngspice runs |
 | ring layers (S4) | `studies/ring_layers.py` | `python3 studies/ring_layers.py build/gds/mirror_1x4.gds [--cut tap\|li1\|met1]` | KLayout only |
 
-The runner writes each run into its own folder under DIR (default `build/studies`), with a `.spiceinit` that sets one thread and a `corner.spice` and `case.spice` that hold the kit corner, temperature, seed and sizes. It runs two ngspice processes at a time, stops on any ngspice error and writes the tables below to `DIR/results.md`. Without `--only` it runs both studies, which took 51 s of wall time on this machine. The figures below come from `python3 studies/run_second_review.py --work /tmp/helper-review/studies` and were the same in a second run.
+The runner writes each run into its own folder under DIR (default `build/studies`), with a `.spiceinit` that sets one thread and a `corner.spice` and `case.spice` that hold the kit corner, temperature, seed and sizes. It runs two ngspice processes at a time, stops on any ngspice error and writes the tables below to `DIR/results.md`. Without `--only` it runs both studies, which took 51 s of wall time on this machine. The figures below come from `python3 studies/run_second_review.py`, and a second run gave the same figures.
 
 ## S1: offset sink unit mismatch
 
