@@ -5,7 +5,7 @@ CONFIG = signoff/channel.toml
 CELLS = $(basename $(notdir $(wildcard lay/*.tcl)))
 SCHEMATICS = $(basename $(notdir $(wildcard sch/*.sch)))
 
-.PHONY: views fresh-views layout schematics lvs drc pex signoff test
+.PHONY: views fresh-views layout schematics check-layout lvs drc pex signoff test
 
 views:
 	$(PYTHON) -m reversebiascells views
@@ -19,7 +19,9 @@ fresh-views:
 
 layout: $(CELLS:%=build/gds/%.gds)
 
+# Magic would load an older .mag of the cell with its instances, so every build starts from an empty folder
 build/gds/%.gds: lay/%.tcl
+	rm -rf build/mag/$*
 	mkdir -p build/mag/$* build/gds
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	! grep -A3 "Error parsing" build/mag/$*/magic.log
@@ -37,6 +39,10 @@ build/xschem/%.spice: sch/%.sch sch/%.sym
 	if grep -n 'IS MISSING' $@; then echo "$@: xschem did not find a symbol"; rm $@; exit 1; fi
 	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm $@; exit 1; }
 
+# centroids, dummies and guard rings of every drawn cell, read from its layout
+check-layout: layout
+	$(PYTHON) -m reversebiascells check $(CELLS)
+
 lvs drc pex: layout schematics
 	signoff run $(CONFIG) --only $@
 
@@ -45,6 +51,7 @@ signoff: layout schematics
 
 test: fresh-views layout schematics
 	$(PYTHON) -m pytest -q
+	$(MAKE) check-layout
 	signoff run $(CONFIG)
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending

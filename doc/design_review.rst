@@ -54,12 +54,12 @@ Findings of the design review
      - The ring check wanted one tap polygon around every device of the cell, so a clean rx_channel would print ``ring open`` and ``broken_ring`` had no passing baseline. A cell whose groups sit in subcells passed with nothing judged.
      - medium
      - Units are drawn with ``guard 0``, and each GuardRing is named and judged alone. The check flattens the cell first and fails when an expected group or ring is missing or nothing is judged.
-     - The layout check's tests and the ``broken_ring`` fault. Not built yet, ``todo:check:layout`` and ``todo:fault:broken_ring``. The units of mirror_1x4 are already drawn with ``guard 0`` (``lay/mirror_1x4.tcl``).
+     - The layout check ``python -m reversebiascells check`` with ``tests/test_check.py`` (a centroid offset of one grid step, unequal offsets in both orders, a dummy missing at either end, a ring cut on one layer at a time, missing or unreadable layouts, a cell with nothing to judge), run on mirror_1x4 by ``make check-layout``, and the faults ``broken_ring`` and ``swapped_centroid`` in signoff. The units of mirror_1x4 are drawn with ``guard 0`` and its ring is the subcell ``mirror_1x4_ring``.
    * - R9
      - Every fault patch edits Python, but the copy that signoff plants it in holds the clean build, so the faulty views would never reach a check.
      - medium
      - Every ``[[fault]]`` entry has ``build = "make views layout"``.
-     - The faults check in signoff. No fault is planted yet, the six ``todo:fault:`` rows.
+     - The faults check in signoff, where ``broken_ring``, ``swapped_centroid`` and ``swapped_centroid_gradient`` are caught after ``make views layout`` in the copy. The three faults of the gain and the offset sink are not planted yet, ``todo:fault:drop_output_finger``, ``todo:fault:open_dac_drain`` and ``todo:fault:open_dac_drain_lvs``.
    * - R10
      - A matching budget of 0.6 % per unit left no margin, because a 3σ estimated from 40 samples carries about 11 % error.
      - medium
@@ -104,4 +104,4 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - The ring check as planned merges tap diffusion, implant and met1 into one polygon, so it passes a ring whose tap diffusion is open under continuous met1.
      - medium
      - Each named ring is one polygon with one hole on each of tap diffusion within psdm, li1 and met1 taken separately, and the hole holds every device of the arrays it was drawn around. The check's tests include a ring cut in one layer only, once for each layer, and ``broken_ring`` cuts the tap diffusion and its contacts alone.
-     - A KLayout probe in ``studies/`` shows the drawn ring of mirror_1x4 closed on each layer, and that the merged reading passes a cut in any one layer. The check is not built yet, ``todo:check:layout`` and ``todo:fault:broken_ring``.
+     - The ring check judges tap diffusion within psdm, li1 and met1 one at a time, and ``tests/test_check.py`` cuts each layer alone by one grid step. The fault ``broken_ring`` cuts the tap diffusion and its contacts over 1 µm under whole li1 and met1.

@@ -1,0 +1,188 @@
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from .extracted import ExtractionError, devices, extract
+from .geometry import GRID_NM
+from .kit import KitError
+from .tools import ToolError
+
+# layers of Magic's sky130 GDS output for a ptap ring (psd, li, m1), as KLayout lists them in mirror_1x4.gds
+TAP = (65, 44)
+PSDM = (94, 20)
+LI1 = (67, 20)
+MET1 = (68, 20)
+
+
+def check_cell(obj, cell, root="."):
+    """Judge the drawn layout of one cell: group centroids, row-end dummies and guard rings.
+
+    Returns one message per failure, each naming the cell; an empty list is a pass."""
+    root = Path(root)
+    gds = root / "build" / "gds" / f"{cell}.gds"
+    folder = root / "build" / "check" / cell
+
+    groups, failures = expected_groups(obj, cell)
+    matched = sorted(group for group in set(groups.values()) if group != "D")
+    if not matched:
+        failures.append(f"nothing to judge: {cell} (the object has no matched group)")
+
+    try:
+        layout = read_gds(cell, gds)
+        found = devices(extract(cell, gds, folder))
+    except (ExtractionError, KitError, ToolError, OSError) as error:
+        return failures + [f"layout unreadable: {cell} ({first_line(error).removeprefix(f'{cell}: ')})"]
+
+    array = [device for device in found if signature(device) in groups]
+    if not array:
+        failures.append(f"nothing to judge: {cell} (no device of its groups in the layout)")
+    failures += symmetry(cell, array, groups, matched)
+    failures += dummies(cell, array, obj)
+    for ring in obj.geometry.rings:
+        failures += ring_failures(cell, layout, ring.name, array)
+    return failures
+
+
+def expected_groups(obj, cell):
+    """The groups' net signatures from the object: (gate, {diffusions}) to group."""
+    groups = {}
+    failures = []
+    for placed in obj.geometry.units:
+        if placed.unit.kind != "mos":
+            failures.append(f"cannot judge: {cell} {placed.group} (unit {placed.name} is not a MOS device)")
+            continue
+        key = (placed.gate, frozenset((placed.drain, placed.source)))
+        if groups.setdefault(key, placed.group) != placed.group:
+            failures.append(f"cannot judge: {cell} {groups[key]} {placed.group} (the groups share their nets)")
+    return groups, failures
+
+
+def signature(device):
+    return device.gate, frozenset(device.diffusions)
+
+
+def first_line(error):
+    lines = [line for line in str(error).splitlines() if line.strip()]
+    return lines[0] if lines else type(error).__name__
+
+
+def counted(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def read_gds(cell, gds):
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise ExtractionError(f"no layout at {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ExtractionError(f"KLayout cannot read {gds}: {error}") from None
+    if layout.cell(cell) is None:
+        raise ExtractionError(f"{gds} holds no cell {cell}")
+    return layout
+
+
+def centroid(found):
+    weight = sum(Fraction(device.w_nm) for device in found)
+    x = sum(Fraction(device.w_nm) * Fraction(device.x_nm) for device in found) / weight
+    y = sum(Fraction(device.w_nm) * Fraction(device.y_nm) for device in found) / weight
+    return x, y
+
+
+def symmetry(cell, array, groups, matched):
+    failures = []
+    if not array:
+        return [f"group missing: {cell} {group}" for group in matched]
+    centre_x, centre_y = centroid(array)
+    for group in matched:
+        members = [device for device in array if groups[signature(device)] == group]
+        if not members:
+            failures.append(f"group missing: {cell} {group}")
+            continue
+        x, y = centroid(members)
+        dx, dy = x - centre_x, y - centre_y
+        if abs(dx) >= GRID_NM or abs(dy) >= GRID_NM:
+            failures.append(f"not centroid-symmetric: {cell} {group} "
+                            f"({float(dx):+.2f} nm in x, {float(dy):+.2f} nm in y from the array centre)")
+    return failures
+
+
+def rows(array):
+    """Devices in rows from the bottom, each row from the left; a row holds the gates whose spans in y overlap."""
+    found = []
+    for device in sorted(array, key=lambda device: device.y_nm - device.w_nm / 2):
+        low, high = device.y_nm - device.w_nm / 2, device.y_nm + device.w_nm / 2
+        if found and low < found[-1][1]:
+            found[-1][1] = max(found[-1][1], high)
+            found[-1][2].append(device)
+        else:
+            found.append([low, high, [device]])
+    return [sorted(members, key=lambda device: device.x_nm) for _, _, members in found]
+
+
+def dummies(cell, array, obj):
+    rail = obj.rail
+    dummy_units = [placed for placed in obj.geometry.units if placed.is_dummy]
+    requested = getattr(obj, "dummies", 0)
+    if not dummy_units or not requested:
+        return []
+
+    # a unit of nf fingers extracts as nf devices
+    need = requested * max(placed.unit.nf for placed in dummy_units)
+
+    def on_rail(device):
+        return device.gate == rail and device.body == rail and all(net == rail for net in device.diffusions)
+
+    failures = []
+    for number, row in enumerate(rows(array), 1):
+        for side, end in (("left", row[:need]), ("right", row[::-1][:need])):
+            held = 0
+            for device in end:
+                if not on_rail(device):
+                    break
+                held += 1
+            if held < need:
+                failures.append(f"dummy missing: {cell} row {number} ({side} end holds {held} of {need} "
+                                f"dummy devices on {rail})")
+    return failures
+
+
+def ring_failures(cell, layout, name, array):
+    """One named ring, read alone from its own subcell, judged on each layer."""
+    ring_cell = layout.cell(f"{cell}_{name}")
+    top = layout.cell(cell)
+    if ring_cell is None:
+        return [f"ring missing: {cell} {name} (no cell {cell}_{name} in the GDS)"]
+    if ring_cell.cell_index() not in top.called_cells():
+        return [f"ring missing: {cell} {name} ({cell}_{name} is not placed in {cell})"]
+
+    def shapes(layer):
+        found = top.begin_shapes_rec(layout.layer(*layer))
+        found.unselect_all_cells()
+        found.select_cells([ring_cell.cell_index(), *ring_cell.called_cells()])
+        return db.Region(found)
+
+    readings = {
+        "tap": shapes(TAP) & shapes(PSDM),
+        "li1": shapes(LI1),
+        "met1": shapes(MET1),
+    }
+    failures = []
+    for layer, region in readings.items():
+        polygons = list(region.merged().each())
+        holes = [polygon.holes() for polygon in polygons]
+        if holes != [1]:
+            failures.append(f"ring open: {cell} {name} on {layer} ({counted(len(polygons), 'polygon')} "
+                            f"with {counted(sum(holes), 'hole')}, not one with one hole)")
+            continue
+        hole = db.Polygon(list(polygons[0].each_point_hole(0))).to_dtype(layout.dbu)
+        outside = sorted((device for device in array
+                          if not hole.inside(db.DPoint(device.x_nm / 1000, device.y_nm / 1000))),
+                         key=lambda device: (device.y_nm, device.x_nm))
+        if outside:
+            failures.append(f"ring open: {cell} {name} on {layer} "
+                            f"({len(outside)} devices outside its hole, the bottom-left one at "
+                            f"{outside[0].x_nm:.0f}, {outside[0].y_nm:.0f} nm)")
+    return failures

@@ -1,0 +1,80 @@
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+from reversebiascells.cells import mirror_1x4
+from reversebiascells.geometry import GRID_NM
+from reversebiascells.tools import magic
+
+COMMAND = "tests/cases/check_layouts.py"
+
+# the two layers painted back over a ring cut, so that only the named one stays open
+KEPT = {"tap": ("li", "m1"), "li1": ("psd", "m1"), "met1": ("psd", "li")}
+
+# unit moves in nm, (x, y) by unit name; mirror_1x4 reads XD1 XB1 XB2 XA1 XB3 XB4 XD2 with equal widths
+MOVES = {
+    "centred": {},
+    "a_at_limit": {"XA1": (5, 0), "XB2": (-5, 0)},
+    "a_at_limit_y": {"XA1": (0, 5), "XB2": (0, -5)},
+    "b_at_limit": {"XB1": (5, 0), "XB2": (5, 0), "XB3": (5, 0), "XB4": (5, 0), "XD1": (-10, 0), "XD2": (-10, 0)},
+    "a_under_limit": {"XA1": (5, 0)},
+    "a_worse": {"XA1": (10, 0), "XB1": (5, 0), "XB2": (5, 0), "XB3": (5, 0), "XB4": (5, 0),
+                "XD1": (-15, 0), "XD2": (-15, 0)},
+    "b_worse": {"XA1": (5, 0), "XB1": (10, 0), "XB2": (10, 0), "XB3": (10, 0), "XB4": (10, 0),
+                "XD1": (-20, 0), "XD2": (-25, 0)},
+}
+REMOVED = {"no_left_dummy": "XD1", "no_right_dummy": "XD2"}
+CUTS = {"cut_tap": "tap", "cut_li1": "li1", "cut_met1": "met1"}
+
+# the ring placed whole but beside the units instead of around them, offset in nm
+RING_ASIDE = {"ring_aside": (0, 20000)}
+CASES = sorted([*MOVES, *REMOVED, *CUTS, *RING_ASIDE])
+
+
+def case(cell):
+    """The mirror_1x4 object with one case's edit applied to its units."""
+    obj = mirror_1x4()
+    moves = MOVES.get(cell, {})
+    units = []
+    for placed in obj.geometry.units:
+        if placed.name == REMOVED.get(cell):
+            continue
+        dx, dy = moves.get(placed.name, (0, 0))
+        units.append(replace(placed, x_nm=placed.x_nm + dx, y_nm=placed.y_nm + dy))
+    obj.geometry.units = units
+    return obj
+
+
+def ring_cut(obj, cell, layer):
+    """Magic commands that open the ring on one layer over one grid step at the middle of its top side."""
+    ring = obj.geometry.rings[0]
+    middle = (ring.inner_nm[0] + ring.inner_nm[2]) // 2 // GRID_NM
+    top = ring.inner_nm[3] // GRID_NM
+    lines = [f"load {cell}_{ring.name} -silent",
+             f"box values {middle} {top} {middle + 1} {top + ring.band_nm // GRID_NM}",
+             "erase psd,psc,li,mcon,m1"]
+    lines += [f"paint {kept}" for kept in KEPT[layer]]
+    return lines
+
+
+def draw(cell, root):
+    """Write one case through the project's Magic writer and run Magic; the GDS lands in root/build/gds."""
+    obj = case(cell)
+    folder = Path(root) / "build" / "mag" / cell
+    script = obj.write_magic(folder / f"{cell}.tcl", COMMAND)
+    text = script.read_text()
+    if cell in CUTS:
+        marker = f"load {cell} -silent"
+        cut = "\n".join(ring_cut(obj, cell, CUTS[cell]))
+        text = text.replace(marker, f"{cut}\n\n{marker}", 1)
+    if cell in RING_ASIDE:
+        x, y = (value // GRID_NM for value in RING_ASIDE[cell])
+        ring = obj.geometry.rings[0].name
+        text = text.replace(f"getcell {cell}_{ring} child 0 0 parent 0 0",
+                            f"getcell {cell}_{ring} child 0 0 parent {x} {y}", 1)
+    script.write_text(text)
+    magic(script, folder)
+    gds = Path(root) / "build" / "gds" / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    shutil.move(folder / f"{cell}.gds", gds)
+    return gds

@@ -1,0 +1,173 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from reversebiascells import GuardRing, Mirror
+from reversebiascells import check as layout_check
+from reversebiascells.cells import mirror_1x4
+from reversebiascells.check import check_cell
+from reversebiascells.extracted import Device
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+import check_layouts  # noqa: E402
+
+# each case takes two Magic runs of about a second, one to draw and one to extract
+WORKERS = 4
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Every case drawn and checked once against the clean mirror_1x4 object."""
+    root = tmp_path_factory.mktemp("check")
+
+    def run(cell):
+        check_layouts.draw(cell, root)
+        return cell, check_cell(mirror_1x4(), cell, root)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return root, dict(pool.map(run, check_layouts.CASES))
+
+
+@pytest.fixture(scope="module")
+def root(drawn):
+    return drawn[0]
+
+
+@pytest.fixture(scope="module")
+def found(drawn):
+    return drawn[1]
+
+
+def starting(messages, words):
+    return [message for message in messages if message.startswith(words)]
+
+
+def test_every_failure_names_the_cell(found):
+    for cell, messages in found.items():
+        for message in messages:
+            assert f": {cell}" in message, message
+
+
+def test_centred_mirror_passes(found):
+    assert found["centred"] == []
+
+
+def test_offset_under_one_grid_step_passes(found):
+    # A alone moved 5 nm drags the centre 5/7 nm along, so A lies 30/7 nm from it
+    assert found["a_under_limit"] == []
+
+
+@pytest.mark.parametrize("cell, x, y", [("a_at_limit", "+5.00", "+0.00"), ("a_at_limit_y", "+0.00", "+5.00")])
+def test_offset_of_one_grid_step_fails(found, cell, x, y):
+    assert found[cell] == [f"not centroid-symmetric: {cell} A ({x} nm in x, {y} nm in y from the array centre)"]
+
+
+def test_group_b_at_limit_fails_alone(found):
+    assert found["b_at_limit"] == [
+        "not centroid-symmetric: b_at_limit B (+5.00 nm in x, +0.00 nm in y from the array centre)"]
+
+
+@pytest.mark.parametrize("cell, a, b", [("a_worse", "+10.00", "+5.00"), ("b_worse", "+5.00", "+10.00")])
+def test_both_offset_groups_are_reported_in_either_order(found, cell, a, b):
+    assert found[cell] == [
+        f"not centroid-symmetric: {cell} A ({a} nm in x, +0.00 nm in y from the array centre)",
+        f"not centroid-symmetric: {cell} B ({b} nm in x, +0.00 nm in y from the array centre)",
+    ]
+
+
+@pytest.mark.parametrize("cell, side", [("no_left_dummy", "left"), ("no_right_dummy", "right")])
+def test_missing_dummy_fails_on_its_row_and_end(found, cell, side):
+    assert starting(found[cell], "dummy missing") == [
+        f"dummy missing: {cell} row 1 ({side} end holds 0 of 1 dummy devices on VSS)"]
+
+
+@pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
+def test_ring_cut_in_one_layer_fails_on_that_layer(found, layer):
+    cell = f"cut_{layer}"
+    assert found[cell] == [f"ring open: {cell} ring on {layer} (1 polygon with 0 holes, not one with one hole)"]
+
+
+def test_ring_beside_the_units_fails_on_every_layer(found):
+    outside = "7 devices outside its hole, the bottom-left one at -4740, 0 nm"
+    assert starting(found["ring_aside"], "ring open") == [
+        f"ring open: ring_aside ring on {layer} ({outside})" for layer in ("tap", "li1", "met1")]
+
+
+def test_rows_are_numbered_from_the_bottom():
+    def device(x, y, dummy):
+        gate, drain = ("VSS", "VSS") if dummy else ("IN", "OUT")
+        return Device("nfet", x, y, 2000, 500, gate, (drain, "VSS"), "VSS")
+
+    lower = [device(x, 0, dummy) for x, dummy in ((0, True), (1580, False), (3160, True))]
+    upper = [device(x, 8000, dummy) for x, dummy in ((0, False), (1580, False), (3160, True))]
+    assert layout_check.dummies("rows", upper + lower, mirror_1x4()) == [
+        "dummy missing: rows row 2 (left end holds 0 of 1 dummy devices on VSS)"]
+
+
+def test_expected_ring_or_groups_not_found_fail(root):
+    obj = mirror_1x4()
+    GuardRing(around=[obj], name="outer")
+    assert check_cell(obj, "centred", root) == ["ring missing: centred outer (no cell centred_outer in the GDS)"]
+
+    # a mirror under cascodes has its groups on DA and DB, which the clean mirror does not have
+    obj = Mirror("nfet_01v8_lvt", w=2.0, l=0.5, ratio="1:4", dummies=1, diode=False)
+    assert check_cell(obj, "centred", root) == ["group missing: centred A", "group missing: centred B"]
+
+
+def test_object_without_matched_group_fails(root):
+    obj = mirror_1x4()
+    obj.geometry.units = [placed for placed in obj.geometry.units if placed.is_dummy]
+    assert "nothing to judge: centred (the object has no matched group)" in check_cell(obj, "centred", root)
+
+
+def test_missing_gds_fails(tmp_path):
+    found = check_cell(mirror_1x4(), "ghost", tmp_path)
+    assert len(found) == 1 and found[0].startswith("layout unreadable: ghost (no layout at ")
+
+
+def test_empty_gds_fails(tmp_path):
+    folder = tmp_path / "build" / "gds"
+    folder.mkdir(parents=True)
+    (folder / "blank.gds").write_bytes(b"")
+    found = check_cell(mirror_1x4(), "blank", tmp_path)
+    assert len(found) == 1 and found[0].startswith("layout unreadable: blank (no layout at ")
+
+    # a readable library whose top cell holds nothing, then the same library under another name
+    layout = db.Layout()
+    layout.create_cell("hollow")
+    layout.write(str(folder / "hollow.gds"))
+    assert check_cell(mirror_1x4(), "hollow", tmp_path) == [
+        "layout unreadable: hollow (Magic wrote no hollow_flat.ext)"]
+    layout.write(str(folder / "renamed.gds"))
+    assert check_cell(mirror_1x4(), "renamed", tmp_path) == [
+        f"layout unreadable: renamed ({folder / 'renamed.gds'} holds no cell renamed)"]
+
+
+@pytest.mark.parametrize("text", [b"\xff\xfe\x00 not text", b"scale 1000 1 500000\ndevice msubckt nfet 0 0\n"],
+                         ids=["binary", "short device line"])
+def test_unreadable_ext_fails(root, monkeypatch, tmp_path, text):
+    def unreadable(cell, gds, folder, pdk_root=None):
+        ext = tmp_path / f"{cell}_flat.ext"
+        ext.write_bytes(text)
+        return ext
+
+    monkeypatch.setattr(layout_check, "extract", unreadable)
+    found = check_cell(mirror_1x4(), "centred", root)
+    assert len(found) == 1 and found[0].startswith("layout unreadable: centred (")
+
+
+def test_magic_missing_or_failing_fails(root, monkeypatch, tmp_path):
+    obj = mirror_1x4()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert check_cell(obj, "centred", root) == ["layout unreadable: centred (magic is not on PATH)"]
+
+    # a stand-in for Magic that stops with a parse error
+    stand_in = tmp_path / "magic"
+    stand_in.write_text("#!/bin/sh\necho 'Error parsing GDS file'\nexit 1\n")
+    stand_in.chmod(0o755)
+    found = check_cell(obj, "centred", root)
+    assert len(found) == 1 and found[0].startswith("layout unreadable: centred (magic failed on ")

@@ -45,6 +45,12 @@ Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centr
 
 `python -m channel views` writes its schematic, symbol and netlist, and `make views` writes those of every cell.
 
+## Layout check and gradient study
+
+Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. It fails when a matched group's centroid lies 5 nm or more from the array centre, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
+
+`python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
+
 ## Setting up a new machine
 
 The project needs Magic, netgen, ngspice, xschem, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The first command installs the library and builds the cells. The second runs the tests and the sign-off.
@@ -61,9 +67,10 @@ make test
 | `views` | writes `lay/`, `sch/` and `netlist/` from the Python sources of the library cells and the channel |
 | `layout` | runs Magic in batch on `lay/*.tcl` and writes `build/mag/` and `build/gds/` |
 | `schematics` | writes the LVS schematic of each cell with xschem into `build/xschem/` |
+| `check-layout` | the layout check on every drawn cell |
 | `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check |
 | `signoff` | `signoff run signoff/channel.toml` |
-| `test` | builds fresh views, layouts and schematics, runs pytest, then the whole sign-off, and prints `signoff/pending` |
+| `test` | builds fresh views, layouts and schematics, runs pytest and the layout check, then the whole sign-off, and prints `signoff/pending` |
 
 ## Sign-off
 

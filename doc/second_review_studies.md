@@ -1,6 +1,6 @@
 # Second review studies
 
-A second review of the plan (issue 6) raised four cases, S1 to S4 in `doc/design_review.rst`. Cases S1 and S2 concern single devices and were simulated here, each on the smallest circuit that shows it. Cases S3 and S4 concern benches and a check that are not written yet, so they are answered with the rule that each must follow. For S4 a short geometry probe of the drawn ring was run as well.
+A second review of the plan (issue 6) raised four cases, S1 to S4 in `doc/design_review.rst`. Cases S1 and S2 concern single devices and were simulated here, each on the smallest circuit that shows it. Cases S3 and S4 concern benches and a check that were not written when these studies ran, so they were answered with the rule that each must follow. For S4 a short geometry probe of the drawn ring was run as well.
 
 | Study | Files | Command | Runs |
 |---|---|---|---|
@@ -86,4 +86,4 @@ The merged reading passes a ring cut in any single layer, so the review's case s
 
 ## Not run
 
-The dac bench with mismatch, the headroom bench and the ring check do not exist yet, so none of the rules above was run as a check. The sink unit was simulated only at tt and 20 °C. The booster figures are single devices with ideal current sources, without the PMOS load, the tail source device or the loop around them. In the ss run the kit's model check warned that Eta0 of nfet_01v8_lvt is negative, and the run went on to its operating point.
+The dac bench with mismatch samples does not exist yet, so the rule of S1 has not run as a check. The headroom bench (S2 and S3) and the ring check (S4) were written afterwards, and `doc/design_review.rst` names the rows and tests that now cover them. The sink unit was simulated only at tt and 20 °C. The booster figures are single devices with ideal current sources, without the PMOS load, the tail source device or the loop around them. In the ss run the kit's model check warned that Eta0 of nfet_01v8_lvt is negative, and the run went on to its operating point.
