@@ -27,24 +27,3 @@ def magic(script, folder, pdk_root=None):
         raise ToolError(f"magic failed on {script}:\n{log[-2000:]}")
     return log
 
-
-def extract_flat(cell, folder, pdk_root=None):
-    """Flatten a built cell, extract it and write a SPICE netlist of its devices."""
-    folder = Path(folder)
-    script = folder / f"extract_{cell}.tcl"
-    script.write_text("\n".join([
-        f"load {cell}",
-        f"flatten {cell}_flat",
-        f"load {cell}_flat",
-        "select top cell",
-        "extract all",
-        "ext2spice lvs",
-        f"ext2spice -o {cell}_flat.spice",
-        "quit -noprompt",
-        "",
-    ]))
-    magic(script, folder, pdk_root)
-    netlist = folder / f"{cell}_flat.spice"
-    if not netlist.is_file():
-        raise ToolError(f"extraction of {cell} wrote no netlist")
-    return netlist
