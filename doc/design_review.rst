@@ -69,7 +69,7 @@ Findings of the design review
      - With the raised currents, power reaches 3.3 mW at Ipheff = +150 µA and 1.32 V, and noise is 90 to 105 nA once the sinks keep a 0.2 V saturation voltage.
      - low (stretch)
      - None in the first release. Both stay stretch rows, printed with their values, because the power goal needs a class-AB output or adaptive bias.
-     - The noise and power stretch rows. Not built yet, ``todo:cell:rx_channel``.
+     - The noise and power stretch rows. Their benches are not written yet; stretch rows gate nothing, so signoff notes them as not measured and no pending row lists them.
 
 Cases of the second review
 --------------------------
