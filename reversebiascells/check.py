@@ -1,4 +1,5 @@
 from fractions import Fraction
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
@@ -92,20 +93,25 @@ def centroid(found):
 
 
 def symmetry(cell, array, groups, matched):
-    failures = []
+    """Every two matched groups, each at its width-weighted centroid, less than one grid step apart in x and in y.
+
+    A centre of all devices would move with any moved unit and let two groups sit almost two steps apart."""
     if not array:
         return [f"group missing: {cell} {group}" for group in matched]
-    centre_x, centre_y = centroid(array)
+    failures = []
+    centroids = {}
     for group in matched:
         members = [device for device in array if groups[signature(device)] == group]
-        if not members:
+        if members:
+            centroids[group] = centroid(members)
+        else:
             failures.append(f"group missing: {cell} {group}")
-            continue
-        x, y = centroid(members)
-        dx, dy = x - centre_x, y - centre_y
+    for first, second in combinations(sorted(centroids), 2):
+        dx = centroids[second][0] - centroids[first][0]
+        dy = centroids[second][1] - centroids[first][1]
         if abs(dx) >= GRID_NM or abs(dy) >= GRID_NM:
-            failures.append(f"not centroid-symmetric: {cell} {group} "
-                            f"({float(dx):+.2f} nm in x, {float(dy):+.2f} nm in y from the array centre)")
+            failures.append(f"not centroid-symmetric: {cell} {first} {second} (centroid of {second} "
+                            f"{float(dx):+.2f} nm in x, {float(dy):+.2f} nm in y from {first})")
     return failures
 
 

@@ -56,27 +56,51 @@ def test_centred_mirror_passes(found):
     assert found["centred"] == []
 
 
-def test_offset_under_one_grid_step_passes(found):
-    # A alone moved 5 nm drags the centre 5/7 nm along, so A lies 30/7 nm from it
-    assert found["a_under_limit"] == []
+def test_centroids_under_one_grid_step_apart_pass(found):
+    # XB2 moved 15 nm puts the B centroid 3.75 nm from A's
+    assert found["b_under_limit"] == []
 
 
-@pytest.mark.parametrize("cell, x, y", [("a_at_limit", "+5.00", "+0.00"), ("a_at_limit_y", "+0.00", "+5.00")])
-def test_offset_of_one_grid_step_fails(found, cell, x, y):
-    assert found[cell] == [f"not centroid-symmetric: {cell} A ({x} nm in x, {y} nm in y from the array centre)"]
+@pytest.mark.parametrize("cell, x, y", [("b_at_limit", "+5.00", "+0.00"), ("b_at_limit_y", "+0.00", "+5.00")])
+def test_centroids_one_grid_step_apart_fail(found, cell, x, y):
+    # the moved unit drags the centre of all devices 20/7 nm along, so each group lies under 5 nm from it
+    assert found[cell] == [f"not centroid-symmetric: {cell} A B (centroid of B {x} nm in x, {y} nm in y from A)"]
 
 
-def test_group_b_at_limit_fails_alone(found):
-    assert found["b_at_limit"] == [
-        "not centroid-symmetric: b_at_limit B (+5.00 nm in x, +0.00 nm in y from the array centre)"]
+@pytest.mark.parametrize("cell, x", [("a_further", "-5.00"), ("b_further", "+5.00")])
+def test_unequal_group_offsets_fail_in_either_order(found, cell, x):
+    assert found[cell] == [f"not centroid-symmetric: {cell} A B (centroid of B {x} nm in x, +0.00 nm in y from A)"]
 
 
-@pytest.mark.parametrize("cell, a, b", [("a_worse", "+10.00", "+5.00"), ("b_worse", "+5.00", "+10.00")])
-def test_both_offset_groups_are_reported_in_either_order(found, cell, a, b):
-    assert found[cell] == [
-        f"not centroid-symmetric: {cell} A ({a} nm in x, +0.00 nm in y from the array centre)",
-        f"not centroid-symmetric: {cell} B ({b} nm in x, +0.00 nm in y from the array centre)",
-    ]
+def placed_device(group, x, y=0, width=2000):
+    nets = {"A": ("IN", "IN"), "B": ("OUT", "IN"), "C": ("MID", "IN")}
+    drain, gate = nets[group]
+    return Device("nfet", x, y, width, 500, gate, (drain, "VSS"), "VSS")
+
+
+GROUPS = {("IN", frozenset(("IN", "VSS"))): "A", ("IN", frozenset(("OUT", "VSS"))): "B",
+          ("IN", frozenset(("MID", "VSS"))): "C"}
+
+
+def test_every_pair_of_three_groups_is_judged():
+    # A at 0, B at +4, C at -4: A and B, A and C pass, B and C lie 8 nm apart
+    array = [placed_device("A", 0), placed_device("B", 4), placed_device("C", -4)]
+    assert layout_check.symmetry("three", array, GROUPS, ["A", "B", "C"]) == [
+        "not centroid-symmetric: three B C (centroid of C -8.00 nm in x, +0.00 nm in y from B)"]
+
+
+def test_centroids_are_weighted_by_width():
+    # B's wide unit at +1 and narrow unit at +10 give (3 * 1 + 1 * 10) / 4 = 3.25 nm; unweighted it would be 5.5
+    array = [placed_device("A", 0), placed_device("B", 1, width=3000), placed_device("B", 10, width=1000)]
+    assert layout_check.symmetry("weighted", array, GROUPS, ["A", "B"]) == []
+    array[2] = placed_device("B", 17, width=1000)
+    assert layout_check.symmetry("weighted", array, GROUPS, ["A", "B"]) == [
+        "not centroid-symmetric: weighted A B (centroid of B +5.00 nm in x, +0.00 nm in y from A)"]
+
+
+def test_group_without_devices_is_missing():
+    array = [placed_device("A", 0), placed_device("B", 0)]
+    assert layout_check.symmetry("partial", array, GROUPS, ["A", "B", "C"]) == ["group missing: partial C"]
 
 
 @pytest.mark.parametrize("cell, side", [("no_left_dummy", "left"), ("no_right_dummy", "right")])

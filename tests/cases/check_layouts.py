@@ -11,17 +11,15 @@ COMMAND = "tests/cases/check_layouts.py"
 # the two layers painted back over a ring cut, so that only the named one stays open
 KEPT = {"tap": ("li", "m1"), "li1": ("psd", "m1"), "met1": ("psd", "li")}
 
-# unit moves in nm, (x, y) by unit name; mirror_1x4 reads XD1 XB1 XB2 XA1 XB3 XB4 XD2 with equal widths
+# unit moves in nm, (x, y) by unit name; mirror_1x4 reads XD1 XB1 XB2 XA1 XB3 XB4 XD2 with equal widths,
+# so a B unit moved by d moves the B centroid by d / 4
 MOVES = {
     "centred": {},
-    "a_at_limit": {"XA1": (5, 0), "XB2": (-5, 0)},
-    "a_at_limit_y": {"XA1": (0, 5), "XB2": (0, -5)},
-    "b_at_limit": {"XB1": (5, 0), "XB2": (5, 0), "XB3": (5, 0), "XB4": (5, 0), "XD1": (-10, 0), "XD2": (-10, 0)},
-    "a_under_limit": {"XA1": (5, 0)},
-    "a_worse": {"XA1": (10, 0), "XB1": (5, 0), "XB2": (5, 0), "XB3": (5, 0), "XB4": (5, 0),
-                "XD1": (-15, 0), "XD2": (-15, 0)},
-    "b_worse": {"XA1": (5, 0), "XB1": (10, 0), "XB2": (10, 0), "XB3": (10, 0), "XB4": (10, 0),
-                "XD1": (-20, 0), "XD2": (-25, 0)},
+    "b_under_limit": {"XB2": (15, 0)},
+    "b_at_limit": {"XB2": (20, 0)},
+    "b_at_limit_y": {"XB2": (0, 20)},
+    "a_further": {"XA1": (10, 0), "XB2": (20, 0)},
+    "b_further": {"XA1": (5, 0), "XB2": (40, 0)},
 }
 REMOVED = {"no_left_dummy": "XD1", "no_right_dummy": "XD2"}
 CUTS = {"cut_tap": "tap", "cut_li1": "li1", "cut_met1": "met1"}

@@ -47,7 +47,7 @@ Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centr
 
 ## Layout check and gradient study
 
-Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. It fails when a matched group's centroid lies 5 nm or more from the array centre, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
+Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. It fails when the width-weighted centroids of any two matched groups lie 5 nm or more apart in x or in y, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
 
 `python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
 
