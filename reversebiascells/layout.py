@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from .geometry import GRID_NM
+
 CONTACT = 170
 VIA = 260
 VIA_PAD = 320
@@ -62,6 +64,11 @@ def unit_shape(unit):
 
 def is_drain_stripe(index, nf):
     return (index + nf) % 2 == 1
+
+
+def grid_middle(low, high):
+    """The grid point at or below the middle of low and high."""
+    return (low + high) // (2 * GRID_NM) * GRID_NM
 
 
 def row_pitch(unit):
@@ -166,7 +173,7 @@ def route_row(geometry, rail):
         low = bus_low[net]
         height = 2 * GATE_PAD_HALF if net == gate_net else BUS
         drawing.add("m1", left - VIA // 2, low, right + VIA // 2, low + height)
-        drawing.labels.append((net, (left + right) // 2, low + height // 2, "m1"))
+        drawing.labels.append((net, grid_middle(left, right), grid_middle(low, low + height), "m1"))
 
     left = min(placed.x_nm - shapes[placed.name].half_x for placed in units)
     right = max(placed.x_nm + shapes[placed.name].half_x for placed in units)

@@ -61,7 +61,7 @@ def tcl(obj, cell, command):
     lines.append("")
 
     lines.append("# ports")
-    labels = list(drawing.labels) + [(rail, 0, (rail_bottom + rail_top) // 2, "m1")]
+    labels = list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
     directions = {port.name: port.direction for port in geometry.ports}
     for index, (net, x, y, layer) in enumerate(sorted(labels, key=lambda item: obj.port_order.index(item[0])), 1):
         lines.append(f"box values {_i(x) - 10} {_i(y) - 10} {_i(x) + 10} {_i(y) + 10}")
