@@ -118,6 +118,11 @@ def unit(device_name, w, l, nf=1, pdk_root=None):
         raise ValueError(f"l={l} um is under the kit minimum {device.lmin} um for {device_name}")
     if to_nm(w) != round(w * 1000, 6) or to_nm(l) != round(l * 1000, 6):
         raise ValueError(f"w={w} um and l={l} um must lie on the {GRID_NM} nm grid")
+
+    # a unit is drawn about its centre, so half of each size must lie on the grid too
+    if to_nm(w) % (2 * GRID_NM) or to_nm(l) % (2 * GRID_NM):
+        raise ValueError(f"w={w} um and l={l} um must be whole multiples of {2 * GRID_NM} nm, "
+                         f"so that the unit's centre and edges lie on the {GRID_NM} nm grid")
     return Unit(device, float(w), float(l), int(nf))
 
 

@@ -74,6 +74,17 @@ def test_size_under_kit_minimum(w, l, message):
         Mirror("nfet_01v8_lvt", w=w, l=l, ratio="1:4")
 
 
+@pytest.mark.parametrize("w, l", [(2.005, 0.5), (2.0, 0.505)])
+def test_size_of_an_odd_grid_count_fails_before_writing(tmp_path, w, l):
+    with pytest.raises(ValueError, match="whole multiples of 10 nm"):
+        Mirror("nfet_01v8_lvt", w=w, l=l, ratio="1:4").write_magic(tmp_path / "lay" / "odd.tcl")
+    assert not any(tmp_path.iterdir())
+
+
+def test_size_of_an_even_grid_count_writes(tmp_path):
+    Mirror("nfet_01v8_lvt", w=2.01, l=0.51, ratio="1:4").write_magic(tmp_path / "even.tcl")
+
+
 def test_sizes_at_kit_minimum_pass():
     Mirror("nfet_01v8_lvt", w=0.42, l=0.15, ratio="1:4")
 
