@@ -8,11 +8,14 @@ from .geometry import GRID_NM
 from .kit import KitError
 from .tools import ToolError
 
-# layers of Magic's sky130 GDS output for a ptap ring (psd, li, m1), as KLayout lists them in mirror_1x4.gds
+# layers of Magic's sky130 GDS output for a ptap ring (psd, li, m1), as KLayout lists them in mirror_1x4.gds,
+# and the n-type implant of an ntap ring (nsd), as KLayout lists it in the GDS of a pfet_01v8_lvt 1:4 Mirror ringed so
 TAP = (65, 44)
 PSDM = (94, 20)
+NSDM = (93, 44)
 LI1 = (67, 20)
 MET1 = (68, 20)
+IMPLANTS = {"ptap": PSDM, "ntap": NSDM}
 
 
 def check_cell(obj, cell, root="."):
@@ -40,7 +43,7 @@ def check_cell(obj, cell, root="."):
     failures += symmetry(cell, array, groups, matched)
     failures += dummies(cell, array, obj)
     for ring in obj.geometry.rings:
-        failures += ring_failures(cell, layout, ring.name, array)
+        failures += ring_failures(cell, layout, ring, array)
     return failures
 
 
@@ -149,8 +152,11 @@ def dummies(cell, array, obj):
     return failures
 
 
-def ring_failures(cell, layout, name, array):
+def ring_failures(cell, layout, ring, array):
     """One named ring, read alone from its own subcell, judged on each layer."""
+    name = ring.name
+    if ring.tap not in IMPLANTS:
+        return [f"cannot judge: {cell} {name} (tap {ring.tap!r} is not one of {', '.join(IMPLANTS)})"]
     ring_cell = layout.cell(f"{cell}_{name}")
     top = layout.cell(cell)
     if ring_cell is None:
@@ -165,7 +171,7 @@ def ring_failures(cell, layout, name, array):
         return db.Region(found)
 
     readings = {
-        "tap": shapes(TAP) & shapes(PSDM),
+        "tap": shapes(TAP) & shapes(IMPLANTS[ring.tap]),
         "li1": shapes(LI1),
         "met1": shapes(MET1),
     }

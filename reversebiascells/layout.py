@@ -9,7 +9,11 @@ BUS_GAP = 300
 UNIT_GAP = 500
 RING_CLEARANCE = 600
 RING_BAND = 600
+WELL_SURROUND = 180
 MIN_PAD_HALF = 200
+
+# Magic's tap diffusion and tap contact of each ring
+TAP_LAYERS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}
 
 
 def nm(key, device):
@@ -50,9 +54,18 @@ def unit_shape(unit):
     stripes = tuple(-nf * pitch // 2 + j * pitch for j in range(nf + 1))
     gates = tuple(-(nf - 1) * pitch // 2 + i * pitch for i in range(nf))
     contact_length = max(l - 2 * poly_surround, CONTACT)
+    half_x = width // 2
+    half_y = w // 2 + g2pc + CONTACT // 2 + poly_surround
+
+    # A pfet generator also draws an n-well over the diffusion and the gate up to the centres of its
+    # gate contacts, grown by the kit's well surround, and the unit's cell box takes in that well.
+    if device.polarity == "p":
+        well = nm("sub_surround", device)
+        half_x += well
+        half_y = max(half_y, w // 2 + g2pc + well)
     return UnitShape(
-        half_x=width // 2,
-        half_y=w // 2 + g2pc + CONTACT // 2 + poly_surround,
+        half_x=half_x,
+        half_y=half_y,
         stripes=stripes,
         gates=gates,
         gate_y=w // 2 + g2pc,
@@ -177,18 +190,28 @@ def route_row(geometry, rail):
 
 
 def ring_rects(ring):
+    if ring.tap not in TAP_LAYERS:
+        raise ValueError(f"ring {ring.name}: tap {ring.tap!r} is not one of {', '.join(TAP_LAYERS)}")
+    diffusion, contact = TAP_LAYERS[ring.tap]
     left, bottom, right, top = ring.inner_nm
     band = ring.band_nm
     outer = (left - band, bottom - band, right + band, top + band)
+    rects = []
+
+    # One n-well under the ring and everything inside it, so that the units' wells merge with the ring's.
+    # It reaches past the tap by the kit's n-well overlap of n-tap (diff/tap.10).
+    if ring.tap == "ntap":
+        rects.append(("nwell", outer[0] - WELL_SURROUND, outer[1] - WELL_SURROUND,
+                      outer[2] + WELL_SURROUND, outer[3] + WELL_SURROUND))
+
     sides = [
         (outer[0], outer[1], left, outer[3]),
         (right, outer[1], outer[2], outer[3]),
         (left, outer[1], right, bottom),
         (left, top, right, outer[3]),
     ]
-    rects = []
     for x1, y1, x2, y2 in sides:
-        for layer in ("psd", "li", "m1"):
+        for layer in (diffusion, "li", "m1"):
             rects.append((layer, x1, y1, x2, y2))
     middle = band // 2
     cuts = [
@@ -202,6 +225,6 @@ def ring_rects(ring):
          outer[2] - middle + CONTACT // 2, top + middle + CONTACT // 2),
     ]
     for x1, y1, x2, y2 in cuts:
-        rects.append(("psc", x1, y1, x2, y2))
+        rects.append((contact, x1, y1, x2, y2))
         rects.append(("mcon", x1, y1, x2, y2))
     return rects, outer

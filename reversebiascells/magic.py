@@ -3,6 +3,8 @@ from pathlib import Path
 from . import layout
 from .geometry import GRID_NM, generated_by, write_text
 
+RAIL_USE = {"VSS": "ground", "VDD": "power"}
+
 
 def _i(value_nm):
     if value_nm % GRID_NM:
@@ -68,7 +70,7 @@ def tcl(obj, cell, command):
         lines.append(f"label {net} c {layer}")
         lines.append(f"port make {index}")
         lines.append(f"port {net} class {directions[net]}")
-        lines.append(f"port {net} use {'ground' if net == rail else 'signal'}")
+        lines.append(f"port {net} use {RAIL_USE[rail] if net == rail else 'signal'}")
     lines.append("")
 
     # the start-up cell has no name and cannot be written

@@ -5,6 +5,10 @@ from .geometry import Geometry, Placed, Port, Ring, Unit, capacitor_unit, to_nm,
 
 PATTERNS = ("ABBA", "ABAB")
 
+# the rail of a MOS row by device polarity, and the polarity and net that each ring tap suits
+RAILS = {"n": "VSS", "p": "VDD"}
+TAPS = {"ptap": ("n", "VSS"), "ntap": ("p", "VDD")}
+
 
 def _counts(ratio):
     try:
@@ -111,11 +115,10 @@ class Primitive:
 
 
 class Mirror(Primitive):
-    port_order = ("IN", "OUT", "VSS")
-
     def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, diode=True, pdk_root=None):
         dummies = _check_dummies(dummies)
         self.unit = unit(device, w, l, nf, pdk_root)
+        self.rail = RAILS[self.unit.device.polarity]
         self.ratio = ratio
         self.pattern = pattern
         self.dummies = dummies
@@ -124,8 +127,9 @@ class Mirror(Primitive):
         # a mirror under cascodes takes its gate from above the A cascode, so A is no diode
         if diode:
             nets = {"A": ("IN", "IN"), "B": ("OUT", "IN")}
+            self.port_order = ("IN", "OUT", self.rail)
         else:
-            self.port_order = ("G", "DA", "DB", "VSS")
+            self.port_order = ("G", "DA", "DB", self.rail)
             nets = {"A": ("DA", "G"), "B": ("DB", "G")}
         nets["D"] = (self.rail, self.rail)
         self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
@@ -267,11 +271,14 @@ class CapBank(Primitive):
 
 
 class GuardRing:
-    def __init__(self, around, tap="ptap", name="ring", net="VSS"):
-        if tap != "ptap":
-            raise ValueError(f"tap {tap!r} is not drawn yet; only 'ptap' rings are")
+    def __init__(self, around, tap="ptap", name="ring"):
+        if tap not in TAPS:
+            raise ValueError(f"tap {tap!r} is not one of {', '.join(TAPS)}")
         if not around:
             raise ValueError("a guard ring needs at least one object to go around")
+        polarity, net = TAPS[tap]
+        for obj in around:
+            _check_suits(obj, tap, polarity, net)
         boxes = [obj.outline_nm() for obj in around]
         clearance = layout.RING_CLEARANCE
         inner = (
@@ -285,3 +292,16 @@ class GuardRing:
             if any(existing.name == name for existing in obj.geometry.rings):
                 raise ValueError(f"a ring named {name!r} is already drawn around this object")
             obj.geometry.rings.append(self.ring)
+
+
+def _check_suits(obj, tap, polarity, net):
+    """A ring holds the body under it at its net, so its tap must suit every MOS unit and the rail inside."""
+    kinds = {"n": "NMOS", "p": "PMOS"}
+    unsuited = sorted({placed.unit.device.name for placed in obj.geometry.units
+                       if placed.unit.kind == "mos" and placed.unit.device.polarity != polarity})
+    if unsuited:
+        raise ValueError(f"tap {tap!r} holds the body at {net}, so its ring goes around {kinds[polarity]} units "
+                         f"only, and this {type(obj).__name__} holds {', '.join(unsuited)}")
+    if obj.rail != net:
+        raise ValueError(f"tap {tap!r} holds the body at {net}, and this {type(obj).__name__} has its sources "
+                         f"and bodies on {obj.rail}")

@@ -102,10 +102,10 @@ def test_bad_call_writes_nothing(tmp_path):
     assert not target.parent.exists()
 
 
-def test_only_ptap_rings():
+def test_only_ptap_and_ntap_rings():
     mirror = Mirror("nfet_01v8_lvt", w=2.0, l=0.5, ratio="1:4")
-    with pytest.raises(ValueError, match="ntap"):
-        GuardRing(around=[mirror], tap="ntap")
+    with pytest.raises(ValueError, match="tap 'dnwell' is not one of ptap, ntap"):
+        GuardRing(around=[mirror], tap="dnwell")
     assert mirror.geometry.rings == []
 
 

@@ -16,9 +16,18 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 | Primitive | Call | Units |
 |---|---|---|
 | Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
-| GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 |
+| GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 on the rail of the objects inside |
 
 `w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
+
+A Mirror of nfet devices has its sources, bodies and dummies on VSS and the ports IN, OUT and VSS. A Mirror of pfet devices has them on VDD and the ports IN, OUT and VDD.
+
+A ring's tap sets its net, as the table shows. The n-well of an `ntap` ring covers the ring and everything inside it, so the PMOS units and the ring share one well. A ring whose tap does not suit the units or the rail of an object inside it raises ValueError.
+
+| Tap | Net | Tap diffusion in Magic | Goes around |
+|---|---|---|---|
+| `ptap` | VSS | psubdiff with psubdiffcont | NMOS units on VSS |
+| `ntap` | VDD | nsubdiff with nsubdiffcont, inside nwell | PMOS units on VDD |
 
 Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
 
