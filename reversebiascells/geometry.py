@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from numbers import Real
 from pathlib import Path
 
 from . import kit
@@ -133,21 +134,30 @@ def _within(name, value, low, high, device_name):
         raise ValueError(f"{name}={value} um is over the kit maximum {high} um for {device_name}")
 
 
+def square_fF(device, side):
+    """Capacitance of a square MIM unit of the given side in um."""
+    return device.rule("area_fF") * (side + device.rule("edge_growth")) ** 2
+
+
 def capacitor_unit(device_name, w=None, l=None, unit_fF=None, pdk_root=None):
     """A MIM unit given by its sides, or a square of the given capacitance."""
     device = kit.capacitor(device_name, pdk_root)
     if unit_fF is not None:
         if w is not None or l is not None:
             raise ValueError("a MIM unit is given by w and l or by unit_fF, not both")
-        if unit_fF <= 0:
-            raise ValueError(f"unit_fF must be positive, not {unit_fF}")
-        side = (unit_fF / device.rule("area_fF")) ** 0.5 - device.rule("edge_growth")
-        side = to_nm(side) / 1000
-        if side < device.wmin - 1e-9 or side < device.lmin - 1e-9:
-            smallest = device.rule("area_fF") * (max(device.wmin, device.lmin) + device.rule("edge_growth")) ** 2
-            raise ValueError(f"unit_fF={unit_fF} is under the kit minimum size of {device_name} "
-                             f"({max(device.wmin, device.lmin):g} um square, {smallest:.2f} fF)")
-        w = l = side
+        if isinstance(unit_fF, bool) or not isinstance(unit_fF, Real) or not unit_fF > 0:
+            raise ValueError(f"unit_fF must be a positive number of fF, not {unit_fF!r}")
+
+        # the limits are judged on the capacitance asked for, because the side is then rounded to the grid
+        smallest = max(device.wmin, device.lmin)
+        largest = min(side for side in (device.wmax, device.lmax) if side is not None)
+        if unit_fF < square_fF(device, smallest) - 1e-9:
+            raise ValueError(f"unit_fF={unit_fF:g} is under the smallest unit of {device_name} in kit {kit.KIT_NAME}, "
+                             f"{smallest:g} um square and {square_fF(device, smallest):.3f} fF")
+        if unit_fF > square_fF(device, largest) + 1e-9:
+            raise ValueError(f"unit_fF={unit_fF:g} is over the largest unit of {device_name} in kit {kit.KIT_NAME}, "
+                             f"{largest:g} um square and {square_fF(device, largest):.3f} fF")
+        w = l = to_nm((unit_fF / device.rule("area_fF")) ** 0.5 - device.rule("edge_growth")) / 1000
     elif w is None or l is None:
         raise ValueError("a MIM unit needs w and l in um, or unit_fF")
     _within("w", w, device.wmin, device.wmax, device_name)

@@ -1,7 +1,8 @@
+import math
 from fractions import Fraction
 
 from . import layout, magic, spice, xschem
-from .geometry import Geometry, Placed, Port, Ring, Unit, capacitor_unit, to_nm, unit
+from .geometry import GRID_NM, Geometry, Placed, Port, Ring, Unit, capacitor_unit, to_nm, unit
 
 PATTERNS = ("ABBA", "ABAB")
 
@@ -191,16 +192,46 @@ class UnitArray(Primitive):
             ))
 
 
-class CapBank(Primitive):
-    """Binary-weighted MIM groups on TOP, each group's bottom plates switched to VSS by its own NMOS."""
+# default CapBank switch, one per MIM unit, in width per fF of the unit
+SWITCH_DEVICE = "nfet_01v8_lvt"
+SWITCH_LENGTH = 0.15
+SWITCH_WIDTH_PER_FF = 0.07
+SWITCH_WIDTH_MIN = 1.0
+SWITCH_FINGER_MAX = 5.0
 
-    def __init__(self, device, unit_fF=None, *, switch, bits=3, w=None, l=None, dummies=1, pdk_root=None):
+
+def default_switch(capacitor, pdk_root=None):
+    """The nfet_01v8_lvt switch of one MIM unit, its width in proportion to the unit's capacitance.
+
+    At 1 um the kit's narrow-width effect raises the on-resistance per width by 16 % over a 3.5 um finger,
+    and at the minimum 0.42 um by 44 %, so no switch is narrower than 1 um.
+    """
+    width = max(SWITCH_WIDTH_MIN, SWITCH_WIDTH_PER_FF * capacitor.capacitance_fF)
+    fingers = math.ceil(width / SWITCH_FINGER_MAX - 1e-9)
+    finger = math.ceil(round(width / fingers * 1000, 6) / GRID_NM) * GRID_NM / 1000
+    return unit(SWITCH_DEVICE, finger, SWITCH_LENGTH, fingers, pdk_root)
+
+
+class CapBank(Primitive):
+    """Binary-weighted MIM groups on TOP, each unit's bottom plate switched to VSS by its own NMOS.
+
+    Every MIM unit has its own switch, so bit k is 2^k units and 2^k switches in parallel and every bit has
+    the same bottom-plate pole, 1/(2 pi Ron C) of one unit. The default switch is nfet_01v8_lvt at
+    L = 0.15 um with 0.07 um of width per fF of the unit, at least 1 um wide and in fingers of at most 5 um,
+    so a 100 fF unit gets 7 um in two fingers. At ss with high MIM capacitance, 100 C and 1.08 V on the
+    gate, its on-resistance puts the pole of the largest group at 4.8 GHz for 100 fF units, and at no less
+    than 3.9 GHz for any unit the kit allows.
+    """
+
+    def __init__(self, device, unit_fF=None, *, switch=None, bits=3, w=None, l=None, dummies=1, pdk_root=None):
         if isinstance(device, Unit):
             if device.kind != "capacitor" or unit_fF is not None or w is not None or l is not None:
                 raise ValueError("a CapBank takes a MIM unit, or a kit name with unit_fF or w and l")
             self.unit = device
         else:
             self.unit = capacitor_unit(device, w, l, unit_fF, pdk_root)
+        if switch is None:
+            switch = default_switch(self.unit, pdk_root)
         _check_mos(switch, "the switch of a CapBank")
         if switch.device.polarity != "n":
             raise ValueError(f"the switch of a CapBank pulls to {self.rail}, so it must be an NMOS unit, "
@@ -241,19 +272,23 @@ class CapBank(Primitive):
                     terminals=terminals,
                 ))
 
-        # switches below the array, bit k as 2^k units in parallel
-        pitch = layout.row_pitch(switch)
-        count = 2 ** self.bits - 1
+        # Each switch sits in the row below the array under its own unit, so every bottom plate has the same
+        # short wire and each bit's switches share the array centre. The row takes the MIM pitch, which also
+        # places multi-finger switches at L = 0.15 um that the MOS row drawing cannot shape yet.
+        above = {}
+        for placed in self.geometry.units:
+            if not placed.is_dummy:
+                above.setdefault(placed.group, []).append(placed.x_nm)
         column = 0
         for bit in range(self.bits):
-            for number in range(1, 2 ** bit + 1):
+            for number, x_nm in enumerate(above[f"bit{bit}"], 1):
                 self.geometry.units.append(Placed(
                     name=f"XS{bit}_{number}",
                     unit=switch,
                     group=f"switch{bit}",
                     row=0,
                     column=column,
-                    x_nm=(2 * column - (count - 1)) * pitch // 2,
+                    x_nm=x_nm,
                     y_nm=-(dummies + 1) * pitch_y,
                     drain=f"BOT{bit}",
                     gate=f"C{bit}",

@@ -85,16 +85,72 @@ def test_mim_unit_from_capacitance():
     assert square.capacitance_fF == pytest.approx(2 * 7.07 ** 2)
 
 
+# The kit's MIM units run from 2 to 30 um square, at 2 fF/um2 over sides grown by 0.15 um.
+LARGEST_FF = 2 * 30.15 ** 2
+SMALLEST_FF = 2 * 2.15 ** 2
+
+
+def test_cap_bank_as_the_user_writes_it():
+    bank = CapBank("cap_mim_m3_1", unit_fF=100, bits=3)
+    groups = bank.geometry.groups()
+    assert bank.switch == unit("nfet_01v8_lvt", 3.5, 0.15, nf=2)
+    for bit in range(3):
+        assert len(groups[f"switch{bit}"]) == len(groups[f"bit{bit}"]) == 2 ** bit
+        assert {placed.unit for placed in groups[f"switch{bit}"]} == {bank.switch}
+        assert sorted(placed.x_nm for placed in groups[f"switch{bit}"]) == sorted(
+            placed.x_nm for placed in groups[f"bit{bit}"])
+        assert centroid(groups[f"switch{bit}"])[0] == 0
+
+
+# The switch has 0.07 um per fF, each finger rounded up to the grid. A 15 fF unit is a 2.59 um square of
+# 15.02 fF and needs 1.051 um. A 7 x 7 um unit of 102.2 fF needs 7.157 um in two fingers, and the largest
+# unit 127.26 um in 26 fingers.
+@pytest.mark.parametrize("size, width, fingers", [
+    (dict(unit_fF=SMALLEST_FF), 1.0, 1),
+    (dict(unit_fF=14), 1.0, 1),
+    (dict(unit_fF=15), 1.055, 1),
+    (dict(w=7, l=7), 3.58, 2),
+    (dict(unit_fF=LARGEST_FF), 4.895, 26),
+])
+def test_default_switch_scales_with_the_unit(size, width, fingers):
+    bank = CapBank("cap_mim_m3_1", bits=2, **size)
+    switch = bank.switch
+    assert (switch.device.name, switch.l, switch.nf, switch.w) == ("nfet_01v8_lvt", 0.15, fingers, width)
+    assert switch.total_width >= 0.07 * bank.unit.capacitance_fF
+    assert switch.total_width - 0.005 * fingers < max(1.0, 0.07 * bank.unit.capacitance_fF)
+
+
+@pytest.mark.parametrize("unit_fF, side", [(SMALLEST_FF, 2.0), (LARGEST_FF, 30.0)])
+def test_mim_unit_at_the_kit_limits(unit_fF, side):
+    square = CapBank("cap_mim_m3_1", unit_fF=unit_fF, bits=1).unit
+    assert (square.w, square.l) == (side, side)
+
+
 @pytest.mark.parametrize("build, error, message", [
     (lambda: UnitArray(unit("nfet_01v8", 4.0, 0.5), bits=0), ValueError, "bits"),
-    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=0, switch=switch()), ValueError, "bits"),
-    (lambda: CapBank("nokit", unit_fF=100, bits=3, switch=switch()), KitError,
-     "'nokit' is not a MIM capacitor of kit sky130A"),
-    (lambda: CapBank("cap_mim_m3_1", unit_fF=5, bits=3, switch=switch()), ValueError,
-     "under the kit minimum size of cap_mim_m3_1"),
-    (lambda: CapBank("cap_mim_m3_1", unit_fF=2000, bits=3, switch=switch()), ValueError, "kit maximum"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=0), ValueError,
+     "bits must be a whole number of at least 1, not 0"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=-1), ValueError,
+     "bits must be a whole number of at least 1, not -1"),
+    (lambda: CapBank("nokit", unit_fF=100, bits=3), KitError, "'nokit' is not a MIM capacitor of kit sky130A"),
+    (lambda: CapBank("nfet_01v8_lvt", unit_fF=100, bits=3), KitError,
+     "'nfet_01v8_lvt' is not a MIM capacitor of kit sky130A"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=0, bits=3), ValueError, "unit_fF must be a positive number of fF, not 0"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=-100, bits=3), ValueError,
+     "unit_fF must be a positive number of fF, not -100"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF="100", bits=3), ValueError,
+     "unit_fF must be a positive number of fF, not '100'"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=float("nan"), bits=3), ValueError,
+     "unit_fF must be a positive number of fF, not nan"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=9.24, bits=3), ValueError,
+     "unit_fF=9.24 is under the smallest unit of cap_mim_m3_1 in kit sky130A, 2 um square and 9.245 fF"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=1818.05, bits=3), ValueError,
+     "unit_fF=1818.05 is over the largest unit of cap_mim_m3_1 in kit sky130A, 30 um square and 1818.045 fF"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=2000, bits=3), ValueError, "over the largest unit .* 1818.045 fF"),
     (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=3, switch=unit("pfet_01v8", 1.0, 0.35)), ValueError,
-     "NMOS"),
+     "so it must be an NMOS unit, not pfet_01v8$"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=3, switch=unit("pfet_01v8_lvt", 4.0, 0.35)), ValueError,
+     "so it must be an NMOS unit, not pfet_01v8_lvt$"),
     (lambda: resistor_unit("nokit", l=10), KitError, "'nokit' is not a poly resistor of kit sky130A"),
     (lambda: resistor_unit("res_xhigh_po_0p35", l=0.4), ValueError, "under the kit minimum 0.5"),
 ])
