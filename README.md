@@ -16,11 +16,21 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 | Primitive | Call | Units |
 |---|---|---|
 | Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
+| CapBank | `CapBank('cap_mim_m3_1', unit_fF=100, bits=3, switch=None, dummies=1)` | 2^bits - 1 MIM units in binary groups on TOP, each unit with its own NMOS switch to VSS, `dummies` rings of dummy units around the array |
 | GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 |
 
 `w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
 
 Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
+
+A CapBank's MIM units are squares of `unit_fF`, or `w` by `l`. Without `switch`, each unit gets one nfet_01v8_lvt at L = 0.15 µm with 0.07 µm of width per fF of the unit, at least 1 µm wide and in fingers of at most 5 µm, so a 100 fF unit has 7 µm in two fingers. Bit k then has 2^k units and 2^k switches in parallel, and every bit has the bottom-plate pole of one unit, 1/(2π Ron C). `tests/test_capbank_switch.py` simulates the switch's on-resistance and the pole with the kit's models at the worst point, the ss corner with high MIM capacitance at 100 °C and 1.08 V on the gate.
+
+| Unit | Default switch | Pole of the largest group at that point |
+|---|---|---|
+| 100 fF | 7 µm in two fingers | 4.8 GHz |
+| every unit the kit allows, 9.245 fF to 1818.045 fF | 1 µm to 127.3 µm | at least 3.9 GHz |
+
+A CapBank on a device that is not a MIM capacitor of the kit, a `unit_fF` outside the kit's MIM units, fewer than one bit or a PMOS switch raises an error before any view is written.
 
 ## Cell mirror_1x4
 
