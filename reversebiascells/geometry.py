@@ -1,9 +1,13 @@
 from dataclasses import dataclass, field
+from numbers import Real
 from pathlib import Path
 
 from . import kit
 
 GRID_NM = 5
+
+# a MOS unit is drawn about its centre, so its sizes take two grid steps
+SIZE_STEP_NM = 2 * GRID_NM
 
 
 def to_nm(microns):
@@ -118,10 +122,8 @@ def unit(device_name, w, l, nf=1, pdk_root=None):
         raise ValueError(f"l={l} um is under the kit minimum {device.lmin} um for {device_name}")
     if to_nm(w) != round(w * 1000, 6) or to_nm(l) != round(l * 1000, 6):
         raise ValueError(f"w={w} um and l={l} um must lie on the {GRID_NM} nm grid")
-
-    # a unit is drawn about its centre, so half of each size must lie on the grid too
-    if to_nm(w) % (2 * GRID_NM) or to_nm(l) % (2 * GRID_NM):
-        raise ValueError(f"w={w} um and l={l} um must be whole multiples of {2 * GRID_NM} nm, "
+    if to_nm(w) % SIZE_STEP_NM or to_nm(l) % SIZE_STEP_NM:
+        raise ValueError(f"w={w} um and l={l} um must be whole multiples of {SIZE_STEP_NM} nm, "
                          f"so that the unit's centre and edges lie on the {GRID_NM} nm grid")
     return Unit(device, float(w), float(l), int(nf))
 
@@ -138,21 +140,30 @@ def _within(name, value, low, high, device_name):
         raise ValueError(f"{name}={value} um is over the kit maximum {high} um for {device_name}")
 
 
+def square_fF(device, side):
+    """Capacitance of a square MIM unit of the given side in um."""
+    return device.rule("area_fF") * (side + device.rule("edge_growth")) ** 2
+
+
 def capacitor_unit(device_name, w=None, l=None, unit_fF=None, pdk_root=None):
     """A MIM unit given by its sides, or a square of the given capacitance."""
     device = kit.capacitor(device_name, pdk_root)
     if unit_fF is not None:
         if w is not None or l is not None:
             raise ValueError("a MIM unit is given by w and l or by unit_fF, not both")
-        if unit_fF <= 0:
-            raise ValueError(f"unit_fF must be positive, not {unit_fF}")
-        side = (unit_fF / device.rule("area_fF")) ** 0.5 - device.rule("edge_growth")
-        side = to_nm(side) / 1000
-        if side < device.wmin - 1e-9 or side < device.lmin - 1e-9:
-            smallest = device.rule("area_fF") * (max(device.wmin, device.lmin) + device.rule("edge_growth")) ** 2
-            raise ValueError(f"unit_fF={unit_fF} is under the kit minimum size of {device_name} "
-                             f"({max(device.wmin, device.lmin):g} um square, {smallest:.2f} fF)")
-        w = l = side
+        if isinstance(unit_fF, bool) or not isinstance(unit_fF, Real) or not unit_fF > 0:
+            raise ValueError(f"unit_fF must be a positive number of fF, not {unit_fF!r}")
+
+        # the limits are judged on the capacitance asked for, because the side is then rounded to the grid
+        smallest = max(device.wmin, device.lmin)
+        largest = min(side for side in (device.wmax, device.lmax) if side is not None)
+        if unit_fF < square_fF(device, smallest) - 1e-9:
+            raise ValueError(f"unit_fF={unit_fF:g} is under the smallest unit of {device_name} in kit {kit.KIT_NAME}, "
+                             f"{smallest:g} um square and {square_fF(device, smallest):.3f} fF")
+        if unit_fF > square_fF(device, largest) + 1e-9:
+            raise ValueError(f"unit_fF={unit_fF:g} is over the largest unit of {device_name} in kit {kit.KIT_NAME}, "
+                             f"{largest:g} um square and {square_fF(device, largest):.3f} fF")
+        w = l = to_nm((unit_fF / device.rule("area_fF")) ** 0.5 - device.rule("edge_growth")) / 1000
     elif w is None or l is None:
         raise ValueError("a MIM unit needs w and l in um, or unit_fF")
     _within("w", w, device.wmin, device.wmax, device_name)

@@ -16,6 +16,7 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 | Primitive | Call | Units |
 |---|---|---|
 | Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
+| CapBank | `CapBank('cap_mim_m3_1', unit_fF=100, bits=3, switch=None, dummies=1)` | 2^bits - 1 MIM units in binary groups on TOP, each unit with its own NMOS switch to VSS, `dummies` rings of dummy units around the array |
 | GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 on the rail of the objects inside |
 
 `w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
@@ -30,6 +31,19 @@ A ring's tap sets its net, as the table shows. The n-well of an `ntap` ring cove
 | `ntap` | VDD | nsubdiff with nsubdiffcont, inside nwell | PMOS units on VDD |
 
 Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
+
+A CapBank's MIM units are squares of `unit_fF`, or `w` by `l`. Without `switch`, each unit gets one nfet_01v8_lvt at L = 0.15 µm with 0.07 µm of width per fF of the unit, at least 1 µm wide and in fingers of at most 5 µm, so a 100 fF unit has 7 µm in two fingers. Bit k then has 2^k units and 2^k switches in parallel, and every bit has the bottom-plate pole of one unit, 1/(2π Ron C).
+
+The table gives that pole at the worst point for the switch, the ss corner with high MIM capacitance at 100 °C and 1.08 V on the gate, from the run of `tests/test_capbank_switch.py`. The pole is lowest for the largest unit whose switch stays at the 1 µm floor, because a smaller unit has the same switch and a larger one a wider switch.
+
+| Unit | Default switch | Ron | C at that point | Pole |
+|---|---|---|---|---|
+| 9.245 fF, the kit's smallest | 1 µm | 2344 Ω | 11.2 fF | 6.0 GHz |
+| 14.28 fF, the largest at the 1 µm floor | 1 µm | 2344 Ω | 17.1 fF | 4.0 GHz |
+| 100 fF | 7 µm in two fingers | 289 Ω | 114.5 fF | 4.8 GHz |
+| 1818.045 fF, the kit's largest | 127.4 µm in 26 fingers | 15.3 Ω | 2040 fF | 5.1 GHz |
+
+A CapBank on a device that is not a MIM capacitor of the kit, a `unit_fF` outside the kit's MIM units, fewer than one bit or a PMOS switch raises an error before any view is written.
 
 ## Cell mirror_1x4
 
