@@ -1,3 +1,4 @@
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,10 +20,14 @@ import check_layouts  # noqa: E402
 WORKERS = 4
 
 
+ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_check"
+
+
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn():
     """Every case drawn and checked once against the clean mirror_1x4 object."""
-    root = tmp_path_factory.mktemp("check")
+    shutil.rmtree(ROOT, ignore_errors=True)
+    root = ROOT
 
     def run(cell):
         check_layouts.draw(cell, root)
