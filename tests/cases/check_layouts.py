@@ -4,12 +4,11 @@ from pathlib import Path
 
 from reversebiascells.cells import mirror_1x4
 from reversebiascells.geometry import GRID_NM
+from reversebiascells.layout import TAP_LAYERS
 from reversebiascells.tools import magic
 
 COMMAND = "tests/cases/check_layouts.py"
 
-# the two layers painted back over a ring cut, so that only the named one stays open
-KEPT = {"tap": ("li", "m1"), "li1": ("psd", "m1"), "met1": ("psd", "li")}
 
 # unit moves in nm, (x, y) by unit name; mirror_1x4 reads XD1 XB1 XB2 XA1 XB3 XB4 XD2 with equal widths,
 # so a B unit moved by d moves the B centroid by d / 4
@@ -46,12 +45,17 @@ def case(cell):
 def ring_cut(obj, cell, layer):
     """Magic commands that open the ring on one layer over one grid step at the middle of its top side."""
     ring = obj.geometry.rings[0]
+    diffusion, contact = TAP_LAYERS[ring.tap]
+
+    # the two layers painted back over the cut, so that only the named one stays open
+    kept = {"tap": ("li", "m1"), "li1": (diffusion, "m1"), "met1": (diffusion, "li")}[layer]
+
     middle = (ring.inner_nm[0] + ring.inner_nm[2]) // 2 // GRID_NM
     top = ring.inner_nm[3] // GRID_NM
     lines = [f"load {cell}_{ring.name} -silent",
              f"box values {middle} {top} {middle + 1} {top + ring.band_nm // GRID_NM}",
-             "erase psd,psc,li,mcon,m1"]
-    lines += [f"paint {kept}" for kept in KEPT[layer]]
+             f"erase {diffusion},{contact},li,mcon,m1"]
+    lines += [f"paint {name}" for name in kept]
     return lines
 
 

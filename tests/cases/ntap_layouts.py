@@ -4,13 +4,13 @@ from pathlib import Path
 
 from reversebiascells import GuardRing, Mirror
 from reversebiascells.cells import mirror_1x4
-from reversebiascells.geometry import GRID_NM
 from reversebiascells.tools import magic
+
+from check_layouts import ring_cut
 
 COMMAND = "tests/cases/ntap_layouts.py"
 
-# the two layers painted back over a ring cut, so that only the named one stays open
-KEPT = {"tap": ("li", "m1"), "li1": ("nsd", "m1"), "met1": ("nsd", "li")}
+# a cut leaves the n-well whole, so the well still joins the units to the ring
 CUTS = {"ntap_cut_tap": "tap", "ntap_cut_li1": "li1", "ntap_cut_met1": "met1"}
 CASES = sorted(["ntap_closed", "ptap_closed", *CUTS])
 
@@ -24,20 +24,6 @@ def pmos_mirror():
 
 def build(cell):
     return mirror_1x4() if cell.startswith("ptap") else pmos_mirror()
-
-
-def ring_cut(obj, cell, layer):
-    """Magic commands that open the ring on one layer over one grid step at the middle of its top side.
-
-    The cut leaves the n-well whole, so the well still joins the units to the ring."""
-    ring = obj.geometry.rings[0]
-    middle = (ring.inner_nm[0] + ring.inner_nm[2]) // 2 // GRID_NM
-    top = ring.inner_nm[3] // GRID_NM
-    lines = [f"load {cell}_{ring.name} -silent",
-             f"box values {middle} {top} {middle + 1} {top + ring.band_nm // GRID_NM}",
-             "erase nsd,nsc,li,mcon,m1"]
-    lines += [f"paint {kept}" for kept in KEPT[layer]]
-    return lines
 
 
 def draw(cell, root):
