@@ -30,7 +30,7 @@ A ring's tap sets its net, as the table shows. The n-well of an `ntap` ring cove
 | `ptap` | VSS | psubdiff with psubdiffcont | NMOS units on VSS |
 | `ntap` | VDD | nsubdiff with nsubdiffcont, inside nwell | PMOS units on VDD |
 
-Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
+Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a MOS width or length that is not a whole multiple of 10 nm (a unit is drawn about its centre on the 5 nm grid), a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
 
 A CapBank's MIM units are squares of `unit_fF`, or `w` by `l`. Without `switch`, each unit gets one nfet_01v8_lvt at L = 0.15 µm with 0.07 µm of width per fF of the unit, at least 1 µm wide and in fingers of at most 5 µm, so a 100 fF unit has 7 µm in two fingers. Bit k then has 2^k units and 2^k switches in parallel, and every bit has the bottom-plate pole of one unit, 1/(2π Ron C).
 
