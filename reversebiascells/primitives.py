@@ -207,8 +207,8 @@ SWITCH_FINGER_MAX = 5.0
 def default_switch(capacitor, pdk_root=None):
     """The nfet_01v8_lvt switch of one MIM unit, its width in proportion to the unit's capacitance.
 
-    At 1 um the kit's narrow-width effect raises the on-resistance per width by 16 % over a 3.5 um finger,
-    and at the minimum 0.42 um by 44 %, so no switch is narrower than 1 um.
+    The kit's narrow-width effect raises the on-resistance per width of narrow fingers, so no switch is
+    narrower than 1 um.
     """
     width = max(SWITCH_WIDTH_MIN, SWITCH_WIDTH_PER_FF * capacitor.capacitance_fF)
     fingers = math.ceil(width / SWITCH_FINGER_MAX - 1e-9)
