@@ -7,17 +7,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def start(bench, cell, folder):
-    """Start one bench deck at tt, 20 C and 1.2 V with the models and cell that signoff would add."""
+def start(bench, cell, folder, section="tt", extra=()):
+    """Start one bench deck at 20 C and 1.2 V with the models and cell that signoff would add, from the
+    given section of the kit's model library (tt_mm for mismatch), and extra lines such as a seed."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     title, *body = (ROOT / f"benches/{bench}.sp").read_text().split("\n")
     setup = [
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
         ".temp 20",
         ".param vdd=1.2",
         f'.include "{ROOT}/netlist/{cell}.spice"',
+        *extra,
     ]
     (folder / "run.sp").write_text("\n".join([title, *setup, *body]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
@@ -27,12 +29,13 @@ def start(bench, cell, folder):
 
 
 def finish(process, name):
-    """The run's output, after checking that ngspice ended cleanly and reported no error or warning."""
+    """The run's output, after checking that ngspice ended cleanly and reported no error or warning.
+    A failed vector or probe in the control section is reported on stderr, so both streams are read."""
     stdout, stderr = process.communicate()
-    errors = [line for line in stdout.split("\n") if re.match(r"(?i)error|warning", line)]
+    errors = [line for line in (stdout + stderr).split("\n") if re.match(r"(?i)error|warning", line)]
     assert process.returncode == 0 and not errors, f"{name}: " + stdout[-2000:] + stderr[-2000:]
     return stdout
 
 
-def run(bench, cell, folder):
-    return finish(start(bench, cell, folder), bench)
+def run(bench, cell, folder, section="tt", extra=()):
+    return finish(start(bench, cell, folder, section, extra), bench)
