@@ -5,6 +5,25 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def models(section):
+    """The cards of one section of the kit's combined model library, with whole paths.
+    The cards are included one by one, as signoff includes them, because ngspice took about 10 s
+    to load a section through .lib on this machine and about 1 s for the same cards."""
+    path = Path(os.environ["PDK_ROOT"]) / LIBRARY
+    found = re.search(rf"(?ms)^\.lib {section}[ \t]*$(.*?)^\.endl", path.read_text())
+    assert found, f"{path} has no section {section}"
+    cards = []
+    for line in found[1].split("\n"):
+        if line.startswith(".include "):
+            cards.append(f'.include "{path.parent / line.split()[1]}"')
+        elif line.startswith(".param "):
+            cards.append(line)
+        else:
+            assert not line.startswith("."), f"{path}, section {section}: {line!r} is neither .param nor .include"
+    return cards
 
 
 def start(bench, cell, folder, section="tt", extra=()):
@@ -15,7 +34,7 @@ def start(bench, cell, folder, section="tt", extra=()):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     title, *body = (ROOT / f"benches/{bench}.sp").read_text().split("\n")
     setup = [
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
+        *models(section),
         ".temp 20",
         ".param vdd=1.2",
         f'.include "{ROOT}/netlist/{cell}.spice"',
