@@ -31,12 +31,12 @@ Vout2 load2 out2 0
 Cload2 out2 0 1p
 Xchannel2 vdd 0 in2 out2 iref2 x0 x1 x2 x3 c0 c1 c2 rx_channel
 
-* Operating points are solved to a relative tolerance of 1e-5, because at the default
-* of 1e-3 two equal channels read gains 5e-7 apart, 1e-4 % of mismatch that is not there.
+* Operating points are solved to a relative tolerance of 1e-5, because at the default of
+* 1e-3 two equal channels on the nominal models read gains 2e-6 A/A apart.
 .options reltol=1e-5
 
 .control
-* Both channels sit at their own operating point in every op, so each step serves both.
+* The channels share no node but the supply and ground, so every op sets both at once.
 * A vector made by let belongs to the plot of the last op and is not found after the
 * next one, so the values that later runs use are kept in the const plot.
 
