@@ -1,5 +1,6 @@
+import math
 from dataclasses import dataclass, field
-from numbers import Real
+from numbers import Integral, Real
 from pathlib import Path
 
 from . import kit
@@ -39,12 +40,85 @@ class Unit:
         return area * (self.w + growth) * (self.l + growth)
 
     @property
+    def diffusion(self):
+        return diffusion(self)
+
+    @property
     def w_nm(self):
         return to_nm(self.w)
 
     @property
     def l_nm(self):
         return to_nm(self.l)
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """Drain and source diffusion of one MOS unit summed over its fingers, in um2 and um."""
+    drain_area: float
+    source_area: float
+    drain_perimeter: float
+    source_perimeter: float
+
+
+def is_drain_stripe(index, nf):
+    """Whether diffusion stripe index, counted from 0 at the left of nf fingers, is strapped to the drain.
+
+    The ends of an even finger count are sources, so the drain takes the inner stripes only."""
+    return (index + nf) % 2 == 1
+
+
+def _rule_nm(device, key):
+    try:
+        return round(device.rule(key) * 1000)
+    except KeyError:
+        raise kit.KitError(f"{device.name} has no rule {key} in kit {kit.KIT_NAME}") from None
+
+
+def diffusion(unit):
+    """Drain and source areas and perimeters of a MOS unit, as Magic's generator draws its fingers.
+
+    The generator draws one diffusion at each end of the row and one between each two neighbouring gates,
+    all as wide as the finger. Magic extracts the perimeter of each all the way round, gate edges included."""
+    if not isinstance(unit, Unit) or unit.kind != "mos":
+        raise ValueError(f"{unit!r} is not a MOS unit")
+    nf, w, l = unit.nf, unit.w, unit.l
+    if isinstance(nf, bool) or not isinstance(nf, Integral) or nf < 1:
+        raise ValueError(f"nf must be a positive whole number, not {nf!r}")
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, Real) or not value > 0 or math.isinf(value):
+            raise ValueError(f"{name} must be a positive number of um, not {value!r}")
+        if to_nm(value) != round(value * 1000, 6) or to_nm(value) % SIZE_STEP_NM:
+            raise ValueError(f"{name}={value} um is not a whole multiple of {SIZE_STEP_NM} nm")
+    w_nm, l_nm = unit.w_nm, unit.l_nm
+    device = unit.device
+    contact = _rule_nm(device, "contact_size")
+    surround = _rule_nm(device, "diff_surround")
+    to_contact = _rule_nm(device, "gate_to_diffcont")
+    if w_nm < contact + 2 * surround:
+        raise ValueError(f"w={w} um is narrower than a diffusion contact with its surround, "
+                         f"which the generator draws as a dogbone")
+
+    # Several fingers of a gate shorter than min_effl take the finger pitch of a min_effl gate, so the
+    # diffusion contacts move out. Magic rounds half of min_effl up to its grid.
+    stretch = 0
+    min_effl = _rule_nm(device, "min_effl")
+    if nf > 1 and l_nm < min_effl:
+        stretch = GRID_NM * math.ceil(min_effl / 2 / GRID_NM) - l_nm // 2
+
+    # end stripes reach past the contact by its surround, and neighbouring fingers share that contact
+    end = max(_rule_nm(device, "diff_extension"), to_contact, stretch + to_contact + contact // 2 + surround)
+    inner = 2 * end - 2 * surround - contact
+
+    lengths = [end] + [inner] * (nf - 1) + [end]
+    drain = [length for index, length in enumerate(lengths) if is_drain_stripe(index, nf)]
+    source = [length for index, length in enumerate(lengths) if not is_drain_stripe(index, nf)]
+    return Diffusion(
+        drain_area=sum(w_nm * length for length in drain) / 1e6,
+        source_area=sum(w_nm * length for length in source) / 1e6,
+        drain_perimeter=sum(2 * (w_nm + length) for length in drain) / 1e3,
+        source_perimeter=sum(2 * (w_nm + length) for length in source) / 1e3,
+    )
 
 
 @dataclass(frozen=True)

@@ -77,11 +77,26 @@ def _tables(root):
         if not path.is_file():
             raise KitError(f"kit {KIT_NAME} at {root} has no {path.relative_to(root)}")
     tcl = magic_tcl.read_text()
-    model_names = set(re.findall(r"^\.subckt\s+(\S+)", models.read_text(), re.M | re.I))
+    model_text = models.read_text()
+    model_names = set(re.findall(r"^\.subckt\s+(\S+)", model_text, re.M | re.I))
     ruleset = dict(re.findall(r"dict set ruleset\s+(\w+)\s+(-?[\d.]+)", tcl))
     if not ruleset:
         raise KitError(f"kit {KIT_NAME} at {root}: no device ruleset in sky130A.tcl")
-    return tcl, model_names, {key: float(value) for key, value in ruleset.items()}
+    return tcl, model_names, {key: float(value) for key, value in ruleset.items()}, model_text
+
+
+def _default_squares(model_text, model, root):
+    """The model's own nrd and nrs when an instance leaves them out, each as a figure over w in um."""
+    # the subcircuit's lines up to its first element or its end
+    header = re.search(r"^\.subckt\s+" + re.escape(model) + r"\s(.*?)^(?:[a-z]|\.ends)", model_text,
+                       re.M | re.S | re.I)
+    squares = {}
+    for key in ("nrd", "nrs"):
+        match = header and re.search(r"\b" + key + r"\s*=\s*\{\s*(\d+(?:\.\d*)?)\s*/\s*w\s*\}", header.group(1))
+        if not match:
+            raise KitError(f"model {model} of kit {KIT_NAME} at {root} sets no default {key} of the form {{k/w}}")
+        squares[f"model_{key}_w"] = float(match.group(1))
+    return squares
 
 
 def _generator(tcl, ruleset, name, root):
@@ -97,11 +112,12 @@ def _generator(tcl, ruleset, name, root):
 
 def device(name, pdk_root=None):
     root = _root(pdk_root)
-    tcl, model_names, ruleset = _tables(str(root))
+    tcl, model_names, ruleset, model_text = _tables(str(root))
     model = PREFIX + name
     if name not in MOS_DEVICES or model not in model_names:
         raise KitError(f"device '{name}' is not a MOS device of kit {KIT_NAME} at {root}")
     limits, rules = _generator(tcl, ruleset, name, root)
+    rules.update(_default_squares(model_text, model, root))
     return Device(
         name=name,
         model=model,
@@ -140,7 +156,7 @@ def _passive_tables(root):
 
 def _passive(name, names, kind, description, pdk_root):
     root = _root(pdk_root)
-    tcl, _, ruleset = _tables(str(root))
+    tcl, _, ruleset, _ = _tables(str(root))
     model_names, parameters = _passive_tables(str(root))
     model = PREFIX + name
     if name not in names or model not in model_names:

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .geometry import GRID_NM
+from .geometry import GRID_NM, is_drain_stripe
 
 CONTACT = 170
 VIA = 260
@@ -73,10 +73,6 @@ def unit_shape(unit):
         gate_y=w // 2 + g2pc,
         gate_half_x=contact_length // 2 + 60,
     )
-
-
-def is_drain_stripe(index, nf):
-    return (index + nf) % 2 == 1
 
 
 def grid_middle(low, high):
