@@ -34,7 +34,7 @@ build/xschem/%.spice: sch/%.sch sch/%.sym
 	mkdir -p build/xschem/home
 	rm -f $@
 	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 \
+	  --tcl 'set lvs_netlist 0; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 \
 	  || { tail -20 build/xschem/$*.log; exit 1; }
 	if grep -n 'IS MISSING' $@; then echo "$@: xschem did not find a symbol"; rm $@; exit 1; fi
 	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm $@; exit 1; }

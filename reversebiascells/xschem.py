@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import kit
 from .geometry import generated_by, write_text
+from .spice import diffusion_parameters
 
 VERSION = "xschem version=3.4.5 file_version=1.2"
 
@@ -54,7 +55,8 @@ def attributes(unit):
         return f"W={unit.w:g} L={unit.l:g} MF=1 model={unit.device.name}"
     if unit.kind == "resistor":
         return f"L={unit.l:g} mult=1 model={unit.device.name}"
-    return f"W={unit.total_width:g} L={unit.l:g} nf={unit.nf} mult=1 model={unit.device.name}"
+    return (f"W={unit.total_width:g} L={unit.l:g} nf={unit.nf} {diffusion_parameters(unit)} mult=1 "
+            f"model={unit.device.name}")
 
 
 def header(command):

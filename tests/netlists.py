@@ -6,10 +6,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# parameters as the kit's xschem symbols write them for LVS, in the order a device tuple holds them
+# parameters as the kit's xschem symbols write them with their format, in the order a device tuple holds them
 PARAMETERS = {
-    "mos": ("W", "L", "nf", "m"),
-    "capacitor": ("W", "L", "m"),
+    "mos": ("W", "L", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m"),
+    "capacitor": ("W", "L", "MF", "m"),
     "resistor": ("L", "mult", "m"),
 }
 TERMINALS = {"mos": 4, "capacitor": 2, "resistor": 3}

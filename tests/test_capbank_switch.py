@@ -119,7 +119,8 @@ def test_largest_group_pole_at_ss_100c(switch_run, index):
     # each unit over its nominal value shows that the high cap corner is loaded
     assert unit_farad > 1.1e-15 * bank.unit.capacitance_fF
 
-    # The .ac pole also sees the switch's own gate capacitance on the bottom plate, 4 to 6 % lower.
+    # The .ac pole also sees the switch's own gate and drain junction capacitance on the bottom plate, and
+    # in this test's run reads 5.5 to 9.6 % lower.
     pole = 1 / (2 * math.pi * (ron / group) * (unit_farad * group))
     assert pole >= POLE_MIN_HZ
     assert values[f"pole_ac{index}"] == pytest.approx(pole, rel=0.1)

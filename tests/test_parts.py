@@ -192,8 +192,11 @@ def test_composite_netlist_is_mapped(tmp_path):
         "XC1": (("BIAS", "VSS"), "sky130_fd_pr__cap_mim_m3_1"),
         "XR1": (("IN", "BIAS", "VSS"), "sky130_fd_pr__res_xhigh_po_0p35"),
     }
+
+    # XM1 has two 4 um fingers with a source stripe of 0.29 um at each end and a drain stripe between them
     assert [device[3:] for device in devices if device[0] in ("XM1", "XC1", "XR1")] == [
-        (8.0, 0.5, 2.0, 1.0), (5.0, 4.0, 1.0), (12.5, 1.0, 1.0)]
+        (8.0, 0.5, 2.0, 1.16, 2.32, 8.58, 17.16, 0.0175, 0.0175, 0.0, 0.0, 0.0, 1.0, 1.0),
+        (5.0, 4.0, 1.0, 1.0), (12.5, 1.0, 1.0)]
 
 
 def test_primitive_views_match(tmp_path):
@@ -234,14 +237,16 @@ def test_composite_refuses_repeats_and_unmapped_ports():
 
 def test_parse_reads_passive_lines():
     text = """.subckt cell A B VSS
-XC1 A B sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
+XC1 A B sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1 m=1
 .ends
 """
     _, devices = parse_netlist(text, "cell")
-    assert devices == [("XC1", ("A", "B"), "sky130_fd_pr__cap_mim_m3_1", 7.0, 7.0, 1.0),
+    assert devices == [("XC1", ("A", "B"), "sky130_fd_pr__cap_mim_m3_1", 7.0, 7.0, 1.0, 1.0),
                        ("XR1", ("A", "B", "VSS"), "sky130_fd_pr__res_xhigh_po_0p35", 10.0, 1.0, 1.0)]
     with pytest.raises(ValueError, match="needs 2 nets"):
         parse_netlist(text.replace("XC1 A B", "XC1 A B VSS"), "cell")
     with pytest.raises(ValueError, match="parameters"):
-        parse_netlist(text.replace("W=7 L=7 m=1", "W=7 L=7 MF=1 m=1"), "cell")
+        parse_netlist(text.replace("W=7 L=7 MF=1 m=1", "W=7 L=7 m=1"), "cell")
+    with pytest.raises(ValueError, match="parameters"):
+        parse_netlist(text.replace("L=10 mult=1 m=1", "L=10 MF=1 mult=1 m=1"), "cell")

@@ -34,7 +34,8 @@ def test_views_begin_with_command(tmp_path):
 
 
 GOOD = """.subckt cell IN OUT VSS
-XA1 IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 m=1
+XA1 IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
++ sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 """
 
@@ -44,6 +45,11 @@ XA1 IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 m=1
     GOOD.replace("W=2", "W=two"),
     GOOD.replace("W=2", "W=2 W=2"),
     GOOD.replace("nf=1 ", ""),
+    GOOD.replace("ad=0.58 ", ""),
+    GOOD.replace("ps=4.58", "ps=4.58 ps=4.58"),
+    GOOD.replace("nrd=0.07", "nrd="),
+    GOOD.replace(" mult=1", ""),
+    GOOD.replace("XA1 IN IN VSS VSS", "+ XA1 IN IN VSS VSS"),
     GOOD.replace(".subckt cell IN OUT VSS\n", ""),
     GOOD.replace(".subckt cell", ".subckt other"),
     GOOD.replace(".ends\n", ""),
@@ -58,4 +64,5 @@ def test_parse_refuses_broken_netlist(text):
 def test_parse_reads_good_netlist():
     ports, devices = parse_netlist(GOOD + ".end\n", "cell")
     assert ports == ["IN", "OUT", "VSS"]
-    assert devices == [("XA1", ("IN", "IN", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.5, 1.0, 1.0)]
+    assert devices == [("XA1", ("IN", "IN", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8_lvt",
+                        2.0, 0.5, 1.0, 0.58, 0.58, 4.58, 4.58, 0.07, 0.07, 0.0, 0.0, 0.0, 1.0, 1.0)]

@@ -21,6 +21,15 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 
 `w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
 
+Every MOS instance in the SPICE netlist and the schematic also carries the drain and source areas and perimeters of its fingers (ad, as, pd and ps, in µm² and µm), so that a simulation of the schematic includes the junction capacitance. `Unit.diffusion` computes them as Magic's generator draws the unit, with one diffusion stripe at each end of the row and one between each two gates, each as wide as the finger. The layout straps the end stripes of an even finger count to the source. A stripe's perimeter runs all the way round it, gate edges included, as Magic extracts it.
+
+| Fingers and gate length | End stripe | Stripe between two gates |
+|---|---|---|
+| one finger, or L of at least 0.185 µm | 0.29 µm | 0.29 µm |
+| two or more fingers with L under 0.185 µm | 0.29 µm + (0.095 µm − L/2) | 0.29 µm + 2 · (0.095 µm − L/2) |
+
+Short gates in several fingers are drawn at the finger pitch of a 0.185 µm gate, whose half Magic rounds to 0.095 µm. Magic's extraction writes no nrd, nrs, sa, sb or sd, so the netlists give each the value that the kit's model takes when it is left out, 0.14 µm / W for nrd and nrs and zero for the rest.
+
 A Mirror of nfet devices has its sources, bodies and dummies on VSS and the ports IN, OUT and VSS. A Mirror of pfet devices has them on VDD and the ports IN, OUT and VDD.
 
 A ring's tap sets its net, as the table shows. The n-well of an `ntap` ring covers the ring and everything inside it, so the PMOS units and the ring share one well. A ring whose tap does not suit the units or the rail of an object inside it raises ValueError.
@@ -89,7 +98,7 @@ make test
 |---|---|
 | `views` | writes `lay/`, `sch/` and `netlist/` from the Python sources of the library cells and the channel |
 | `layout` | runs Magic in batch on `lay/*.tcl` and writes `build/mag/` and `build/gds/` |
-| `schematics` | writes the LVS schematic of each cell with xschem into `build/xschem/` |
+| `schematics` | writes the netlist of each cell's schematic with xschem into `build/xschem/`, for simulation and LVS |
 | `check-layout` | the layout check on every drawn cell |
 | `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check |
 | `signoff` | `signoff run signoff/channel.toml` |
