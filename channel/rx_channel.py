@@ -17,13 +17,24 @@ FOLD_BIAS_FINGERS = 5
 SOURCE_FINGER = dict(w=10, l=1)
 SOURCE_FINGERS = 16
 
+# output mirror unit, set by the pair bench (a longer L lowers gm/Id, which sets the gain mismatch)
+MIRROR_FINGER = dict(w=10, l=1.1)
+MIRROR_FINGERS = 8
+
+# The cascodes keep L = 0.5 um, because their gates load VBC and their mismatch hardly moves the gain.
+CASCODE_FINGER = dict(w=10, l=0.5)
+
+# The cascode bias runs at four source units. VBC recovers from the output's swing through XMCR and
+# XRRC, and at 25 uA that recovery was the slowest tail of the step response.
+CASCODE_BIAS_UNITS = 4
+
 
 def bias_unit(fingers):
     return unit("nfet_01v8", nf=fingers, **BIAS_FINGER)
 
 
-def source_unit():
-    return unit("pfet_01v8_lvt", nf=SOURCE_FINGERS, **SOURCE_FINGER)
+def source_unit(units=1):
+    return unit("pfet_01v8_lvt", nf=units * SOURCE_FINGERS, **SOURCE_FINGER)
 
 
 def rx_channel():
@@ -51,7 +62,7 @@ def rx_channel():
     cell.device("XMPS1", source_unit(), "SH1", "PB", "VDD", "VDD")
     cell.device("XMPS2", source_unit(), "SH2", "PB", "VDD", "VDD")
     cell.device("XMLOAD", source_unit(), "G1", "PB", "VDD", "VDD")
-    cell.device("XMPC", source_unit(), "VBC", "PB", "VDD", "VDD")
+    cell.device("XMPC", source_unit(CASCODE_BIAS_UNITS), "VBC", "PB", "VDD", "VDD")
 
     # input device in its own p-well, body on IN
     cell.device("XM1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "D1", "G1", "IN", "IN")
@@ -70,15 +81,16 @@ def rx_channel():
 
     # fold source, cascoded, and its bias
     cell.device("XMF1", unit("pfet_01v8_lvt", w=10, l=0.7, nf=130), "FS", "PBF", "VDD", "VDD")
-    cell.device("XMF2", unit("pfet_01v8_lvt", w=10, l=0.35, nf=60), "D1", "PBC", "FS", "VDD")
+    cell.device("XMF2", unit("pfet_01v8_lvt", w=10, l=0.35, nf=90), "D1", "PBC", "FS", "VDD")
     cell.device("XMFD", unit("pfet_01v8_lvt", w=10, l=0.7, nf=10), "PBF", "PBF", "VDD", "VDD")
     cell.device("XMCD", unit("pfet_01v8_lvt", w=11.5, l=1.5, nf=2), "PBC", "PBC", "VDD", "VDD")
 
     # output mirror under low-voltage cascodes, and the cascode bias
-    mirror = Mirror("nfet_01v8_lvt", w=10, l=0.5, nf=8, ratio="1:4", pattern="ABBA", dummies=1, diode=False)
+    mirror = Mirror("nfet_01v8_lvt", nf=MIRROR_FINGERS, ratio="1:4", pattern="ABBA", dummies=1, diode=False,
+                    **MIRROR_FINGER)
     cell.add(mirror, "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
-    cell.device("XMCA", unit("nfet_01v8_lvt", w=10, l=0.5, nf=8), "D1", "VBC", "NA", "VSS")
-    cell.device("XMCB", unit("nfet_01v8_lvt", w=10, l=0.5, nf=32), "OUT", "VBC", "NB", "VSS")
-    cell.device("XMCR", unit("nfet_01v8_lvt", w=10, l=0.5, nf=1), "VBC", "VBC", "NRC", "VSS")
-    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=2.0), "NRC", "VSS", "VSS")
+    cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
+    cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
+    cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_FINGER), "VBC", "VBC", "NRC", "VSS")
+    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=0.6), "NRC", "VSS", "VSS")
     return cell
