@@ -19,8 +19,8 @@ Vx1 x1 0 {vdd}
 Vx2 x2 0 {vdd}
 Vx3 x3 0 0
 
-* CapBank code 100 (CAPBANK_CODE in channel/rx_channel.py)
-Vc0 c0 0 {vdd}
+* CapBank code 000 (CAPBANK_CODE in channel/rx_channel.py)
+Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 

@@ -12,12 +12,12 @@ Cout out 0 1p
 Iph 0 in 0
 Cin in 0 1p
 
-* offset code set below, CapBank code 100
+* offset code set below, CapBank code 000
 Vx0 x0 0 0
 Vx1 x1 0 0
 Vx2 x2 0 0
 Vx3 x3 0 0
-Vc0 c0 0 {vdd}
+Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 

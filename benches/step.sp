@@ -20,8 +20,8 @@ Vx1 x1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vx2 x2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vx3 x3 0 {vdd * floor(code / 8)}
 
-* CapBank code C0 C1 C2 as capbank = C0 + 2 C1 + 4 C2, by default 100 (CAPBANK_CODE in channel/rx_channel.py)
-.param capbank = 1
+* CapBank code C0 C1 C2 as capbank = C0 + 2 C1 + 4 C2, by default 000 (CAPBANK_CODE in channel/rx_channel.py)
+.param capbank = 0
 Vc0 c0 0 {vdd * (capbank - 2 * floor(capbank / 2))}
 Vc1 c1 0 {vdd * (floor(capbank / 2) - 2 * floor(capbank / 4))}
 Vc2 c2 0 {vdd * floor(capbank / 4)}

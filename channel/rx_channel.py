@@ -5,7 +5,7 @@ DIRECTIONS = {"VDD": "supply", "VSS": "supply", "IREF": "input", "OUT": "output"
               **{f"X{bit}": "input" for bit in range(4)}, **{f"C{bit}": "input" for bit in range(3)}}
 
 # CapBank code C0 C1 C2 with the shortest settling at 1.0 pF; every bench drives it
-CAPBANK_CODE = (1, 0, 0)
+CAPBANK_CODE = (0, 0, 0)
 
 # one bias unit of 25 uA; every NMOS sink, the offset units and the IREF diode share its finger
 BIAS_FINGER = dict(w=8, l=1)
