@@ -19,27 +19,27 @@ Findings of the design review
      - With IN set by an NMOS Vgs less a PMOS Vsg, IN spreads by 0.25 V over the corners in a window 0.02 V wide. The sinks leave saturation at ss, 20 °C, and M1 enters triode at ff, 100 °C.
      - high
      - The booster is a differential stage that holds IN at a reference VRI, about 0.1 V above the sinks' saturation voltage, through matched followers on IN and VRI.
-     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``), binding at all 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``tests/test_headroom.py``. Met on the schematic, least 24.9 mV (``doc/channel_operating_point.md``). The layout is not drawn yet, ``todo:cell:rx_channel``.
+     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``), binding at all 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``tests/test_headroom.py``. Met on the schematic, least 25.2 mV (``doc/channel_operating_point.md``). The layout is not drawn yet, ``todo:cell:rx_channel``.
    * - R2
      - G1 was checked without body effect. With IN at 0.25 V it reaches 0.944 V at ss, 20 °C, 1.08 V, above its 0.93 V limit, and ff was checked only at 1.32 V.
      - medium
      - M1 sits in an isolated p-well with its body on IN and W about 160 µm. The booster load has at most 0.1 V saturation voltage, and the headroom table includes ff at 1.08 V.
-     - The row ``headroom_g1`` of the headroom bench. Met on the schematic at all 18 points, least 49.4 mV at ss, 100 °C, 1.08 V.
+     - The row ``headroom_g1`` of the headroom bench. Met on the schematic at all 18 points, least 51.2 mV at ss, 100 °C, 1.08 V.
    * - R3
      - The fold source's output conductance takes signal current from D1, and the output mirror's drains differ by up to 0.8 V. At Ipheff = 0 the gain falls to 3.47 A/A at tt and 3.77 A/A at ss, 1.08 V, under the 3.8 A/A row.
      - high
      - The fold source is cascoded with 1 % budgeted for its loss, and low-voltage cascodes hold both mirror drains near 0.3 V.
-     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains``, all met on the schematic at 18 points (least gain 3.915 A/A, drains within 9.8 mV). ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
+     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains``, all met on the schematic at 18 points (least gain 3.833 A/A, drains within 9.8 mV). ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
    * - R4
      - The output mirror, sized for matching, carried only 50 µA at Ipheff = -150 µA, and its pole gave 31 to 49 MHz.
      - high
      - Ib = 300 µA and IF = 600 µA keep the mirror and M1 at 150 µA or more. The ac bench reports the lowest bandwidth of Ipheff -150, 0 and +150 µA.
-     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA, met on the schematic at 18 points (least 214.4 MHz). The headroom bench prints M1 and mirror currents, which stay at 161 µA or more at tt (``doc/channel_operating_point.md``).
+     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA, met on the schematic at 18 points (least 168.5 MHz). The headroom bench prints M1 and mirror currents, which stay at 161 µA or more at tt (``doc/channel_operating_point.md``).
    * - R5
      - Settling was measured on the rising edge only and relative to the step. On the falling edge the ±1 % band of the end value is under 0.2 % of the step, which took 15.3 ns at ff, 100 °C, 1.32 V.
      - high
      - ``settle_ns`` is the worse of both edges, each to ±1 % of its end value. M1's lowest current is raised (R4), the offset sink has its own small unit, and Cin is budgeted at 0.3 pF above the diode.
-     - The row ``settling`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, met on the schematic at 18 points (worst 8.44 ns), and ``settling_code15`` with all offset units on IN (11.23 ns). ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
+     - The row ``settling`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, met on the schematic at 18 points (worst 7.27 ns), and ``settling_code15`` with all offset units on IN (8.97 ns). ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
    * - R6
      - The mismatch row at 18 points needed 720 pair runs, about 100 CPU-minutes, more than a 60-minute CI on 2 cores.
      - high
@@ -94,7 +94,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - The NMOS pair of the booster has no room for its tail source. Behind 10/0.35 µm PMOS followers at 20 µA the tail node is at -0.056 V at ff, 100 °C (0.008 V with the followers' wells on VDD), and at 0.074 V at tt. Raising Vsg to lift it leaves the follower sources too little room at ss, 20 °C, 1.08 V.
      - high
      - The headroom bench prints a margin for the booster tail source and for the level shifts' current sources against their saturation voltages, as binding rows at all 18 points. The study shows that an NMOS pair behind PMOS followers does not fit at VIN = 0.25 V, so the channel drives its pair from NMOS diodes stacked on IN and VRI at the pair's current density, which puts the tail at VRI at every corner.
-     - The rows ``headroom_tail`` and ``headroom_shift``, met on the schematic at 18 points (least 139.9 mV and 85.6 mV). The single-device study in ``studies/`` was run once at four corners.
+     - The rows ``headroom_tail`` and ``headroom_shift``, met on the schematic at 18 points (least 140.0 mV and 85.6 mV). The single-device study in ``studies/`` was run once at four corners.
    * - S3
      - The ac, step and headroom benches leave the offset code open, so they could pass with the sinks off. Code 0 reaches Ipheff = -150 µA only with current drawn out of IN.
      - medium
