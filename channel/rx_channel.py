@@ -18,15 +18,16 @@ SOURCE_FINGER = dict(w=10, l=1)
 SOURCE_FINGERS = 16
 
 # output mirror unit, set by the pair bench (a longer L lowers gm/Id, which sets the gain mismatch)
-MIRROR_FINGER = dict(w=10, l=1.1)
+MIRROR_FINGER = dict(w=15, l=1.1)
 MIRROR_FINGERS = 8
 
 # The cascodes keep L = 0.5 um, because their gates load VBC and their mismatch hardly moves the gain.
-CASCODE_FINGER = dict(w=10, l=0.5)
+CASCODE_FINGER = dict(w=15, l=0.5)
 
 # The cascode bias runs at four source units. VBC recovers from the output's swing through XMCR and
 # XRRC, and at 25 uA that recovery was the slowest tail of the step response.
 CASCODE_BIAS_UNITS = 4
+CASCODE_BIAS_FINGER = dict(w=10, l=0.5)
 
 
 def bias_unit(fingers):
@@ -91,6 +92,6 @@ def rx_channel():
     cell.add(mirror, "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
     cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
-    cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_FINGER), "VBC", "VBC", "NRC", "VSS")
+    cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")
     cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=0.6), "NRC", "VSS", "VSS")
     return cell
