@@ -22,7 +22,7 @@ The kit's ss parameters give the L = 0.5 µm bin of nfet_01v8_lvt a slightly neg
 
 ## Operating points
 
-The currents and drain voltages at the ends of the range are the A unit's current and NA from `signoff sim signoff/channel.toml headroom --schematic --corner C` at each locked corner as it stands (tt at 20 °C and 1.2 V, ss at 20 °C and 1.08 V, ff at 100 °C and 1.32 V). They are read at Ipheff of −150 and +150 µA with offset code 0110. The B drains are held at NA as well. The middle, at Ipheff = 0 where the pair bench measures, lies halfway between the ends, because the A current is linear in Ipheff.
+The currents and drain voltages at the ends of the range are the A unit's current and NA from `signoff sim signoff/channel.toml headroom --schematic --corner C --at temp=T --at vdd=V` at each locked corner as it stands (tt at 20 °C and 1.2 V, ss at 20 °C and 1.08 V, ff at 100 °C and 1.32 V). They are read at Ipheff of −150 and +150 µA with offset code 0110. The B drains are held at NA as well. The middle, at Ipheff = 0 where the pair bench measures, lies halfway between the ends, because the A current is linear in Ipheff.
 
 | Corner | Temperature | A current low, middle, high | A drain low, middle, high |
 |---|---|---|---|
