@@ -42,9 +42,10 @@ class Unit:
 
 PRESENT = Unit(80, 0.5, 8)
 
-# Fingers of 10 um as in the channel's mirror. A longer L at the same W, a wider W at the same L and two
-# shapes between them, all of 85 to 110 um2, then L of 1.05 to 1.2 um, where the ratio meets its target
+# Fingers of 10 um as in the channel's former mirror. A longer L at the same W, a wider W at the same L and
+# two shapes between them, all of 85 to 110 um2, then L of 1.05 to 1.2 um, where the ratio meets its target
 # at the low end, each with the W that keeps about the present unit's saturation margin at the high end.
+# 120/1.1 in fingers of 15 um is the unit that the channel took.
 UNITS = [
     PRESENT,
     Unit(80, 1.1, 8),
@@ -53,6 +54,7 @@ UNITS = [
     Unit(220, 0.5, 22),
     Unit(120, 0.75, 12),
     Unit(120, 0.9, 12),
+    Unit(120, 1.1, 8),
     Unit(160, 1.05, 16),
     Unit(160, 1.1, 16),
     Unit(170, 1.15, 17),
