@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from printed import printed
+from printed import printed, run_log
 
 # operating points as the deck names them, Ipheff in uA and offset code
 POINTS = {"m150_c6": (-150, 6), "p150_c6": (150, 6), "m150_c15": (-150, 15), "p150_c15": (150, 15)}
@@ -69,17 +67,7 @@ def measure(text):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        path = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        sys.exit("headroom: give a run log, or set SIGNOFF_DIR to the folder that holds run.log")
-
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        sys.exit(f"headroom: cannot read {path}: {error}")
+    text = run_log(arguments, "headroom")
     try:
         worst = measure(text)
     except HeadroomError as error:

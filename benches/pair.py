@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from printed import printed
+from printed import printed, run_log
 
 GAINS = ("gain1", "gain2")
 
@@ -29,17 +27,7 @@ def measure(text):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        path = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        sys.exit("pair: give a run log, or set SIGNOFF_DIR to the folder that holds run.log")
-
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        sys.exit(f"pair: cannot read {path}: {error}")
+    text = run_log(arguments, "pair")
     try:
         mismatch = measure(text)
     except PairError as error:

@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 
 def printed(text, names):
@@ -18,3 +21,17 @@ def printed(text, names):
     if missing := [name for name, values in found.items() if not values]:
         raise ValueError(f"not printed: {', '.join(missing)}")
     return found
+
+
+def run_log(arguments, script):
+    """The text of the run log named on the command line, or else of run.log in $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        path = Path(arguments[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        sys.exit(f"{script}: give a run log, or set SIGNOFF_DIR to the folder that holds run.log")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        sys.exit(f"{script}: cannot read {path}: {error}")

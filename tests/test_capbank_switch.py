@@ -37,21 +37,10 @@ def ss_high_cap():
 
     The kit pairs its passive corners with typical transistors only, while the project's ss corner pairs
     ss transistors with high resistors and capacitors."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    section = re.search(r"^\.lib ss[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    assert section, f"no ss section in {library}"
-    cards = []
-    for line in section[1].split("\n"):
-        if line.startswith(".include "):
-            cards.append(f".include {library.parent / line.split()[1]}")
-        elif line.startswith(".param "):
-            cards.append(line)
-        else:
-            assert not line.startswith("."), f"unexpected card in the ss section: {line}"
-    text = "\n".join(cards)
+    text = "\n".join(benchrun.models("ss"))
     swapped = text.replace("res_nom", "res_high").replace("cap_nom", "cap_high").replace(
         "res_typical__cap_typical", "res_high__cap_high")
-    included = [Path(line.split()[1]) for line in swapped.split("\n") if line.startswith(".include ")]
+    included = [Path(line.split()[1].strip('"')) for line in swapped.split("\n") if line.startswith(".include ")]
     assert all(path.is_file() for path in included), f"the high passive corner is not in the kit:\n{swapped}"
     assert {"parameters_res_high.spice", "parameters_cap_high.spice"} <= {path.name for path in included}
     assert not re.search("_nom|typical", swapped), f"a typical passive corner is left in:\n{swapped}"
