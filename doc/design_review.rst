@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the plan's design review (Design review of the channel plan), R1 to R11, with the failing case, its severity, the change it caused and the test or run that covers it. Where that test is not built yet, the row says so and names its open item in ``signoff/pending``. The second table holds the four cases of a second review of the plan, S1 to S4, with the rule that each part must follow and where it stands.
+The first table holds each finding of the plan's design review (Design review of the channel plan), R1 to R11, with the failing case, its severity, the change it caused and the test or run that covers it. Where that test is not built yet, the row says so and names its open item in ``signoff/pending``. The second table holds the four cases of a second review of the plan, S1 to S4, with the rule that each part must follow and where it stands. The third table holds the findings of the review of the changed plan that this project has answered so far.
 
 Findings of the design review
 -----------------------------
@@ -19,27 +19,27 @@ Findings of the design review
      - With IN set by an NMOS Vgs less a PMOS Vsg, IN spreads by 0.25 V over the corners in a window 0.02 V wide. The sinks leave saturation at ss, 20 °C, and M1 enters triode at ff, 100 °C.
      - high
      - The booster is a differential stage that holds IN at a reference VRI, about 0.1 V above the sinks' saturation voltage, through matched followers on IN and VRI.
-     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``), binding at all 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``tests/test_headroom.py``. Met on the schematic, least 25.2 mV (``doc/channel_operating_point.md``). The layout is not drawn yet, ``todo:cell:rx_channel``.
+     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``), binding at all 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``tests/test_headroom.py``. Met on the schematic, least 24.9 mV (rx_channel operating point). The layout is not drawn yet, ``todo:cell:rx_channel``.
    * - R2
      - G1 was checked without body effect. With IN at 0.25 V it reaches 0.944 V at ss, 20 °C, 1.08 V, above its 0.93 V limit, and ff was checked only at 1.32 V.
      - medium
      - M1 sits in an isolated p-well with its body on IN and W about 160 µm. The booster load has at most 0.1 V saturation voltage, and the headroom table includes ff at 1.08 V.
-     - The row ``headroom_g1`` of the headroom bench. Met on the schematic at all 18 points, least 51.2 mV at ss, 100 °C, 1.08 V.
+     - The row ``headroom_g1`` of the headroom bench. Met on the schematic at all 18 points, least 49.2 mV at ss, 100 °C, 1.08 V.
    * - R3
      - The fold source's output conductance takes signal current from D1, and the output mirror's drains differ by up to 0.8 V. At Ipheff = 0 the gain falls to 3.47 A/A at tt and 3.77 A/A at ss, 1.08 V, under the 3.8 A/A row.
      - high
      - The fold source is cascoded with 1 % budgeted for its loss, and low-voltage cascodes hold both mirror drains near 0.3 V.
-     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains``, all met on the schematic at 18 points (least gain 3.833 A/A, drains within 9.8 mV). ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
+     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains``, all met on the schematic at 18 points (least gain 3.913 A/A, drains within 11.9 mV). ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
    * - R4
      - The output mirror, sized for matching, carried only 50 µA at Ipheff = -150 µA, and its pole gave 31 to 49 MHz.
      - high
      - Ib = 300 µA and IF = 600 µA keep the mirror and M1 at 150 µA or more. The ac bench reports the lowest bandwidth of Ipheff -150, 0 and +150 µA.
-     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA, met on the schematic at 18 points (least 168.5 MHz). The headroom bench prints M1 and mirror currents, which stay at 161 µA or more at tt (``doc/channel_operating_point.md``).
+     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA, met on the schematic at 18 points (least 138.4 MHz). The headroom bench prints M1 and mirror currents, which stay at 161 µA or more at tt (rx_channel operating point).
    * - R5
      - Settling was measured on the rising edge only and relative to the step. On the falling edge the ±1 % band of the end value is under 0.2 % of the step, which took 15.3 ns at ff, 100 °C, 1.32 V.
      - high
      - ``settle_ns`` is the worse of both edges, each to ±1 % of its end value. M1's lowest current is raised (R4), the offset sink has its own small unit, and Cin is budgeted at 0.3 pF above the diode.
-     - The row ``settling`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, met on the schematic at 18 points (worst 7.27 ns), and ``settling_code15`` with all offset units on IN (8.97 ns). ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
+     - The row ``settling`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, met on the schematic at 18 points (worst 8.00 ns), and ``settling_code15`` with all offset units on IN (10.16 ns). ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
    * - R6
      - The mismatch row at 18 points needed 720 pair runs, about 100 CPU-minutes, more than a 60-minute CI on 2 cores.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - A matching budget of 0.6 % per unit left no margin, because a 3σ estimated from 40 samples carries about 11 % error.
      - medium
      - The design target is 3σ under 2.3 %, with the unit area set from a Monte Carlo of the unit.
-     - The gain mismatch row and a Monte Carlo of the mirror unit. Not built yet, ``channel:spec:gain_mismatch`` and ``todo:study:mc_full``. The unit of mirror_1x4 (2 × 0.5 µm) is not yet sized by that Monte Carlo.
+     - The row ``gain_mismatch`` of the pair bench (``benches/pair.sp``, ``benches/pair.py``, ``tests/test_pair.py``), met on the schematic with 40 samples at tt, ss and ff (largest 3σ 1.90 % at ss). The Monte Carlo of the mirror unit (``studies/run_mirror_unit.py``, described in the Output mirror unit study) was run once. The full 18-point draw is ``todo:study:mc_full``. The unit of the library cell mirror_1x4 (2 × 0.5 µm) is not sized by it.
    * - R11
      - With the raised currents, power reaches 3.3 mW at Ipheff = +150 µA and 1.32 V, and noise is 90 to 105 nA once the sinks keep a 0.2 V saturation voltage.
      - low (stretch)
@@ -94,7 +94,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - The NMOS pair of the booster has no room for its tail source. Behind 10/0.35 µm PMOS followers at 20 µA the tail node is at -0.056 V at ff, 100 °C (0.008 V with the followers' wells on VDD), and at 0.074 V at tt. Raising Vsg to lift it leaves the follower sources too little room at ss, 20 °C, 1.08 V.
      - high
      - The headroom bench prints a margin for the booster tail source and for the level shifts' current sources against their saturation voltages, as binding rows at all 18 points. The study shows that an NMOS pair behind PMOS followers does not fit at VIN = 0.25 V, so the channel drives its pair from NMOS diodes stacked on IN and VRI at the pair's current density, which puts the tail at VRI at every corner.
-     - The rows ``headroom_tail`` and ``headroom_shift``, met on the schematic at 18 points (least 140.0 mV and 85.6 mV). The single-device study in ``studies/`` was run once at four corners.
+     - The rows ``headroom_tail`` and ``headroom_shift``, met on the schematic at 18 points (least 139.9 mV and 85.6 mV). The single-device study in ``studies/`` was run once at four corners.
    * - S3
      - The ac, step and headroom benches leave the offset code open, so they could pass with the sinks off. Code 0 reaches Ipheff = -150 µA only with current drawn out of IN.
      - medium
@@ -105,3 +105,23 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - medium
      - Each named ring is one polygon with one hole on each of tap diffusion within psdm, li1 and met1 taken separately, and the hole holds every device of the arrays it was drawn around. The check's tests include a ring cut in one layer only, once for each layer, and ``broken_ring`` cuts the tap diffusion and its contacts alone.
      - The ring check judges tap diffusion within psdm, li1 and met1 one at a time, and ``tests/test_check.py`` cuts each layer alone by one grid step. The fault ``broken_ring`` cuts the tap diffusion and its contacts over 1 µm under whole li1 and met1.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+T1 (the IN reference at the crossings of the corner ranges), T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) are not answered yet. Their open items are ``todo:study:crossings`` and ``todo:cell:rx_channel``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T4
+     - The schematic netlist carried no ad, as, pd or ps, so every schematic bench ran without junction capacitance. The 80/0.5 output mirror gave a pair 3σ of 3.35 % in a 60-sample Monte Carlo, over the 2.3 % target, and larger units load D1.
+     - medium
+     - The simulated netlist carries the junction areas of every MOS device from the geometry object. The output mirror is sized on that netlist by the pair bench and a Monte Carlo of its unit, with 13.5 ns as the settling target at code 1111. The unit became 120/1.1 µm, because L and not area sets the spread, and its cascode bias was raised to 100 µA to speed the recovery of VBC.
+     - ``tests/test_junction.py`` compares the four values of units of 1, 3 and 8 fingers with a hand calculation and with Magic's extraction. Every row was read again with junction areas (rx_channel operating point, section Junction areas). ``gain_mismatch`` is met with 40 samples at tt, ss and ff (3σ at most 1.90 %), with ``tests/test_pair.py`` for the measurement and ``tests/test_pair_crosscheck.py`` for the comparison of the pair's 3σ with the hand figure from the unit's Monte Carlo. ``settling_code15`` reads 10.16 ns against the 13.5 ns target. M1's tub and the wiring are not in the schematic netlist. They come with the layout, ``todo:cell:rx_channel``.

@@ -1,6 +1,6 @@
 # rx_channel operating point
 
-rx_channel is composed in `channel/rx_channel.py`. A common-gate input device M1 takes the photocurrent at IN, and a booster drives its gate G1 so that IN stays at the reference voltage VRI. A cascoded PMOS source folds the signal at D1 into the 1:4 output mirror, whose A and B drains are held together by low-voltage cascodes. The input bias sink, the 4-bit offset sink, the CapBank on G1 and all bias currents are inside the channel, fed from the 25 µA at IREF.
+rx_channel is composed in `channel/rx_channel.py`. A common-gate input device M1 takes the photocurrent at IN, and a booster drives its gate G1 so that IN stays at the reference voltage VRI. A cascoded PMOS source folds the signal at D1 into the 1:4 output mirror, whose A and B drains are held together by low-voltage cascodes. The mirror's unit is sized by the pair bench for the gain mismatch between two channels. The input bias sink, the 4-bit offset sink, the CapBank on G1 and all bias currents are inside the channel, fed from the 25 µA at IREF.
 
 The booster differs from the plan in one respect. Its NMOS pair is driven by NMOS diodes stacked on IN and on VRI rather than by PMOS followers. Each diode carries 25 µA at the pair's current density, so the pair's tail sits at VRI at every corner. With PMOS followers the tail fell below ground at ff and 100 °C (design review, case S2).
 
@@ -15,74 +15,160 @@ The booster differs from the plan in one respect. Its NMOS pair is driven by NMO
 | reference VRI | XRRI, res_xhigh_po_0p35 | L = 1.7 | 25 µA |
 | booster pair | XMP1 (load XMLOAD on G1), XMP2, tail XMTAIL | 20/0.5, load 160/1, tail 32/1 | 24 µA each, tail 48 µA |
 | CapBank | 1, 2 and 4 MIM units of 7 × 7 µm, switches of 4/0.15 each | about 100 fF a unit | none |
-| fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 600/0.35, 100/0.7, 23/1.5 | 690 µA |
-| output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 80/0.5 a unit, cascodes 80/0.5 and 320/0.5 | 231 to 527 µA into A |
-| cascode bias | XMCR on XRRC (L = 2.0), fed by XMPC | 10/0.5 | 25 µA |
+| fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 900/0.35, 100/0.7, 23/1.5 | 700 µA |
+| output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 120/1.1 a unit in 8 fingers, cascodes 120/0.5 and 480/0.5 | 244 to 540 µA into A |
+| cascode bias | XMCR on XRRC (L = 0.6), fed by XMPC of four source units | 40/0.5, source 640/1 | 100 µA |
 
 Every pfet has L of at least 0.35 µm, and the channel holds no ideal element. Currents are from the tt point of the headroom run below.
 
+The netlist that the benches simulate carries the drain and source areas and perimeters (ad, as, pd, ps) of every MOS device, computed from the geometry object as Magic's generator draws the fingers. Every figure in this document is from that netlist.
+
 ## Operating point
 
-The benches set the offset code to 0110 and the CapBank code to 100 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below are from `signoff sim signoff/channel.toml headroom --schematic`, at tt, 20 °C and 1.2 V, where Iphoff measured 143.3 µA at code 0110 and 358.3 µA at code 1111.
+The benches set the offset code to 0110 and the CapBank code to 000 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below are from the headroom bench of `signoff run signoff/channel.toml`, at tt, 20 °C and 1.2 V, where Iphoff measured 143.3 µA at code 0110 and 358.3 µA at code 1111.
 
 | Node or branch | Ipheff -150 µA | Ipheff +150 µA |
 |---|---|---|
 | IN | 0.292 V | 0.294 V |
 | G1 | 0.914 V | 0.863 V |
-| D1 | 0.601 V | 0.663 V |
-| A drain (NA) | 0.314 V | 0.264 V |
-| B drain (NB) | 0.320 V | 0.269 V |
-| OUT | 1.108 V | 0.989 V |
+| D1 | 0.595 V | 0.664 V |
+| A drain (NA) | 0.370 V | 0.328 V |
+| B drain (NB) | 0.378 V | 0.333 V |
+| OUT | 1.102 V | 0.984 V |
 | booster tail | 0.292 V | 0.293 V |
 | M1 current | 461 µA | 162 µA |
-| mirror input (A unit) | 231 µA | 527 µA |
-| fold source | 692 µA | 689 µA |
-| output current | 0.925 mA | 2.114 mA |
+| mirror input (A unit) | 244 µA | 540 µA |
+| fold source | 705 µA | 702 µA |
+| output current | 0.976 mA | 2.164 mA |
 
-M1 and the mirror input never run under 150 µA, as design review R4 requires. The fold source carries about 690 µA rather than 600 µA, because the PMOS diode that sets it sees a larger drain voltage than XMF1. The input bias sink is set to 14 units so that M1 keeps 150 µA at Ipheff = +150 µA with the 25 µA of the level shift flowing into IN.
+M1 and the mirror input never run under 150 µA, as design review R4 requires. The fold source carries about 700 µA rather than 600 µA, because the PMOS diode that sets it sees a larger drain voltage than XMF1. The input bias sink is set to 14 units so that M1 keeps 150 µA at Ipheff = +150 µA with the 25 µA of the level shift flowing into IN.
 
 ## Headroom
 
-Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points. The figures are from `signoff sim signoff/channel.toml headroom --schematic` over the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The bench's post script names the operating point where each margin is least.
+Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points. The figures are from the headroom bench of `signoff run signoff/channel.toml`, over the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The bench's post script names the operating point where each margin is least.
 
 | Row | Requirement | Smallest margin | Point | Operating point |
 |---|---|---|---|---|
 | headroom_in | IN 0.1 V above the sinks' saturation voltage | 24.9 mV | ff, 100 °C, 1.08 V | -150 µA, code 1111 |
-| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 49.4 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
-| headroom_m1 | M1 drain-source voltage over 0.15 V | 92.2 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_fold | fold source above its two saturation voltages | 103.8 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
-| headroom_drains | A and B drains within 20 mV | 10.2 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_out | OUT 0.2 V above the B cascode's saturation | 231.4 mV | tt, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 49.2 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_m1 | M1 drain-source voltage over 0.15 V | 89.2 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_fold | fold source above its two saturation voltages | 113.5 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_drains | A and B drains within 20 mV | 8.1 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_out | OUT 0.2 V above the B cascode's saturation | 192.6 mV | tt, 100 °C, 1.08 V | +150 µA, code 0110 |
 | headroom_tail | booster tail source saturated | 139.9 mV | ff, 100 °C, 1.08 V | -150 µA, code 0110 |
 | headroom_shift | level-shift sources saturated | 85.6 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
 
+The fold row judges the sum of the two devices' saturation voltages, and the room is not shared evenly. An operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave XMF1 111 mV above its saturation voltage and XMF2 only 2 mV. The output mirror's A unit had 61 mV there, a margin that no row judges. A wider cascode bias diode XMCD shares the fold's room more evenly (46/1.5 gave 52 and 84 mV), but it lowers the fold current, and with it the least gain to 3.895 A/A and the least bandwidth to 120.8 MHz, so XMCD stays at 23/1.5.
+
 ## Gain, bandwidth and settling
 
-The figures are from the whole `signoff run signoff/channel.toml` of `make test`, judged on the schematic at the 18 points.
+The figures are from the whole `signoff run signoff/channel.toml` of `make test`, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each.
 
 | Row | Limit | Worst value | Point |
 |---|---|---|---|
-| gain_ac | 3.8 to 4.2 A/A | 3.918 A/A | ss, 100 °C, 1.08 V |
-| gain_step | 3.8 to 4.2 A/A | 3.915 A/A | ss, 100 °C, 1.08 V |
-| bandwidth | at least 80 MHz | 214.4 MHz | ff, 100 °C, 1.08 V |
-| settling | at most 15 ns | 8.44 ns | ss, 100 °C, 1.08 V |
-| settling_code15 | at most 15 ns | 11.23 ns | ff, 100 °C, 1.08 V |
+| gain_ac | 3.8 to 4.2 A/A | 3.915 A/A | ss, 100 °C, 1.08 V |
+| gain_step | 3.8 to 4.2 A/A | 3.913 A/A | ss, 100 °C, 1.08 V |
+| bandwidth | at least 80 MHz | 138.4 MHz | ss, 20 °C, 1.08 V |
+| settling | at most 15 ns | 8.00 ns | ss, 100 °C, 1.32 V |
+| settling_code15 | at most 15 ns | 10.16 ns | ss, 100 °C, 1.32 V |
+| gain_mismatch | -3 to +3 % at 3σ | -1.972 % | ss |
 
-At the worst point the falling edge is the slower one, as design review R5 expects, because the band of ±1 % of the lower end value is narrower.
+At the worst point of both settling rows the falling edge is the slower one (8.00 ns against 5.68 ns, and 10.16 ns against 6.10 ns at code 1111), from `benches/settle.py` applied to each edge of those two runs. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.3 ns to spare.
+
+## Junction areas
+
+The table compares the worst values of the rows before and after the netlist gained junction areas, both with the former output mirror of 80/0.5 units and CapBank code 100. The first column is from `signoff run signoff/channel.toml` at commit 4183885, the second from the same command once the junction areas were merged. The headroom rows did not move, because junction capacitance does not change an operating point.
+
+| Row | Without junction areas | With junction areas |
+|---|---|---|
+| gain_ac | 3.918 A/A at ss, 100 °C, 1.08 V | 3.918 A/A at ss, 100 °C, 1.08 V |
+| bandwidth | 214.4 MHz at ff, 100 °C, 1.08 V | 200.5 MHz at ff, 100 °C, 1.08 V |
+| settling | 8.44 ns at ss, 100 °C, 1.08 V | 8.59 ns at ss, 20 °C, 1.08 V |
+| settling_code15 | 11.23 ns at ff, 100 °C, 1.08 V | 11.62 ns at ff, 100 °C, 1.08 V |
+| gain_mismatch | no bench | -4.293 % at ss, over the limit |
+
+## Gain mismatch and the output mirror
+
+The pair bench (`benches/pair.sp`) holds two channels with independent mismatch and prints `mismatch_pct`, 200 (G1 - G2)/(G1 + G2), where each gain is the slope of the channel's output current between Ipheff -60 and +60 µA. The design target is a 3σ under 2.3 %, which leaves room for the error of a 3σ taken from 40 samples (design review R10). The table gives the mean and the 3σ of the 40 samples at each corner, read from the runs of the same `signoff run`. The judged figure is the bound of mean ± 3σ with the larger magnitude.
+
+| Corner | Mean | 3σ | Judged figure |
+|---|---|---|---|
+| tt | -0.065 % | 1.753 % | -1.818 % |
+| ss | -0.072 % | 1.899 % | -1.972 % |
+| ff | -0.021 % | 1.301 % | -1.322 % |
+
+`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads the same 1.753 %. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.353 %. The pair reads 1.30 times the hand figure, because the channel's other devices add their own mismatch, and the test fails a bench that is off by a factor of 2 in either direction.
+
+### Unit study
+
+`python3 studies/run_mirror_unit.py` runs a Monte Carlo of the 1:4 mirror alone with the kit's mismatch models, 200 mirrors a run with seed 1, at the A unit's lowest, middle and highest current at tt, ss and ff, with its drains held at the voltages of the channel with the 80/0.5 unit. The Output mirror unit study gives its bench and every table. The table below takes some of its units, with the largest pair 3σ (3·√2 times the σ of the 1:4 ratio) of the three corners, which is at ss for every unit, and the least saturation margin at the highest current, which is at ff.
+
+| Unit W/L (µm) | C of five units | gm of A at tt low | Pair 3σ in the middle | Pair 3σ at the low end | Vds − Vdsat |
+|---|---|---|---|---|---|
+| 80/0.5 | 1.18 pF | 3.67 mS | 3.23 % | 4.53 % | 55 mV |
+| 170/0.5 | 2.42 pF | 4.42 mS | 3.31 % | 4.14 % | 103 mV |
+| 220/0.5 | 3.09 pF | 4.64 mS | 3.23 % | 3.91 % | 116 mV |
+| 80/1.1 | 2.54 pF | 2.74 mS | 1.33 % | 2.01 % | -21 mV |
+| 120/0.9 | 3.05 pF | 3.44 mS | 1.79 % | 2.52 % | 42 mV |
+| 120/1.1 | 3.73 pF | 3.21 mS | 1.44 % | 2.07 % | 25 mV |
+| 170/1.15 | 5.41 pF | 3.55 mS | 1.43 % | 1.97 % | 52 mV |
+
+The channel's unit is 120/1.1 in eight fingers of 15 µm (`MIRROR_FINGER` and `MIRROR_FINGERS` in `channel/rx_channel.py`), with cascodes of the same width at L = 0.5 µm. The middle of the range is where the pair bench measures. The study's 25 mV of saturation margin is taken at the former drain voltages, and in the channel, whose cascode bias holds the drains higher, an operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave the A unit 61 mV.
+
+### Sizes tried
+
+Each line below is one change of `channel/rx_channel.py` in a scratch copy, run with `signoff sim signoff/channel.toml pair --schematic --samples 40 --corner ss` and with the ac, step and headroom benches. These runs are recorded here and are not kept as a script. All are on the netlist with junction areas. The mismatch column gives the judged figure at ss, and the settling column settling_code15 at ff, 100 °C, 1.08 V. The fold margin is the least of the points run, which is at ff, 100 °C, 1.08 V. A blank cell was not run.
+
+The first runs kept CapBank code 100.
+
+| Output mirror unit | Cascodes and their bias | Mismatch at ss | Settling | Fold margin |
+|---|---|---|---|---|
+| 80/0.5 | 80/0.5 and 320/0.5, bias 25 µA on XRRC L = 2.0 | -4.29 % | 11.62 ns | 103.8 mV |
+| 160/0.5 | as above | -4.49 % | | |
+| 320/0.5 | as above | -4.13 % | | |
+| 80/0.7 | as above | -2.95 % | | |
+| 80/0.8 | as above | -2.54 % | | |
+| 64/1.0 | as above | -1.87 % | | |
+| 80/1.0 | as above | -1.99 % | 16.57 ns | 24.2 mV |
+| 80/1.0 | at L = 1.0 like the unit, XMCR 10/1.0 | -1.82 % | 32.52 ns | 6.6 mV |
+| 80/1.0 | bias 50 µA on XRRC L = 1.0 | | 12.48 ns | 22.8 mV |
+| 80/1.0 | bias 100 µA on XRRC L = 0.5 | | 10.32 ns | 19.5 mV |
+| 80/1.1 | bias 100 µA on XRRC L = 0.5 | -1.74 % | 10.51 ns | 3.1 mV |
+| 80/1.1 | bias 100 µA on XRRC L = 0.6 | | 10.34 ns | 19.1 mV |
+| 80/1.1 | bias 100 µA on XRRC L = 0.6, XMF2 900/0.35 | -1.76 % | 9.40 ns | 34.3 mV |
+
+The last of these passed every row, but its gain fell to 3.848 A/A at ff, 100 °C, 1.08 V, and within one run of the ac bench there it read 3.884, 3.848 and 3.734 A/A for Ipheff of -150, 0 and +150 µA. An operating point with the kit's ff section at 100 °C, 1.08 V and Ipheff 0 showed XMF2 at 0.148 V drain-source voltage against a saturation voltage of 0.160 V, with a gds of 2.9 mS. D1 sat too high for the fold source. The runs below, with CapBank code 000, first raised the mirror's drains with wider cascodes, then moved the fold's room from XMF1 to XMF2 with a wider XMCD, and then lowered D1 with a wider unit.
+
+| Output mirror unit | Cascodes, bias and fold source | Least gain_ac | Settling | Fold margin |
+|---|---|---|---|---|
+| 80/1.1 | 80/0.5 and 320/0.5, bias 100 µA on XRRC L = 0.6, XMF2 900/0.35 | 3.848 A/A | 7.34 ns | 34.3 mV |
+| 80/1.1 | as above with cascodes 120/0.35 and 480/0.35 | 3.850 A/A | 6.36 ns | 42.7 mV |
+| 80/1.1 | as above with cascodes 160/0.5 and 640/0.5 | 3.850 A/A | 6.72 ns | 43.9 mV |
+| 80/1.1 | cascodes 80/0.5, XMCD 46/1.5 | 3.849 A/A | 9.18 ns | 67.9 mV |
+| 80/1.1 | cascodes 80/0.5, XMCD 92/1.5 | 3.799 A/A | 9.97 ns | 97.9 mV |
+| 120/1.1 | 120/0.5 and 480/0.5, bias 100 µA on XRRC L = 0.6, XMF2 900/0.35 | 3.915 A/A | 9.69 ns | 113.5 mV |
+| 120/1.1 | as above with XMF2 600/0.35 | 3.904 A/A | 10.17 ns | 94.7 mV |
+| 160/1.1 | 160/0.5 and 640/0.5, otherwise as the 120/1.1 line above | 3.935 A/A | 10.71 ns | 154.4 mV |
+
+Wider cascodes raised NA at ff, 100 °C, 1.08 V and +150 µA from 0.247 to 0.300 V but left the gain where it was. A wider XMCD gave XMF2 more room only by taking it from XMF1. A wider mirror unit lowers D1 by its lower Vgs, which gives the fold source room at both devices. 120/1.1 brings the gain back to 3.915 A/A with 113.5 mV of fold margin, and keeps the pair's 3σ under 2.3 % at every corner. 160/1.1 gained 0.02 A/A of gain but cost bandwidth (114.1 MHz against 138.4 MHz) and left 64.7 mV of M1 margin and 5.3 mV of drain margin, so the channel takes 120/1.1.
+
+A wider unit at L = 0.5 µm does not lower the mismatch, because it moves the unit toward weak inversion, where gm/Id rises about as fast as the threshold spread falls. A longer unit lowers gm/Id and the spread together, so L sets the mismatch.
+
+The longer unit slowed the channel in two ways. The D1 pole moved down, as the unit study shows for the five units' gate capacitance and the A unit's gm (3.73 pF and 3.21 mS for 120/1.1 against 1.18 pF and 3.67 mS). With the 80/1.1 unit and CapBank code 100, the lowest bandwidth fell from 200.5 to 144.3 MHz, and with the 120/1.1 unit and code 000 it is 138.4 MHz. The larger step came from the cascode bias node VBC. With the 80/1.0 unit and the bias at 25 µA, a 10 nF capacitor from one bias node to VSS at a time changed settling_code15 at ff, 100 °C, 1.08 V from 16.57 ns to 9.80 ns on VBC, and by less than 1.1 ns on PBC, PBF, PB, IREF, TAIL or VRI. The output's swing reaches VBC through the cascodes' gate-drain capacitance, and VBC recovers through XMCR and XRRC. Raising the bias to 100 µA lowers that node's resistance about fourfold, and cascodes scaled in L like the unit doubled its capacitance.
 
 ## CapBank code
 
-`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point.
+`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias.
 
-| C0 C1 C2 | Worst settling | Point |
-|---|---|---|
-| 0 0 0 | 10.25 ns | ff, 100 °C, 1.08 V |
-| 1 0 0 | 8.44 ns | ss, 100 °C, 1.08 V |
-| 0 1 0 | 9.48 ns | ss, 100 °C, 1.08 V |
-| 1 1 0 | 10.72 ns | ss, 100 °C, 1.08 V |
-| 0 0 1 | 11.79 ns | ss, 100 °C, 1.08 V |
-| 1 0 1 | 12.71 ns | ss, 100 °C, 1.08 V |
-| 0 1 1 | 13.52 ns | ss, 100 °C, 1.08 V |
-| 1 1 1 | 14.24 ns | ss, 100 °C, 1.08 V |
+| C0 C1 C2 | 80/0.5 unit | Point | 120/1.1 unit | Point |
+|---|---|---|---|---|
+| 0 0 0 | 10.41 ns | ff, 100 °C, 1.08 V | 8.00 ns | ss, 100 °C, 1.32 V |
+| 1 0 0 | 8.59 ns | ss, 20 °C, 1.08 V | 9.21 ns | ss, 100 °C, 1.32 V |
+| 0 1 0 | 9.85 ns | ss, 100 °C, 1.08 V | 10.62 ns | ss, 100 °C, 1.32 V |
+| 1 1 0 | 11.10 ns | ss, 100 °C, 1.08 V | 11.77 ns | ss, 100 °C, 1.32 V |
+| 0 0 1 | 12.16 ns | ss, 100 °C, 1.08 V | 12.75 ns | ss, 100 °C, 1.32 V |
+| 1 0 1 | 13.08 ns | ss, 100 °C, 1.08 V | 13.62 ns | ss, 100 °C, 1.08 V |
+| 0 1 1 | 13.88 ns | ss, 100 °C, 1.08 V | 14.45 ns | ss, 100 °C, 1.08 V |
+| 1 1 1 | 14.60 ns | ss, 100 °C, 1.08 V | 15.18 ns | ss, 100 °C, 1.08 V |
 
-Settling grows with every code above 100, so the larger codes are left for the larger diode capacitances that the CapBank study will cover.
+With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit at three points with the 1.0 pF diode. The larger codes are meant for larger diode capacitances, and the CapBank study, which is not run yet, will judge them there.

@@ -1,8 +1,8 @@
 # Output mirror unit study
 
-The channel's output mirror is a 1:4 Mirror of nfet_01v8_lvt units, today 80/0.5 (W/L in µm, eight fingers of 10 µm). Its A unit carries the folded current and its four B units drive OUT, with both drains held near 0.3 V by low-voltage cascodes. The gain mismatch row is the 3σ of 200·(G1 − G2)/(G1 + G2) between two channels, and its design target is 2.3 %. This study measures the spread of the mirror's incremental ratio dIout/dIin with the kit's mismatch models for a set of candidate units, and names the unit that meets the target.
+The channel's output mirror is a 1:4 Mirror of nfet_01v8_lvt units. It was 80/0.5 (W/L in µm, eight fingers of 10 µm) when this study began, and the channel took 120/1.1 from it. Its A unit carries the folded current and its four B units drive OUT, with both drains held near 0.3 V by low-voltage cascodes. The gain mismatch row is the 3σ of 200·(G1 − G2)/(G1 + G2) between two channels, and its design target is 2.3 %. This study measures the spread of the mirror's incremental ratio dIout/dIin with the kit's mismatch models for a set of candidate units, and names the unit that meets the target.
 
-`python3 studies/run_mirror_unit.py` wrote every table below, with seed 1 and 200 mirrors a run. It made 198 ngspice runs, four at a time, in about 20 minutes of wall time on this machine, and it leaves each run's folder and `results.md` under `build/studies/mirror_unit`, or under the folder that `--work` names.
+`python3 studies/run_mirror_unit.py` wrote every table below, with seed 1 and 200 mirrors a run. It made 216 ngspice runs, four at a time, in 19 minutes of wall time on this machine while other runs shared the cores, and it leaves each run's folder and `results.md` under `build/studies/mirror_unit`, or under the folder that `--work` names.
 
 ## Bench
 
@@ -43,6 +43,7 @@ The gate capacitance and gm are those of the tt low end, where the mirror pole a
 | 220/0.5 | 22 | 110 | 3.09 pF | 2.61 | 4.64 mS | 0.591, 0.609, 0.543 V | 116 mV at ff |
 | 120/0.75 | 12 | 90 | 2.55 pF | 2.16 | 3.65 mS | 0.643, 0.657, 0.616 V | 57 mV at ff |
 | 120/0.9 | 12 | 108 | 3.05 pF | 2.58 | 3.44 mS | 0.652, 0.665, 0.631 V | 42 mV at ff |
+| 120/1.1 | 8 | 132 | 3.73 pF | 3.16 | 3.21 mS | 0.663, 0.675, 0.649 V | 25 mV at ff |
 | 160/1.05 | 16 | 168 | 4.66 pF | 3.95 | 3.59 mS | 0.634, 0.647, 0.609 V | 54 mV at ff |
 | 160/1.1 | 16 | 176 | 4.88 pF | 4.13 | 3.53 mS | 0.636, 0.648, 0.612 V | 51 mV at ff |
 | 170/1.15 | 17 | 195.5 | 5.41 pF | 4.58 | 3.55 mS | 0.633, 0.645, 0.608 V | 52 mV at ff |
@@ -59,6 +60,7 @@ The second table gives the largest pair 3σ over the three corners, at the two e
 | 220/0.5 | 3.91 % at ss low | 4.39 % at ss low | 3.23 % at ss | 3.63 % at ss |
 | 120/0.75 | 3.01 % at ss low | 3.36 % at ss low | 2.18 % at ss | 2.43 % at ss |
 | 120/0.9 | 2.52 % at ss low | 2.82 % at ss low | 1.79 % at ss | 2.00 % at ss |
+| 120/1.1 | 2.07 % at ss low | 2.30 % at ss low | 1.44 % at ss | 1.60 % at ss |
 | 160/1.05 | 2.16 % at ss low | 2.40 % at ss low | 1.57 % at ss | 1.74 % at ss |
 | 160/1.1 | 2.06 % at ss low | 2.30 % at ss low | 1.49 % at ss | 1.66 % at ss |
 | 170/1.15 | 1.97 % at ss low | 2.19 % at ss low | 1.43 % at ss | 1.59 % at ss |
@@ -89,6 +91,9 @@ The incremental figures of every point follow, in percent.
 | 120/0.9 | tt | 0.512 | 0.524 | 0.378 | 0.387 | 0.296 | 0.303 |
 | 120/0.9 | ss | 0.581 | 0.595 | 0.412 | 0.422 | 0.314 | 0.321 |
 | 120/0.9 | ff | 0.349 | 0.357 | 0.254 | 0.260 | 0.173 | 0.177 |
+| 120/1.1 | tt | 0.416 | 0.426 | 0.303 | 0.310 | 0.234 | 0.240 |
+| 120/1.1 | ss | 0.476 | 0.487 | 0.332 | 0.340 | 0.248 | 0.254 |
+| 120/1.1 | ff | 0.273 | 0.280 | 0.191 | 0.196 | 0.116 | 0.119 |
 | 160/1.05 | tt | 0.441 | 0.452 | 0.332 | 0.340 | 0.265 | 0.271 |
 | 160/1.05 | ss | 0.497 | 0.509 | 0.361 | 0.369 | 0.280 | 0.287 |
 | 160/1.05 | ff | 0.307 | 0.314 | 0.231 | 0.237 | 0.168 | 0.172 |
@@ -127,6 +132,9 @@ The figures at the operating point follow, in percent, at the two ends.
 | 120/0.9 | tt | 0.764 | 0.783 | 0.548 | 0.562 |
 | 120/0.9 | ss | 0.826 | 0.846 | 0.571 | 0.585 |
 | 120/0.9 | ff | 0.580 | 0.594 | 0.419 | 0.429 |
+| 120/1.1 | tt | 0.646 | 0.662 | 0.454 | 0.465 |
+| 120/1.1 | ss | 0.704 | 0.721 | 0.474 | 0.485 |
+| 120/1.1 | ff | 0.483 | 0.494 | 0.336 | 0.345 |
 | 160/1.05 | tt | 0.640 | 0.656 | 0.469 | 0.480 |
 | 160/1.05 | ss | 0.689 | 0.706 | 0.487 | 0.499 |
 | 160/1.05 | ff | 0.490 | 0.502 | 0.364 | 0.372 |
@@ -140,7 +148,7 @@ The figures at the operating point follow, in percent, at the two ends.
 | 180/1.2 | ss | 0.605 | 0.620 | 0.427 | 0.438 |
 | 180/1.2 | ff | 0.429 | 0.439 | 0.318 | 0.325 |
 
-The nominal incremental ratio is 4.0000 at every point. σ 1:4 over σ unit gm, and σ 1:4 dc over σ unit Id, read 1.024 in every row, where independent units give √(1 + 1/4) = 1.118. Every row draws the same normalized terms, because the seed and the order of the instances are the same, so all rows share one sampling error. The ratio's own σ rests on 199 degrees of freedom and σ unit on 600, and this draw puts the former about 8 % under 1.118 times the latter. The σVth that the run drew is 0.964 to 1.007 times the kit's over the 97 points where the unit is saturated. The pair 3σ at the kit's σVth removes both effects, and it is the figure that the choice below uses alongside the direct one.
+The nominal incremental ratio is 4.0000 at every point. σ 1:4 over σ unit gm, and σ 1:4 dc over σ unit Id, read 1.024 in every row, where independent units give √(1 + 1/4) = 1.118. Every row draws the same normalized terms, because the seed and the order of the instances are the same, so all rows share one sampling error. The ratio's own σ rests on 199 degrees of freedom and σ unit on 600, and this draw puts the former about 8 % under 1.118 times the latter. The σVth that the run drew is 0.964 to 1.007 times the kit's over the 106 points where the unit is saturated. The pair 3σ at the kit's σVth removes both effects, and it is the figure that the choice below uses alongside the direct one.
 
 ## Reading the tables
 
@@ -154,13 +162,9 @@ Saturation limits L at a given W. A longer L raises Vov, and at ff with 635.8 µ
 
 ## Choice
 
-The unit is chosen for a pair 3σ under 2.3 % at the low and the high end of every corner, for at least 50 mV of Vds − Vdsat at every corner's highest current (about the 55 mV of the present unit), and for the least gate capacitance.
+The study first set its own rule: a pair 3σ under 2.3 % at the low and the high end of every corner, at least 50 mV of Vds − Vdsat at every corner's highest current (about the 55 mV of the 80/0.5 unit), and the least gate capacitance. No unit of 85 to 110 µm² meets it. 80/1.1 and 80/1.3 meet the target but leave saturation at ff, and 170/0.5, 220/0.5, 120/0.75 and 120/0.9 stay over the target at ss low. 170/1.15 is the least unit that meets that rule by the direct figure and at the kit's σVth, at 1.97 % and 2.19 % at ss low with 52 mV of margin, but it puts 5.41 pF on D1, 4.58 times the 1.18 pF of the 80/0.5 unit.
 
-No unit of 85 to 110 µm² meets this. 80/1.1 and 80/1.3 meet the target but leave saturation at ff, and 170/0.5, 220/0.5, 120/0.75 and 120/0.9 stay over the target at ss low.
-
-By the direct figures alone, 160/1.05 would be the choice, at 2.16 % with 54 mV of margin. At the kit's σVth it reads 2.40 %, and 160/1.1 reads 2.30 %, which is not under the target. 170/1.15 is the least unit that is under 2.3 % by both figures, at 1.97 % and 2.19 % at ss low, with 52 mV of margin at ff. Its L of 1.15 µm is what the target needs at ss low, and its W of 170 µm is what keeps the margin at that L, so its capacitance follows from the two. It puts 5.41 pF on D1 for the five units, 4.58 times the present 1.18 pF, with nearly the same gm (3.55 mS against 3.67 mS at tt low). Its Vgs is 26 to 35 mV lower at the highest current and 27 to 36 mV lower at the lowest, so D1 sits that much lower, which the fold source gains and M1's drain-source margin loses.
-
-The mirror pole at D1 falls roughly in proportion to the capacitance, so bandwidth and settling have to be read again on the channel with this unit. In the middle of the range, where the pair bench measures, the spread is smaller. A target held only there would be met by 120/0.9 (2.00 % at the kit's σVth), which has 2.58 times the present capacitance but only 42 mV of margin, so W would have to grow somewhat.
+The channel took 120/1.1 in eight fingers of 15 µm. The pair bench measures the gain between Ipheff −60 and +60 µA, where 120/1.1 reads 1.44 % at ss, and 1.60 % at the kit's σVth. At the low end of ss it reads 2.07 %, and 2.30 % at the kit's σVth, which is at the target. Its saturation margin of 25 mV here is taken at the drain voltages of the channel with the 80/0.5 unit. The resized channel's cascode bias holds the drains higher, and an operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave the A unit 61 mV. Its 3.73 pF on D1 is 0.69 times that of 170/1.15. The rx_channel operating point document gives the pair bench's figures and the sizes that were tried on the channel.
 
 ## Reuse
 
