@@ -25,9 +25,18 @@ MIRROR_FINGERS = 8
 CASCODE_FINGER = dict(w=15, l=0.5)
 
 # The cascode bias runs at four source units. VBC recovers from the output's swing through XMCR and
-# XRRC, and at 25 uA that recovery was the slowest tail of the step response.
+# XRRC, and at 25 uA that recovery was the slowest tail of the step response. XRRC's step follows the
+# resistor corner. At 0.55 um it leaves the A cascode 6 mV of the drains margin at ff with high passives,
+# and settling at ss with low passives within 8.7 ns.
+CASCODE_RESISTOR_LENGTH = 0.55
 CASCODE_BIAS_UNITS = 4
 CASCODE_BIAS_FINGER = dict(w=10, l=0.5)
+
+# The IN reference is a diode of the bias unit's device at 6.7 times the unit's current density, on a
+# replica of the bit 0 switch. The booster holds IN one lvt level shift below the top of this stack, so IN
+# moves with the transistor corner as the sinks' saturation voltage does, and no resistor sets it (third
+# review, T1).
+REFERENCE_FINGER = dict(w=2.4, l=1)
 
 
 def bias_unit(fingers):
@@ -36,6 +45,12 @@ def bias_unit(fingers):
 
 def source_unit(units=1):
     return unit("pfet_01v8_lvt", nf=units * SOURCE_FINGERS, **SOURCE_FINGER)
+
+
+# switch widths in proportion to the bit current, for one switch drop at every bit
+def offset_switch(bit):
+    fingers = max(1, 2 ** bit // 2)
+    return unit("nfet_01v8_lvt", w=5 * 2 ** bit / fingers, l=0.15, nf=fingers)
 
 
 def rx_channel():
@@ -52,11 +67,8 @@ def rx_channel():
     # offset sink: 15 bias units switched onto IN per bit
     offset = UnitArray(bias_unit(2), bits=4, centroid=True, dummies=1)
     cell.add(offset, "off_", {"D0": "U0", "D1": "U1", "D2": "U2", "D3": "U3", "G": "IREF", "VSS": "VSS"})
-    # switch widths in proportion to the bit current, for one switch drop at every bit
     for bit in range(4):
-        fingers = max(1, 2 ** bit // 2)
-        switch = unit("nfet_01v8_lvt", w=5 * 2 ** bit / fingers, l=0.15, nf=fingers)
-        cell.device(f"XMS{bit}", switch, "IN", f"X{bit}", f"U{bit}", "VSS")
+        cell.device(f"XMS{bit}", offset_switch(bit), "IN", f"X{bit}", f"U{bit}", "VSS")
 
     # PMOS sources from the bias line PB
     cell.device("XMPB", source_unit(), "PB", "PB", "VDD", "VDD")
@@ -68,11 +80,11 @@ def rx_channel():
     # input device in its own p-well, body on IN
     cell.device("XM1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "D1", "G1", "IN", "IN")
 
-    # booster: diode level shifts on IN and VRI into an NMOS pair loaded on G1
+    # booster: a diode level shift on IN and the IN reference drive an NMOS pair loaded on G1
     shift = unit("nfet_01v8_lvt", w=10, l=0.5, nf=2)
     cell.device("XMSH1", shift, "SH1", "SH1", "IN", "VSS")
-    cell.device("XMSH2", shift, "SH2", "SH2", "VRI", "VSS")
-    cell.resistor("XRRI", resistor_unit("res_xhigh_po_0p35", l=1.7), "VRI", "VSS", "VSS")
+    cell.device("XMRU", unit("nfet_01v8", **REFERENCE_FINGER), "SH2", "SH2", "RSW", "VSS")
+    cell.device("XMRS", offset_switch(0), "RSW", "VDD", "VSS", "VSS")
     cell.device("XMP1", shift, "G1", "SH1", "TAIL", "VSS")
     cell.device("XMP2", shift, "VDD", "SH2", "TAIL", "VSS")
 
@@ -93,5 +105,5 @@ def rx_channel():
     cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
     cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")
-    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=0.6), "NRC", "VSS", "VSS")
+    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=CASCODE_RESISTOR_LENGTH), "NRC", "VSS", "VSS")
     return cell
