@@ -1,8 +1,8 @@
 # rx_channel operating point
 
-rx_channel is composed in `channel/rx_channel.py`. A common-gate input device M1 takes the photocurrent at IN, and a booster drives its gate G1 so that IN stays at the reference voltage VRI. A cascoded PMOS source folds the signal at D1 into the 1:4 output mirror, whose A and B drains are held together by low-voltage cascodes. The mirror's unit is sized by the pair bench for the gain mismatch between two channels. The input bias sink, the 4-bit offset sink, the CapBank on G1 and all bias currents are inside the channel, fed from the 25 µA at IREF.
+rx_channel is composed in `channel/rx_channel.py`. A common-gate input device M1 takes the photocurrent at IN, and a booster drives its gate G1 so that IN stays at the voltage that the IN reference sets. A cascoded PMOS source folds the signal at D1 into the 1:4 output mirror, whose A and B drains are held together by low-voltage cascodes. The mirror's unit is sized by the pair bench for the gain mismatch between two channels. The input bias sink, the 4-bit offset sink, the CapBank on G1 and all bias currents are inside the channel, fed from the 25 µA at IREF.
 
-The booster differs from the plan in one respect. Its NMOS pair is driven by NMOS diodes stacked on IN and on VRI rather than by PMOS followers. Each diode carries 25 µA at the pair's current density, so the pair's tail sits at VRI at every corner. With PMOS followers the tail fell below ground at ff and 100 °C (design review, case S2).
+The booster differs from the plan in one respect. Its NMOS pair is driven by NMOS diodes rather than by PMOS followers, one stacked on IN and one at the top of the IN reference. The diode on IN carries 25 µA at the pair's current density, so the pair's tail sits near IN at every corner. With PMOS followers the tail fell below ground at ff and 100 °C (design review, case S2).
 
 ## Devices
 
@@ -11,13 +11,13 @@ The booster differs from the plan in one respect. Its NMOS pair is driven by NMO
 | input device M1 | XM1, nfet_01v8_lvt, body on IN | 160/0.15, 16 fingers | 162 to 461 µA |
 | input bias sink | XMIB, nfet_01v8, 14 bias units | 224/1 | 335 µA |
 | offset sink | 15 units of XMREF's size in a UnitArray, switched by XMS0 to XMS3 | 16/1 a unit, switches 5·2^k/0.15 | 23.9 µA a unit |
-| level shifts | XMSH1 on IN, XMSH2 on VRI, fed by XMPS1 and XMPS2 | 20/0.5, sources 160/1 | 25 µA |
-| reference VRI | XRRI, res_xhigh_po_0p35 | L = 1.7 | 25 µA |
+| level shift | XMSH1 on IN, fed by XMPS1 | 20/0.5, source 160/1 | 25 µA |
+| IN reference | diode XMRU, nfet_01v8, on XMRS, a copy of the bit 0 switch with its gate on VDD, fed by XMPS2 | 2.4/1, switch 5/0.15, source 160/1 | 25 µA |
 | booster pair | XMP1 (load XMLOAD on G1), XMP2, tail XMTAIL | 20/0.5, load 160/1, tail 32/1 | 24 µA each, tail 48 µA |
 | CapBank | 1, 2 and 4 MIM units of 7 × 7 µm, switches of 4/0.15 each | about 100 fF a unit | none |
 | fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 900/0.35, 100/0.7, 23/1.5 | 700 µA |
 | output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 120/1.1 a unit in 8 fingers, cascodes 120/0.5 and 480/0.5 | 244 to 540 µA into A |
-| cascode bias | XMCR on XRRC (L = 0.6), fed by XMPC of four source units | 40/0.5, source 640/1 | 100 µA |
+| cascode bias | XMCR on XRRC (res_xhigh_po_0p35, L = 0.55), fed by XMPC of four source units | 40/0.5, source 640/1 | 100 µA |
 
 Every pfet has L of at least 0.35 µm, and the channel holds no ideal element. Currents are from the tt point of the headroom run below.
 
@@ -25,38 +25,61 @@ The netlist that the benches simulate carries the drain and source areas and per
 
 ## Operating point
 
-The benches set the offset code to 0110 and the CapBank code to 000 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below are from the headroom bench of `signoff run signoff/channel.toml`, at tt, 20 °C and 1.2 V, where Iphoff measured 143.3 µA at code 0110 and 358.3 µA at code 1111.
+The benches set the offset code to 0110 and the CapBank code to 000 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below are from the headroom bench of `signoff run signoff/channel.toml`, at tt, 20 °C and 1.2 V, where Iphoff measured 143.1 µA at code 0110 and 357.8 µA at code 1111.
 
 | Node or branch | Ipheff -150 µA | Ipheff +150 µA |
 |---|---|---|
-| IN | 0.292 V | 0.294 V |
-| G1 | 0.914 V | 0.863 V |
-| D1 | 0.595 V | 0.664 V |
-| A drain (NA) | 0.370 V | 0.328 V |
-| B drain (NB) | 0.378 V | 0.333 V |
-| OUT | 1.102 V | 0.984 V |
-| booster tail | 0.292 V | 0.293 V |
-| M1 current | 461 µA | 162 µA |
-| mirror input (A unit) | 244 µA | 540 µA |
+| IN | 0.284 V | 0.286 V |
+| G1 | 0.906 V | 0.854 V |
+| D1 | 0.595 V | 0.665 V |
+| A drain (NA) | 0.346 V | 0.304 V |
+| B drain (NB) | 0.353 V | 0.308 V |
+| OUT | 1.102 V | 0.983 V |
+| booster tail | 0.284 V | 0.285 V |
+| M1 current | 461 µA | 161 µA |
+| mirror input (A unit) | 244 µA | 541 µA |
 | fold source | 705 µA | 702 µA |
-| output current | 0.976 mA | 2.164 mA |
+| output current | 0.978 mA | 2.166 mA |
 
 M1 and the mirror input never run under 150 µA, as design review R4 requires. The fold source carries about 700 µA rather than 600 µA, because the PMOS diode that sets it sees a larger drain voltage than XMF1. The input bias sink is set to 14 units so that M1 keeps 150 µA at Ipheff = +150 µA with the 25 µA of the level shift flowing into IN.
 
+## IN reference
+
+The booster holds IN where its two inputs are equal. One input, SH1, is the lvt diode XMSH1 of 25 µA above IN. The other, SH2, is the top of a stack of two replicas that XMPS2 feeds with 25 µA. XMRU is a diode of the bias unit's device, nfet_01v8 with L = 1 µm, but 2.4 µm wide, so it runs at 6.7 times the unit's current density. It stands on XMRS, a copy of the bit 0 switch with its gate on VDD. IN is therefore the stack's voltage less one lvt level shift. The stack moves with the nfet_01v8 threshold and overdrive, which set the sinks' saturation voltage, and holds no resistor.
+
+The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). With the stack, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points. The rows that the cascode bias sets still move with the passives, headroom_out by up to 94 mV.
+
+The replica's width sets IN, and with it the room above the sinks against the room that G1 and M1 keep. XRRC, which sets the output cascodes' step above VBC, still follows the resistor corner, and at high passives it left the A cascode short of drain-source voltage at ff, 100 °C, 1.32 V. The table gives the runs of the headroom and step benches with `signoff sim signoff/channel.toml BENCH --schematic -j 8` over the 18 points and the crossings, while the two were chosen. Each figure is the least or, for settling, the greatest over those points.
+
+| XMRU width | XRRC length | headroom_in | headroom_g1 | headroom_m1 | headroom_drains | settling |
+|---|---|---|---|---|---|---|
+| 4 µm | 0.6 µm | -13.9 mV | 118.0 mV | 144.9 mV | 1.9 mV | not run |
+| 2.5 µm | 0.6 µm | 25.8 mV | 59.5 mV | 83.2 mV | 1.7 mV | 8.75 ns |
+| 2.2 µm | 0.6 µm | 37.5 mV | 42.7 mV | 64.1 mV | 1.6 mV | not run |
+| 2.4 µm | 0.6 µm | 29.5 mV | 54.1 mV | 77.3 mV | 1.7 mV | not run |
+| 2.4 µm | 0.5 µm | 29.5 mV | 54.2 mV | 78.1 mV | 8.9 mV | 10.48 ns |
+| 2.4 µm | 0.55 µm | 29.5 mV | 54.2 mV | 77.6 mV | 6.4 mV | 8.66 ns |
+
+The last line is the channel as built, and its figures are from the `signoff run` that the tables below quote.
+
+The channel uses 2.4 µm and 0.55 µm. A shorter XRRC lowers the cascodes' sources, which gives the A cascode room at ff with high passives, but at 0.5 µm settling slowed to 10.48 ns at ss with low passives, 100 °C, 1.08 V.
+
+IN still rises with the supply. At ss, 20 °C, Ipheff -150 µA and code 0110 it reads 0.261 V at 1.08 V and 0.283 V at 1.32 V. SH2 rises by 15 mV of that, and the booster's own offset, SH1 less SH2, moves from -12.5 mV to +2.8 mV.
+
 ## Headroom
 
-Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points. The figures are from the headroom bench of `signoff run signoff/channel.toml`, over the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The bench's post script names the operating point where each margin is least.
+Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points of the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The figures are from the headroom bench of `signoff run signoff/channel.toml`, which runs the rows at the crossings as well (section Crossings). The bench's post script names the operating point where each margin is least.
 
 | Row | Requirement | Smallest margin | Point | Operating point |
 |---|---|---|---|---|
-| headroom_in | IN 0.1 V above the sinks' saturation voltage | 24.9 mV | ff, 100 °C, 1.08 V | -150 µA, code 1111 |
-| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 49.2 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
-| headroom_m1 | M1 drain-source voltage over 0.15 V | 89.2 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_fold | fold source above its two saturation voltages | 113.5 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
-| headroom_drains | A and B drains within 20 mV | 8.1 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_out | OUT 0.2 V above the B cascode's saturation | 192.6 mV | tt, 100 °C, 1.08 V | +150 µA, code 0110 |
-| headroom_tail | booster tail source saturated | 139.9 mV | ff, 100 °C, 1.08 V | -150 µA, code 0110 |
-| headroom_shift | level-shift sources saturated | 85.6 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_in | IN 0.1 V above the sinks' saturation voltage | 29.5 mV | ss, 20 °C, 1.08 V | -150 µA, code 1111 |
+| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 54.2 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_m1 | M1 drain-source voltage over 0.15 V | 79.1 mV | ff, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_fold | fold source above its two saturation voltages | 112.8 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_drains | A and B drains within 20 mV | 9.8 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_out | OUT 0.2 V above the B cascode's saturation | 209.8 mV | tt, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_tail | booster tail source saturated | 154.2 mV | ss, 20 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_shift | level-shift sources saturated | 91.7 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
 
 The fold row judges the sum of the two devices' saturation voltages, and the room is not shared evenly. An operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave XMF1 111 mV above its saturation voltage and XMF2 only 2 mV. The output mirror's A unit had 61 mV there, a margin that no row judges. A wider cascode bias diode XMCD shares the fold's room more evenly (46/1.5 gave 52 and 84 mV), but it lowers the fold current, and with it the least gain to 3.895 A/A and the least bandwidth to 120.8 MHz, so XMCD stays at 23/1.5.
 
@@ -66,14 +89,25 @@ The figures are from the whole `signoff run signoff/channel.toml` of `make test`
 
 | Row | Limit | Worst value | Point |
 |---|---|---|---|
-| gain_ac | 3.8 to 4.2 A/A | 3.915 A/A | ss, 100 °C, 1.08 V |
+| gain_ac | 3.8 to 4.2 A/A | 3.916 A/A | ss, 100 °C, 1.08 V |
 | gain_step | 3.8 to 4.2 A/A | 3.913 A/A | ss, 100 °C, 1.08 V |
-| bandwidth | at least 80 MHz | 138.4 MHz | ss, 20 °C, 1.08 V |
-| settling | at most 15 ns | 8.00 ns | ss, 100 °C, 1.32 V |
-| settling_code15 | at most 15 ns | 10.16 ns | ss, 100 °C, 1.32 V |
-| gain_mismatch | -3 to +3 % at 3σ | -1.972 % | ss |
+| bandwidth | at least 80 MHz | 140.4 MHz | ss, 20 °C, 1.08 V |
+| settling | at most 15 ns | 8.56 ns | ss, 100 °C, 1.32 V |
+| settling_code15 | at most 15 ns | 10.03 ns | ss, 100 °C, 1.32 V |
+| gain_mismatch | -3 to +3 % at 3σ | -1.724 % | ss |
 
-At the worst point of both settling rows the falling edge is the slower one (8.00 ns against 5.68 ns, and 10.16 ns against 6.10 ns at code 1111), from `benches/settle.py` applied to each edge of those two runs. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.3 ns to spare.
+At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.06 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
+
+## Start-up
+
+The start-up bench (`benches/startup.sp`) ramps VDD, the 25 µA at IREF and the offset code 0110 from zero to full in 1 µs, with 150 µA of photocurrent into IN from t = 0. An op at the full supply gives IN's dc value, and `benches/startup.py` prints `startup_us`, the time from the start of the ramp after which IN stays within 5 mV of that value. The project row `startup` holds it under 5 µs at the slowest and the fastest point, the locked ss and ff corners at their own temperature and supply.
+
+| Point | IN, dc | startup_us |
+|---|---|---|
+| ss, 20 °C, 1.08 V | 0.263 V | 0.983 µs |
+| ff, 100 °C, 1.32 V | 0.348 V | 0.988 µs |
+
+The figures are from `signoff sim signoff/channel.toml startup --schematic --corner ss` and `--corner ff`. IN follows the ramp into its band about 15 ns before the ramp ends, with no overshoot and no ringing. Early in the ramp the bench's ideal photocurrent has nowhere to go, so it lifts IN through M1's body junction and XMF2's drain junction to 1.46 V at ss while VDD is at 0.31 V, and the sinks pull IN down to 64 mV at 0.58 µs once they turn on. The ideal source keeps its 150 µA at any voltage, which a photodiode does not, and the drawn layout will add the junction from M1's p-well to its deep n-well on VDD, which the schematic lacks and which clamps IN one diode drop above VDD. This part of the waveform is therefore the bench's worst case, and no row judges it.
 
 ## Junction areas
 
@@ -93,11 +127,11 @@ The pair bench (`benches/pair.sp`) holds two channels with independent mismatch 
 
 | Corner | Mean | 3σ | Judged figure |
 |---|---|---|---|
-| tt | -0.065 % | 1.753 % | -1.818 % |
-| ss | -0.072 % | 1.899 % | -1.972 % |
-| ff | -0.021 % | 1.301 % | -1.322 % |
+| tt | -0.032 % | 1.561 % | -1.592 % |
+| ss | -0.031 % | 1.693 % | -1.724 % |
+| ff | -0.001 % | 1.172 % | -1.173 % |
 
-`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads the same 1.753 %. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.353 %. The pair reads 1.30 times the hand figure, because the channel's other devices add their own mismatch, and the test fails a bench that is off by a factor of 2 in either direction.
+`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads the same 1.561 %. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.344 %. The pair reads 1.16 times the hand figure, because the channel's other devices add their own mismatch, and the test fails a bench that is off by a factor of 2 in either direction.
 
 ### Unit study
 
