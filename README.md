@@ -107,3 +107,16 @@ make test
 ## Sign-off
 
 `signoff run signoff/channel.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which the test target prints. `signoff/channel.limits.toml` is a copy of the locked limits of the specification.
+
+The locked limits name three corners, and `signoff/channel.toml` adds five crossings of the specification's ranges that those corners leave out. Every row without its own `corners` runs at all eight, and a row with `at` takes each corner's process and passives at every temperature and supply it lists. Rows whose names end in `_crossing` run at the five crossings alone, each at its own temperature and supply.
+
+| Corner | Process | Temperature | Supply | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 20 °C | 1.2 V | typical |
+| ss | ss | 20 °C | 1.08 V | high |
+| ff | ff | 100 °C | 1.32 V | low |
+| ss_high_vdd | ss | 20 °C | 1.32 V | high |
+| ff_low_vdd | ff | 100 °C | 1.08 V | low |
+| ss_low_passives | ss | 20 °C | 1.08 V | low |
+| ss_low_passives_hot | ss | 100 °C | 1.08 V | low |
+| ff_high_passives | ff | 100 °C | 1.32 V | high |
