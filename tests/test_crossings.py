@@ -119,7 +119,7 @@ def test_headroom_in_at_each_crossing(runs):
 
 def test_cards_as_signoff_includes_them():
     # model cards of signoff's own run deck at ss_low_passives
-    lines = (ROOT / "tests/cases/ss_low_passives.cards").read_text().split("\n")
+    lines = (ROOT / "tests/fixtures/ss_low_passives.cards").read_text().split("\n")
     expected = [line for line in lines if line.startswith(".")]
     combined = Path(os.environ["PDK_ROOT"]) / benchrun.LIBRARY
     cards = [line.replace(f'"{combined.parent}/', "").replace('"', "") for line in benchrun.models("ss", "low")]
