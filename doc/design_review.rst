@@ -109,7 +109,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
 Findings of the review of the changed plan
 ------------------------------------------
 
-T1 (the IN reference at the crossings of the corner ranges), T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) are not answered yet. Their open items are ``todo:study:crossings`` and ``todo:cell:rx_channel``.
+T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) are not answered yet. Their open item is ``todo:cell:rx_channel``.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,11 @@ T1 (the IN reference at the crossings of the corner ranges), T2 (the channel's t
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T1
+     - VRI was a 25 µA drop on an xhigh_po resistor and moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner. The locked corners always pair ss with high passives. At ss with low passives and 1.08 V, headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (Ipheff -150 µA, code 0110).
+     - high
+     - The IN reference is a stack of a diode of the bias unit's device at 6.7 times the unit's current density on a copy of the bit 0 switch, fed with 25 µA, and the booster holds IN one lvt level shift below its top. No resistor sets IN. The cascode bias resistor XRRC went from 0.6 to 0.55 µm, because at ff with high passives it left the A cascode 1.7 mV of the drains margin. The five crossings are corners of the project's configuration, so every row without its own corners runs there, and the rows that a crossing threatens have ``_crossing`` rows at the crossings' own temperature and supply.
+     - ``headroom_in`` and ``headroom_g1`` with ``headroom_in_crossing`` and ``headroom_g1_crossing``, met on the schematic in ``signoff run`` (least 29.5 mV and 54.2 mV, the same at the crossings). The crossings run and the start-up row ``startup`` (rx_channel operating point, sections Crossings and Start-up). ``tests/test_crossings.py`` checks the corners and the crossing rows of the configuration and runs the headroom bench at each crossing.
    * - T4
      - The schematic netlist carried no ad, as, pd or ps, so every schematic bench ran without junction capacitance. The 80/0.5 output mirror gave a pair 3σ of 3.35 % in a 60-sample Monte Carlo, over the 2.3 % target, and larger units load D1.
      - medium
