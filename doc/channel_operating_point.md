@@ -60,6 +60,114 @@ Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 a
 
 The fold row judges the sum of the two devices' saturation voltages, and the room is not shared evenly. An operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave XMF1 111 mV above its saturation voltage and XMF2 only 2 mV. The output mirror's A unit had 61 mV there, a margin that no row judges. A wider cascode bias diode XMCD shares the fold's room more evenly (46/1.5 gave 52 and 84 mV), but it lowers the fold current, and with it the least gain to 3.895 A/A and the least bandwidth to 120.8 MHz, so XMCD stays at 23/1.5.
 
+## Crossings
+
+A crossing is a corner that pairs a process with a supply, a temperature or a passive corner that the three locked corners do not pair it with. The specification's ranges allow every such pairing, and before a release each block's shortest bench runs once at the crossings. `signoff/channel.toml` adds the five below as the project's own corners. In CI, `signoff run` runs every row without its own corners at the crossings as well, at each of the row's temperature and supply points with the crossing's process and passives. The rows headroom_in_crossing and headroom_g1_crossing run at the crossings only, each at the crossing's own temperature and supply.
+
+| Crossing | Process | Temperature | Supply | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_high_vdd | ss | 20 °C | 1.32 V | high |
+| ff_low_vdd | ff | 100 °C | 1.08 V | low |
+| ss_low_passives | ss | 20 °C | 1.08 V | low |
+| ss_low_passives_hot | ss | 100 °C | 1.08 V | low |
+| ff_high_passives | ff | 100 °C | 1.32 V | high |
+
+The figures below are from one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder.
+
+```sh
+signoff sim signoff/channel.toml BENCH --schematic --corner NAME --at temp=T --at vdd=V -j 1
+```
+
+BENCH is ac, headroom and step for rx_channel. The step bench runs its code 0110 point and the code 1111 point of settling_code15 in one command, and settling_code15 is taken from that run. signoff also accepts `--at code=15`, which runs every row of the step bench at code 1111 alone, and those five runs gave the same settling_code15 figures. The mirror bench of mirror_1x4 ran with the same command without `--schematic`, after `make layout`. signoff then extracts `build/gds/mirror_1x4.gds` with Magic, with the rc parasitics of the cell's entry, and simulates the extracted netlist.
+
+Each cell gives the row's figure and, in brackets, its margin to the nearer limit. A headroom figure is a margin already. headroom_in_crossing and headroom_g1_crossing read the same figures as headroom_in and headroom_g1 in the same runs.
+
+| Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
+|---|---|---|---|---|---|---|
+| gain_ac | 3.8 to 4.2 A/A | 3.9669 (0.1669) | 3.9219 (0.1219) | 3.9362 (0.1362) | 3.9190 (0.1190) | 3.9670 (0.1670) |
+| bandwidth | at least 80 MHz | 160.8 (80.8) | 161.8 (81.8) | 136.8 (56.8) | 140.3 (60.3) | 173.3 (93.3) |
+| gain_step | 3.8 to 4.2 A/A | 3.9656 (0.1656) | 3.9184 (0.1184) | 3.9338 (0.1338) | 3.9152 (0.1152) | 3.9651 (0.1651) |
+| settling | at most 15 ns | 7.947 (7.053) | 6.372 (8.628) | 8.657 (6.343) | 6.737 (8.263) | 7.754 (7.246) |
+| settling_code15 | at most 15 ns | 9.574 (5.426) | 8.341 (6.659) | 9.842 (5.158) | 9.569 (5.431) | 9.348 (5.652) |
+| headroom_in | at least 0 mV | 64.82 | 72.93 | 29.55 | 36.46 | 104.26 |
+| headroom_g1 | at least 0 mV | 289.90 | 111.04 | 72.68 | 54.20 | 328.10 |
+| headroom_m1 | at least 0 mV | 175.61 | 93.02 | 189.64 | 138.07 | 77.62 |
+| headroom_fold | at least 0 mV | 428.12 | 112.79 | 178.96 | 119.48 | 372.36 |
+| headroom_drains | at least 0 mV | 11.39 | 14.04 | 14.92 | 14.59 | 6.39 |
+| headroom_out | at least 0 mV | 433.41 | 215.02 | 334.76 | 268.02 | 304.29 |
+| headroom_tail | at least 0 mV | 174.16 | 192.82 | 154.24 | 169.45 | 213.20 |
+| headroom_shift | at least 0 mV | 335.59 | 103.67 | 115.84 | 91.65 | 315.90 |
+| mirror_ratio | 3.96 to 4.04 A/A | 3.99866 (0.03866) | 3.99877 (0.03877) | 3.99866 (0.03866) | 3.99885 (0.03885) | 3.99877 (0.03877) |
+| mirror_ratio_offset | none, a stretch row | 4.2210 | 4.2099 | 4.2210 | 4.1965 | 4.2099 |
+
+Every row is met at every crossing. The mirror bench feeds IN from an ideal source and holds OUT at V(IN), and mirror_1x4 holds no resistor or capacitor of the kit, so its figures change with process and temperature only.
+
+A row comes within 10 % of its limit where its margin is under 10 % of the window for a two-sided row (0.04 A/A for the gains, 0.008 A/A for mirror_ratio), under 10 % of the limit for a one-sided row (8 MHz for bandwidth, 1.5 ns for settling), and under 10 % of the voltage that the margin is taken from for a headroom row. `benches/headroom.py` takes each headroom margin from the voltage in the table below. The voltages are read from each run's log at the operating point where the margin is least, and each row's least share fell at that same point. headroom_g1 is the only row within 10 %, at ss_low_passives (72.7 mV of 998.2 mV, 7.3 %) and at ss_low_passives_hot (54.2 mV of 978.6 mV, 5.5 %). The next closest are headroom_g1 at ff_low_vdd (11.5 %) and headroom_in at ss_low_passives (12.7 %). The gains keep at least 29 % of their window, mirror_ratio 48 %, and bandwidth and the settling rows at least 34 % of their limits.
+
+| Row | Margin taken from | Least share | Crossing |
+|---|---|---|---|
+| headroom_in | 0.1 V plus the larger saturation voltage of the input bias sink and the offset sink (unit plus switch) | 12.7 % (29.6 of 231.9 mV) | ss_low_passives |
+| headroom_g1 | VDD less the booster load's saturation voltage | 5.5 % (54.2 of 978.6 mV) | ss_low_passives_hot |
+| headroom_m1 | 0.15 V | 51.7 % (77.6 of 150 mV) | ff_high_passives |
+| headroom_fold | the sum of the fold source's two saturation voltages | 34.9 % (112.8 of 323.1 mV) | ff_low_vdd |
+| headroom_drains | 20 mV | 31.9 % (6.4 of 20 mV) | ff_high_passives |
+| headroom_out | the B cascode's saturation voltage plus 0.2 V | 60.4 % (215.0 of 356.2 mV) | ff_low_vdd |
+| headroom_tail | the booster tail source's saturation voltage | 125 % (169.5 of 135.5 mV) | ss_low_passives_hot |
+| headroom_shift | the saturation voltage of the level-shift source with the smaller margin | 90.4 % (91.7 of 101.4 mV) | ss_low_passives_hot |
+
+Each run took the wall-clock time below, four at a time on a machine that other jobs shared.
+
+| Bench | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
+|---|---|---|---|---|---|
+| ac | 2.4 s | 2.2 s | 2.1 s | 2.2 s | 2.4 s |
+| headroom | 2.4 s | 2.5 s | 3.4 s | 3.5 s | 3.1 s |
+| step, codes 0110 and 1111 | 13.4 s | 20.2 s | 21.6 s | 19.3 s | 17.7 s |
+| step with `--at code=15` | 10.0 s | 11.8 s | 11.9 s | 11.8 s | 8.1 s |
+| mirror, with the extraction | 2.9 s | 2.6 s | 4.2 s | 3.3 s | 4.5 s |
+
+### Second model library
+
+signoff simulates with the kit's combined library under `libs.tech/combined`, which holds continuous models of the MOS devices and sets the process and the passive corners by parameter files. The kit's other library, `libs.tech/ngspice/sky130.lib.spice`, selects a process by a `.lib` section of binned models, which includes the files of typical resistors and capacitors from `r+c`. Its sections for other passive corners pair them with tt only, so a crossing takes the process's section with its two `r+c` files exchanged for those of the crossing's passives.
+
+`signoff sim signoff/channel.toml step --schematic -j 4` ran the step bench at the three locked corners and the five crossings, each at 20 and 100 °C and 1.08, 1.2 and 1.32 V, at code 0110 and at code 1111, 96 runs in 172 s. The slowest point at code 0110 is 8.657 ns at ss_low_passives, 20 °C, 1.08 V, and at code 1111 10.028 ns at ss, 100 °C, 1.32 V, which is the slowest of all the runs. `studies/model_library.py` runs the deck that signoff wrote for a point twice, as written and with its cards of the combined library replaced by those of the ngspice library, and reads both with `benches/settle.py`.
+
+```sh
+python3 studies/model_library.py build/signoff/channel.sim.step/spec/step/ss_low_passives_temp_20_vdd_1.08 \
+    build/signoff/channel.sim.step/spec/step/ss_code_15_temp_100_vdd_1.32
+```
+
+| Point | settle_ns, combined | settle_ns, ngspice | Difference | gain, combined | gain, ngspice |
+|---|---|---|---|---|---|
+| ss_low_passives, 20 °C, 1.08 V, code 0110 | 8.657 ns | 8.950 ns | +0.29 ns (+3.4 %) | 3.9338 A/A | 3.9279 A/A |
+| ss, 100 °C, 1.32 V, code 1111 | 10.028 ns | 10.420 ns | +0.39 ns (+3.9 %) | 3.9611 A/A | 3.9607 A/A |
+
+The runs with the combined library repeat signoff's figures. The ngspice library settles 3.4 and 3.9 % slower, and moves the gain by 0.15 % at most. The slowest point keeps 4.6 ns to the 15 ns limit with either library.
+
+To find the device behind the difference, decks in a scratch folder, which are not kept as a script, took one device's model at a time from the combined library into the ngspice library's deck, with the subcircuit renamed and the combined library's parameter files included, and replaced the cascode bias resistor XRRC by a plain resistor of the combined library's value. The table gives settle_ns.
+
+| Deck | ss_low_passives, 20 °C, 1.08 V, code 0110 | ss, 100 °C, 1.32 V, code 1111 |
+|---|---|---|
+| ngspice library | 8.950 ns | 10.420 ns |
+| nfet_01v8 from the combined library | 8.948 ns | 10.422 ns |
+| pfet_01v8_lvt from the combined library | 8.931 ns | 10.405 ns |
+| nfet_01v8_lvt from the combined library | 8.569 ns | 9.854 ns |
+| XRRC as a plain resistor of the combined library's value | 9.055 ns (3269 Ω) | 10.593 ns (4379 Ω) |
+| nfet_01v8_lvt and that resistor | 8.677 ns | 10.028 ns |
+| combined library, with XRRC as that resistor | 8.661 ns | 10.032 ns |
+
+The model of nfet_01v8_lvt makes the difference, and at ss with high passives XRRC's lower resistance in the ngspice library offsets a part of it. Taking nfet_01v8_lvt from the combined library for some instances only, at ss, 100 °C, 1.32 V with XRRC at 4379 Ω, M1 alone shortened settle_ns from 10.593 to 10.222 ns. The output mirror's units shortened it by 0.09 ns, the cascodes with XMCR by 0.08 ns, the booster pair and XMSH1 by 0.02 ns, and the switches by less than 0.01 ns.
+
+At Iph = 150 µA and code 0110, M1 carries 309 µA with either library. The ngspice library gives it 3.5 % less gm (5.14 against 5.33 mS) and 11 % more gate capacitance (cgg 112 against 101 fF) at ss, 100 °C, 1.32 V, and 2.8 % less gm with 11 % more cgg at ss_low_passives, 20 °C, 1.08 V. The bin of nfet_01v8_lvt that holds M1's fingers (L = 0.15 µm, W = 10 µm) has a dlc of 12.1 nm in the combined library and 2.2 nm in the ngspice library, so the ngspice library's gate is 20 nm longer for its capacitance, 145.5 against 125.8 nm.
+
+XRRC, res_xhigh_po_0p35 with L = 0.55 µm, reads as below at 100 µA. The combined library's value hardly changes from 20 to 100 °C, while the ngspice library's falls by 8.6 %. The ngspice library's high and low corners move it by 10.7 %, the combined library's by 14.8 %.
+
+| Library | Typical, 20 °C | Typical, 100 °C | High, 20 °C | High, 100 °C | Low, 20 °C | Low, 100 °C |
+|---|---|---|---|---|---|---|
+| combined | 3838 Ω | 3814 Ω | 4406 Ω | 4379 Ω | 3269 Ω | 3248 Ω |
+| ngspice | 3768 Ω | 3442 Ω | 4172 Ω | 3842 Ω | 3366 Ω | 3045 Ω |
+
+At ss, 100 °C, 1.32 V, the ngspice library's XRRC holds VBC 53 mV lower and the mirror's drains 43 mV lower (NA at 0.343 against 0.387 V at Iph = 150 µA). The headroom bench at the same two points with the ngspice library, run in the same scratch folder, kept every margin above zero. Its largest changes were headroom_g1 at ss_low_passives, 20 °C, 1.08 V (56.7 against 72.7 mV) and headroom_m1 at ss, 100 °C, 1.32 V (105.5 against 119.5 mV).
+
 ## Gain, bandwidth and settling
 
 The figures are from the whole `signoff run signoff/channel.toml` of `make test`, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each.
