@@ -23,6 +23,37 @@ def printed(text, names):
     return found
 
 
+def columns(path, count):
+    """The columns of a file that ngspice wrote with wr_singlescale and wrdata, time first. Each
+    line must hold count finite numbers, and time must not run backwards."""
+    words = {2: "two", 3: "three"}.get(count, str(count))
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+
+    found = [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != count:
+            raise ValueError(f"{path} line {number} is not {words} numbers: {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path} line {number} holds a value that is not finite")
+        if found[0] and values[0] < found[0][-1]:
+            raise ValueError(f"{path} line {number}: time runs backwards")
+        for column, value in zip(found, values):
+            column.append(value)
+
+    if not found[0]:
+        raise ValueError(f"{path} holds no data")
+    return found
+
+
 def run_log(arguments, script):
     """The text of the run log named on the command line, or else of run.log in $SIGNOFF_DIR."""
     if len(arguments) > 1:

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from printed import columns
+
 BAND = 0.01
 LEVEL = 0.001
 MEAN_WINDOW = 2e-9
@@ -16,31 +18,9 @@ class StepError(Exception):
 def read(path):
     """Time, iout and iin from a file that ngspice wrote with wr_singlescale and wrdata."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StepError(f"cannot read {path}: {error}") from None
-
-    times, outputs, inputs = [], [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 3:
-            raise StepError(f"{path} line {number} is not three numbers: {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise StepError(f"{path} line {number} holds a value that is not finite")
-        if times and values[0] < times[-1]:
-            raise StepError(f"{path} line {number}: time runs backwards")
-        times.append(values[0])
-        outputs.append(values[1])
-        inputs.append(values[2])
-
-    if not times:
-        raise StepError(f"{path} holds no data")
-    return times, outputs, inputs
+        return columns(path, 3)
+    except ValueError as error:
+        raise StepError(error) from None
 
 
 def edges(times, inputs):

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from printed import printed
+from printed import columns, printed
 
 # half-width of the band about IN's dc value, in V
 BAND = 5e-3
@@ -19,29 +19,9 @@ class StartupError(Exception):
 def read(path):
     """Time and V(IN) from a file that ngspice wrote with wr_singlescale and wrdata."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StartupError(f"cannot read {path}: {error}") from None
-
-    times, values = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            fields = []
-        if len(fields) != 2:
-            raise StartupError(f"{path} line {number} is not two numbers: {line.strip()!r}")
-        if not all(math.isfinite(field) for field in fields):
-            raise StartupError(f"{path} line {number} holds a value that is not finite")
-        if times and fields[0] < times[-1]:
-            raise StartupError(f"{path} line {number}: time runs backwards")
-        times.append(fields[0])
-        values.append(fields[1])
-
-    if not times:
-        raise StartupError(f"{path} holds no data")
+        times, values = columns(path, 2)
+    except ValueError as error:
+        raise StartupError(error) from None
     if times[0] != 0:
         raise StartupError(f"{path} begins at {times[0]:g} s, not at t = 0")
     return times, values
