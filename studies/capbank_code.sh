@@ -1,5 +1,5 @@
 #!/bin/sh
-# Settling of each CapBank code at the 1.0 pF diode, worst of both edges over the 18 points,
+# Settling of each CapBank code at the 1.0 pF diode, worst of both edges over the 18 points and the crossings,
 # from the step bench on the schematic. Run from the project root after make schematics.
 set -e
 for code in 0 1 2 3 4 5 6 7; do

@@ -300,17 +300,17 @@ The longer unit slowed the channel in two ways. The D1 pole moved down, as the u
 
 ## CapBank code
 
-`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias.
+`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias. The third is from its run with the replica IN reference and XRRC at 0.55 µm, which covers the crossings as well and took 9 min 22 s with `JOBS=8`.
 
-| C0 C1 C2 | 80/0.5 unit | Point | 120/1.1 unit | Point |
-|---|---|---|---|---|
-| 0 0 0 | 10.41 ns | ff, 100 °C, 1.08 V | 8.00 ns | ss, 100 °C, 1.32 V |
-| 1 0 0 | 8.59 ns | ss, 20 °C, 1.08 V | 9.21 ns | ss, 100 °C, 1.32 V |
-| 0 1 0 | 9.85 ns | ss, 100 °C, 1.08 V | 10.62 ns | ss, 100 °C, 1.32 V |
-| 1 1 0 | 11.10 ns | ss, 100 °C, 1.08 V | 11.77 ns | ss, 100 °C, 1.32 V |
-| 0 0 1 | 12.16 ns | ss, 100 °C, 1.08 V | 12.75 ns | ss, 100 °C, 1.32 V |
-| 1 0 1 | 13.08 ns | ss, 100 °C, 1.08 V | 13.62 ns | ss, 100 °C, 1.08 V |
-| 0 1 1 | 13.88 ns | ss, 100 °C, 1.08 V | 14.45 ns | ss, 100 °C, 1.08 V |
-| 1 1 1 | 14.60 ns | ss, 100 °C, 1.08 V | 15.18 ns | ss, 100 °C, 1.08 V |
+| C0 C1 C2 | 80/0.5 unit | Point | 120/1.1 unit | Point | Replica IN reference | Point |
+|---|---|---|---|---|---|---|
+| 0 0 0 | 10.41 ns | ff, 100 °C, 1.08 V | 8.00 ns | ss, 100 °C, 1.32 V | 8.66 ns | ss_low_passives, 20 °C, 1.08 V |
+| 1 0 0 | 8.59 ns | ss, 20 °C, 1.08 V | 9.21 ns | ss, 100 °C, 1.32 V | 9.29 ns | ss, 100 °C, 1.32 V |
+| 0 1 0 | 9.85 ns | ss, 100 °C, 1.08 V | 10.62 ns | ss, 100 °C, 1.32 V | 10.55 ns | ss, 100 °C, 1.32 V |
+| 1 1 0 | 11.10 ns | ss, 100 °C, 1.08 V | 11.77 ns | ss, 100 °C, 1.32 V | 11.67 ns | ss, 100 °C, 1.32 V |
+| 0 0 1 | 12.16 ns | ss, 100 °C, 1.08 V | 12.75 ns | ss, 100 °C, 1.32 V | 12.66 ns | ss, 100 °C, 1.2 V |
+| 1 0 1 | 13.08 ns | ss, 100 °C, 1.08 V | 13.62 ns | ss, 100 °C, 1.08 V | 13.54 ns | ss, 100 °C, 1.2 V |
+| 0 1 1 | 13.88 ns | ss, 100 °C, 1.08 V | 14.45 ns | ss, 100 °C, 1.08 V | 14.33 ns | ss, 100 °C, 1.08 V |
+| 1 1 1 | 14.60 ns | ss, 100 °C, 1.08 V | 15.18 ns | ss, 100 °C, 1.08 V | 15.07 ns | ss, 100 °C, 1.08 V |
 
-With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit at three points with the 1.0 pF diode. The larger codes are meant for larger diode capacitances, and the CapBank study, which is not run yet, will judge them there.
+With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit with the 1.0 pF diode, at three points in the second run and at four in the third. The larger codes are meant for larger diode capacitances, and the CapBank study, which is not run yet, will judge them there.
