@@ -1,6 +1,6 @@
 import sys
 
-from printed import printed, run_log
+from printed import printed_once, run_log
 
 # operating points as the deck names them, Ipheff in uA and offset code
 POINTS = {"m150_c6": (-150, 6), "p150_c6": (150, 6), "m150_c15": (-150, 15), "p150_c15": (150, 15)}
@@ -41,19 +41,15 @@ def margins(value, code):
 
 def measure(text):
     """{figure: (smallest margin in mV, point where it occurs)} over every operating point."""
-    if not text.strip():
-        raise HeadroomError("the run log is empty")
     names = [f"{quantity}_{point}" for point, (_, code) in POINTS.items() for quantity in quantities(code)]
     try:
-        found = printed(text, names)
+        found = printed_once(text, names)
     except ValueError as error:
         raise HeadroomError(error) from None
-    if twice := [name for name, values in found.items() if len(values) > 1]:
-        raise HeadroomError(f"printed more than once: {', '.join(twice)}")
 
     worst = {}
     for point, (_, code) in POINTS.items():
-        value = {quantity: found[f"{quantity}_{point}"][0] for quantity in quantities(code)}
+        value = {quantity: found[f"{quantity}_{point}"] for quantity in quantities(code)}
 
         # ngspice gives the vdsat and vds of a PMOS as positive magnitudes. A negative value
         # would make a margin look larger than it is, so it stops the run.

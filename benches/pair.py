@@ -1,6 +1,6 @@
 import sys
 
-from printed import printed, run_log
+from printed import printed_once, run_log
 
 GAINS = ("gain1", "gain2")
 
@@ -11,18 +11,14 @@ class PairError(Exception):
 
 def measure(text):
     """Gain difference between the two channels in %, relative to their mean gain."""
-    if not text.strip():
-        raise PairError("the run log is empty")
     try:
-        found = printed(text, GAINS)
+        found = printed_once(text, GAINS)
     except ValueError as error:
         raise PairError(error) from None
-    if twice := [name for name, values in found.items() if len(values) > 1]:
-        raise PairError(f"printed more than once: {', '.join(twice)}")
-    if not_positive := [name for name, values in found.items() if values[0] <= 0]:
+    if not_positive := [name for name, value in found.items() if value <= 0]:
         raise PairError(f"gain not positive: {', '.join(not_positive)}")
 
-    first, second = (found[name][0] for name in GAINS)
+    first, second = (found[name] for name in GAINS)
     return 200 * (first - second) / (first + second)
 
 

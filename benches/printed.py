@@ -23,6 +23,16 @@ def printed(text, names):
     return found
 
 
+def printed_once(text, names):
+    """The one value that ngspice printed as 'name = number' for each of names."""
+    if not text.strip():
+        raise ValueError("the run log is empty")
+    found = printed(text, names)
+    if twice := [f"{name} ({len(values)} times)" for name, values in found.items() if len(values) > 1]:
+        raise ValueError(f"printed more than once: {', '.join(twice)}")
+    return {name: values[0] for name, values in found.items()}
+
+
 def columns(path, count):
     """The columns of a file that ngspice wrote with wr_singlescale and wrdata, time first. Each
     line must hold count finite numbers, and time must not run backwards."""

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from printed import columns, printed
+from printed import columns, printed_once
 
 # half-width of the band about IN's dc value, in V
 BAND = 5e-3
@@ -34,12 +34,9 @@ def dc_value(path):
     except (OSError, UnicodeDecodeError) as error:
         raise StartupError(f"cannot read {path}: {error}") from None
     try:
-        found = printed(text, ["in_dc"])["in_dc"]
+        return printed_once(text, ["in_dc"])["in_dc"]
     except ValueError as error:
         raise StartupError(f"{path}: {error}") from None
-    if len(found) > 1:
-        raise StartupError(f"{path}: in_dc printed {len(found)} times")
-    return found[0]
 
 
 def startup(times, values, dc):

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from run_second_review import RunFailed, library
+
 HERE = Path(__file__).resolve().parent
 COMMAND = "python3 studies/run_mirror_unit.py"
 DECK = "mirror_unit_mismatch.sp"
@@ -79,18 +81,6 @@ LINE = re.compile(r"^\s*(\S+) = (\S+)\s*$")
 # reports for every instance and simulates as given. No other warning passes.
 KIT_WARNING = re.compile(r"^Warning: Eta0 = -[0-9.eE+-]+ is negative\.$")
 OPERATING_POINT = ("a_vgs", "a_vds", "a_vth", "a_vdsat", "a_gm")
-
-
-class RunFailed(Exception):
-    pass
-
-
-def library():
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root or "") / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not root or not path.is_file():
-        raise RunFailed(f"kit models not found at {path}; set PDK_ROOT")
-    return path
 
 
 def kit_coefficient():

@@ -121,7 +121,7 @@ wrdata startup.txt v(in_port)
     ("no dc", "not printed: in_dc"),
     ("dc not a number", "not a number"),
     ("dc not finite", "not a finite number"),
-    ("dc twice", "printed 2 times"),
+    ("dc twice", "in_dc (2 times)"),
     ("no run log", "cannot read"),
 ])
 def test_fails(tmp_path, case, message):
