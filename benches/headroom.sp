@@ -122,7 +122,7 @@ foreach code 6 15
     foreach bit $bits
       let value = @m.xdut.xoff_u{$bit}_1.msky130_fd_pr__nfet_01v8[vdsat]
       echo "vdsat_u{$bit}_$point = $&value"
-      let value = @m.xdut.xms{$bit}.msky130_fd_pr__nfet_01v8_lvt[vds]
+      let value = @m.xdut.xoff_s{$bit}_1.msky130_fd_pr__nfet_01v8_lvt[vds]
       echo "vds_ms{$bit}_$point = $&value"
     end
   end

@@ -1,4 +1,5 @@
-from reversebiascells import CapBank, Composite, Mirror, UnitArray, resistor_unit, unit
+from reversebiascells import (CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, resistor_unit,
+                              unit)
 
 PORTS = ("VDD", "VSS", "IN", "OUT", "IREF", "X0", "X1", "X2", "X3", "C0", "C1", "C2")
 DIRECTIONS = {"VDD": "supply", "VSS": "supply", "IREF": "input", "OUT": "output",
@@ -33,10 +34,13 @@ CASCODE_BIAS_UNITS = 4
 CASCODE_BIAS_FINGER = dict(w=10, l=0.5)
 
 # The IN reference is a diode of the bias unit's device at 6.7 times the unit's current density, on a
-# replica of the bit 0 switch. The booster holds IN one lvt level shift below the top of this stack, so IN
-# moves with the transistor corner as the sinks' saturation voltage does, and no resistor sets it (third
-# review, T1).
+# replica of one offset switch unit. The booster holds IN one lvt level shift below the top of this stack,
+# so IN moves with the transistor corner as the sinks' saturation voltage does, and no resistor sets it
+# (third review, T1).
 REFERENCE_FINGER = dict(w=2.4, l=1)
+
+# offset sink switch unit, one for each bias unit of the offset sink
+SWITCH_FINGER = dict(w=5, l=0.15)
 
 
 def bias_unit(fingers):
@@ -47,10 +51,17 @@ def source_unit(units=1):
     return unit("pfet_01v8_lvt", nf=units * SOURCE_FINGERS, **SOURCE_FINGER)
 
 
-# switch widths in proportion to the bit current, for one switch drop at every bit
-def offset_switch(bit):
-    fingers = max(1, 2 ** bit // 2)
-    return unit("nfet_01v8_lvt", w=5 * 2 ** bit / fingers, l=0.15, nf=fingers)
+# one switch unit for each offset unit, so every bit has the same switch drop
+def switch_unit():
+    return unit("nfet_01v8_lvt", **SWITCH_FINGER)
+
+
+def dac4():
+    """The offset sink: 15 bias units in binary groups, switched onto IN by X0 to X3, in a ptap ring."""
+    array = UnitArray(bias_unit(2), bits=4, centroid=True, dummies=1)
+    sink = SwitchedArray(array, switch_unit(), output="IN", bias="BIAS")
+    GuardRing(around=[sink], tap="ptap")
+    return sink
 
 
 def rx_channel():
@@ -64,11 +75,9 @@ def rx_channel():
     cell.device("XMNF", bias_unit(FOLD_BIAS_FINGERS), "PBF", "IREF", "VSS", "VSS")
     cell.device("XMNC", bias_unit(2), "PBC", "IREF", "VSS", "VSS")
 
-    # offset sink: 15 bias units switched onto IN per bit
-    offset = UnitArray(bias_unit(2), bits=4, centroid=True, dummies=1)
-    cell.add(offset, "off_", {"D0": "U0", "D1": "U1", "D2": "U2", "D3": "U3", "G": "IREF", "VSS": "VSS"})
-    for bit in range(4):
-        cell.device(f"XMS{bit}", offset_switch(bit), "IN", f"X{bit}", f"U{bit}", "VSS")
+    # offset sink
+    offset = {"IN": "IN", "BIAS": "IREF", "VSS": "VSS"} | {f"X{bit}": f"X{bit}" for bit in range(4)}
+    cell.add(dac4(), "off_", offset)
 
     # PMOS sources from the bias line PB
     cell.device("XMPB", source_unit(), "PB", "PB", "VDD", "VDD")
@@ -84,7 +93,7 @@ def rx_channel():
     shift = unit("nfet_01v8_lvt", w=10, l=0.5, nf=2)
     cell.device("XMSH1", shift, "SH1", "SH1", "IN", "VSS")
     cell.device("XMRU", unit("nfet_01v8", **REFERENCE_FINGER), "SH2", "SH2", "RSW", "VSS")
-    cell.device("XMRS", offset_switch(0), "RSW", "VDD", "VSS", "VSS")
+    cell.device("XMRS", switch_unit(), "RSW", "VDD", "VSS", "VSS")
     cell.device("XMP1", shift, "G1", "SH1", "TAIL", "VSS")
     cell.device("XMP2", shift, "VDD", "SH2", "TAIL", "VSS")
 

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from fractions import Fraction
 
 from . import layout, magic, spice, xschem
@@ -114,6 +115,10 @@ class Primitive:
     def outline_nm(self):
         return layout.route_row(self.geometry, self.rail).extent
 
+    def matched_groups(self):
+        """The groups whose centroids must coincide: every group but the dummies."""
+        return sorted({placed.group for placed in self.geometry.units if not placed.is_dummy})
+
 
 class Mirror(Primitive):
     def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, diode=True, pdk_root=None):
@@ -194,6 +199,73 @@ class UnitArray(Primitive):
                 source=self.rail,
                 body=self.rail,
             ))
+
+
+class SwitchedArray(Primitive):
+    """A UnitArray whose bit groups sink onto one output net, bit k through 2^k switch units in parallel.
+
+    Each switch is built of one-finger units, because Magic's generator interleaves the gate contacts of
+    several fingers shorter than 0.26 um, which the library's straps do not draw."""
+
+    def __init__(self, array, switch, output="IN", bias="BIAS"):
+        if not isinstance(array, UnitArray):
+            raise ValueError(f"a SwitchedArray switches a UnitArray, not {array!r}")
+        _check_mos(switch, "the switch of a SwitchedArray")
+        if switch.device.polarity != array.unit.device.polarity:
+            raise ValueError(f"the switch {switch.device.name} and the array's unit {array.unit.device.name} "
+                             "must be of one polarity")
+        if switch.nf != 1:
+            raise ValueError(f"a switch unit has one finger, not nf={switch.nf}")
+        self.array = array
+        self.switch = switch
+        self.bits = array.bits
+        self.dummies = array.dummies
+        self.rail = array.rail
+        self.port_order = (output, bias) + tuple(f"X{bit}" for bit in range(self.bits)) + (self.rail,)
+        inner = tuple(f"U{bit}" for bit in range(self.bits))
+        names = self.port_order + inner
+        if len(set(names)) != len(names):
+            raise ValueError(f"output {output!r} and bias {bias!r} must differ from each other and from "
+                             f"{', '.join(names[2:])}")
+        self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
+
+        # the array's drains become the inner nets U0, U1 and so on, its gates the bias
+        nets = {f"D{bit}": f"U{bit}" for bit in range(self.bits)} | {"G": bias, self.rail: self.rail}
+        for placed in array.geometry.units:
+            self.geometry.units.append(replace(placed, drain=nets[placed.drain], gate=nets[placed.gate]))
+
+        # switch units beside the array in one row, bit 0 first
+        pitch = layout.row_pitch(switch)
+        first = max(placed.x_nm for placed in array.geometry.units) + layout.row_pitch(array.unit)
+        column = 0
+        for bit in range(self.bits):
+            for number in range(1, 2 ** bit + 1):
+                self.geometry.units.append(Placed(
+                    name=f"XS{bit}_{number}",
+                    unit=switch,
+                    group=f"switch{bit}",
+                    row=1,
+                    column=column,
+                    x_nm=first + column * pitch,
+                    y_nm=0,
+                    drain=output,
+                    gate=f"X{bit}",
+                    source=f"U{bit}",
+                    body=self.rail,
+                ))
+                column += 1
+
+    def matched_groups(self):
+        return [f"bit{bit}" for bit in range(self.bits)]
+
+    def outline_nm(self):
+        left, bottom, right, top = self.array.outline_nm()
+        for placed in self.geometry.units:
+            if placed.group.startswith("switch"):
+                shape = layout.unit_shape(placed.unit)
+                left, right = min(left, placed.x_nm - shape.half_x), max(right, placed.x_nm + shape.half_x)
+                bottom, top = min(bottom, placed.y_nm - shape.half_y), max(top, placed.y_nm + shape.half_y)
+        return left, bottom, right, top
 
 
 # default CapBank switch, one per MIM unit, in width per fF of the unit

@@ -29,4 +29,13 @@ def test_offset_sink_has_fifteen_units_in_binary_groups():
     counts = {}
     for placed in units:
         counts[placed.drain] = counts.get(placed.drain, 0) + 1
-    assert counts == {"U0": 1, "U1": 2, "U2": 4, "U3": 8}
+    assert counts == {"off_U0": 1, "off_U1": 2, "off_U2": 4, "off_U3": 8}
+
+
+def test_offset_switch_width_follows_the_bit():
+    width = {}
+    for placed in rx_channel().geometry.units:
+        if placed.name.startswith("Xoff_S"):
+            assert (placed.drain, placed.source) == ("IN", f"off_U{placed.gate[1]}")
+            width[placed.gate] = width.get(placed.gate, 0) + placed.unit.total_width
+    assert width == {"X0": 5, "X1": 10, "X2": 20, "X3": 40}
