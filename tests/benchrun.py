@@ -57,11 +57,12 @@ def models(section, passives="typical"):
 def start(bench, cell, folder, section="tt", extra=(), passives="typical", temp=20, vdd=1.2):
     """Start one bench deck with the models and cell that signoff would add, from the given section of
     the kit's model library (tt_mm for mismatch) with the given passives, at temp in C and vdd in V,
-    and extra lines such as a seed."""
+    and extra lines such as a seed. bench names a deck in benches/, or is the Path of a deck elsewhere."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    title, *body = (ROOT / f"benches/{bench}.sp").read_text().split("\n")
+    deck = bench if isinstance(bench, Path) else ROOT / f"benches/{bench}.sp"
+    title, *body = deck.read_text().split("\n")
     setup = [
         *models(section, passives),
         f".temp {temp}",
