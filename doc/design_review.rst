@@ -89,7 +89,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - The offset sink's small unit can miss the 0.5 LSB step limit under mismatch while a nominal dac bench reads about 1 LSB. A 4 × 0.5 µm nfet_01v8_lvt unit at 25 µA gives 0.49 to 0.53 LSB for the step from code 7 to 8 at 3σ.
      - high
      - The sink unit is sized so that the dac bench, run with mismatch samples, keeps ``step_min_lsb`` at or above 0.5 LSB at 3σ with room for the error of a 40-sample estimate. nfet_01v8 at 4 × 0.5 µm (0.65 to 0.67 LSB) and nfet_01v8_lvt at 8 × 1 µm (0.74 to 0.76 LSB) both meet it.
-     - The unit Monte Carlo in ``studies/``, run once. dac4 and the dac bench are not built yet, ``todo:cell:dac4`` and ``channel:spec:offset_monotonic``.
+     - The rows ``offset_unit`` and ``offset_monotonic`` at the 18 points and the project row ``offset_monotonic_mismatch``, with 40 samples at tt, ss and ff, all from the dac bench (``benches/dac.sp`` and ``benches/dac.py``). They are met on the schematic, and their worst values stand in the rx_channel operating point, section Offset sink. The extracted netlist is not judged until the channel's layout exists, so the three rows stay in ``signoff/pending``. ``tests/test_dac.py`` tests the measurement and ``tests/test_dac_crosscheck.py`` compares iphunit_ua with a second method. The unit Monte Carlo in ``studies/`` ran once.
    * - S2
      - The NMOS pair of the booster has no room for its tail source. Behind 10/0.35 µm PMOS followers at 20 µA the tail node is at -0.056 V at ff, 100 °C (0.008 V with the followers' wells on VDD), and at 0.074 V at tt. Raising Vsg to lift it leaves the follower sources too little room at ss, 20 °C, 1.08 V.
      - high

@@ -10,9 +10,9 @@ The booster differs from the plan in one respect. Its NMOS pair is driven by NMO
 |---|---|---|---|
 | input device M1 | XM1, nfet_01v8_lvt, body on IN | 160/0.15, 16 fingers | 162 to 461 µA |
 | input bias sink | XMIB, nfet_01v8, 14 bias units | 224/1 | 335 µA |
-| offset sink | 15 units of XMREF's size in a UnitArray, switched by XMS0 to XMS3 | 16/1 a unit, switches 5·2^k/0.15 | 23.9 µA a unit |
+| offset sink | dac4, 15 units of XMREF's size in a UnitArray, each switched onto IN by its own nfet_01v8_lvt switch unit | 16/1 a unit, switch units 5/0.15 | 23.9 µA a unit |
 | level shift | XMSH1 on IN, fed by XMPS1 | 20/0.5, source 160/1 | 25 µA |
-| IN reference | diode XMRU, nfet_01v8, on XMRS, a copy of the bit 0 switch with its gate on VDD, fed by XMPS2 | 2.4/1, switch 5/0.15, source 160/1 | 25 µA |
+| IN reference | diode XMRU, nfet_01v8, on XMRS, a copy of one offset switch unit with its gate on VDD, fed by XMPS2 | 2.4/1, switch 5/0.15, source 160/1 | 25 µA |
 | booster pair | XMP1 (load XMLOAD on G1), XMP2, tail XMTAIL | 20/0.5, load 160/1, tail 32/1 | 24 µA each, tail 48 µA |
 | CapBank | 1, 2 and 4 MIM units of 7 × 7 µm, switches of 4/0.15 each | about 100 fF a unit | none |
 | fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 900/0.35, 100/0.7, 23/1.5 | 700 µA |
@@ -205,6 +205,32 @@ The figures are from the whole `signoff run signoff/channel.toml` of `make test`
 | gain_mismatch | -3 to +3 % at 3σ | -1.724 % | ss |
 
 At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.06 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
+
+## Offset sink
+
+The offset sink is the cell dac4, drawn from a SwitchedArray in `channel/rx_channel.py`. Its 15 bias units of 16/1 µm in two fingers sit in one common-centroid row with a dummy at each end, and their gates are on IREF. Every bias unit has its own switch unit of 5/0.15 µm, so bit k reaches IN through 2^k switch units in parallel and every unit sees the same switch drop. The switches are one-finger units because Magic's generator interleaves the gate contacts of several fingers shorter than 0.26 µm.
+
+The dac bench (`benches/dac.sp`) takes Iphoff of each code as the photocurrent at which the output current equals its value at code 0000 with no photocurrent. It estimates Iphoff from one operating point at the code's nominal photocurrent and the dc gain, and then sweeps Iph from 4 µA below the estimate to 4 µA above it in 2 µA steps, so that Ipheff stays inside the operating range at every code. `benches/dac.py` interpolates the crossing in each sweep and prints `iphunit_ua`, the least-squares slope of Iphoff over the 16 codes, and `step_min_lsb`, the smallest step between neighbouring codes in units of that slope.
+
+| Row | Limit | Worst value | Point |
+|---|---|---|---|
+| offset_unit | 20 to 32 µA | 23.663 µA | ss and ss_low_passives, 20 °C, 1.08 V |
+| offset_monotonic | at least 0.5 LSB | 0.99995 LSB | tt, 20 °C, 1.2 V |
+| offset_monotonic_mismatch | at least 0.5 LSB, 3σ below the mean | 0.916 LSB | ss |
+
+iphunit_ua is greatest at ff, 100 °C, 1.32 V, with 24.258 µA. Without mismatch every step lies within 0.01 % of one LSB, so offset_monotonic can fail on the schematic only through a fault in the sink. The mismatch row is the one that the unit's size answers (design review S1). It runs 40 samples with fixed seeds at each locked corner, and the judged figure is the mean less 3σ.
+
+| Corner | Mean | 3σ | Judged figure | Least sample |
+|---|---|---|---|---|
+| tt | 0.9690 LSB | 0.0528 LSB | 0.9162 LSB | 0.9195 LSB |
+| ss | 0.9692 LSB | 0.0530 LSB | 0.9161 LSB | 0.9192 LSB |
+| ff | 0.9729 LSB | 0.0461 LSB | 0.9268 LSB | 0.9297 LSB |
+
+The figures of this section are from the whole `signoff run signoff/channel.toml` of `make test` at commit RUNCOMMIT, judged on the schematic.
+
+In the 120 samples the smallest step falls most often from code 0111 to 1000, from 1011 to 1100 and from 0011 to 0100, where the most units change. The unit keeps its size, since the judged figure leaves 0.42 LSB to the limit.
+
+`tests/test_dac_crosscheck.py` compares iphunit_ua at tt, 20 °C, 1.2 V with a second method, the change of the output current from code 0000 to code 0001 at Iph = 0 divided by the dc gain. The bench gives 23.8546 µA and the second method 23.8513 µA, and the test allows 2 %.
 
 ## Start-up
 
