@@ -39,9 +39,10 @@ build/xschem/%.spice: sch/%.sch sch/%.sym
 	if grep -n 'IS MISSING' $@; then echo "$@: xschem did not find a symbol"; rm $@; exit 1; fi
 	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm $@; exit 1; }
 
-# centroids, dummies and guard rings of every drawn cell, read from its layout
+# centroids, dummies and guard rings of every drawn cell of the library and of the channel, read from its layout
 check-layout: layout
-	$(PYTHON) -m reversebiascells check $(CELLS)
+	$(PYTHON) -m reversebiascells check
+	$(PYTHON) -m channel check
 
 lvs drc pex: layout schematics
 	signoff run $(CONFIG) --only $@

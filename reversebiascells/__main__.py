@@ -21,10 +21,15 @@ def views(cells, names, root, command):
 def check(cells, names, root):
     from .check import check_cell
 
-    failures = []
     for name in names:
         if name not in cells:
             raise ValueError(f"no cell named {name}; cells are {', '.join(sorted(cells))}")
+    if not names:
+        names = [name for name in sorted(cells) if cells[name]().drawn]
+        if not names:
+            raise ValueError(f"none of the cells {', '.join(sorted(cells))} is drawn, so there is nothing to check")
+    failures = []
+    for name in names:
         failures += check_cell(cells[name](), name, root)
     for failure in failures:
         print(failure)
@@ -48,8 +53,9 @@ def main(cells, prog, argv=None):
     views_parser = commands.add_parser("views", help="write lay/, sch/ and netlist/ for the cells")
     views_parser.add_argument("cells", nargs="*")
     views_parser.add_argument("--root", default=".")
-    check_parser = commands.add_parser("check", help="judge the drawn layout of cells: centroids, dummies, rings")
-    check_parser.add_argument("cells", nargs="+")
+    check_parser = commands.add_parser("check", help="judge the drawn layout of cells, or of every drawn cell: "
+                                                     "centroids, dummies, rings")
+    check_parser.add_argument("cells", nargs="*")
     check_parser.add_argument("--root", default=".")
     study_parser = commands.add_parser("study", help="a study of a drawn cell")
     study_parser.add_argument("kind", choices=["gradient"])

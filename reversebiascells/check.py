@@ -28,7 +28,7 @@ def check_cell(obj, cell, root="."):
     folder = root / "build" / "check" / cell
 
     groups, failures = expected_groups(obj, cell)
-    matched = sorted(group for group in set(groups.values()) if group != "D")
+    matched = sorted(obj.matched_groups())
     if not matched:
         failures.append(f"nothing to judge: {cell} (the object has no matched group)")
 
@@ -42,7 +42,9 @@ def check_cell(obj, cell, root="."):
     if not array:
         failures.append(f"nothing to judge: {cell} (no device of its groups in the layout)")
     failures += symmetry(cell, array, groups, matched)
-    failures += dummies(cell, array, obj)
+
+    # only the rows of the matched array need dummies, so a row of switches beside it is left out
+    failures += dummies(cell, [device for device in array if groups[signature(device)] in {*matched, "D"}], obj)
     for ring in obj.geometry.rings:
         failures += ring_failures(cell, layout, ring, array)
     return failures

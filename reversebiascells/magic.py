@@ -18,7 +18,7 @@ def _paint(lines, layer, x1, y1, x2, y2):
 
 def tcl(obj, cell, command):
     geometry = obj.geometry
-    drawing = layout.route_row(geometry, obj.rail)
+    drawing = obj.route()
     rail, rail_bottom, rail_top = drawing.rail
     rail_left, _, rail_right, _ = drawing.extent
 
@@ -64,14 +64,29 @@ def tcl(obj, cell, command):
 
     lines.append("# ports")
     labels = list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
+    ports = [label for label in labels if label[0] in obj.port_order]
+    unlabelled = [name for name in obj.port_order if name not in {label[0] for label in ports}]
+    if unlabelled:
+        raise ValueError(f"ports {', '.join(unlabelled)} of {cell} have no drawn metal to be labelled on")
     directions = {port.name: port.direction for port in geometry.ports}
-    for index, (net, x, y, layer) in enumerate(sorted(labels, key=lambda item: obj.port_order.index(item[0])), 1):
-        lines.append(f"box values {_i(x) - 10} {_i(y) - 10} {_i(x) + 10} {_i(y) + 10}")
+    for index, (net, x, y, layer) in enumerate(sorted(ports, key=lambda item: obj.port_order.index(item[0])), 1):
+        lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
+                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
         lines.append(f"label {net} c {layer}")
         lines.append(f"port make {index}")
         lines.append(f"port {net} class {directions[net]}")
         lines.append(f"port {net} use {RAIL_USE[rail] if net == rail else 'signal'}")
     lines.append("")
+
+    # inner nets take their schematic names, which extraction and the layout check read
+    inner = sorted(label for label in labels if label[0] not in obj.port_order)
+    if inner:
+        lines.append("# inner nets")
+        for net, x, y, layer in inner:
+            lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
+                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+            lines.append(f"label {net} c {layer}")
+        lines.append("")
 
     # the start-up cell has no name and cannot be written
     lines += [

@@ -112,8 +112,12 @@ class Primitive:
     def write_spice(self, path, command=None):
         return spice.write(self, path, command or f"{type(self).__name__}.write_spice")
 
+    def route(self):
+        """Straps, buses and labels of the cell as drawn, without its rings."""
+        return layout.route_row(self.geometry, self.rail)
+
     def outline_nm(self):
-        return layout.route_row(self.geometry, self.rail).extent
+        return self.route().extent
 
     def matched_groups(self):
         """The groups whose centroids must coincide: every group but the dummies."""
@@ -221,6 +225,7 @@ class SwitchedArray(Primitive):
         self.bits = array.bits
         self.dummies = array.dummies
         self.rail = array.rail
+        self.output = output
         self.port_order = (output, bias) + tuple(f"X{bit}" for bit in range(self.bits)) + (self.rail,)
         inner = tuple(f"U{bit}" for bit in range(self.bits))
         names = self.port_order + inner
@@ -234,9 +239,11 @@ class SwitchedArray(Primitive):
         for placed in array.geometry.units:
             self.geometry.units.append(replace(placed, drain=nets[placed.drain], gate=nets[placed.gate]))
 
-        # switch units beside the array in one row, bit 0 first
+        # switch units in one row to the right of the last dummy, at the array's y, bit 0 first
+        last = max(array.geometry.units, key=lambda placed: placed.x_nm)
         pitch = layout.row_pitch(switch)
-        first = max(placed.x_nm for placed in array.geometry.units) + layout.row_pitch(array.unit)
+        first = (last.x_nm + layout.unit_shape(array.unit).half_x + layout.UNIT_GAP
+                 + layout.unit_shape(switch).half_x)
         column = 0
         for bit in range(self.bits):
             for number in range(1, 2 ** bit + 1):
@@ -247,7 +254,7 @@ class SwitchedArray(Primitive):
                     row=1,
                     column=column,
                     x_nm=first + column * pitch,
-                    y_nm=0,
+                    y_nm=last.y_nm,
                     drain=output,
                     gate=f"X{bit}",
                     source=f"U{bit}",
@@ -258,14 +265,11 @@ class SwitchedArray(Primitive):
     def matched_groups(self):
         return [f"bit{bit}" for bit in range(self.bits)]
 
-    def outline_nm(self):
-        left, bottom, right, top = self.array.outline_nm()
-        for placed in self.geometry.units:
-            if placed.group.startswith("switch"):
-                shape = layout.unit_shape(placed.unit)
-                left, right = min(left, placed.x_nm - shape.half_x), max(right, placed.x_nm + shape.half_x)
-                bottom, top = min(bottom, placed.y_nm - shape.half_y), max(top, placed.y_nm + shape.half_y)
-        return left, bottom, right, top
+    def route(self):
+        """The array's row as a UnitArray draws it, and the switches' row beside it with its own straps."""
+        switches = [placed for placed in self.geometry.units if placed.group.startswith("switch")]
+        array = [placed for placed in self.geometry.units if not placed.group.startswith("switch")]
+        return layout.route_switched_row(array, switches, self.rail, self.output)
 
 
 # default CapBank switch, one per MIM unit, in width per fF of the unit
