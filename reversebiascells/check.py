@@ -197,6 +197,6 @@ def ring_failures(cell, layout, ring, array):
                          key=lambda device: (device.y_nm, device.x_nm))
         if outside:
             failures.append(f"ring open: {cell} {name} on {layer} "
-                            f"({len(outside)} devices outside its hole, the bottom-left one at "
+                            f"({counted(len(outside), 'device')} outside its hole, the bottom-left one at "
                             f"{outside[0].x_nm:.0f}, {outside[0].y_nm:.0f} nm)")
     return failures

@@ -200,6 +200,98 @@ def route_row(geometry, rail):
     return drawing
 
 
+def route_switched_row(array, switches, rail, output):
+    """A row of MOS units routed by route_row, with one-finger switch units in a row of their own beside it.
+
+    Each switch's drain goes up to an output bus above the row's drain buses, and its source up to the row's
+    drain bus of that net, which is extended over the switch. Each gate goes from its bottom contact down
+    across the rail to a bus of its net below the rail."""
+    drawing = route_row(Geometry(units=list(array)), rail)
+    _, rail_bottom, rail_top = drawing.rail
+    row_left, _, row_right, _ = drawing.extent
+    lowest_bus = min(low for _, low, _, _ in drawing.buses.values())
+    gate_nets = {placed.gate for placed in array if not placed.is_dummy}
+    output_low = max(high for _, _, _, high in drawing.buses.values()) + BUS_GAP
+    gate_low = rail_bottom - BUS_GAP - BUS
+
+    spans = {}
+
+    def widen(net, x):
+        span = spans.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    for placed in switches:
+        if placed.unit.kind != "mos" or placed.unit.nf != 1:
+            raise ValueError(f"switch {placed.name}: only one-finger MOS switch units are routed")
+        if placed.drain != output:
+            raise ValueError(f"switch {placed.name}: its drain {placed.drain} is not the output {output}")
+        if placed.source not in drawing.buses or placed.source in gate_nets:
+            raise ValueError(f"switch {placed.name}: its source {placed.source} is not a drain bus of the row")
+        if placed.gate in drawing.buses or placed.gate in (rail, output):
+            raise ValueError(f"switch {placed.name}: its gate {placed.gate} is already a net of the row")
+        shape = unit_shape(placed.unit)
+        x0, y0 = placed.x_nm, placed.y_nm
+        hw = placed.unit.w_nm // 2
+        if row_left < x0 + shape.half_x + UNIT_GAP and x0 - shape.half_x - UNIT_GAP < row_right:
+            raise ValueError(f"switch {placed.name} lies over the row, whose straps would cross it")
+        if y0 - shape.half_y - BUS_GAP < rail_top or y0 + shape.half_y + BUS_GAP > lowest_bus:
+            raise ValueError(f"switch {placed.name} does not fit between the row's rail and its buses")
+
+        # drain and source up to their buses
+        for index, offset in enumerate(shape.stripes):
+            x = x0 + offset
+            net = placed.drain if is_drain_stripe(index, 1) else placed.source
+            low = output_low if net == output else drawing.buses[net][1]
+            drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
+            drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, low + BUS)
+            drawing.add("v1", x - VIA // 2, low + (BUS - VIA) // 2, x + VIA // 2, low + (BUS + VIA) // 2)
+            widen(net, x)
+
+        # gate down from its bottom contact, and the top contact widened to the metal 1 minimum area
+        x = x0 + shape.gates[0]
+        contact_top = y0 - shape.gate_y + GATE_PAD_HALF
+        drawing.via1(x, contact_top - VIA_PAD, contact_top)
+        drawing.add("m2", x - VIA // 2, contact_top - VIA_PAD, x + VIA // 2, gate_low)
+        drawing.add("v1", x - VIA // 2, gate_low + (BUS - VIA) // 2, x + VIA // 2, gate_low + (BUS + VIA) // 2)
+        widen(placed.gate, x)
+        half = max(shape.gate_half_x, MIN_PAD_HALF)
+        drawing.add("m1", x - half, y0 + shape.gate_y - GATE_PAD_HALF, x + half, y0 + shape.gate_y + GATE_PAD_HALF)
+
+    # the row's drain buses extended over the switches
+    for net, (left, right) in spans.items():
+        if net in drawing.buses:
+            bus_left, low, bus_right, high = drawing.buses[net]
+            bus = (min(bus_left, left - VIA // 2), low, max(bus_right, right + VIA // 2), high)
+            drawing.add("m1", *bus)
+            drawing.buses[net] = bus
+
+    # the output bus and the gate buses, each with room for its label left of its first via
+    added = {net: (left - VIA // 2 - LABEL_ROOM, right + VIA // 2) for net, (left, right) in spans.items()
+             if net not in drawing.buses}
+
+    # The gate buses share one track below the rail, so the switches of each gate net must sit side by side.
+    track = sorted((left, right, net) for net, (left, right) in added.items() if net != output)
+    for (_, right, net), (left, _, following) in zip(track, track[1:]):
+        if left - right < BUS_GAP:
+            raise ValueError(f"the switches of gate nets {net} and {following} are interleaved or too close, "
+                             "so their buses below the rail would touch")
+    for net, (left, right) in added.items():
+        low = output_low if net == output else gate_low
+        drawing.add("m1", left, low, right, low + BUS)
+        drawing.buses[net] = (left, low, right, low + BUS)
+        drawing.labels.append((net, grid_middle(left, right), grid_middle(low, low + BUS), "m1"))
+    keep_labels_off_vias(drawing)
+
+    left, bottom, right, top = drawing.extent
+    for placed in switches:
+        half_x = unit_shape(placed.unit).half_x
+        left, right = min(left, placed.x_nm - half_x), max(right, placed.x_nm + half_x)
+    for bus_left, _, bus_right, _ in drawing.buses.values():
+        left, right = min(left, bus_left), max(right, bus_right)
+    drawing.extent = (left, min(bottom, gate_low), right, max(top, output_low + BUS))
+    return drawing
+
+
 def keep_labels_off_vias(drawing):
     """Move each bus label that lies on a via to the middle of the longest stretch of its bus between vias.
 
@@ -268,89 +360,3 @@ def ring_rects(ring):
         rects.append((contact, x1, y1, x2, y2))
         rects.append(("mcon", x1, y1, x2, y2))
     return rects, outer
-
-
-def route_switched_row(array, switches, rail, output):
-    """A row of MOS units routed by route_row, with one-finger switch units in a row of their own beside it.
-
-    Each switch's drain goes up to an output bus above the row's drain buses, and its source up to the row's
-    drain bus of that net, which is extended over the switch. Each gate goes from its bottom contact down
-    across the rail to a bus of its net below the rail."""
-    drawing = route_row(Geometry(units=list(array)), rail)
-    _, rail_bottom, _ = drawing.rail
-    gate_nets = {placed.gate for placed in array if not placed.is_dummy}
-    output_low = max(high for _, _, _, high in drawing.buses.values()) + BUS_GAP
-    gate_low = rail_bottom - BUS_GAP - BUS
-
-    spans = {}
-
-    def widen(net, x):
-        span = spans.setdefault(net, [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
-
-    for placed in switches:
-        if placed.unit.kind != "mos" or placed.unit.nf != 1:
-            raise ValueError(f"switch {placed.name}: only one-finger MOS switch units are routed")
-        if placed.drain != output:
-            raise ValueError(f"switch {placed.name}: its drain {placed.drain} is not the output {output}")
-        if placed.source not in drawing.buses or placed.source in gate_nets:
-            raise ValueError(f"switch {placed.name}: its source {placed.source} is not a drain bus of the row")
-        if placed.gate in drawing.buses or placed.gate in (rail, output):
-            raise ValueError(f"switch {placed.name}: its gate {placed.gate} is already a net of the row")
-        shape = unit_shape(placed.unit)
-        x0, y0 = placed.x_nm, placed.y_nm
-        hw = placed.unit.w_nm // 2
-
-        # drain and source up to their buses
-        for index, offset in enumerate(shape.stripes):
-            x = x0 + offset
-            net = placed.drain if is_drain_stripe(index, 1) else placed.source
-            low = output_low if net == output else drawing.buses[net][1]
-            drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
-            drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, low + BUS)
-            drawing.add("v1", x - VIA // 2, low + (BUS - VIA) // 2, x + VIA // 2, low + (BUS + VIA) // 2)
-            widen(net, x)
-
-        # gate down from its bottom contact, and the top contact widened to the metal 1 minimum area
-        x = x0 + shape.gates[0]
-        contact_top = y0 - shape.gate_y + GATE_PAD_HALF
-        drawing.via1(x, contact_top - VIA_PAD, contact_top)
-        drawing.add("m2", x - VIA // 2, contact_top - VIA_PAD, x + VIA // 2, gate_low)
-        drawing.add("v1", x - VIA // 2, gate_low + (BUS - VIA) // 2, x + VIA // 2, gate_low + (BUS + VIA) // 2)
-        widen(placed.gate, x)
-        half = max(shape.gate_half_x, MIN_PAD_HALF)
-        drawing.add("m1", x - half, y0 + shape.gate_y - GATE_PAD_HALF, x + half, y0 + shape.gate_y + GATE_PAD_HALF)
-
-    # the row's drain buses extended over the switches
-    for net, (left, right) in spans.items():
-        if net in drawing.buses:
-            bus_left, low, bus_right, high = drawing.buses[net]
-            bus = (min(bus_left, left - VIA // 2), low, max(bus_right, right + VIA // 2), high)
-            drawing.add("m1", *bus)
-            drawing.buses[net] = bus
-
-    # the output bus and the gate buses, each with room for its label left of its first via
-    added = {net: (left - VIA // 2 - LABEL_ROOM, right + VIA // 2) for net, (left, right) in spans.items()
-             if net not in drawing.buses}
-
-    # The gate buses share one track below the rail, so the switches of each gate net must sit side by side.
-    track = sorted((left, right, net) for net, (left, right) in added.items() if net != output)
-    for (_, right, net), (left, _, following) in zip(track, track[1:]):
-        if left - right < BUS_GAP:
-            raise ValueError(f"the switches of gate nets {net} and {following} are interleaved or too close, "
-                             "so their buses below the rail would touch")
-    for net, (left, right) in added.items():
-        low = output_low if net == output else gate_low
-        drawing.add("m1", left, low, right, low + BUS)
-        drawing.buses[net] = (left, low, right, low + BUS)
-        drawing.labels.append((net, grid_middle(left, right), grid_middle(low, low + BUS), "m1"))
-    keep_labels_off_vias(drawing)
-
-    left, bottom, right, top = drawing.extent
-    for placed in switches:
-        half_x = unit_shape(placed.unit).half_x
-        left, right = min(left, placed.x_nm - half_x), max(right, placed.x_nm + half_x)
-    for bus_left, _, bus_right, _ in drawing.buses.values():
-        left, right = min(left, bus_left), max(right, bus_right)
-    drawing.extent = (left, min(bottom, gate_low), right, max(top, output_low + BUS))
-    return drawing

@@ -1,20 +1,26 @@
 import shutil
 import sys
+from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from channel import CELLS, dac4
 from reversebiascells import GuardRing, Mirror
 from reversebiascells import check as layout_check
+from reversebiascells.__main__ import main
 from reversebiascells.cells import mirror_1x4
-from reversebiascells.check import check_cell
-from reversebiascells.extracted import Device
+from reversebiascells.check import check_cell, read_gds
+from reversebiascells.extracted import Device, devices
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 import check_layouts  # noqa: E402
+
+# metal 1 labels in Magic's sky130 GDS output
+MET1_LABEL = (68, 5)
 
 # each case takes two Magic runs of about a second, one to draw and one to extract
 WORKERS = 4
@@ -25,13 +31,13 @@ ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_check"
 
 @pytest.fixture(scope="module")
 def drawn():
-    """Every case drawn and checked once against the clean mirror_1x4 object."""
+    """Every case drawn and checked once against its clean object, mirror_1x4 or dac4."""
     shutil.rmtree(ROOT, ignore_errors=True)
     root = ROOT
 
     def run(cell):
         check_layouts.draw(cell, root)
-        return cell, check_cell(mirror_1x4(), cell, root)
+        return cell, check_cell(check_layouts.reference(cell), cell, root)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return root, dict(pool.map(run, check_layouts.CASES))
@@ -200,3 +206,79 @@ def test_magic_missing_or_failing_fails(root, monkeypatch, tmp_path):
     stand_in.chmod(0o755)
     found = check_cell(obj, "centred", root)
     assert len(found) == 1 and found[0].startswith("layout unreadable: centred (magic failed on ")
+
+
+def test_dac4_passes(found):
+    assert found["dac4_centred"] == []
+
+
+@pytest.mark.parametrize("cell, x", [("dac4_bit0_right", "-5.00"), ("dac4_bit0_left", "+5.00")])
+def test_dac4_bit0_moved_one_grid_step_fails(found, cell, x):
+    # each pair is measured from its lower bit, so bit 0 moved right puts every other bit 5 nm to its left
+    assert found[cell] == [
+        f"not centroid-symmetric: {cell} bit0 bit{bit} (centroid of bit{bit} {x} nm in x, +0.00 nm in y from bit0)"
+        for bit in (1, 2, 3)]
+
+
+def test_dac4_bit3_unit_moved_one_grid_step_passes(found):
+    # one of eight units moved 5 nm puts the bit 3 centroid 0.625 nm off
+    assert found["dac4_bit3_right"] == []
+
+
+def test_dac4_missing_dummy_fails_and_the_switch_row_needs_none(found):
+    # the switches sit in the array's row, right of XD2, and are not counted as its right end
+    assert found["dac4_no_right_dummy"] == [
+        "dummy missing: dac4_no_right_dummy row 1 (right end holds 0 of 2 dummy devices on VSS)"]
+
+
+def test_dac4_labels_are_on_metal_1(root):
+    layout = read_gds("dac4_centred", root / "build" / "gds" / "dac4_centred.gds")
+    top = layout.cell("dac4_centred")
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = (info.layer, info.datatype)
+    assert labels == {name: MET1_LABEL for name in
+                      ("IN", "BIAS", "X0", "X1", "X2", "X3", "VSS", "U0", "U1", "U2", "U3")}
+
+
+def test_dac4_ring_judges_the_switches(root, monkeypatch):
+    judged = []
+
+    def recording(cell, layout, ring, array):
+        judged.extend(array)
+        return []
+
+    monkeypatch.setattr(layout_check, "ring_failures", recording)
+    assert check_cell(dac4(), "dac4_centred", root) == []
+    gates = sorted(device.gate for device in judged)
+    assert gates == sorted(["BIAS"] * 30 + ["VSS"] * 4 + [f"X{bit}" for bit in range(4) for _ in range(2 ** bit)])
+
+
+def test_ring_that_leaves_out_a_switch_fails(root):
+    obj = dac4()
+    cell = "dac4_centred"
+    found = devices(root / "build" / "check" / cell / f"{cell}_flat.ext")
+    layout = read_gds(cell, root / "build" / "gds" / f"{cell}.gds")
+    ring = obj.geometry.rings[0]
+    assert layout_check.ring_failures(cell, layout, ring, found) == []
+
+    # the last switch as it would lie one unit pitch past the ring's right side
+    last = max(found, key=lambda device: device.x_nm)
+    outside = replace(last, x_nm=ring.inner_nm[2] + ring.band_nm + 1230)
+    assert layout_check.ring_failures(cell, layout, ring, [*found, outside]) == [
+        f"ring open: {cell} ring on {layer} (1 device outside its hole, the bottom-left one at "
+        f"{outside.x_nm:.0f}, 0 nm)" for layer in ("tap", "li1", "met1")]
+
+
+def test_check_without_names_judges_every_drawn_cell(monkeypatch, capsys):
+    judged = []
+    monkeypatch.setattr(layout_check, "check_cell", lambda obj, name, root: judged.append(name) or [])
+    assert main(CELLS, "python -m channel", ["check"]) == 0
+    assert judged == ["dac4"]
+
+    # the channel's composite is not drawn, so a set of it alone has nothing to check
+    assert main({"rx_channel": CELLS["rx_channel"]}, "python -m channel", ["check"]) == 1
+    assert "nothing to check" in capsys.readouterr().err

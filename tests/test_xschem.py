@@ -1,5 +1,6 @@
 import pytest
 
+from channel import dac4
 from netlists import parse_netlist, same, xschem_netlist
 from reversebiascells.cells import CELLS
 from reversebiascells.primitives import Mirror
@@ -9,6 +10,7 @@ COMMAND = "tests/test_xschem.py"
 
 @pytest.mark.parametrize("cell, build", [
     ("mirror_1x4", CELLS["mirror_1x4"]),
+    ("dac4", dac4),
     ("mirror_nf4", lambda: Mirror("nfet_01v8_lvt", w=1.0, l=0.5, ratio="1:2", nf=4)),
     ("pmos_pair", lambda: Mirror("pfet_01v8_lvt", w=1.0, l=0.35, ratio="1:1")),
 ])

@@ -2,6 +2,7 @@ import shutil
 from dataclasses import replace
 from pathlib import Path
 
+from channel import dac4
 from reversebiascells.cells import mirror_1x4
 from reversebiascells.geometry import GRID_NM
 from reversebiascells.layout import TAP_LAYERS
@@ -25,16 +26,34 @@ CUTS = {"cut_tap": "tap", "cut_li1": "li1", "cut_met1": "met1"}
 
 # the ring placed whole but beside the units instead of around them, offset in nm
 RING_ASIDE = {"ring_aside": (0, 20000)}
-CASES = sorted([*MOVES, *REMOVED, *CUTS, *RING_ASIDE])
+
+# dac4 reads XD1, then bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, then XD2 and the switches; a bit 3 unit moved by
+# d moves the bit 3 centroid by d / 8, the single bit 0 unit moves its centroid by d
+DAC_MOVES = {
+    "dac4_centred": {},
+    "dac4_bit0_right": {"XU0_1": (5, 0)},
+    "dac4_bit0_left": {"XU0_1": (-5, 0)},
+    "dac4_bit3_right": {"XU3_1": (5, 0)},
+}
+DAC_REMOVED = {"dac4_no_right_dummy": "XD2"}
+DAC_CASES = sorted([*DAC_MOVES, *DAC_REMOVED])
+
+CASES = sorted([*MOVES, *REMOVED, *CUTS, *RING_ASIDE, *DAC_CASES])
+
+
+def reference(cell):
+    """The clean object that a case is judged against."""
+    return dac4() if cell in DAC_CASES else mirror_1x4()
 
 
 def case(cell):
-    """The mirror_1x4 object with one case's edit applied to its units."""
-    obj = mirror_1x4()
-    moves = MOVES.get(cell, {})
+    """The clean object with one case's edit applied to its units."""
+    obj = reference(cell)
+    moves = {**MOVES, **DAC_MOVES}.get(cell, {})
+    removed = {**REMOVED, **DAC_REMOVED}.get(cell)
     units = []
     for placed in obj.geometry.units:
-        if placed.name == REMOVED.get(cell):
+        if placed.name == removed:
             continue
         dx, dy = moves.get(placed.name, (0, 0))
         units.append(replace(placed, x_nm=placed.x_nm + dx, y_nm=placed.y_nm + dy))

@@ -16,6 +16,7 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 | Primitive | Call | Units |
 |---|---|---|
 | Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
+| SwitchedArray | `SwitchedArray(array, switch, output='IN', bias='BIAS')` | the units of a UnitArray with their gates on `bias`, and for each unit of bit k one switch unit from its drain, the inner net Uk, to `output`, gated by Xk |
 | CapBank | `CapBank('cap_mim_m3_1', unit_fF=100, bits=3, switch=None, dummies=1)` | 2^bits - 1 MIM units in binary groups on TOP, each unit with its own NMOS switch to VSS, `dummies` rings of dummy units around the array |
 | GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 on the rail of the objects inside |
 
@@ -41,6 +42,8 @@ A ring's tap sets its net, as the table shows. The n-well of an `ntap` ring cove
 
 Pattern `ABBA` places the groups mirror-symmetrically in one row, so their centroids coincide. When both counts of the ratio are odd no such row exists, and each group is placed twice (1:1 becomes A B B A). Pattern `ABAB` interleaves the groups evenly and raises ValueError when their centroids do not coincide. A device that is not in the kit, a size under the kit's minimum, a MOS width or length that is not a whole multiple of 10 nm (a unit is drawn about its centre on the 5 nm grid), a negative dummy count or a missing `PDK_ROOT` raises an error before any view is written.
 
+A SwitchedArray is drawn as the UnitArray's row with its switch units in a row of their own, right of the last dummy. Each switch's source is strapped up to the drain bus of its bit, which runs on over the switches, its drain up to the output bus above the drain buses, and its gate down across the rail to the bus of its bit below the rail. A switch unit has one finger, because Magic's generator staggers the gate contacts of several fingers shorter than 0.26 µm. A switch of the other polarity or of more than one finger, an array that is not a UnitArray, and an output or bias name equal to another net of the cell raise ValueError.
+
 A CapBank's MIM units are squares of `unit_fF`, or `w` by `l`. Without `switch`, each unit gets one nfet_01v8_lvt at L = 0.15 µm with 0.07 µm of width per fF of the unit, at least 1 µm wide and in fingers of at most 5 µm, so a 100 fF unit has 7 µm in two fingers. Bit k then has 2^k units and 2^k switches in parallel, and every bit has the bottom-plate pole of one unit, 1/(2π Ron C).
 
 The table gives that pole at the worst point for the switch, the ss corner with high MIM capacitance at 100 °C and 1.08 V on the gate, from the run of `tests/test_capbank_switch.py`. The pole is lowest for the largest unit whose switch stays at the 1 µm floor, because a smaller unit has the same switch and a larger one a wider switch.
@@ -61,6 +64,19 @@ A CapBank on a device that is not a MIM capacitor of the kit, a `unit_fF` outsid
 | IN | A drain and all gates |
 | OUT | B drains |
 | VSS | sources, dummies and the guard ring |
+
+## Cell dac4
+
+`dac4` is the channel's offset sink, built in `channel/rx_channel.py` and added whole to `rx_channel` with the prefix `off_`. It holds 15 nfet_01v8 bias units of 16/1 µm, each two fingers of 8 µm, in one common-centroid row with a dummy at each end, and bit k has 2^k of them. Every unit has its own nfet_01v8_lvt switch unit of 5/0.15 µm, so the switches of bits 0 to 3 are 5, 10, 20 and 40 µm wide. A ptap guard ring goes around the array and the switches.
+
+| Port | Connects |
+|---|---|
+| IN | switch drains |
+| BIAS | gates of the bias units |
+| X0 to X3 | switch gates of bits 0 to 3 |
+| VSS | sources, bodies, dummies and the guard ring |
+
+The drains of bit k's units and the sources of its switches meet on the inner net Uk. The layout labels U0 to U3 with these names without making them ports, so that the extraction and the layout check name them. The layout check judges the centroids of the four bit groups, the dummies at both ends of the array's row and the ring around every device, switches included. The switch row needs no dummies.
 
 ## Channel rx_channel
 
