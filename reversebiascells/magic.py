@@ -84,7 +84,7 @@ def tcl(obj, cell, command):
         lines.append("# inner nets")
         for net, x, y, layer in inner:
             lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
-                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+                         f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
             lines.append(f"label {net} c {layer}")
         lines.append("")
 

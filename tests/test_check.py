@@ -22,8 +22,9 @@ import check_layouts  # noqa: E402
 # metal 1 labels in Magic's sky130 GDS output
 MET1_LABEL = (68, 5)
 
-# each case takes two Magic runs of about a second, one to draw and one to extract
-WORKERS = 4
+# each case takes two Magic runs, one to draw and one to extract, of about a second each for mirror_1x4
+# and up to two for dac4; three run at once
+WORKERS = 3
 
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_check"
