@@ -80,7 +80,7 @@ The drains of bit k's units and the sources of its switches meet on the inner ne
 
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. The channel exists as a schematic and netlist so far, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, only its offset sink dac4 is laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -95,7 +95,7 @@ The drains of bit k's units and the sources of its switches meet on the inner ne
 
 ## Layout check and gradient study
 
-Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. It fails when the width-weighted centroids of any two matched groups lie 5 nm or more apart in x or in y, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
+Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. It fails when the width-weighted centroids of any two matched groups lie 5 nm or more apart in x or in y, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
 
 `python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
 
