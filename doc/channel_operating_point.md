@@ -45,7 +45,7 @@ M1 and the mirror input never run under 150 µA, as design review R4 requires. T
 
 ## IN reference
 
-The booster holds IN where its two inputs are equal. One input, SH1, is the lvt diode XMSH1 of 25 µA above IN. The other, SH2, is the top of a stack of two replicas that XMPS2 feeds with 25 µA. XMRU is a diode of the bias unit's device, nfet_01v8 with L = 1 µm, but 2.4 µm wide, so it runs at 6.7 times the unit's current density. It stands on XMRS, a copy of the bit 0 switch with its gate on VDD. IN is therefore the stack's voltage less one lvt level shift. The stack moves with the nfet_01v8 threshold and overdrive, which set the sinks' saturation voltage, and holds no resistor.
+The booster holds IN where its two inputs are equal. One input, SH1, is the lvt diode XMSH1 of 25 µA above IN. The other, SH2, is the top of a stack of two replicas that XMPS2 feeds with 25 µA. XMRU is a diode of the bias unit's device, nfet_01v8 with L = 1 µm, but 2.4 µm wide, so it runs at 6.7 times the unit's current density. It stands on XMRS, a copy of one offset switch unit with its gate on VDD. IN is therefore the stack's voltage less one lvt level shift. The stack moves with the nfet_01v8 threshold and overdrive, which set the sinks' saturation voltage, and holds no resistor.
 
 The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). With the stack, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points. The rows that the cascode bias sets still move with the passives, headroom_out by up to 94 mV.
 
@@ -58,9 +58,9 @@ The replica's width sets IN, and with it the room above the sinks against the ro
 | 2.2 µm | 0.6 µm | 37.5 mV | 42.7 mV | 64.1 mV | 1.6 mV | not run |
 | 2.4 µm | 0.6 µm | 29.5 mV | 54.1 mV | 77.3 mV | 1.7 mV | not run |
 | 2.4 µm | 0.5 µm | 29.5 mV | 54.2 mV | 78.1 mV | 8.9 mV | 10.48 ns |
-| 2.4 µm | 0.55 µm | 29.5 mV | 54.2 mV | 77.6 mV | 6.4 mV | 8.66 ns |
+| 2.4 µm | 0.55 µm | 29.5 mV | 54.2 mV | 77.6 mV | 6.4 mV | 8.68 ns |
 
-The last line is the channel as built, and its figures are from the `signoff run` that the tables below quote.
+The last line is the channel as built. Its figures are from the `signoff run` at commit c4d267a that the tables below quote, after the offset sink's switches were split into one unit for each bias unit, which moved its settling from 8.66 to 8.68 ns.
 
 The channel uses 2.4 µm and 0.55 µm. A shorter XRRC lowers the cascodes' sources, which gives the A cascode room at ff with high passives, but at 0.5 µm settling slowed to 10.48 ns at ss with low passives, 100 °C, 1.08 V.
 
@@ -95,7 +95,7 @@ A crossing is a corner that pairs a process with a supply, a temperature or a pa
 | ss_low_passives_hot | ss | 100 °C | 1.08 V | low |
 | ff_high_passives | ff | 100 °C | 1.32 V | high |
 
-The figures below are from one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder.
+The figures below are from one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder. The rows of the ac and step benches and headroom_in were read again from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, after the offset sink's switches were split into units, which runs every crossing at the same points. The other rows read the same there.
 
 ```sh
 signoff sim signoff/channel.toml BENCH --schematic --corner NAME --at temp=T --at vdd=V -j 1
@@ -108,11 +108,11 @@ Each cell gives the row's figure and, in brackets, its margin to the nearer limi
 | Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
 |---|---|---|---|---|---|---|
 | gain_ac | 3.8 to 4.2 A/A | 3.9669 (0.1669) | 3.9219 (0.1219) | 3.9362 (0.1362) | 3.9190 (0.1190) | 3.9670 (0.1670) |
-| bandwidth | at least 80 MHz | 160.8 (80.8) | 161.8 (81.8) | 136.8 (56.8) | 140.3 (60.3) | 173.3 (93.3) |
+| bandwidth | at least 80 MHz | 161.3 (81.3) | 162.1 (82.1) | 137.1 (57.1) | 140.6 (60.6) | 175.1 (95.1) |
 | gain_step | 3.8 to 4.2 A/A | 3.9656 (0.1656) | 3.9184 (0.1184) | 3.9338 (0.1338) | 3.9152 (0.1152) | 3.9651 (0.1651) |
-| settling | at most 15 ns | 7.947 (7.053) | 6.372 (8.628) | 8.657 (6.343) | 6.737 (8.263) | 7.754 (7.246) |
-| settling_code15 | at most 15 ns | 9.574 (5.426) | 8.341 (6.659) | 9.842 (5.158) | 9.569 (5.431) | 9.348 (5.652) |
-| headroom_in | at least 0 mV | 64.82 | 72.93 | 29.55 | 36.46 | 104.26 |
+| settling | at most 15 ns | 7.951 (7.049) | 6.374 (8.626) | 8.680 (6.320) | 6.732 (8.268) | 7.765 (7.235) |
+| settling_code15 | at most 15 ns | 9.574 (5.426) | 8.340 (6.660) | 9.835 (5.165) | 9.567 (5.433) | 9.351 (5.649) |
+| headroom_in | at least 0 mV | 64.82 | 73.27 | 29.54 | 36.46 | 104.79 |
 | headroom_g1 | at least 0 mV | 289.90 | 111.04 | 72.68 | 54.20 | 328.10 |
 | headroom_m1 | at least 0 mV | 175.61 | 93.02 | 189.64 | 138.07 | 77.62 |
 | headroom_fold | at least 0 mV | 428.12 | 112.79 | 178.96 | 119.48 | 372.36 |
@@ -152,7 +152,7 @@ Each run took the wall-clock time below, four at a time on a machine that other 
 
 signoff simulates with the kit's combined library under `libs.tech/combined`, which holds continuous models of the MOS devices and sets the process and the passive corners by parameter files. The kit's other library, `libs.tech/ngspice/sky130.lib.spice`, selects a process by a `.lib` section of binned models, which includes the files of typical resistors and capacitors from `r+c`. Its sections for other passive corners pair them with tt only, so a crossing takes the process's section with its two `r+c` files exchanged for those of the crossing's passives.
 
-`signoff sim signoff/channel.toml step --schematic -j 4` ran the step bench at the three locked corners and the five crossings, each at 20 and 100 °C and 1.08, 1.2 and 1.32 V, at code 0110 and at code 1111, 96 runs in 172 s. The slowest point at code 0110 is 8.657 ns at ss_low_passives, 20 °C, 1.08 V, and at code 1111 10.028 ns at ss, 100 °C, 1.32 V, which is the slowest of all the runs. `studies/model_library.py` runs the deck that signoff wrote for a point twice, as written and with its cards of the combined library replaced by those of the ngspice library, and reads both with `benches/settle.py`.
+At commit a059153, before the offset sink became dac4, `signoff sim signoff/channel.toml step --schematic -j 4` ran the step bench at the three locked corners and the five crossings, each at 20 and 100 °C and 1.08, 1.2 and 1.32 V, at code 0110 and at code 1111, 96 runs in 172 s. The slowest point at code 0110 is 8.657 ns at ss_low_passives, 20 °C, 1.08 V, and at code 1111 10.028 ns at ss, 100 °C, 1.32 V, which is the slowest of all the runs. `studies/model_library.py` runs the deck that signoff wrote for a point twice, as written and with its cards of the combined library replaced by those of the ngspice library, and reads both with `benches/settle.py`.
 
 ```sh
 python3 studies/model_library.py build/signoff/channel.sim.step/spec/step/ss_low_passives_temp_20_vdd_1.08 \
@@ -193,18 +193,18 @@ At ss, 100 °C, 1.32 V, the ngspice library's XRRC holds VBC 53 mV lower and the
 
 ## Gain, bandwidth and settling
 
-The figures are from the whole `signoff run signoff/channel.toml` of `make test`, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each.
+The figures are from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each.
 
 | Row | Limit | Worst value | Point |
 |---|---|---|---|
 | gain_ac | 3.8 to 4.2 A/A | 3.916 A/A | ss, 100 °C, 1.08 V |
 | gain_step | 3.8 to 4.2 A/A | 3.913 A/A | ss, 100 °C, 1.08 V |
-| bandwidth | at least 80 MHz | 140.4 MHz | ss, 20 °C, 1.08 V |
-| settling | at most 15 ns | 8.56 ns | ss, 100 °C, 1.32 V |
+| bandwidth | at least 80 MHz | 140.7 MHz | ss, 20 °C, 1.08 V |
+| settling | at most 15 ns | 8.58 ns | ss, 100 °C, 1.32 V |
 | settling_code15 | at most 15 ns | 10.03 ns | ss, 100 °C, 1.32 V |
-| gain_mismatch | -3 to +3 % at 3σ | -1.724 % | ss |
+| gain_mismatch | -3 to +3 % at 3σ | -1.395 % | ss |
 
-At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.06 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
+At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.07 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
 
 ## Offset sink
 
@@ -226,7 +226,7 @@ iphunit_ua is greatest at ff, 100 °C, 1.32 V, with 24.258 µA. Without mismatch
 | ss | 0.9692 LSB | 0.0530 LSB | 0.9161 LSB | 0.9192 LSB |
 | ff | 0.9729 LSB | 0.0461 LSB | 0.9268 LSB | 0.9297 LSB |
 
-The figures of this section are from the whole `signoff run signoff/channel.toml` of `make test` at commit RUNCOMMIT, judged on the schematic.
+The figures of this section are from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, judged on the schematic.
 
 In the 120 samples the smallest step falls most often from code 0111 to 1000, from 1011 to 1100 and from 0011 to 0100, where the most units change. The unit keeps its size, since the judged figure leaves 0.42 LSB to the limit.
 
@@ -261,11 +261,13 @@ The pair bench (`benches/pair.sp`) holds two channels with independent mismatch 
 
 | Corner | Mean | 3σ | Judged figure |
 |---|---|---|---|
-| tt | -0.032 % | 1.561 % | -1.592 % |
-| ss | -0.031 % | 1.693 % | -1.724 % |
-| ff | -0.001 % | 1.172 % | -1.173 % |
+| tt | -0.009 % | 1.298 % | -1.307 % |
+| ss | -0.010 % | 1.385 % | -1.395 % |
+| ff | +0.014 % | 0.977 % | +0.991 % |
 
-`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads the same 1.561 %. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.344 %. The pair reads 1.16 times the hand figure, because the channel's other devices add their own mismatch, and the test fails a bench that is off by a factor of 2 in either direction.
+Before the offset sink became dac4, the same run at commit a059153 gave a 3σ of 1.561 % at tt, 1.693 % at ss and 1.172 % at ff. The output mirror and the other devices that set the gain did not change. The kit draws one random number for each device in the order of the netlist, and the eleven switch units that dac4 added ahead of the output mirror gave every later device other draws. A 3σ taken from 40 samples has a standard error of about 11 %, and the two runs differ by 17 to 18 %, so the 2.3 % target keeps its room for this spread.
+
+`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads 1.298 %, as the run above does. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.344 %. The pair reads 0.97 times the hand figure here and read 1.16 times it with the earlier draws, and the test fails a bench that is off by a factor of 2 in either direction.
 
 ### Unit study
 
@@ -326,7 +328,7 @@ The longer unit slowed the channel in two ways. The D1 pole moved down, as the u
 
 ## CapBank code
 
-`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias. The third is from its run with the replica IN reference and XRRC at 0.55 µm, which covers the crossings as well and took 9 min 22 s with `JOBS=8`.
+`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias. The third is from its run with the replica IN reference and XRRC at 0.55 µm, before the offset sink became dac4, which covers the crossings as well and took 9 min 22 s with `JOBS=8`. At commit c4d267a code 000 reads 8.68 ns at the same point.
 
 | C0 C1 C2 | 80/0.5 unit | Point | 120/1.1 unit | Point | Replica IN reference | Point |
 |---|---|---|---|---|---|---|
