@@ -1,11 +1,9 @@
-import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from printed import printed_once
+from printed import columns, printed_in, run_folder
 
 CODES = range(16)
 
@@ -24,46 +22,29 @@ def label(code):
 def reference(path):
     """Iout in A at code 0000 with no photocurrent, printed once as iout_ref."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DacError(f"cannot read {path}: {error}") from None
-    try:
-        return printed_once(text, ["iout_ref"])["iout_ref"]
+        return printed_in(path, "iout_ref")
     except ValueError as error:
-        raise DacError(f"{path}: {error}") from None
+        raise DacError(error) from None
 
 
 def read(path):
     """{code: (Iph, Iout)} in A from the lines Iph, Iout, code that the deck wrote with wr_singlescale
     and wrdata, each code's points in the order of the sweep."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DacError(f"cannot read {path}: {error}") from None
+        found = columns(path, 3, ordered=False)
+    except ValueError as error:
+        raise DacError(error) from None
 
     sweeps = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 3:
-            raise DacError(f"{path} line {number} is not three numbers: {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise DacError(f"{path} line {number} holds a value that is not finite")
-        current, output, code = values
+    for number, (current, output, code) in enumerate(zip(*found), 1):
         if code not in CODES:
-            raise DacError(f"{path} line {number}: code {code:g} is not a whole number from 0 to 15")
+            raise DacError(f"{path} point {number}: code {code:g} is not a whole number from 0 to 15")
         currents, outputs = sweeps.setdefault(int(code), ([], []))
         if currents and current <= currents[-1]:
-            raise DacError(f"{path} line {number}: Iph does not rise through the sweep of code {label(int(code))}")
+            raise DacError(f"{path} point {number}: Iph does not rise through the sweep of code {label(int(code))}")
         currents.append(current)
         outputs.append(output)
 
-    if not sweeps:
-        raise DacError(f"{path} holds no data")
     if missing := [label(code) for code in CODES if code not in sweeps]:
         raise DacError(f"{path} has no sweep for code {', '.join(missing)}")
     return sweeps
@@ -111,12 +92,7 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        folder = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        sys.exit(f"dac: give a folder, or set SIGNOFF_DIR to the folder that holds {SWEEP} and {RUN_LOG}")
+    folder = run_folder(arguments, "dac", (SWEEP, RUN_LOG))
 
     try:
         unit, step, lowest = measure(folder)

@@ -33,9 +33,21 @@ def printed_once(text, names):
     return {name: values[0] for name, values in found.items()}
 
 
-def columns(path, count):
+def printed_in(path, name):
+    """The one value printed as 'name = number' in the file at path."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    try:
+        return printed_once(text, [name])[name]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def columns(path, count, ordered=True):
     """The columns of a file that ngspice wrote with wr_singlescale and wrdata, time first. Each
-    line must hold count finite numbers, and time must not run backwards."""
+    line must hold count finite numbers, and unless ordered is false, time must not run backwards."""
     words = {2: "two", 3: "three"}.get(count, str(count))
     try:
         text = Path(path).read_text()
@@ -54,7 +66,7 @@ def columns(path, count):
             raise ValueError(f"{path} line {number} is not {words} numbers: {line.strip()!r}")
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"{path} line {number} holds a value that is not finite")
-        if found[0] and values[0] < found[0][-1]:
+        if ordered and found[0] and values[0] < found[0][-1]:
             raise ValueError(f"{path} line {number}: time runs backwards")
         for column, value in zip(found, values):
             column.append(value)
@@ -76,3 +88,12 @@ def run_log(arguments, script):
         return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"{script}: cannot read {path}: {error}")
+
+
+def run_folder(arguments, script, files):
+    """The run folder named on the command line, or else $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        return Path(arguments[1])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    sys.exit(f"{script}: give a folder, or set SIGNOFF_DIR to the folder that holds {' and '.join(files)}")

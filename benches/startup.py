@@ -1,9 +1,7 @@
 import math
-import os
 import sys
-from pathlib import Path
 
-from printed import columns, printed_once
+from printed import columns, printed_in, run_folder
 
 # half-width of the band about IN's dc value, in V
 BAND = 5e-3
@@ -30,13 +28,9 @@ def read(path):
 def dc_value(path):
     """IN's dc value in V, printed once as in_dc by the op at the full supply."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StartupError(f"cannot read {path}: {error}") from None
-    try:
-        return printed_once(text, ["in_dc"])["in_dc"]
+        return printed_in(path, "in_dc")
     except ValueError as error:
-        raise StartupError(f"{path}: {error}") from None
+        raise StartupError(error) from None
 
 
 def startup(times, values, dc):
@@ -66,12 +60,7 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        folder = Path(arguments[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        sys.exit(f"startup: give a folder, or set SIGNOFF_DIR to the folder that holds {WAVEFORM} and {RUN_LOG}")
+    folder = run_folder(arguments, "startup", (WAVEFORM, RUN_LOG))
 
     try:
         time = measure(folder)
