@@ -64,6 +64,14 @@ def dac4():
     return sink
 
 
+def capbank3():
+    """The CapBank on G1: 7 of 7 x 7 um MIM units in three binary groups with a border of dummy units, each
+    unit switched to VSS by its own switch, in a ptap ring."""
+    bank = CapBank("cap_mim_m3_1", w=7, l=7, bits=3, switch=unit("nfet_01v8_lvt", w=4, l=0.15))
+    GuardRing(around=[bank], tap="ptap")
+    return bank
+
+
 def rx_channel():
     cell = Composite(PORTS, DIRECTIONS)
 
@@ -98,8 +106,7 @@ def rx_channel():
     cell.device("XMP2", shift, "VDD", "SH2", "TAIL", "VSS")
 
     # CapBank on G1
-    bank = CapBank("cap_mim_m3_1", w=7, l=7, bits=3, switch=unit("nfet_01v8_lvt", w=4, l=0.15))
-    cell.add(bank, "cb_", {"TOP": "G1", "C0": "C0", "C1": "C1", "C2": "C2", "VSS": "VSS"})
+    cell.add(capbank3(), "cb_", {"TOP": "G1", "C0": "C0", "C1": "C1", "C2": "C2", "VSS": "VSS"})
 
     # fold source, cascoded, and its bias
     cell.device("XMF1", unit("pfet_01v8_lvt", w=10, l=0.7, nf=130), "FS", "PBF", "VDD", "VDD")

@@ -377,6 +377,22 @@ class CapBank(Primitive):
                 ))
                 column += 1
 
+    def outline_nm(self):
+        left = bottom = right = top = None
+        for placed in self.geometry.units:
+            if placed.unit.kind == "mos":
+                shape = layout.unit_shape(placed.unit)
+                half_x, half_y = shape.half_x, shape.half_y
+            else:
+                surround = to_nm(placed.unit.device.rule("bot_surround"))
+                half_x, half_y = placed.unit.w_nm // 2 + surround, placed.unit.l_nm // 2 + surround
+            box = (placed.x_nm - half_x, placed.y_nm - half_y, placed.x_nm + half_x, placed.y_nm + half_y)
+            if left is None:
+                left, bottom, right, top = box
+            left, bottom = min(left, box[0]), min(bottom, box[1])
+            right, top = max(right, box[2]), max(top, box[3])
+        return left, bottom, right, top
+
     def capacitance_fF(self, bit):
         return sum(placed.unit.capacitance_fF for placed in self.geometry.units if placed.group == f"bit{bit}")
 
