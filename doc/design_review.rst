@@ -99,7 +99,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
      - The ac, step and headroom benches leave the offset code open, so they could pass with the sinks off. Code 0 reaches Ipheff = -150 µA only with current drawn out of IN.
      - medium
      - Every bench that sets Ipheff names its code and drives Iph = Iphoff + Ipheff, with Iphoff taken at the same corner and supply. ac, step, inl and xtalk run at code 6 (0110), as the specification states for those rows (CMS Tracker Optical Readout Link Specification, Part 5.1, section 2.3, note 1). Headroom runs at codes 6 and 15, and a project row runs the step at code 15 for the sinks' capacitance.
-     - ``benches/ac.sp`` and ``benches/step.sp`` run at code 0110 and ``benches/headroom.sp`` at 0110 and 1111, each with Iph from its measured Iphoff. The row ``settling_code15`` runs the step at code 1111. ``tests/test_channel_gain.py`` checks the codes that the ac and step decks drive. The inl and xtalk benches are not built yet, ``channel:spec:inl`` and ``todo:cell:rx_pair``.
+     - ``benches/ac.sp`` and ``benches/step.sp`` run at code 0110 and ``benches/headroom.sp`` at 0110 and 1111, each with Iph from its measured Iphoff. The row ``settling_code15`` runs the step at code 1111. ``benches/inl.sp`` runs at code 0110 with Iph from its measured Iphoff, and the row ``inl`` is met on the schematic (rx_channel operating point, section INL). ``tests/test_channel_gain.py`` checks the codes that the ac and step decks drive. The xtalk bench is not built yet, ``todo:cell:rx_pair``.
    * - S4
      - The ring check as planned merges tap diffusion, implant and met1 into one polygon, so it passes a ring whose tap diffusion is open under continuous met1.
      - medium
