@@ -5,7 +5,6 @@ from pathlib import Path
 import klayout.db as db
 
 from .extracted import ExtractionError, devices, extract
-from .geometry import GRID_NM
 from .kit import KitError
 from .tools import ToolError
 
@@ -20,7 +19,7 @@ IMPLANTS = {"ptap": PSDM, "ntap": NSDM}
 
 
 def check_cell(obj, cell, root="."):
-    """Judge the drawn layout of one cell: group centroids, row-end dummies and guard rings.
+    """Judge the drawn layout of one cell: group centroids, dummies at the array's ends and guard rings.
 
     Returns one message per failure, each naming the cell; an empty list is a pass."""
     root = Path(root)
@@ -51,20 +50,27 @@ def check_cell(obj, cell, root="."):
 
 
 def expected_groups(obj, cell):
-    """The groups' net signatures from the object: (gate, {diffusions}) to group."""
+    """The groups' net signatures from the object to group: (gate, {diffusions}) of a MOS unit, and
+    ("capacitor", top, bottom) of a MIM unit."""
     groups = {}
     failures = []
     for placed in obj.geometry.units:
-        if placed.unit.kind != "mos":
-            failures.append(f"cannot judge: {cell} {placed.group} (unit {placed.name} is not a MOS device)")
+        if placed.unit.kind == "mos":
+            key = (placed.gate, frozenset((placed.drain, placed.source)))
+        elif placed.unit.kind == "capacitor":
+            key = ("capacitor", *placed.terminals)
+        else:
+            failures.append(f"cannot judge: {cell} {placed.group} (unit {placed.name} is neither a MOS device "
+                            "nor a MIM unit)")
             continue
-        key = (placed.gate, frozenset((placed.drain, placed.source)))
         if groups.setdefault(key, placed.group) != placed.group:
             failures.append(f"cannot judge: {cell} {groups[key]} {placed.group} (the groups share their nets)")
     return groups, failures
 
 
 def signature(device):
+    if device.kind == "capacitor":
+        return ("capacitor", *device.plates)
     return device.gate, frozenset(device.diffusions)
 
 
@@ -91,16 +97,18 @@ def read_gds(cell, gds):
 
 
 def centroid(found):
-    weight = sum(Fraction(device.w_nm) for device in found)
-    x = sum(Fraction(device.w_nm) * Fraction(device.x_nm) for device in found) / weight
-    y = sum(Fraction(device.w_nm) * Fraction(device.y_nm) for device in found) / weight
+    """The centroid of devices weighted by W or by area, in exact arithmetic."""
+    weight = sum(Fraction(device.weight) for device in found)
+    x = sum(Fraction(device.weight) * Fraction(device.x_nm) for device in found) / weight
+    y = sum(Fraction(device.weight) * Fraction(device.y_nm) for device in found) / weight
     return x, y
 
 
 def symmetry(cell, array, groups, matched):
-    """Every two matched groups, each at its width-weighted centroid, less than one grid step apart in x and in y.
+    """Every two matched groups with centroids that coincide exactly in x and in y.
 
-    A centre of all devices would move with any moved unit and let two groups sit almost two steps apart."""
+    The extracted places lie on the layout grid and are summed exactly, so one unit moved by one grid step
+    fails. Each pair is compared directly, because a centre of all devices would move with a moved unit."""
     if not array:
         return [f"group missing: {cell} {group}" for group in matched]
     failures = []
@@ -114,26 +122,42 @@ def symmetry(cell, array, groups, matched):
     for first, second in combinations(sorted(centroids), 2):
         dx = centroids[second][0] - centroids[first][0]
         dy = centroids[second][1] - centroids[first][1]
-        if abs(dx) >= GRID_NM or abs(dy) >= GRID_NM:
+        if dx or dy:
             failures.append(f"not centroid-symmetric: {cell} {first} {second} (centroid of {second} "
-                            f"{float(dx):+.2f} nm in x, {float(dy):+.2f} nm in y from {first})")
+                            f"{float(dx):+.3f} nm in x, {float(dy):+.3f} nm in y from {first})")
     return failures
 
 
-def rows(array):
-    """Devices in rows from the bottom, each row from the left; a row holds the gates whose spans in y overlap."""
+def lines_of(array, axis):
+    """Devices in rows from the bottom (axis y) or columns from the left (axis x), each in order along it.
+
+    A row holds the gates or caps whose spans in y overlap, and a column those whose spans in x overlap."""
+    def span(device):
+        if axis == "y":
+            return device.y_nm - device.half_height, device.y_nm + device.half_height
+        return device.x_nm - device.half_width, device.x_nm + device.half_width
+
+    def along(device):
+        return device.x_nm if axis == "y" else device.y_nm
+
     found = []
-    for device in sorted(array, key=lambda device: device.y_nm - device.w_nm / 2):
-        low, high = device.y_nm - device.w_nm / 2, device.y_nm + device.w_nm / 2
+    for device in sorted(array, key=lambda device: span(device)[0]):
+        low, high = span(device)
         if found and low < found[-1][1]:
             found[-1][1] = max(found[-1][1], high)
             found[-1][2].append(device)
         else:
             found.append([low, high, [device]])
-    return [sorted(members, key=lambda device: device.x_nm) for _, _, members in found]
+    return [sorted(members, key=along) for _, _, members in found]
+
+
+def rows(array):
+    return lines_of(array, "y")
 
 
 def dummies(cell, array, obj):
+    """Each row's two ends hold the requested dummies, and in an array of more than one row so do the bottom
+    and top ends of each column, so that the dummies border the array on every side."""
     rail = obj.rail
     dummy_units = [placed for placed in obj.geometry.units if placed.is_dummy]
     requested = getattr(obj, "dummies", 0)
@@ -144,19 +168,26 @@ def dummies(cell, array, obj):
     need = requested * max(placed.unit.nf for placed in dummy_units)
 
     def on_rail(device):
+        if device.kind == "capacitor":
+            return all(net == rail for net in device.plates)
         return device.gate == rail and device.body == rail and all(net == rail for net in device.diffusions)
 
+    found_rows = rows(array)
+    lines = [("row", "left", "right", found_rows)]
+    if len(found_rows) > 1:
+        lines.append(("column", "bottom", "top", lines_of(array, "x")))
     failures = []
-    for number, row in enumerate(rows(array), 1):
-        for side, end in (("left", row[:need]), ("right", row[::-1][:need])):
-            held = 0
-            for device in end:
-                if not on_rail(device):
-                    break
-                held += 1
-            if held < need:
-                failures.append(f"dummy missing: {cell} row {number} ({side} end holds {held} of {need} "
-                                f"dummy devices on {rail})")
+    for name, start, finish, members in lines:
+        for number, line in enumerate(members, 1):
+            for side, end in ((start, line[:need]), (finish, line[::-1][:need])):
+                held = 0
+                for device in end:
+                    if not on_rail(device):
+                        break
+                    held += 1
+                if held < need:
+                    failures.append(f"dummy missing: {cell} {name} {number} ({side} end holds {held} of {need} "
+                                    f"dummy devices on {rail})")
     return failures
 
 

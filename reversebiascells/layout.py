@@ -23,6 +23,26 @@ LABEL_ROOM = 300
 # Magic's tap diffusion and tap contact of each ring
 TAP_LAYERS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}
 
+# Magic's full rules keep metal 3 that faces a MIM cap 1.34 um from it (capm.11), and metal 3 and metal 4
+# 0.4 um from metal wider than 3 um (met3.3d, met4.5b)
+MIM_CLEARANCE = 1340
+WIDE_GAP = 400
+
+# bottom-plate wire on metal 3, top-plate bus and VSS frame on metal 4, and the stubs that join the plates to them
+DROP = 600
+JOG = 600
+JOG_REACH = 1000
+PLATE_BUS = 1000
+FRAME = 800
+STUB_HALF = 1000
+STUB_OVERLAP = 300
+
+# stacked vias: via2 and via3 contacts, and the metal 2 and metal 3 pads between them
+VIA2 = 280
+VIA3 = 320
+PAD2 = 400
+PAD3 = 500
+
 
 def nm(key, device):
     return round(device.rule(key) * 1000)
@@ -38,23 +58,41 @@ class UnitShape:
     gate_half_x: int
 
 
+def gate_contact_y(unit):
+    """Distance in y from the centre of a MOS unit to the centres of its gate contacts."""
+    device = unit.device
+    g2pc = nm("gate_to_polycont", device)
+    poly_surround = nm("poly_surround", device)
+
+    # the generator moves the poly contact out for a short gate
+    poly_contact_min = CONTACT + 2 * poly_surround
+    if unit.l_nm < poly_contact_min:
+        grow = nm("diff_poly_space", device) - (g2pc - poly_contact_min // 2)
+        if grow > 0:
+            g2pc += grow
+    return unit.w_nm // 2 + g2pc
+
+
+def unit_half_y(unit):
+    """Half the height of a MOS unit's cell box."""
+    gate_y = gate_contact_y(unit)
+    half_y = gate_y + CONTACT // 2 + nm("poly_surround", unit.device)
+
+    # A pfet generator also draws an n-well over the diffusion and the gate up to the centres of its
+    # gate contacts, grown by the kit's well surround, and the unit's cell box takes in that well.
+    if unit.device.polarity == "p":
+        half_y = max(half_y, gate_y + nm("sub_surround", unit.device))
+    return half_y
+
+
 def unit_shape(unit):
     device = unit.device
     l, w, nf = unit.l_nm, unit.w_nm, unit.nf
     if nf > 1 and l < nm("min_allc", device):
         raise ValueError(f"l={unit.l} um with nf={nf} needs staggered gate contacts, which are not drawn yet")
     g2dc = nm("gate_to_diffcont", device)
-    g2pc = nm("gate_to_polycont", device)
     diff_surround = nm("diff_surround", device)
     poly_surround = nm("poly_surround", device)
-    diff_poly_space = nm("diff_poly_space", device)
-
-    # the generator moves the poly contact out for a short gate
-    poly_contact_min = CONTACT + 2 * poly_surround
-    if l < poly_contact_min:
-        grow = diff_poly_space - (g2pc - poly_contact_min // 2)
-        if grow > 0:
-            g2pc += grow
 
     finger = l + 2 * (g2dc + CONTACT // 2 + diff_surround)
     pitch = finger - (2 * diff_surround + CONTACT)
@@ -63,20 +101,14 @@ def unit_shape(unit):
     gates = tuple(-(nf - 1) * pitch // 2 + i * pitch for i in range(nf))
     contact_length = max(l - 2 * poly_surround, CONTACT)
     half_x = width // 2
-    half_y = w // 2 + g2pc + CONTACT // 2 + poly_surround
-
-    # A pfet generator also draws an n-well over the diffusion and the gate up to the centres of its
-    # gate contacts, grown by the kit's well surround, and the unit's cell box takes in that well.
     if device.polarity == "p":
-        well = nm("sub_surround", device)
-        half_x += well
-        half_y = max(half_y, w // 2 + g2pc + well)
+        half_x += nm("sub_surround", device)
     return UnitShape(
         half_x=half_x,
-        half_y=half_y,
+        half_y=unit_half_y(unit),
         stripes=stripes,
         gates=gates,
-        gate_y=w // 2 + g2pc,
+        gate_y=gate_contact_y(unit),
         gate_half_x=contact_length // 2 + 60,
     )
 
@@ -319,6 +351,258 @@ def keep_labels_off_vias(drawing):
         if moved < start:
             moved += GRID_NM
         drawing.labels[index] = (net, moved, y, layer)
+
+
+@dataclass(frozen=True)
+class CapacitorShape:
+    """A MIM unit as Magic's generator draws it, about the centre of its cap layer. The bottom plate on metal 3
+    reaches out to the right to its contact column, and the top plate on metal 4 covers the cap contact."""
+    half_w: int
+    half_l: int
+    surround: int
+    left: int
+    right: int
+    half_y: int
+    plate_half_x: int
+    plate_half_y: int
+    contact_x: int
+
+
+def capacitor_sides(unit):
+    """Width and height of a MIM unit's cell box, and its bottom plate's surround of the cap."""
+    device = unit.device
+    surround = nm("bot_surround", device)
+    width = (unit.w_nm + 2 * surround + nm("end_spacing", device) + nm("contact_size", device) // 2
+             + nm("end_surround", device))
+    return width, unit.l_nm + 2 * surround, surround
+
+
+def capacitor_shape(unit):
+    if unit.w_nm % (2 * GRID_NM) or unit.l_nm % (2 * GRID_NM):
+        raise ValueError(f"a MIM unit of {unit.w} x {unit.l} um is drawn about its centre, so its sides must be "
+                         f"whole multiples of {2 * GRID_NM} nm")
+    device = unit.device
+    width, height, surround = capacitor_sides(unit)
+    half_w, half_l = unit.w_nm // 2, unit.l_nm // 2
+    plate = nm("top_surround", device) - nm("cap_surround", device)
+    return CapacitorShape(
+        half_w=half_w,
+        half_l=half_l,
+        surround=surround,
+        left=-half_w - surround,
+        right=width - half_w - surround,
+        half_y=height // 2,
+        plate_half_x=half_w + plate,
+        plate_half_y=half_l + plate,
+        contact_x=half_w + surround + nm("end_spacing", device),
+    )
+
+
+def round_up(value_nm, step=2 * GRID_NM):
+    return -(-value_nm // step) * step
+
+
+def capacitor_pitch(unit):
+    """Unit pitch in x and y of a MIM array.
+
+    Each gap in x takes a bottom-plate wire beside the unit on its left, clear of the cap on its right, and
+    each gap in y either the top-plate bus or the bend of a bottom-plate wire."""
+    width, height, surround = capacitor_sides(unit)
+    gap_x = WIDE_GAP + DROP + MIM_CLEARANCE - surround
+    gap_y = max(2 * WIDE_GAP + PLATE_BUS, JOG + MIM_CLEARANCE - surround)
+    return round_up(width + gap_x), round_up(height + gap_y)
+
+
+@dataclass(frozen=True)
+class BankLevels:
+    rail: tuple
+    plate_buses: tuple
+    switch_y: int
+
+
+def capacitor_bank_levels(capacitor, array_bottom, count, switch):
+    """Heights under a MIM array: the rail, one bottom-plate bus for each of count nets, and the switch row.
+
+    The rail's stacked vias keep their metal 3 pad clear of the bottom row's caps."""
+    _, _, surround = capacitor_sides(capacitor)
+    rail_top = (array_bottom + surround - MIM_CLEARANCE - (PAD3 - BUS) // 2) // GRID_NM * GRID_NM
+    rail_bottom = rail_top - BUS
+    buses = tuple(rail_bottom - BUS_GAP - BUS - index * (BUS + BUS_GAP) for index in range(count))
+    return BankLevels(rail=(rail_bottom, rail_top), plate_buses=buses,
+                      switch_y=buses[-1] - BUS_GAP - unit_half_y(switch))
+
+
+def stacked_via(drawing, x, y, layer):
+    """Vias from metal 1 up to layer, metal 3 or metal 4, at (x, y), with metal pads between them."""
+    drawing.add("m2", x - PAD2 // 2, y - PAD2 // 2, x + PAD2 // 2, y + PAD2 // 2)
+    drawing.add("v1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    drawing.add("v2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+    if layer == "m4":
+        drawing.add("m3", x - PAD3 // 2, y - PAD3 // 2, x + PAD3 // 2, y + PAD3 // 2)
+        drawing.add("v3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+
+
+def route_capacitor_bank(capacitors, switches, rail, top, plate_nets, gate_nets):
+    """A MIM array with one ring of dummy units, and a row of one-finger switches under it.
+
+    The active units sit in the middle row. Their top plates go up on metal 4 to the bus of net top in the gap
+    above the row. Each bottom plate bends into the gap at its right and runs down it on metal 3, past the
+    bottom row of dummies, to the bus of its net under the array. The dummies have both plates joined on
+    metal 4 and tied to a metal 4 frame around the array, which vias join to the rail below the bottom row.
+    Under the rail lie the bottom-plate buses and the switch row. Each switch's drain goes up to the bus of its
+    net, its source up across the buses to the rail, and its gate down to a bus of its gate net."""
+    drawing = Drawing()
+    shapes = {placed.name: capacitor_shape(placed.unit) for placed in capacitors}
+    rows = sorted({placed.row for placed in capacitors})
+    if len(rows) != 3:
+        raise ValueError(f"a MIM array is drawn with one ring of dummy units, so three rows, not {len(rows)}")
+    first_column = min(placed.column for placed in capacitors)
+    last_column = max(placed.column for placed in capacitors)
+    active = [placed for placed in capacitors if not placed.is_dummy]
+    for placed in capacitors:
+        if placed.row == rows[1] and placed.is_dummy == (first_column < placed.column < last_column):
+            raise ValueError(f"unit {placed.name}: the middle row holds the active units between one dummy unit "
+                             "at each end")
+        if not placed.is_dummy and (placed.terminals[0] != top or placed.terminals[1] not in plate_nets):
+            raise ValueError(f"unit {placed.name}: its plates {', '.join(placed.terminals)} are not {top} and "
+                             f"one of {', '.join(plate_nets)}")
+        if placed.is_dummy and set(placed.terminals) != {rail}:
+            raise ValueError(f"dummy unit {placed.name} does not have both plates on {rail}")
+
+    def box(placed):
+        shape = shapes[placed.name]
+        return (placed.x_nm + shape.left, placed.y_nm - shape.half_y,
+                placed.x_nm + shape.right, placed.y_nm + shape.half_y)
+
+    left = min(box(placed)[0] for placed in capacitors)
+    bottom = min(box(placed)[1] for placed in capacitors)
+    right = max(box(placed)[2] for placed in capacitors)
+    ceiling = max(box(placed)[3] for placed in capacitors)
+
+    # top plates up to their bus, which must clear the row above
+    bus_low = max(box(placed)[3] for placed in active) + WIDE_GAP
+    bus_high = bus_low + PLATE_BUS
+    above = min(box(placed)[1] for placed in capacitors if placed.row == rows[2])
+    if bus_high + WIDE_GAP > above:
+        raise ValueError(f"the bus of {top} does not fit between the active units and the row above them")
+    for placed in active:
+        shape = shapes[placed.name]
+        drawing.add("m4", placed.x_nm - STUB_HALF, placed.y_nm + shape.plate_half_y - STUB_OVERLAP,
+                    placed.x_nm + STUB_HALF, bus_low)
+    bus = (min(placed.x_nm for placed in active) - STUB_HALF, bus_low,
+           max(placed.x_nm for placed in active) + STUB_HALF, bus_high)
+    drawing.add("m4", *bus)
+    drawing.buses[top] = bus
+    drawing.labels.append((top, grid_middle(bus[0], bus[2]), grid_middle(bus_low, bus_high), "m4"))
+
+    levels = capacitor_bank_levels(capacitors[0].unit, bottom, len(plate_nets), switches[0].unit)
+    rail_bottom, rail_top = levels.rail
+    plate_low = dict(zip(plate_nets, levels.plate_buses))
+    spans = {}
+
+    def widen(net, x):
+        span = spans.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    # bottom plates bent into the gap at their right and down to their buses
+    for placed in active:
+        shape = shapes[placed.name]
+        net = placed.terminals[1]
+        x, plate_bottom = placed.x_nm, placed.y_nm - shape.half_y
+        drop_left = x + shape.right + WIDE_GAP
+        drop_right = drop_left + DROP
+        drawing.add("m3", x + shape.right - JOG_REACH, plate_bottom - JOG, drop_right,
+                    plate_bottom + shape.surround // 2)
+        drawing.add("m3", drop_left, plate_low[net], drop_right, plate_bottom - JOG)
+        middle = grid_middle(drop_left, drop_right)
+        stacked_via(drawing, middle, plate_low[net] + BUS // 2, "m3")
+        widen(net, middle)
+
+    # the metal 4 frame around the array, its bottom side over the rail and joined to it at both ends
+    side_left = (left - WIDE_GAP - FRAME, left - WIDE_GAP)
+    side_right = (right + WIDE_GAP, right + WIDE_GAP + FRAME)
+    frame_top = (ceiling + WIDE_GAP, ceiling + WIDE_GAP + FRAME)
+    drawing.add("m4", side_left[0], rail_bottom, side_left[1], frame_top[1])
+    drawing.add("m4", side_right[0], rail_bottom, side_right[1], frame_top[1])
+    drawing.add("m4", side_left[0], frame_top[0], side_right[1], frame_top[1])
+    drawing.add("m4", side_left[0], rail_bottom, side_right[1], bottom - WIDE_GAP)
+    for side in (side_left, side_right):
+        stacked_via(drawing, grid_middle(*side), grid_middle(rail_bottom, rail_top), "m4")
+
+    # each dummy's top plate joined to its bottom plate's contact column, and tied to the nearest side
+    for placed in capacitors:
+        if not placed.is_dummy:
+            continue
+        shape = shapes[placed.name]
+        x, y = placed.x_nm, placed.y_nm
+        drawing.add("m4", x + shape.plate_half_x - STUB_OVERLAP, y - STUB_HALF, x + shape.contact_x, y + STUB_HALF)
+        if placed.row == rows[2]:
+            drawing.add("m4", x - STUB_HALF, y + shape.plate_half_y - STUB_OVERLAP, x + STUB_HALF, frame_top[0])
+        elif placed.row == rows[0]:
+            drawing.add("m4", x - STUB_HALF, bottom - WIDE_GAP, x + STUB_HALF, y - shape.plate_half_y + STUB_OVERLAP)
+        elif placed.column == first_column:
+            drawing.add("m4", side_left[1], y - STUB_HALF, x - shape.plate_half_x + STUB_OVERLAP, y + STUB_HALF)
+        else:
+            drawing.add("m4", x + shape.contact_x, y - STUB_HALF, side_right[0], y + STUB_HALF)
+
+    # switches: drains up to their buses, sources up to the rail, gates down from their bottom contacts
+    lowest_bus = min(plate_low.values())
+    gate_top = min(placed.y_nm - unit_half_y(placed.unit) for placed in switches)
+    gate_reach = {}
+    for placed in switches:
+        if placed.unit.kind != "mos" or placed.unit.nf != 1:
+            raise ValueError(f"switch {placed.name}: only one-finger MOS switch units are routed")
+        if placed.drain not in plate_nets or placed.source != rail or placed.gate not in gate_nets:
+            raise ValueError(f"switch {placed.name}: drain {placed.drain}, gate {placed.gate} and source "
+                             f"{placed.source} are not a bottom-plate net, a gate net and {rail}")
+        shape = unit_shape(placed.unit)
+        x0, y0 = placed.x_nm, placed.y_nm
+        hw = placed.unit.w_nm // 2
+        if y0 + shape.half_y + BUS_GAP > lowest_bus:
+            raise ValueError(f"switch {placed.name} does not fit under the bottom-plate buses")
+        for index, offset in enumerate(shape.stripes):
+            x = x0 + offset
+            if is_drain_stripe(index, 1):
+                low = plate_low[placed.drain]
+                widen(placed.drain, x)
+            else:
+                low = rail_bottom
+            drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
+            drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, low + BUS)
+            drawing.add("v1", x - VIA // 2, low + (BUS - VIA) // 2, x + VIA // 2, low + (BUS + VIA) // 2)
+        x = x0 + shape.gates[0]
+        gate_reach.setdefault(placed.gate, []).append((x, y0 - shape.gate_y + GATE_PAD_HALF))
+        half = max(shape.gate_half_x, MIN_PAD_HALF)
+        drawing.add("m1", x - half, y0 + shape.gate_y - GATE_PAD_HALF, x + half, y0 + shape.gate_y + GATE_PAD_HALF)
+
+    gate_low = {net: gate_top - BUS_GAP - BUS - index * (BUS + BUS_GAP) for index, net in enumerate(gate_nets)}
+    for net, contacts in gate_reach.items():
+        for x, contact_top in contacts:
+            drawing.via1(x, contact_top - VIA_PAD, contact_top)
+            drawing.add("m2", x - VIA // 2, contact_top - VIA_PAD, x + VIA // 2, gate_low[net])
+            drawing.add("v1", x - VIA // 2, gate_low[net] + (BUS - VIA) // 2, x + VIA // 2,
+                        gate_low[net] + (BUS + VIA) // 2)
+            widen(net, x)
+
+    # the buses, the gate buses with room for their labels left of their first via
+    for net, (start, end) in spans.items():
+        low = plate_low.get(net, gate_low.get(net))
+        room = LABEL_ROOM if net in gate_low else 0
+        bus = (start - VIA // 2 - room, low, end + VIA // 2, low + BUS)
+        drawing.add("m1", *bus)
+        drawing.buses[net] = bus
+        drawing.labels.append((net, grid_middle(bus[0], bus[2]), grid_middle(low, low + BUS), "m1"))
+    keep_labels_off_vias(drawing)
+
+    extent_left = min([side_left[0]] + [bus[0] for bus in drawing.buses.values()])
+    extent_right = max([side_right[1]] + [bus[2] for bus in drawing.buses.values()])
+    extent_bottom = min(gate_low.values())
+    for placed in switches:
+        half_x = unit_shape(placed.unit).half_x
+        extent_left, extent_right = min(extent_left, placed.x_nm - half_x), max(extent_right, placed.x_nm + half_x)
+    drawing.extent = (extent_left, extent_bottom, extent_right, frame_top[1])
+    drawing.rail = (rail, rail_bottom, rail_top)
+    return drawing
 
 
 def ring_rects(ring):

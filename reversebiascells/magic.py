@@ -42,16 +42,20 @@ def tcl(obj, cell, command):
 
     lines.append("# units")
     for placed in geometry.units:
-        shape = layout.unit_shape(placed.unit)
-        x1 = placed.x_nm - shape.half_x
-        y1 = placed.y_nm - shape.half_y
-        expected = f"{_i(x1)} {_i(y1)} {_i(x1 + 2 * shape.half_x)} {_i(y1 + 2 * shape.half_y)}"
         unit = placed.unit
+        if unit.kind == "capacitor":
+            shape = layout.capacitor_shape(unit)
+            x1, y1 = placed.x_nm + shape.left, placed.y_nm - shape.half_y
+            x2, y2 = placed.x_nm + shape.right, placed.y_nm + shape.half_y
+            parameters = f"w {unit.w:g} l {unit.l:g} nx 1 ny 1"
+        else:
+            shape = layout.unit_shape(unit)
+            x1, y1 = placed.x_nm - shape.half_x, placed.y_nm - shape.half_y
+            x2, y2 = x1 + 2 * shape.half_x, y1 + 2 * shape.half_y
+            parameters = f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
+        expected = f"{_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}"
         lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
-        lines.append(
-            f"magic::gencell sky130::{unit.device.model} {placed.name} "
-            f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
-        )
+        lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} {parameters}")
         lines.append(f"select cell {placed.name}")
         lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
     lines.append("")

@@ -3,7 +3,7 @@ from dataclasses import replace
 from fractions import Fraction
 
 from . import layout, magic, spice, xschem
-from .geometry import SIZE_STEP_NM, Geometry, Placed, Port, Ring, Unit, capacitor_unit, to_nm, unit
+from .geometry import SIZE_STEP_NM, Geometry, Placed, Port, Ring, Unit, capacitor_unit, unit
 
 PATTERNS = ("ABBA", "ABAB")
 
@@ -325,9 +325,7 @@ class CapBank(Primitive):
         self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
 
         # MIM array with a border of dummies
-        device = self.unit.device
-        pitch_x = 2 * to_nm((self.unit.w + 2 * device.rule("bot_surround") + device.rule("end_spacing")) / 2)
-        pitch_y = 2 * to_nm((self.unit.l + 2 * device.rule("bot_surround") + device.rule("cap_spacing")) / 2)
+        pitch_x, pitch_y = layout.capacitor_pitch(self.unit)
         columns = len(bits_order) + 2 * dummies
         rows = 1 + 2 * dummies
         numbers = {}
@@ -355,6 +353,8 @@ class CapBank(Primitive):
         # Each switch sits in the row below the array under its own unit, so every bottom plate has the same
         # short wire and each bit's switches share the array centre. The row takes the MIM pitch, which also
         # places multi-finger switches at L = 0.15 um that the MOS row drawing cannot shape yet.
+        _, height, _ = layout.capacitor_sides(self.unit)
+        levels = layout.capacitor_bank_levels(self.unit, -dummies * pitch_y - height // 2, self.bits, switch)
         above = {}
         for placed in self.geometry.units:
             if not placed.is_dummy:
@@ -369,7 +369,7 @@ class CapBank(Primitive):
                     row=0,
                     column=column,
                     x_nm=x_nm,
-                    y_nm=-(dummies + 1) * pitch_y,
+                    y_nm=levels.switch_y,
                     drain=f"BOT{bit}",
                     gate=f"C{bit}",
                     source=self.rail,
@@ -377,21 +377,16 @@ class CapBank(Primitive):
                 ))
                 column += 1
 
-    def outline_nm(self):
-        left = bottom = right = top = None
-        for placed in self.geometry.units:
-            if placed.unit.kind == "mos":
-                shape = layout.unit_shape(placed.unit)
-                half_x, half_y = shape.half_x, shape.half_y
-            else:
-                surround = to_nm(placed.unit.device.rule("bot_surround"))
-                half_x, half_y = placed.unit.w_nm // 2 + surround, placed.unit.l_nm // 2 + surround
-            box = (placed.x_nm - half_x, placed.y_nm - half_y, placed.x_nm + half_x, placed.y_nm + half_y)
-            if left is None:
-                left, bottom, right, top = box
-            left, bottom = min(left, box[0]), min(bottom, box[1])
-            right, top = max(right, box[2]), max(top, box[3])
-        return left, bottom, right, top
+    def matched_groups(self):
+        return [f"bit{bit}" for bit in range(self.bits)]
+
+    def route(self):
+        """The MIM array with its border of dummies, and the switch row under it with its own straps."""
+        capacitors = [placed for placed in self.geometry.units if placed.unit.kind == "capacitor"]
+        switches = [placed for placed in self.geometry.units if placed.unit.kind == "mos"]
+        return layout.route_capacitor_bank(capacitors, switches, self.rail, "TOP",
+                                           [f"BOT{bit}" for bit in range(self.bits)],
+                                           [f"C{bit}" for bit in range(self.bits)])
 
     def capacitance_fF(self, bit):
         return sum(placed.unit.capacitance_fF for placed in self.geometry.units if placed.group == f"bit{bit}")

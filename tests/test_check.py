@@ -7,13 +7,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from channel import CELLS, dac4
+from channel import CELLS, capbank3, dac4
 from reversebiascells import GuardRing, Mirror
 from reversebiascells import check as layout_check
 from reversebiascells.__main__ import main
 from reversebiascells.cells import mirror_1x4
 from reversebiascells.check import check_cell, read_gds
-from reversebiascells.extracted import Device, devices
+from reversebiascells.extracted import Device, ExtractionError, devices
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
@@ -23,7 +23,7 @@ import check_layouts  # noqa: E402
 MET1_LABEL = (68, 5)
 
 # each case takes two Magic runs, one to draw and one to extract, of about a second each for mirror_1x4
-# and up to two for dac4; three run at once
+# and up to two for dac4 and capbank3; three run at once
 WORKERS = 3
 
 
@@ -68,20 +68,15 @@ def test_centred_mirror_passes(found):
     assert found["centred"] == []
 
 
-def test_centroids_under_one_grid_step_apart_pass(found):
-    # XB2 moved 15 nm puts the B centroid 3.75 nm from A's
-    assert found["b_under_limit"] == []
-
-
-@pytest.mark.parametrize("cell, x, y", [("b_at_limit", "+5.00", "+0.00"), ("b_at_limit_y", "+0.00", "+5.00")])
-def test_centroids_one_grid_step_apart_fail(found, cell, x, y):
-    # the moved unit drags the centre of all devices 20/7 nm along, so each group lies under 5 nm from it
+@pytest.mark.parametrize("cell, x, y", [("b_one_step", "+1.250", "+0.000"), ("b_one_step_y", "+0.000", "+1.250")])
+def test_one_unit_of_the_largest_group_moved_one_grid_step_fails(found, cell, x, y):
+    # XB2 moved 5 nm puts the B centroid 1.25 nm from A's, which the exact comparison does not pass
     assert found[cell] == [f"not centroid-symmetric: {cell} A B (centroid of B {x} nm in x, {y} nm in y from A)"]
 
 
-@pytest.mark.parametrize("cell, x", [("a_further", "-5.00"), ("b_further", "+5.00")])
+@pytest.mark.parametrize("cell, x", [("a_further", "-5.000"), ("b_further", "+5.000")])
 def test_unequal_group_offsets_fail_in_either_order(found, cell, x):
-    assert found[cell] == [f"not centroid-symmetric: {cell} A B (centroid of B {x} nm in x, +0.00 nm in y from A)"]
+    assert found[cell] == [f"not centroid-symmetric: {cell} A B (centroid of B {x} nm in x, +0.000 nm in y from A)"]
 
 
 def placed_device(group, x, y=0, width=2000):
@@ -95,19 +90,32 @@ GROUPS = {("IN", frozenset(("IN", "VSS"))): "A", ("IN", frozenset(("OUT", "VSS")
 
 
 def test_every_pair_of_three_groups_is_judged():
-    # A at 0, B at +4, C at -4: A and B, A and C pass, B and C lie 8 nm apart
-    array = [placed_device("A", 0), placed_device("B", 4), placed_device("C", -4)]
+    # A and B at 0 coincide, C at -2.5 fails against each of them, and B at 2.5 against A and C as well
+    array = [placed_device("A", 0), placed_device("B", 0), placed_device("C", -2.5)]
     assert layout_check.symmetry("three", array, GROUPS, ["A", "B", "C"]) == [
-        "not centroid-symmetric: three B C (centroid of C -8.00 nm in x, +0.00 nm in y from B)"]
+        "not centroid-symmetric: three A C (centroid of C -2.500 nm in x, +0.000 nm in y from A)",
+        "not centroid-symmetric: three B C (centroid of C -2.500 nm in x, +0.000 nm in y from B)"]
+    array[1] = placed_device("B", 2.5)
+    assert layout_check.symmetry("three", array, GROUPS, ["A", "B", "C"]) == [
+        "not centroid-symmetric: three A B (centroid of B +2.500 nm in x, +0.000 nm in y from A)",
+        "not centroid-symmetric: three A C (centroid of C -2.500 nm in x, +0.000 nm in y from A)",
+        "not centroid-symmetric: three B C (centroid of C -5.000 nm in x, +0.000 nm in y from B)"]
 
 
 def test_centroids_are_weighted_by_width():
-    # B's wide unit at +1 and narrow unit at +10 give (3 * 1 + 1 * 10) / 4 = 3.25 nm; unweighted it would be 5.5
-    array = [placed_device("A", 0), placed_device("B", 1, width=3000), placed_device("B", 10, width=1000)]
+    # B's wide unit at +5 and narrow unit at -15 give (3 * 5 - 1 * 15) / 4 = 0; unweighted it would be -5
+    array = [placed_device("A", 0), placed_device("B", 5, width=3000), placed_device("B", -15, width=1000)]
     assert layout_check.symmetry("weighted", array, GROUPS, ["A", "B"]) == []
-    array[2] = placed_device("B", 17, width=1000)
+    array[2] = placed_device("B", -10, width=1000)
     assert layout_check.symmetry("weighted", array, GROUPS, ["A", "B"]) == [
-        "not centroid-symmetric: weighted A B (centroid of B +5.00 nm in x, +0.00 nm in y from A)"]
+        "not centroid-symmetric: weighted A B (centroid of B +1.250 nm in x, +0.000 nm in y from A)"]
+
+
+def test_centroids_are_compared_exactly_below_a_nanometre():
+    # sixteen equal units with one moved 2.5 nm, half a grid step, put the group 0.15625 nm off
+    array = [placed_device("A", 0)] + [placed_device("B", 0) for _ in range(15)] + [placed_device("B", 2.5)]
+    assert layout_check.symmetry("fine", array, GROUPS, ["A", "B"]) == [
+        "not centroid-symmetric: fine A B (centroid of B +0.156 nm in x, +0.000 nm in y from A)"]
 
 
 def test_group_without_devices_is_missing():
@@ -138,10 +146,14 @@ def test_rows_are_numbered_from_the_bottom():
         gate, drain = ("VSS", "VSS") if dummy else ("IN", "OUT")
         return Device("nfet", x, y, 2000, 500, gate, (drain, "VSS"), "VSS")
 
+    # with two rows the columns are judged too, each numbered from the left
     lower = [device(x, 0, dummy) for x, dummy in ((0, True), (1580, False), (3160, True))]
     upper = [device(x, 8000, dummy) for x, dummy in ((0, False), (1580, False), (3160, True))]
     assert layout_check.dummies("rows", upper + lower, mirror_1x4()) == [
-        "dummy missing: rows row 2 (left end holds 0 of 1 dummy devices on VSS)"]
+        "dummy missing: rows row 2 (left end holds 0 of 1 dummy devices on VSS)",
+        "dummy missing: rows column 1 (top end holds 0 of 1 dummy devices on VSS)",
+        "dummy missing: rows column 2 (bottom end holds 0 of 1 dummy devices on VSS)",
+        "dummy missing: rows column 2 (top end holds 0 of 1 dummy devices on VSS)"]
 
 
 def test_expected_ring_or_groups_not_found_fail(root):
@@ -213,17 +225,20 @@ def test_dac4_passes(found):
     assert found["dac4_centred"] == []
 
 
-@pytest.mark.parametrize("cell, x", [("dac4_bit0_right", "-5.00"), ("dac4_bit0_left", "+5.00")])
+@pytest.mark.parametrize("cell, x", [("dac4_bit0_right", "-5.000"), ("dac4_bit0_left", "+5.000")])
 def test_dac4_bit0_moved_one_grid_step_fails(found, cell, x):
     # each pair is measured from its lower bit, so bit 0 moved right puts every other bit 5 nm to its left
     assert found[cell] == [
-        f"not centroid-symmetric: {cell} bit0 bit{bit} (centroid of bit{bit} {x} nm in x, +0.00 nm in y from bit0)"
+        f"not centroid-symmetric: {cell} bit0 bit{bit} (centroid of bit{bit} {x} nm in x, +0.000 nm in y from bit0)"
         for bit in (1, 2, 3)]
 
 
-def test_dac4_bit3_unit_moved_one_grid_step_passes(found):
+def test_dac4_bit3_unit_moved_one_grid_step_fails(found):
     # one of eight units moved 5 nm puts the bit 3 centroid 0.625 nm off
-    assert found["dac4_bit3_right"] == []
+    cell = "dac4_bit3_right"
+    assert found[cell] == [
+        f"not centroid-symmetric: {cell} bit{bit} bit3 (centroid of bit3 +0.625 nm in x, +0.000 nm in y from bit{bit})"
+        for bit in (0, 1, 2)]
 
 
 def test_dac4_missing_dummy_fails_and_the_switch_row_needs_none(found):
@@ -278,8 +293,185 @@ def test_check_without_names_judges_every_drawn_cell(monkeypatch, capsys):
     judged = []
     monkeypatch.setattr(layout_check, "check_cell", lambda obj, name, root: judged.append(name) or [])
     assert main(CELLS, "python -m channel", ["check"]) == 0
-    assert judged == ["dac4"]
+    assert judged == ["capbank3", "dac4"]
 
     # the channel's composite is not drawn, so a set of it alone has nothing to check
     assert main({"rx_channel": CELLS["rx_channel"]}, "python -m channel", ["check"]) == 1
     assert "nothing to check" in capsys.readouterr().err
+
+
+# metal 4 labels in Magic's sky130 GDS output
+MET4_LABEL = (71, 5)
+
+
+def test_capbank3_passes(found):
+    assert found["capbank3_centred"] == []
+
+
+def test_capbank3_bit2_unit_moved_one_grid_step_fails(found):
+    # one of four equal units moved 5 nm puts the bit 2 centroid 1.25 nm off
+    cell = "capbank3_bit2_right"
+    assert found[cell] == [
+        f"not centroid-symmetric: {cell} bit{bit} bit2 (centroid of bit2 +1.250 nm in x, +0.000 nm in y from bit{bit})"
+        for bit in (0, 1)]
+
+
+@pytest.mark.parametrize("cell, line", [("capbank3_no_top_dummy", "column 5 (top end"),
+                                        ("capbank3_no_end_dummy", "row 2 (left end")])
+def test_capbank3_border_dummy_left_out_fails(found, cell, line):
+    # the top row's middle unit is found only along its column, the middle row's end unit along its row
+    assert found[cell] == [f"dummy missing: {cell} {line} holds 0 of 1 dummy devices on VSS)"]
+
+
+def test_capbank3_reads_every_unit_at_its_place(root):
+    cell = "capbank3_centred"
+    found = devices(root / "build" / "check" / cell / f"{cell}_flat.ext")
+    units = capbank3().geometry.units
+    caps = [device for device in found if device.kind == "capacitor"]
+    switches = [device for device in found if device.kind == "mos"]
+    assert sorted((device.x_nm, device.y_nm, device.plates) for device in caps) == sorted(
+        (placed.x_nm, placed.y_nm, placed.terminals) for placed in units if placed.unit.kind == "capacitor")
+    assert {(device.w_nm, device.l_nm, device.weight) for device in caps} == {(7000, 7000, 49e6)}
+    assert sorted((device.x_nm, device.y_nm, device.gate) for device in switches) == sorted(
+        (placed.x_nm, placed.y_nm, placed.gate) for placed in units if placed.unit.kind == "mos")
+
+
+def test_capbank3_ring_judges_the_switches(root, monkeypatch):
+    judged = []
+
+    def recording(cell, layout, ring, array):
+        judged.extend(array)
+        return []
+
+    monkeypatch.setattr(layout_check, "ring_failures", recording)
+    assert check_cell(capbank3(), "capbank3_centred", root) == []
+    assert sorted(device.gate for device in judged if device.kind == "mos") == ["C0", "C1", "C1"] + ["C2"] * 4
+    assert len([device for device in judged if device.kind == "capacitor"]) == 27
+
+
+def test_capbank3_ring_that_leaves_out_a_switch_fails(root):
+    cell = "capbank3_centred"
+    found = devices(root / "build" / "check" / cell / f"{cell}_flat.ext")
+    layout = read_gds(cell, root / "build" / "gds" / f"{cell}.gds")
+    ring = capbank3().geometry.rings[0]
+    assert layout_check.ring_failures(cell, layout, ring, found) == []
+
+    # the lowest switch as it would lie under the ring's bottom side
+    switch = min(found, key=lambda device: (device.y_nm, device.x_nm))
+    outside = replace(switch, y_nm=ring.inner_nm[1] - ring.band_nm - 1000)
+    assert layout_check.ring_failures(cell, layout, ring, [*found, outside]) == [
+        f"ring open: {cell} ring on {layer} (1 device outside its hole, the bottom-left one at "
+        f"{outside.x_nm:.0f}, {outside.y_nm:.0f} nm)" for layer in ("tap", "li1", "met1")]
+
+
+def test_capbank3_labels(root):
+    layout = read_gds("capbank3_centred", root / "build" / "gds" / "capbank3_centred.gds")
+    top = layout.cell("capbank3_centred")
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = (info.layer, info.datatype)
+    assert labels == {"TOP": MET4_LABEL} | {name: MET1_LABEL for name in
+                                             ("C0", "C1", "C2", "VSS", "BOT0", "BOT1", "BOT2")}
+
+
+def cap(x, y, top="VSS", bottom="VSS", side=7000):
+    return Device("sky130_fd_pr__cap_mim_m3_1", x, y, side, side, "", (), "VSUBS", (top, bottom))
+
+
+def grid(active):
+    """A 3 x 3 array of MIM units 10 um apart, with active units at the given (column, row) places."""
+    return [cap(10000 * column, 10000 * row, *(("TOP", "BOT") if (column, row) in active else ()))
+            for row in range(3) for column in range(3)]
+
+
+def test_dummies_border_a_two_dimensional_array():
+    assert layout_check.dummies("grid", grid({(1, 1)}), capbank3()) == []
+
+
+@pytest.mark.parametrize("place, message", [
+    ((1, 0), "column 2 (bottom end holds 0 of 1"),
+    ((1, 2), "column 2 (top end holds 0 of 1"),
+    ((0, 1), "row 2 (left end holds 0 of 1"),
+    ((2, 1), "row 2 (right end holds 0 of 1"),
+], ids=["bottom", "top", "left", "right"])
+def test_active_unit_on_each_side_of_the_border_fails(place, message):
+    found = layout_check.dummies("grid", grid({(1, 1), place}), capbank3())
+    assert found == [f"dummy missing: grid {message} dummy devices on VSS)"]
+
+
+def test_a_dummy_with_one_plate_off_the_rail_is_not_a_dummy():
+    array = grid({(1, 1)})
+    array[0] = cap(0, 0, "VSS", "BOT")
+    assert layout_check.dummies("grid", array, capbank3()) == [
+        "dummy missing: grid row 1 (left end holds 0 of 1 dummy devices on VSS)",
+        "dummy missing: grid column 1 (bottom end holds 0 of 1 dummy devices on VSS)"]
+
+
+def test_mim_units_weigh_by_area():
+    # a unit of four times the area at +1 and one at -4 give (4 * 1 - 1 * 4) / 5 = 0; unweighted it would be -1.5
+    groups = {("capacitor", "TOP", "A"): "A", ("capacitor", "TOP", "B"): "B"}
+    array = [cap(0, 0, "TOP", "A"), cap(1, 0, "TOP", "B", side=14000), cap(-4, 0, "TOP", "B")]
+    assert layout_check.symmetry("area", array, groups, ["A", "B"]) == []
+    array[2] = cap(-3, 0, "TOP", "B")
+    assert layout_check.symmetry("area", array, groups, ["A", "B"]) == [
+        "not centroid-symmetric: area A B (centroid of B +0.200 nm in x, +0.000 nm in y from A)"]
+
+
+EXT_HEADER = "tech sky130A\nscale 1000 1 500000\n"
+MIM_LINE = ('device csubckt sky130_fd_pr__cap_mim_m3_1 40 60 41 61 w=1400 l=1000 "VSUBS" "TOP" 4480 0 '
+            '"BOT0" 0 1913760,5704\n')
+
+
+def test_mim_unit_read_at_the_centre_of_its_cap(tmp_path):
+    # the cap's lower left corner at (200, 300) nm, 7 um wide in x and 5 um high in y
+    ext = tmp_path / "one.ext"
+    ext.write_text(EXT_HEADER + MIM_LINE)
+    assert devices(ext) == [Device("sky130_fd_pr__cap_mim_m3_1", 3700.0, 2800.0, 7000.0, 5000.0, "", (), "VSUBS",
+                                   ("TOP", "BOT0"))]
+
+
+@pytest.mark.parametrize("line", [
+    MIM_LINE.replace('"BOT0" ', ""),
+    MIM_LINE.replace("w=1400 ", ""),
+    MIM_LINE.replace("csubckt sky130_fd_pr__cap_mim_m3_1", "csubckt sky130_fd_pr__res_xhigh_po_0p35"),
+    MIM_LINE.replace(" 40 60 ", " 40 x "),
+], ids=["one plate", "no width", "not a MIM unit", "garbled place"])
+def test_garbled_mim_line_fails(tmp_path, line):
+    ext = tmp_path / "garbled.ext"
+    ext.write_text(EXT_HEADER + line)
+    with pytest.raises(ExtractionError):
+        devices(ext)
+
+
+def test_place_that_a_float_cannot_hold_fails(tmp_path):
+    ext = tmp_path / "fine.ext"
+    # three units of 1e-5 nm to a layout unit put the cap's centre at 0.0222 nm
+    ext.write_text("tech sky130A\nscale 1000 1 3\n" + MIM_LINE)
+    with pytest.raises(ExtractionError, match="cannot be held exactly"):
+        devices(ext)
+
+
+def test_capbank3_ring_encloses_the_whole_drawing(root):
+    # everything but the ring, and but the rail's metal 1 that runs out to the ring, fills the outline exactly
+    cell = "capbank3_centred"
+    bank = capbank3()
+    ring = bank.geometry.rings[0]
+    _, rail_bottom, rail_top = bank.route().rail
+    layout = read_gds(cell, root / "build" / "gds" / f"{cell}.gds")
+    top = layout.cell(cell)
+    ring_cell = layout.cell(f"{cell}_{ring.name}").cell_index()
+    drawn = db.Box()
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.unselect_cells([ring_cell])
+        region = db.Region(shapes)
+        if (layout.get_info(index).layer, layout.get_info(index).datatype) == layout_check.MET1:
+            region -= db.Region(db.Box(ring.inner_nm[0] - ring.band_nm, rail_bottom,
+                                       ring.inner_nm[2] + ring.band_nm, rail_top))
+        drawn += region.bbox()
+    assert (drawn.left, drawn.bottom, drawn.right, drawn.top) == bank.outline_nm()
+    left, bottom, right, top_side = ring.inner_nm
+    assert left < drawn.left and bottom < drawn.bottom and drawn.right < right and drawn.top < top_side

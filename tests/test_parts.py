@@ -161,10 +161,14 @@ def test_bad_calls_write_nothing(tmp_path, build, error, message):
     assert not any(tmp_path.iterdir())
 
 
-def test_passive_units_are_not_laid_out(tmp_path):
-    bank = CapBank("cap_mim_m3_1", unit_fF=100, bits=2, switch=switch())
-    with pytest.raises(ValueError, match="not drawn yet"):
-        bank.write_magic(tmp_path / "lay" / "bank.tcl")
+@pytest.mark.parametrize("build, message", [
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=2), "only one-finger MOS switch units"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=100, bits=2, dummies=2, switch=switch()), "three rows, not 5"),
+    (lambda: CapBank("cap_mim_m3_1", unit_fF=14, bits=2, switch=switch()), "whole multiples of 10 nm"),
+], ids=["two-finger switch", "two rings of dummies", "side of 2.495 um"])
+def test_cap_bank_that_cannot_be_drawn_writes_no_layout(tmp_path, build, message):
+    with pytest.raises(ValueError, match=message):
+        build().write_magic(tmp_path / "lay" / "bank.tcl")
     assert not any(tmp_path.iterdir())
 
 

@@ -2,7 +2,7 @@ import shutil
 from dataclasses import replace
 from pathlib import Path
 
-from channel import dac4
+from channel import capbank3, dac4
 from reversebiascells.cells import mirror_1x4
 from reversebiascells.geometry import GRID_NM
 from reversebiascells.layout import TAP_LAYERS
@@ -15,9 +15,8 @@ COMMAND = "tests/cases/check_layouts.py"
 # so a B unit moved by d moves the B centroid by d / 4
 MOVES = {
     "centred": {},
-    "b_under_limit": {"XB2": (15, 0)},
-    "b_at_limit": {"XB2": (20, 0)},
-    "b_at_limit_y": {"XB2": (0, 20)},
+    "b_one_step": {"XB2": (GRID_NM, 0)},
+    "b_one_step_y": {"XB2": (0, GRID_NM)},
     "a_further": {"XA1": (10, 0), "XB2": (20, 0)},
     "b_further": {"XA1": (5, 0), "XB2": (40, 0)},
 }
@@ -38,19 +37,31 @@ DAC_MOVES = {
 DAC_REMOVED = {"dac4_no_right_dummy": "XD2"}
 DAC_CASES = sorted([*DAC_MOVES, *DAC_REMOVED])
 
-CASES = sorted([*MOVES, *REMOVED, *CUTS, *RING_ASIDE, *DAC_CASES])
+# capbank3 holds its MIM units in three rows of nine, the middle row D 2 1 2 0 2 1 2 D between two rows of
+# dummies; a bit 2 unit moved by d moves the bit 2 centroid by d / 4. XCD16 is the middle unit of the top row,
+# and XCD10 the left end of the middle row.
+BANK_MOVES = {
+    "capbank3_centred": {},
+    "capbank3_bit2_right": {"XC2_1": (GRID_NM, 0)},
+}
+BANK_REMOVED = {"capbank3_no_top_dummy": "XCD16", "capbank3_no_end_dummy": "XCD10"}
+BANK_CASES = sorted([*BANK_MOVES, *BANK_REMOVED])
+
+CASES = sorted([*MOVES, *REMOVED, *CUTS, *RING_ASIDE, *DAC_CASES, *BANK_CASES])
 
 
 def reference(cell):
     """The clean object that a case is judged against."""
+    if cell in BANK_CASES:
+        return capbank3()
     return dac4() if cell in DAC_CASES else mirror_1x4()
 
 
 def case(cell):
     """The clean object with one case's edit applied to its units."""
     obj = reference(cell)
-    moves = {**MOVES, **DAC_MOVES}.get(cell, {})
-    removed = {**REMOVED, **DAC_REMOVED}.get(cell)
+    moves = {**MOVES, **DAC_MOVES, **BANK_MOVES}.get(cell, {})
+    removed = {**REMOVED, **DAC_REMOVED, **BANK_REMOVED}.get(cell)
     units = []
     for placed in obj.geometry.units:
         if placed.name == removed:

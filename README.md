@@ -57,6 +57,8 @@ The table gives that pole at the worst point for the switch, the ss corner with 
 
 A CapBank on a device that is not a MIM capacitor of the kit, a `unit_fF` outside the kit's MIM units, fewer than one bit or a PMOS switch raises an error before any view is written.
 
+A CapBank is drawn with one ring of dummy units around a single row of active units. Magic's generator draws each MIM unit with its bottom plate on metal 3, which reaches out to the right to its own contact column, and its top plate on metal 4. The top plates of the active units go up to a metal 4 bus in the gap above their row. Each bottom plate bends into the gap at its right and runs down that gap on metal 3, past the bottom row of dummies, to a metal 1 bus of its bit under the array. Nothing else of the cell runs over a unit. Each dummy has its top plate joined to its bottom plate on metal 4 and tied to a metal 4 frame around the array, which stacked vias join to the VSS rail under the bottom row. Under the rail lie the bottom-plate buses, the switch row and one gate bus for each bit. Each switch's drain goes up to the bus of its bit, its source up across the buses to the rail, and its gate down to the bus of its gate, as in a SwitchedArray. Magic's full rules keep metal 3 1.34 µm from any cap that it does not surround (capm.11). That clearance of the bottom-plate wires sets the gaps between the units, so 7 × 7 µm units sit 11 µm apart in x and 9.2 µm in y. A CapBank whose switch has more than one finger, that has other than one ring of dummies, or whose unit sides are not whole multiples of 10 nm raises ValueError when it is drawn.
+
 ## Cell mirror_1x4
 
 | Port | Connects |
@@ -78,6 +80,18 @@ A CapBank on a device that is not a MIM capacitor of the kit, a `unit_fF` outsid
 
 The drains of bit k's units and the sources of its switches meet on the inner net Uk. The layout labels U0 to U3 with these names without making them ports, so that the extraction and the layout check name them. The layout check judges the centroids of the four bit groups, the dummies at both ends of the array's row and the ring around every device, switches included. The switch row needs no dummies.
 
+## Cell capbank3
+
+`capbank3` is the channel's CapBank, built in `channel/rx_channel.py` and added whole to `rx_channel` with the prefix `cb_`. It holds 27 MIM units of 7 × 7 µm in three rows of nine. The middle row reads D 2 1 2 0 2 1 2 D by bit, so bit k has 2^k units of about 102 fF, and the other 20 units are dummies with both plates on VSS. Every active unit has its own nfet_01v8_lvt switch of 4/0.15 µm in the row under the array, so the switches of bits 0 to 2 are 4, 8 and 16 µm wide. A ptap guard ring goes around the array and the switches, and the cell measures 101.7 by 40.4 µm over the ring.
+
+| Port | Layer | Connects |
+|---|---|---|
+| TOP | metal 4 | top plates of the active units |
+| C0 to C2 | metal 1 | switch gates of bits 0 to 2 |
+| VSS | metal 1 | switch sources and bodies, both plates of the dummies, and the guard ring |
+
+The bottom plates of bit k's units and the drains of its switches meet on the inner net BOTk, which the layout labels on metal 1 without making it a port. The layout check judges the centroids of the three bit groups, the dummies on all four sides of the array and the ring around every device, switches included.
+
 ## Channel rx_channel
 
 `rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, only its offset sink dac4 is laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
@@ -95,7 +109,9 @@ The drains of bit k's units and the sources of its switches meet on the inner ne
 
 ## Layout check and gradient study
 
-Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads each device's gate centre and nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. It fails when the width-weighted centroids of any two matched groups lie 5 nm or more apart in x or in y, when a row end lacks its dummies, or when a guard ring is not one closed loop on each of its layers around every device. Each failure names the cell.
+Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads the centre of each MOS device's gate and of each MIM unit's cap, with its nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. Each failure names the cell.
+
+The check fails when the centroids of any two matched groups do not coincide exactly in x and in y. A MOS device weighs its W in a centroid and a MIM unit its area. The extracted places lie on the 5 nm layout grid and are summed exactly, so a single unit moved by one grid step fails. The check also fails when a row end lacks its dummies, and in an array of more than one row, such as a CapBank's, when the bottom or top end of a column does, so the dummies must border such an array on all four sides. A dummy has every terminal on the rail. Last, it fails when a guard ring is not one closed loop on each of its layers around every device.
 
 `python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
 
