@@ -350,9 +350,9 @@ class CapBank(Primitive):
                     terminals=terminals,
                 ))
 
-        # Each switch sits in the row below the array under its own unit, so every bottom plate has the same
-        # short wire and each bit's switches share the array centre. The row takes the MIM pitch, which also
-        # places multi-finger switches at L = 0.15 um that the MOS row drawing cannot shape yet.
+        # Each switch sits in the row under the array's bottom-plate buses, below its own unit, so every bottom
+        # plate has the same short wire and each bit's switches share the array centre. The row takes the MIM
+        # pitch, which also places multi-finger switches at L = 0.15 um that the MOS row drawing cannot shape yet.
         _, height, _ = layout.capacitor_sides(self.unit)
         levels = layout.capacitor_bank_levels(self.unit, -dummies * pitch_y - height // 2, self.bits, switch)
         above = {}
