@@ -54,7 +54,7 @@ Findings of the design review
      - The ring check wanted one tap polygon around every device of the cell, so a clean rx_channel would print ``ring open`` and ``broken_ring`` had no passing baseline. A cell whose groups sit in subcells passed with nothing judged.
      - medium
      - Units are drawn with ``guard 0``, and each GuardRing is named and judged alone. The check flattens the cell first and fails when an expected group or ring is missing or nothing is judged.
-     - The layout check ``python -m reversebiascells check`` with ``tests/test_check.py``, run on mirror_1x4 by ``make check-layout``, and the faults ``broken_ring`` and ``swapped_centroid`` in signoff. The symmetry test ``test_centroids_one_grid_step_apart_fail`` moves one B unit of mirror_1x4 by 20 nm in x, and then in y, which puts the A and B centroids one grid step apart while each stays under a step from the centre of all devices, and the check fails both. A move of 15 nm passes. The other cases are unequal offsets in both orders, every pair of three groups, a dummy missing at either end, a ring cut on one layer at a time, missing or unreadable layouts and a cell with nothing to judge. The units of mirror_1x4 are drawn with ``guard 0`` and its ring is the subcell ``mirror_1x4_ring``.
+     - The layout check ``python -m reversebiascells check`` with ``tests/test_check.py``, run on mirror_1x4, dac4 and capbank3 by ``make check-layout``, and the faults ``broken_ring`` and ``swapped_centroid`` in signoff. The check compares the centroids of every two matched groups exactly, so a move of any one unit by one grid step fails. ``test_one_unit_of_the_largest_group_moved_one_grid_step_fails`` moves one B unit of mirror_1x4 by 5 nm in x, and then in y, which puts the B centroid 1.25 nm from A's, and the check fails both. The same holds for dac4 (a unit of bit 0 and one of bit 3) and for capbank3 (a MIM unit of bit 2). The other cases are unequal offsets in both orders, every pair of three groups, a dummy missing at either end, a ring cut on one layer at a time, missing or unreadable layouts and a cell with nothing to judge. The units of mirror_1x4 are drawn with ``guard 0`` and its ring is the subcell ``mirror_1x4_ring``.
    * - R9
      - Every fault patch edits Python, but the copy that signoff plants it in holds the clean build, so the faulty views would never reach a check.
      - medium

@@ -94,7 +94,7 @@ The bottom plates of bit k's units and the drains of its switches meet on the in
 
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, only its offset sink dac4 is laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, only its offset sink dac4 and its CapBank capbank3 are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
 
 | Port | Direction | Description |
 |---|---|---|
