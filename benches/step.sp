@@ -4,9 +4,11 @@ Vdd vdd 0 {vdd}
 Iref vdd iref_port 25u
 
 * photocurrent into IN beside the diode capacitance, read through Vin
+* The diode capacitance is 1.0 pF unless a study sets cdiode (0.8 to 1.2 pF in the specification).
+.param cdiode = 1p
 Iph 0 iph_port dc 150u pulse(150u 150u 40n 0.1n 0.1n 49.9n 200n)
 Vin iph_port in_port 0
-Cdiode in_port 0 1p
+Cdiode in_port 0 {cdiode}
 
 * 100 ohm load to VDD, read through Vout
 Rload vdd load 100
