@@ -86,6 +86,10 @@ def bits(code):
     return " ".join(str(code >> bit & 1) for bit in range(3))
 
 
+def capacitance(cdiode):
+    return f"{cdiode:.1f} pF"
+
+
 def read_toml(path):
     try:
         with open(path, "rb") as file:
@@ -266,35 +270,36 @@ def summary(figures, capacitances, codes, limit):
     chosen = {cdiode: best({code: worsts[cdiode, code] for code in codes}) for cdiode in capacitances}
     lines = [f"settle_ns of the code-0110 step, worst over {len(figures) // len(worsts)} points, limit {limit:g} ns",
              "",
-             f"{'cdiode':8s}  {'code':4s}  {'C0 C1 C2':8s}  {'settle_ns':>9s}  {'point':34s}  verdict"]
+             f"{'cdiode':8s}  {'code':4s}  {'C0 C1 C2':8s}  {'settle_ns':>9s}  {'point':36s}  verdict"]
     for (cdiode, code), (where, settling) in worsts.items():
         mark = ", best" if chosen[cdiode] == code else ""
-        lines.append(f"{cdiode:g} pF{'':2s}  {code:<4d}  {bits(code):8s}  {settling:9.3f}  {str(where):34s}  "
+        lines.append(f"{capacitance(cdiode):8s}  {code:<4d}  {bits(code):8s}  {settling:9.3f}  {str(where):36s}  "
                      f"{verdict(settling, limit)}{mark}")
     lines.append("")
     for cdiode, code in chosen.items():
         where, settling = worsts[cdiode, code]
-        lines.append(f"best code at {cdiode:g} pF: {code} (C0 C1 C2 = {bits(code)}), {settling:.3f} ns at {where}, "
+        lines.append(f"best code at {capacitance(cdiode)}: {code} (C0 C1 C2 = {bits(code)}), {settling:.3f} ns at {where}, "
                      f"{verdict(settling, limit)}")
     return chosen, worsts, lines
 
 
 def crossing_table(figures, chosen, limit):
-    lines = [f"{'cdiode':8s}  {'code':4s}  {'crossing':34s}  {'settle_ns':>9s}  verdict"]
+    lines = [f"{'cdiode':8s}  {'code':4s}  {'crossing':36s}  {'settle_ns':>9s}  verdict"]
     for cdiode, code in chosen.items():
         found = [(run.point, settling) for run, (_, settling, _) in figures.items()
                  if run.cdiode_pf == cdiode and run.capbank == code]
         for where, settling in found:
-            lines.append(f"{cdiode:g} pF{'':2s}  {code:<4d}  {str(where):34s}  {settling:9.3f}  {verdict(settling, limit)}")
+            lines.append(f"{capacitance(cdiode):8s}  {code:<4d}  {str(where):36s}  {settling:9.3f}  "
+                         f"{verdict(settling, limit)}")
         where, settling = worst(found)
-        lines.append(f"worst crossing at {cdiode:g} pF with code {code}: {settling:.3f} ns at {where}")
+        lines.append(f"worst crossing at {capacitance(cdiode)} with code {code}: {settling:.3f} ns at {where}")
     return lines
 
 
 def misses(chosen, worsts, crossed, limit):
     """The capacitances whose best code misses the limit at a point or at a crossing."""
-    found = [f"{cdiode:g} pF" for cdiode, code in chosen.items() if worsts[cdiode, code][1] > limit]
-    return found + [f"{run.cdiode_pf:g} pF at {run.point}" for run, (_, settling, _) in crossed.items()
+    found = [capacitance(cdiode) for cdiode, code in chosen.items() if worsts[cdiode, code][1] > limit]
+    return found + [f"{capacitance(run.cdiode_pf)} at {run.point}" for run, (_, settling, _) in crossed.items()
                     if settling > limit]
 
 

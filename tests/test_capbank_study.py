@@ -252,8 +252,8 @@ def test_summary(order):
     assert "best code at 0.8 pF: 1 (C0 C1 C2 = 1 0 0), 8.500 ns at tt, 20 °C, 1.2 V, met" in lines
     assert "best code at 1.2 pF: 1 (C0 C1 C2 = 1 0 0), 15.001 ns at tt, 20 °C, 1.2 V, missed by 0.001 ns" in lines
     assert [line for line in lines if line.endswith("best")] == [
-        "0.8 pF    1     1 0 0         8.500  tt, 20 °C, 1.2 V                    met, best",
-        "1.2 pF    1     1 0 0        15.001  tt, 20 °C, 1.2 V                    missed by 0.001 ns, best"]
+        f"0.8 pF    1     1 0 0         8.500  {'tt, 20 °C, 1.2 V':36s}  met, best",
+        f"1.2 pF    1     1 0 0        15.001  {'tt, 20 °C, 1.2 V':36s}  missed by 0.001 ns, best"]
 
 
 CROSSING = study.Point("ss_low_passives", "ss", "low", 20.0, 1.08)
@@ -265,7 +265,7 @@ def test_crossing_table(order):
     crossed = dict([(study.Run(0.8, 1, CROSSING), (4.0, 8.25, 1.0)), (study.Run(0.8, 1, HOT), (4.0, 9.5, 1.0))][::order])
     lines = study.crossing_table(crossed, {0.8: 1}, 15.0)
     assert lines[-1] == "worst crossing at 0.8 pF with code 1: 9.500 ns at ss_low_passives_hot, 100 °C, 1.08 V"
-    assert f"0.8 pF    1     {'ss_low_passives, 20 °C, 1.08 V':34s}      8.250  met" in lines
+    assert f"0.8 pF    1     {'ss_low_passives, 20 °C, 1.08 V':36s}      8.250  met" in lines
 
 
 @pytest.mark.parametrize("point_figure, crossing_figure, expected", [
