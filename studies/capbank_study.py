@@ -278,8 +278,8 @@ def summary(figures, capacitances, codes, limit):
     lines.append("")
     for cdiode, code in chosen.items():
         where, settling = worsts[cdiode, code]
-        lines.append(f"best code at {capacitance(cdiode)}: {code} (C0 C1 C2 = {bits(code)}), {settling:.3f} ns at {where}, "
-                     f"{verdict(settling, limit)}")
+        lines.append(f"best code at {capacitance(cdiode)}: {code} (C0 C1 C2 = {bits(code)}), "
+                     f"{settling:.3f} ns at {where}, {verdict(settling, limit)}")
     return chosen, worsts, lines
 
 

@@ -52,7 +52,8 @@ def test_configuration_of_the_project():
     points, crossings, limit = study.configuration()
     assert len(points) == 18 and limit == 15
     assert {(where.corner, where.passives) for where in points} == {("tt", "typical"), ("ss", "high"), ("ff", "low")}
-    assert {(where.temp, where.vdd) for where in points} == {(temp, vdd) for temp in (20, 100) for vdd in (1.08, 1.2, 1.32)}
+    grid = {(temp, vdd) for temp in (20, 100) for vdd in (1.08, 1.2, 1.32)}
+    assert {(where.temp, where.vdd) for where in points} == grid
     assert [(where.corner, where.process, where.passives, where.temp, where.vdd) for where in crossings] == [
         ("ss_high_vdd", "ss", "high", 20, 1.32),
         ("ff_low_vdd", "ff", "low", 100, 1.08),
@@ -262,7 +263,8 @@ HOT = study.Point("ss_low_passives_hot", "ss", "low", 100.0, 1.08)
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_crossing_table(order):
-    crossed = dict([(study.Run(0.8, 1, CROSSING), (4.0, 8.25, 1.0)), (study.Run(0.8, 1, HOT), (4.0, 9.5, 1.0))][::order])
+    crossed = [(study.Run(0.8, 1, CROSSING), (4.0, 8.25, 1.0)), (study.Run(0.8, 1, HOT), (4.0, 9.5, 1.0))]
+    crossed = dict(crossed[::order])
     lines = study.crossing_table(crossed, {0.8: 1}, 15.0)
     assert lines[-1] == "worst crossing at 0.8 pF with code 1: 9.500 ns at ss_low_passives_hot, 100 °C, 1.08 V"
     assert f"0.8 pF    1     {'ss_low_passives, 20 °C, 1.08 V':36s}      8.250  met" in lines

@@ -342,3 +342,52 @@ The longer unit slowed the channel in two ways. The D1 pole moved down, as the u
 | 1 1 1 | 14.60 ns | ss, 100 °C, 1.08 V | 15.18 ns | ss, 100 °C, 1.08 V | 15.07 ns | ss, 100 °C, 1.08 V |
 
 With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit with the 1.0 pF diode, at three points in the second run and at four in the third. The larger codes are meant for larger diode capacitances, and the CapBank study, which is not run yet, will judge them there.
+
+## CapBank study
+
+The specification allows a diode capacitance from 0.8 to 1.2 pF. The CapBank study runs the step bench of the settling row at 0.8, 1.0 and 1.2 pF for every CapBank code, and takes for each capacitance the code whose worst settling over the 18 points is least. `benches/step.sp` sets the diode capacitance by the parameter `cdiode`, 1 pF unless a run sets it. `signoff sim signoff/channel.toml step --schematic --corner tt -j 2` wrote the same waveforms, byte for byte, before and after the parameter was added.
+
+`studies/capbank_study.py` runs the bench with ngspice on `netlist/rx_channel.spice`, with the kit's cards of each corner taken as `tests/benchrun.py` takes them. It runs the code-0110 step at the 18 points of the settling row, 432 runs, and then the best code of each capacitance at the five crossings, each at its own temperature and supply, 15 runs. Each run prints its supply, offset code, CapBank code and diode capacitance back from the circuit, and the study stops on a run whose values or analysis temperature differ from those asked for, on any error or warning of ngspice other than the kit's own, and on any error of `benches/settle.py`. Its figures are settle_ns as settle.py prints it.
+
+```sh
+python3 studies/capbank_study.py -j 5 --out build/studies/capbank
+```
+
+The tables below are from that command at commit f61a746, with five ngspice processes of one thread each on a machine that other jobs shared. The 432 runs took 17 min 9 s and the crossings 42 s, 17 min 51 s in all, and one run took 7.2 to 17.5 s. An earlier run of the same command at commit 0d0d81b, where the study laid out its tables otherwise, gave every figure the same. At ss, 100 °C, 1.08 V with 1.2 pF and code 110, `signoff sim signoff/channel.toml step --schematic --corner ss --at temp=100 --at vdd=1.08 --at capbank=3 --at cdiode=1.2p` gave the same 11.589 ns from the xschem netlist, with the same waveform byte for byte. At 1.0 pF the study repeats the settling figures of the sections Crossings and Gain, bandwidth and settling.
+
+| Diode capacitance | Best code C0 C1 C2 | Worst settling | Point | Worst at the crossings | Crossing |
+|---|---|---|---|---|---|
+| 0.8 pF | 0 0 0 | 8.286 ns | ss, 100 °C, 1.32 V | 9.097 ns | ss_low_passives_hot |
+| 1.0 pF | 0 0 0 | 8.576 ns | ss, 100 °C, 1.32 V | 8.680 ns | ss_low_passives |
+| 1.2 pF | 0 0 0 | 9.041 ns | ss, 20 °C, 1.2 V | 9.170 ns | ss_low_passives |
+
+Every capacitance has a code that meets the 15 ns limit, and code 000, which `CAPBANK_CODE` sets, is the best at each. It leaves at least 5.8 ns to the limit at the 18 points and at the crossings. The table below gives the worst settling of every code over the 18 points.
+
+| C0 C1 C2 | 0.8 pF | Point | 1.0 pF | Point | 1.2 pF | Point |
+|---|---|---|---|---|---|---|
+| 0 0 0 | 8.286 ns | ss, 100 °C, 1.32 V | 8.576 ns | ss, 100 °C, 1.32 V | 9.041 ns | ss, 20 °C, 1.2 V |
+| 1 0 0 | 9.259 ns | ss, 100 °C, 1.32 V | 9.283 ns | ss, 100 °C, 1.32 V | 9.295 ns | ss, 100 °C, 1.32 V |
+| 0 1 0 | 10.482 ns | ss, 100 °C, 1.32 V | 10.555 ns | ss, 100 °C, 1.32 V | 10.607 ns | ss, 100 °C, 1.32 V |
+| 1 1 0 | 11.555 ns | ss, 100 °C, 1.32 V | 11.670 ns | ss, 100 °C, 1.32 V | 11.767 ns | ss, 100 °C, 1.32 V |
+| 0 0 1 | 12.499 ns | ss, 100 °C, 1.2 V | 12.661 ns | ss, 100 °C, 1.2 V | 12.808 ns | ss, 100 °C, 1.2 V |
+| 1 0 1 | 13.348 ns | ss, 100 °C, 1.2 V | 13.550 ns | ss, 100 °C, 1.2 V | 13.734 ns | ss, 100 °C, 1.2 V |
+| 0 1 1 | 14.107 ns | ss, 100 °C, 1.08 V | 14.339 ns | ss, 100 °C, 1.08 V | 14.573 ns | ss, 100 °C, 1.08 V |
+| 1 1 1 | 14.806 ns | ss, 100 °C, 1.08 V | 15.077 ns | ss, 100 °C, 1.08 V | 15.340 ns | ss, 100 °C, 1.08 V |
+
+From code 100 upward each step of the code adds 0.7 to 1.3 ns to the worst settling, while the diode capacitance moves a code's worst settling by less than 0.8 ns. Code 111 misses the limit by 0.077 ns at 1.0 pF and by 0.340 ns at 1.2 pF, both at ss, 100 °C, 1.08 V. The falling edge is the slower one there. It passes its end value by 2.6 % of the step at 1.0 pF and 2.9 % at 1.2 pF, and returns through a slow tail that leaves the ±1 % band for the last time 15.08 and 15.34 ns after the edge. At the same point and 1.2 pF, code 000 passes its end value by 2.6 % of the step as well, but its falling edge settles in 4.59 ns. The miss is therefore the slow tail of the falling edge, not its overshoot.
+
+At the crossings the best code of each capacitance settles as below.
+
+| Crossing | 0.8 pF | 1.0 pF | 1.2 pF |
+|---|---|---|---|
+| ss_high_vdd, 20 °C, 1.32 V | 7.785 ns | 7.951 ns | 8.996 ns |
+| ff_low_vdd, 100 °C, 1.08 V | 6.301 ns | 6.374 ns | 6.503 ns |
+| ss_low_passives, 20 °C, 1.08 V | 8.226 ns | 8.680 ns | 9.170 ns |
+| ss_low_passives_hot, 100 °C, 1.08 V | 9.097 ns | 6.732 ns | 6.788 ns |
+| ff_high_passives, 100 °C, 1.32 V | 7.448 ns | 7.765 ns | 8.065 ns |
+
+The best code was expected to grow with the diode capacitance. That trend shows only at 1.2 pF, and only at some points. There code 100 settles faster than code 000 at tt and ss at 20 °C with 1.2 and 1.32 V, by up to 0.51 ns, but its worst point is 0.25 ns slower. With code 000 the rising edge overshoots more as the diode capacitance grows, 7.8, 9.8 and 11.7 % of the step at ss, 100 °C, 1.32 V, and that edge sets the worst point at 1.2 pF.
+
+At ss_low_passives_hot the 0.8 pF diode settles 2.4 ns later than the 1.0 pF diode, although its rising edge overshoots less (4.2 % of the step against 5.7 %). About 9 ns after that edge the output passes through a second, slow rise of about 1 % of its end value, which at 0.8 pF reaches just past the band and at 1.0 pF stays just inside it. The settling figure therefore jumps by about 2.4 ns where this rise meets the band edge, and a small change of the design can move a point across it.
+
+The overshoots, the tail and the late rise were read from the waveforms of the study's runs with the functions of `benches/settle.py` applied to each edge, in a scratch script that is not kept.
