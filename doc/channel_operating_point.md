@@ -206,6 +206,16 @@ The figures are from the whole `signoff run signoff/channel.toml` of `make test`
 
 At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.07 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
 
+## INL
+
+The inl bench (`benches/inl.sp`) measures Iphoff at offset code 0110 as the step bench does, and sweeps Iph from Iphoff - 150 µA to Iphoff + 150 µA in 2 µA steps. `benches/inl.py` fits a least-squares line of the output current against Ipheff over each of the 31 windows of 120 µA that start on a 2 µA step inside the operating range. For each point of a window, xL is the Ipheff at which the window's line gives the point's output current, and the script prints `inl_pct`, the largest |x - xL| / 120 µA over every point of every window (the specification's glossary, section 3.1). A window holds both of its end points. The glossary writes the fitting range as ]x0, x1], and leaving out the first point would read 0.0387 % instead of 0.0398 % at the worst point.
+
+| Row | Limit | Worst value | Point | Window |
+|---|---|---|---|---|
+| inl | at most 1 % | 0.0398 % | ff, 100 °C, 1.08 V | Ipheff +30 to +150 µA |
+
+The figure is from the whole `signoff run signoff/channel.toml` of `make test` at commit RUNCOMMIT, judged on the schematic at the 18 points and at the crossings, where ff_low_vdd repeats the worst point. Every point at 1.08 V has its largest error at Ipheff +150 µA, where the output current begins to compress. `tests/test_inl.py` runs the post script on a synthetic transfer with a known quadratic term and reads its INL to within 1e-5 of the analytic value.
+
 ## Offset sink
 
 The offset sink is the cell dac4, drawn from a SwitchedArray in `channel/rx_channel.py`. Its 15 bias units of 16/1 µm in two fingers sit in one common-centroid row with a dummy at each end, and their gates are on IREF. Every bias unit has its own switch unit of 5/0.15 µm, so bit k reaches IN through 2^k switch units in parallel and every unit sees the same switch drop. The switches are one-finger units because Magic's generator interleaves the gate contacts of several fingers shorter than 0.26 µm.
@@ -341,7 +351,7 @@ The longer unit slowed the channel in two ways. The D1 pole moved down, as the u
 | 0 1 1 | 13.88 ns | ss, 100 °C, 1.08 V | 14.45 ns | ss, 100 °C, 1.08 V | 14.33 ns | ss, 100 °C, 1.08 V |
 | 1 1 1 | 14.60 ns | ss, 100 °C, 1.08 V | 15.18 ns | ss, 100 °C, 1.08 V | 15.07 ns | ss, 100 °C, 1.08 V |
 
-With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit with the 1.0 pF diode, at three points in the second run and at four in the third. The larger codes are meant for larger diode capacitances, and the CapBank study, which is not run yet, will judge them there.
+With the resized mirror and the faster cascode bias, code 000 settles fastest, so `CAPBANK_CODE` is now 000 and the CapBank adds no capacitance on G1 at the 1.0 pF diode. Settling grows with every code above it. Code 111 misses the 15 ns limit with the 1.0 pF diode, at three points in the second run and at four in the third. The larger codes were meant for larger diode capacitances. The CapBank study below runs them from 0.8 to 1.2 pF, where code 000 stays the best.
 
 ## CapBank study
 
