@@ -214,7 +214,7 @@ The inl bench (`benches/inl.sp`) measures Iphoff at offset code 0110 as the step
 |---|---|---|---|---|
 | inl | at most 1 % | 0.0398 % | ff, 100 °C, 1.08 V | Ipheff +30 to +150 µA |
 
-The figure is from the whole `signoff run signoff/channel.toml` of `make test` at commit RUNCOMMIT, judged on the schematic at the 18 points and at the crossings, where ff_low_vdd repeats the worst point. Every point at 1.08 V has its largest error at Ipheff +150 µA, where the output current begins to compress. `tests/test_inl.py` runs the post script on a synthetic transfer with a known quadratic term and reads its INL to within 1e-5 of the analytic value.
+The figure is from the whole `signoff run signoff/channel.toml` of `make test` at commit d03e2a5, judged on the schematic at the 18 points and at the crossings, where ff_low_vdd repeats the worst point. Every point at 1.08 V has its largest error at Ipheff +150 µA, where the output current begins to compress. `tests/test_inl.py` runs the post script on a synthetic transfer with a known quadratic term and reads its INL to within 1e-5 of the analytic value.
 
 ## Offset sink
 
