@@ -1,7 +1,5 @@
 import os
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +9,7 @@ SCRIPT = ROOT / "benches/dac.py"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests/cases/dac"))
 
+from postscript import locked_limit, run_script  # noqa: E402
 from printed import printed_once  # noqa: E402
 from sweeps import GAIN, REFERENCE, UNIT, line, offsets, slope, sweep, with_step, write  # noqa: E402
 
@@ -18,16 +17,11 @@ FIGURES = ["iphunit_ua", "step_min_lsb"]
 
 
 def limit():
-    rows = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())["spec"]
-    row = next(row for row in rows if row["name"] == "offset_monotonic")
-    assert row["figure"] == "dac.step_min_lsb"
-    return row["min"]
+    return locked_limit("offset_monotonic", "dac.step_min_lsb", "min")
 
 
 def run(*arguments, env=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env or environment)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def figures(*arguments, env=None):

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ SCRIPT = ROOT / "benches/headroom.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import benchrun  # noqa: E402
+from postscript import run_script  # noqa: E402
 from printed import printed  # noqa: E402
 
 FIGURES = ["in_mv", "g1_mv", "m1_mv", "fold_mv", "drains_mv", "out_mv", "tail_mv", "shift_mv"]
@@ -60,8 +60,7 @@ def write_log(path, changes=None):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def margins(*arguments, env=None):

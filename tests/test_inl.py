@@ -1,7 +1,5 @@
 import os
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +9,7 @@ SCRIPT = ROOT / "benches/inl.py"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests/cases/inl"))
 
+from postscript import locked_limit, run_script  # noqa: E402
 from printed import printed_once  # noqa: E402
 from transfers import (GAIN, IPHOFF, LEVEL, curvature_for, grid, line, moved, moved_inl, quadratic,  # noqa: E402
                        quadratic_inl, straight, write)
@@ -20,16 +19,11 @@ LAST = "note: the largest INL is in the window of Ipheff 30 to 150 uA"
 
 
 def limit():
-    rows = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())["spec"]
-    row = next(row for row in rows if row["name"] == "inl")
-    assert row["figure"] == "inl.inl_pct"
-    return row["max"]
+    return locked_limit("inl", "inl.inl_pct", "max")
 
 
 def run(*arguments, env=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env or environment)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def figure(*arguments, env=None):

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ SCRIPT = ROOT / "benches/pair.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import benchrun  # noqa: E402
+from postscript import run_script  # noqa: E402
 from printed import printed  # noqa: E402
 
 SEEDS = (1, 2)
@@ -27,8 +27,7 @@ def write_log(path, gains):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def mismatch(*arguments, env=None):

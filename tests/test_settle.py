@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/settle.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
+from postscript import run_script  # noqa: E402
 from printed import printed  # noqa: E402
 
 STEP = 10e-12
@@ -58,8 +59,7 @@ def single_pole(path, tau_rising, tau_falling, rising_first=True, gain=4.0):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def figures(*arguments, env=None):

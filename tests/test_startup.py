@@ -13,14 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests/cases/startup"))
 
 import waveforms  # noqa: E402
+from postscript import run_script  # noqa: E402
 from printed import printed  # noqa: E402
 from waveforms import DC, START, STEP, approach, entry, excursions, garble, write  # noqa: E402
 
 
 def run(*arguments, env=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env or environment)
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def figure(*arguments, env=None):
