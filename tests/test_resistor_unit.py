@@ -199,6 +199,24 @@ def test_extracted_unit_against_the_kits_sheet_resistance(drawn, case):
         f"of {SHEET} and the effective sizes and ends of {MODELS}")
 
 
+def test_units_abutting_at_their_outlines_pass_magic_full_drc():
+    """Both cases as subcells of one cell, the long unit's outline against the right edge of XRRC's,
+    so that each unit's tap faces the other's resistor."""
+    folder = FOLDER / "abutting"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    left, right = placed("unit_xrrc"), placed("unit_long")
+    width = outline_nm(left.unit)[2]
+    script = ["drc off", "snap internal", "tech unlock *", "", *tcl(left, "unit_xrrc"), *tcl(right, "unit_long"),
+              "load abutting -silent", "getcell unit_xrrc child 0 0 parent 0 0",
+              f"getcell unit_long child 0 0 parent {width // 5} 0", "select top cell",
+              "writeall force abutting unit_xrrc unit_long", "gds write abutting.gds", "quit -noprompt", ""]
+    (folder / "draw.tcl").write_text("\n".join(script))
+    magic(folder / "draw.tcl", folder)
+    count, errors = drc("abutting", folder / "abutting.gds", folder / "drc")
+    assert (count, errors) == (0, []), errors
+
+
 def test_unit_lvs_passes_against_its_netlist(drawn):
     folder = FOLDER / "unit_xrrc" / "lvs"
     folder.mkdir()
