@@ -1,15 +1,27 @@
 import re
 from dataclasses import replace
+from pathlib import Path
 
-from .geometry import Geometry, Placed, Port, Unit
-from .primitives import Primitive
+from . import layout, magic
+from .geometry import GRID_NM, Geometry, Placed, Port, Unit, generated_by, is_drain_stripe, write_text
+from .primitives import RAILS, Primitive
 from .xschem import PIN_SYMBOLS
+
+# Blocks keep the kit's n-well spacing (nwell.2a) apart, the widest spacing that a block without a deep
+# n-well needs at its edge, so that every block can be placed beside every other.
+BLOCK_GAP = 1270
+
+# Magic's GDS output grows the n+ and p+ implants 0.125 um past diffusion and tap, out of the boxes that the
+# writers compute, so every block's box takes this margin.
+IMPLANT_MARGIN = 125
+
+# Magic's port class of each port direction
+PORT_CLASSES = {"input": "input", "output": "output", "inout": "inout", "supply": "inout"}
 
 
 class Composite(Primitive):
-    """A flat cell of parts and single devices, written as one subcircuit and one schematic."""
-
-    drawn = False
+    """A cell of parts and single devices, written as one subcircuit and one schematic, and laid out as blocks
+    on a floorplan: each part a subcell, each single device a generator cell."""
 
     def __init__(self, ports, directions=None):
         self.port_order = tuple(ports)
@@ -28,6 +40,9 @@ class Composite(Primitive):
         self.geometry = Geometry(ports=[Port(name, directions.get(name, "inout"), "")
                                         for name in self.port_order])
         self.parts = {}
+        self.part_nets = {}
+        self.places = {}
+        self.cell_outline = None
         self._next_row = 0
         self._single_row = None
         self._single_column = 0
@@ -72,6 +87,7 @@ class Composite(Primitive):
             ))
         self._append(units)
         self.parts[prefix] = part
+        self.part_nets[prefix] = {name: net(name) for name in ports | inner}
         self._next_row += len(rows)
         self._single_row = None
         return units
@@ -88,6 +104,21 @@ class Composite(Primitive):
     def resistor(self, name, unit, r0, r1, body):
         self._check_unit(name, unit, "resistor", "resistor")
         return self._single(name, unit, terminals=(r0, r1, body))
+
+    @property
+    def drawn(self):
+        return self.cell_outline is not None
+
+    def outline(self, width_nm, height_nm):
+        """The cell's outline, from (0, 0) to (width_nm, height_nm), which every block must lie inside."""
+        self.cell_outline = (width_nm, height_nm)
+
+    def place(self, name, x_nm, y_nm):
+        """Put the lower-left corner of a part (by its prefix) or a single device (by its name) at (x_nm, y_nm).
+
+        The corner is that of the block's box: a part's outline with its rings, or a device's generator cell with
+        its gate pads, each grown by the implant margin."""
+        self.places[name] = (x_nm, y_nm)
 
     def check(self):
         if not self.geometry.units:
@@ -110,10 +141,123 @@ class Composite(Primitive):
         return super().write_spice(path, command)
 
     def write_magic(self, path, command=None):
-        raise ValueError("composite cells are not drawn yet; write their schematic and netlist only")
+        path = Path(path)
+        return write_text(path, self.tcl(path.stem, command or "Composite.write_magic"))
 
     def outline_nm(self):
-        raise ValueError("composite cells are not drawn yet, so they have no outline")
+        if self.cell_outline is None:
+            raise ValueError("the composite has no outline, so it is not drawn")
+        return (0, 0) + tuple(self.cell_outline)
+
+    def singles(self):
+        return [placed for placed in self.geometry.units if placed.group == "single"]
+
+    def blocks(self):
+        """Each part and single device as (name, box in the cell), once the floorplan is checked."""
+        self.check()
+        if self.cell_outline is None:
+            raise ValueError("the composite has no outline; give it one with outline(width_nm, height_nm)")
+        width, height = self.cell_outline
+        _check_grid("the outline", width, height)
+        if width <= 0 or height <= 0:
+            raise ValueError(f"the outline of {width} x {height} nm is empty")
+
+        shapes = {prefix: block_box(part) for prefix, part in self.parts.items()}
+        for placed in self.singles():
+            shapes[placed.name] = single_box(placed)
+        unknown = sorted(set(self.places) - set(shapes))
+        if unknown:
+            raise ValueError(f"places given for {', '.join(unknown)}, which are neither parts nor single devices")
+        unplaced = [name for name in shapes if name not in self.places]
+        if unplaced:
+            raise ValueError(f"{', '.join(unplaced)} have no place on the floorplan")
+
+        blocks = []
+        for name, (left, bottom, right, top) in shapes.items():
+            x, y = self.places[name]
+            _check_grid(f"the place of {name}", x, y)
+            box = (x, y, x + right - left, y + top - bottom)
+            if box[0] < 0 or box[1] < 0 or box[2] > width or box[3] > height:
+                raise ValueError(f"{name} at {box} nm lies outside the outline of {width} x {height} nm")
+            blocks.append((name, box))
+
+        for index, (name, box) in enumerate(blocks):
+            for other, near in blocks[index + 1:]:
+                gap = max(near[0] - box[2], box[0] - near[2], near[1] - box[3], box[1] - near[3])
+                if gap < BLOCK_GAP:
+                    found = "overlap" if gap < 0 else f"lie {gap} nm apart"
+                    raise ValueError(f"{name} at {box} nm and {other} at {near} nm {found}; blocks keep "
+                                     f"{BLOCK_GAP} nm apart")
+        return blocks
+
+    def tcl(self, cell, command):
+        """Magic's Tcl for the cell: each part as a subcell drawn by its own writer, each single device as a
+        generator cell, and every net labelled at one of its pins."""
+        blocks = dict(self.blocks())
+        subcells = {prefix: f"{cell}_{prefix.rstrip('_') or prefix}" for prefix in self.parts}
+        repeated = sorted({name for name in subcells.values() if list(subcells.values()).count(name) > 1})
+        if repeated:
+            raise ValueError(f"parts would share the subcell names {', '.join(repeated)}")
+
+        lines = [generated_by(command, "#"), ""]
+        lines += ["drc off", "snap internal", "tech unlock *", ""]
+        found = []
+        for prefix, part in self.parts.items():
+            lines.append(f"# part {prefix}")
+            lines += magic.cell_lines(part, subcells[prefix])
+            nets = self.part_nets[prefix]
+            left, bottom, _, _ = block_box(part)
+            x, y = blocks[prefix][:2]
+            found += [(nets[net], px - left + x, py - bottom + y, layer)
+                      for net, px, py, layer in magic.pins(part.route())]
+
+        lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
+        lines.append("# parts")
+        for prefix, part in self.parts.items():
+            left, bottom, _, _ = block_box(part)
+            x, y = blocks[prefix][:2]
+            lines.append(f"getcell {subcells[prefix]} child {magic.grid(left)} {magic.grid(bottom)} "
+                         f"parent {magic.grid(x)} {magic.grid(y)}")
+        lines.append("")
+
+        lines.append("# single devices")
+        pads = []
+        for placed in self.singles():
+            left, bottom, _, _ = single_box(placed)
+            x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
+            magic.gencell(lines, placed, x, y)
+            pads += single_pads(placed, x, y)
+            found += single_pins(placed, x, y)
+        for x1, y1, x2, y2 in pads:
+            magic.paint(lines, "m1", x1, y1, x2, y2)
+        lines.append("")
+
+        # Each net is labelled once, at its first pin; nets that span blocks are joined by the router later.
+        pins = {}
+        for net, x, y, layer in found:
+            pins.setdefault(net, (x, y, layer))
+        nets = sorted({net for placed in self.geometry.units for net in placed.nets})
+        unlabelled = [net for net in nets if net not in pins]
+        if unlabelled:
+            raise ValueError(f"nets {', '.join(unlabelled)} of {cell} have no drawn metal to be labelled on")
+
+        lines.append("# ports")
+        directions = {port.name: port.direction for port in self.geometry.ports}
+        for index, net in enumerate(self.port_order, 1):
+            lines += _label(net, *pins[net])
+            lines.append(f"port make {index}")
+            lines.append(f"port {net} class {PORT_CLASSES[directions[net]]}")
+            lines.append(f"port {net} use {magic.RAIL_USE.get(net, 'signal')}")
+        lines.append("")
+
+        # inner nets take their schematic names, which extraction and the benches read
+        lines.append("# inner nets")
+        for net in nets:
+            if net not in self.port_order:
+                lines += _label(net, *pins[net])
+        lines.append("")
+        lines += magic.footer(cell)
+        return "\n".join(lines)
 
     def _check_unit(self, name, unit, kind, call):
         if not isinstance(unit, Unit) or unit.kind != kind:
@@ -138,3 +282,73 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"device names repeat: {', '.join(repeated)}")
         self.geometry.units.extend(units)
+
+
+def _check_grid(what, *values_nm):
+    if any(value % GRID_NM for value in values_nm):
+        raise ValueError(f"{what} {values_nm} nm is off the {GRID_NM} nm grid")
+
+
+def _label(net, x, y, layer):
+    """A label on a pad of its layer, so that it lies on paint of the top cell over the pin below it."""
+    half = layout.LABEL_HALF
+    return [f"box values {magic.grid(x - half)} {magic.grid(y - half)} {magic.grid(x + half)} {magic.grid(y + half)}",
+            f"paint {layer}", f"label {net} c {layer}"]
+
+
+def block_box(part):
+    """A part's outline in its own coordinates, with its rings, their wells and the implant margin."""
+    left, bottom, right, top = part.outline_nm()
+    for ring in part.geometry.rings:
+        for _, x1, y1, x2, y2 in layout.ring_rects(ring)[0]:
+            left, bottom, right, top = min(left, x1), min(bottom, y1), max(right, x2), max(top, y2)
+    return left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
+
+
+def _check_single(placed):
+    unit = placed.unit
+    if unit.kind == "resistor":
+        raise ValueError(f"resistor {placed.name}: resistor units are not drawn yet")
+    if unit.kind != "mos":
+        raise ValueError(f"{placed.name}: single {unit.kind} units are not drawn yet")
+    rail = RAILS[unit.device.polarity]
+    if placed.body != rail:
+        raise ValueError(f"device {placed.name} has its body on {placed.body}, not {rail}; a device in its own "
+                         "well is not drawn yet")
+    if unit.nf > 1:
+        raise ValueError(f"device {placed.name} has {unit.nf} fingers, whose drains and sources are not "
+                         "strapped yet")
+
+
+def single_box(placed):
+    """A single MOS device's generator cell with its gate pads and the implant margin, in the coordinates in
+    which its cell box has its lower-left corner at (0, 0)."""
+    _check_single(placed)
+    shape = layout.unit_shape(placed.unit)
+    left, bottom = 0, 0
+    right, top = 2 * shape.half_x, 2 * shape.half_y
+    for x1, y1, x2, y2 in single_pads(placed, 0, 0):
+        left, bottom, right, top = min(left, x1), min(bottom, y1), max(right, x2), max(top, y2)
+    return left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
+
+
+def single_pads(placed, x, y):
+    """Metal 1 over both gate contacts of a one-finger device, wide enough for the metal 1 minimum area."""
+    shape = layout.unit_shape(placed.unit)
+    centre_x, centre_y = x + shape.half_x, y + shape.half_y
+    half = max(shape.gate_half_x, layout.MIN_PAD_HALF)
+    gate = centre_x + shape.gates[0]
+    return [(gate - half, centre_y + side * shape.gate_y - layout.GATE_PAD_HALF,
+             gate + half, centre_y + side * shape.gate_y + layout.GATE_PAD_HALF) for side in (1, -1)]
+
+
+def single_pins(placed, x, y):
+    """Drain and source on their diffusion stripes and the gate on its upper contact, as (net, x, y, layer)."""
+    shape = layout.unit_shape(placed.unit)
+    centre_x, centre_y = x + shape.half_x, y + shape.half_y
+    found = []
+    for index, offset in enumerate(shape.stripes):
+        net = placed.drain if is_drain_stripe(index, placed.unit.nf) else placed.source
+        found.append((net, centre_x + offset, centre_y, "m1"))
+    found.append((placed.gate, centre_x + shape.gates[0], centre_y + shape.gate_y, "m1"))
+    return found

@@ -6,25 +6,67 @@ from .geometry import GRID_NM, generated_by, write_text
 RAIL_USE = {"VSS": "ground", "VDD": "power"}
 
 
-def _i(value_nm):
+def grid(value_nm):
     if value_nm % GRID_NM:
         raise ValueError(f"{value_nm} nm is off the {GRID_NM} nm grid")
     return value_nm // GRID_NM
 
 
-def _paint(lines, layer, x1, y1, x2, y2):
-    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}; paint {layer}")
+def paint(lines, layer, x1, y1, x2, y2):
+    lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x2)} {grid(y2)}; paint {layer}")
+
+
+def label_box(x, y):
+    """Box values of the square that a label at (x, y) is drawn on."""
+    return (f"box values {grid(x - layout.LABEL_HALF)} {grid(y - layout.LABEL_HALF)} "
+            f"{grid(x + layout.LABEL_HALF)} {grid(y + layout.LABEL_HALF)}")
+
+
+def pins(drawing):
+    """Every net of a routed primitive as (net, x, y, layer), at the labels of its buses and its rail."""
+    rail, rail_bottom, rail_top = drawing.rail
+    return list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
+
+
+def gencell(lines, placed, x1, y1):
+    """A MOS unit from the kit's generator with its cell box's lower-left corner at (x1, y1)."""
+    unit = placed.unit
+    shape = layout.unit_shape(unit)
+    parameters = f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
+    expected = f"{grid(x1)} {grid(y1)} {grid(x1 + 2 * shape.half_x)} {grid(y1 + 2 * shape.half_y)}"
+    lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x1)} {grid(y1)}")
+    lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} {parameters}")
+    lines.append(f"select cell {placed.name}")
+    lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
 
 
 def tcl(obj, cell, command):
+    lines = [generated_by(command, "#"), ""]
+    lines += ["drc off", "snap internal", "tech unlock *", ""]
+    lines += cell_lines(obj, cell)
+    lines += footer(cell)
+    return "\n".join(lines)
+
+
+def footer(cell):
+    # the start-up cell has no name and cannot be written
+    return [
+        "select top cell",
+        'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
+        f"gds write {cell}.gds",
+        "quit -noprompt",
+        "",
+    ]
+
+
+def cell_lines(obj, cell):
+    """The Tcl that draws a primitive as cell, with its rings as subcells, from loading them to its labels."""
     geometry = obj.geometry
     drawing = obj.route()
     rail, rail_bottom, rail_top = drawing.rail
     rail_left, _, rail_right, _ = drawing.extent
 
-    lines = [generated_by(command, "#"), ""]
-    lines += ["drc off", "snap internal", "tech unlock *", ""]
-
+    lines = []
     for ring in geometry.rings:
         ring_cell = f"{cell}_{ring.name}"
         rects, outer = layout.ring_rects(ring)
@@ -32,7 +74,7 @@ def tcl(obj, cell, command):
         rail_right = max(rail_right, ring.inner_nm[2] + ring.band_nm // 2)
         lines += ["# guard ring " + ring.name, f"load {ring_cell} -silent", "select top cell", "erase *"]
         for layer, x1, y1, x2, y2 in rects:
-            _paint(lines, layer, x1, y1, x2, y2)
+            paint(lines, layer, x1, y1, x2, y2)
         lines.append("")
 
     lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
@@ -43,39 +85,35 @@ def tcl(obj, cell, command):
     lines.append("# units")
     for placed in geometry.units:
         unit = placed.unit
-        if unit.kind == "capacitor":
-            shape = layout.capacitor_shape(unit)
-            x1, y1 = placed.x_nm + shape.left, placed.y_nm - shape.half_y
-            x2, y2 = placed.x_nm + shape.right, placed.y_nm + shape.half_y
-            parameters = f"w {unit.w:g} l {unit.l:g} nx 1 ny 1"
-        else:
+        if unit.kind == "mos":
             shape = layout.unit_shape(unit)
-            x1, y1 = placed.x_nm - shape.half_x, placed.y_nm - shape.half_y
-            x2, y2 = x1 + 2 * shape.half_x, y1 + 2 * shape.half_y
-            parameters = f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
-        expected = f"{_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}"
-        lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
-        lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} {parameters}")
+            gencell(lines, placed, placed.x_nm - shape.half_x, placed.y_nm - shape.half_y)
+            continue
+        shape = layout.capacitor_shape(unit)
+        x1, y1 = placed.x_nm + shape.left, placed.y_nm - shape.half_y
+        x2, y2 = placed.x_nm + shape.right, placed.y_nm + shape.half_y
+        expected = f"{grid(x1)} {grid(y1)} {grid(x2)} {grid(y2)}"
+        lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x1)} {grid(y1)}")
+        lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} w {unit.w:g} l {unit.l:g} nx 1 ny 1")
         lines.append(f"select cell {placed.name}")
         lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
     lines.append("")
 
     lines.append("# straps")
     for layer, x1, y1, x2, y2 in drawing.rects:
-        _paint(lines, layer, x1, y1, x2, y2)
-    _paint(lines, "m1", rail_left, rail_bottom, rail_right, rail_top)
+        paint(lines, layer, x1, y1, x2, y2)
+    paint(lines, "m1", rail_left, rail_bottom, rail_right, rail_top)
     lines.append("")
 
     lines.append("# ports")
-    labels = list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
+    labels = pins(drawing)
     ports = [label for label in labels if label[0] in obj.port_order]
     unlabelled = [name for name in obj.port_order if name not in {label[0] for label in ports}]
     if unlabelled:
         raise ValueError(f"ports {', '.join(unlabelled)} of {cell} have no drawn metal to be labelled on")
     directions = {port.name: port.direction for port in geometry.ports}
     for index, (net, x, y, layer) in enumerate(sorted(ports, key=lambda item: obj.port_order.index(item[0])), 1):
-        lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
-                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+        lines.append(label_box(x, y))
         lines.append(f"label {net} c {layer}")
         lines.append(f"port make {index}")
         lines.append(f"port {net} class {directions[net]}")
@@ -87,20 +125,10 @@ def tcl(obj, cell, command):
     if inner:
         lines.append("# inner nets")
         for net, x, y, layer in inner:
-            lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
-                         f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+            lines.append(label_box(x, y))
             lines.append(f"label {net} c {layer}")
         lines.append("")
-
-    # the start-up cell has no name and cannot be written
-    lines += [
-        "select top cell",
-        'writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]',
-        f"gds write {cell}.gds",
-        "quit -noprompt",
-        "",
-    ]
-    return "\n".join(lines)
+    return lines
 
 
 def write(obj, path, command):

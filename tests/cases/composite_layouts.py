@@ -1,0 +1,35 @@
+import shutil
+from pathlib import Path
+
+from reversebiascells import Composite, unit
+from reversebiascells.cells import mirror_1x4
+from reversebiascells.composite import block_box
+from reversebiascells.tools import magic
+
+COMMAND = "tests/cases/composite_layouts.py"
+
+
+def mirror_and_sink():
+    """A 1:4 Mirror in its ptap ring and one single nfet beside it that sinks from a net of its own, all on VSS."""
+    cell = Composite(("IN", "OUT", "BIAS", "VSS"), {"VSS": "supply", "IN": "input", "BIAS": "input"})
+    mirror = mirror_1x4()
+    cell.add(mirror, "om_", {"IN": "IN", "OUT": "OUT", "VSS": "VSS"})
+    cell.device("XMS", unit("nfet_01v8_lvt", w=2.0, l=0.5), "SINK", "BIAS", "VSS", "VSS")
+
+    left, bottom, right, top = block_box(mirror)
+    cell.outline(right - left + 6000, top - bottom + 2000)
+    cell.place("om_", 1000, 1000)
+    cell.place("XMS", right - left + 3000, 1000)
+    return cell
+
+
+def draw(cell, obj, root):
+    """Write the composite through its Magic writer and run Magic; the GDS lands in root/build/gds."""
+    folder = Path(root) / "build" / "mag" / cell
+    shutil.rmtree(folder, ignore_errors=True)
+    script = obj.write_magic(folder / f"{cell}.tcl", COMMAND)
+    magic(script, folder)
+    gds = Path(root) / "build" / "gds" / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    shutil.move(folder / f"{cell}.gds", gds)
+    return gds

@@ -1,0 +1,193 @@
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from reversebiascells import Composite, resistor_unit, unit
+from reversebiascells.composite import BLOCK_GAP, block_box, single_box
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+from composite_layouts import draw, mirror_and_sink  # noqa: E402
+from ntap_layouts import drc  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_composite_layout"
+CELL = "mirror_sink"
+
+# Magic's sky130 GDS layers of metal 1 and its labels
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+
+
+def boxes(cell):
+    return dict(cell.blocks())
+
+
+def refused(cell, tmp_path, message):
+    """The floorplan is refused with message, and write_magic leaves no file behind."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    with pytest.raises(ValueError, match=message):
+        cell.write_magic(tmp_path / "lay" / "refused.tcl")
+    assert not any(tmp_path.iterdir())
+
+
+def beside(gap, left_of=False):
+    """The test composite with the single device gap nm to the right of the mirror, or to its left."""
+    cell = mirror_and_sink()
+    mirror = boxes(cell)["om_"]
+    left, bottom, right, _ = single_box(cell.singles()[0])
+    if left_of:
+        cell.place("om_", mirror[0] + right - left + gap, mirror[1])
+        cell.place("XMS", mirror[0], mirror[1])
+    else:
+        cell.place("XMS", mirror[2] + gap, mirror[1])
+    return cell
+
+
+@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
+def test_blocks_at_the_gap_are_accepted(left_of):
+    cell = beside(BLOCK_GAP, left_of)
+    found = boxes(cell)
+    first, second = (found["XMS"], found["om_"]) if left_of else (found["om_"], found["XMS"])
+    assert second[0] - first[2] == BLOCK_GAP
+
+
+@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
+def test_blocks_closer_than_the_gap_are_refused(tmp_path, left_of):
+    refused(beside(BLOCK_GAP - 5, left_of), tmp_path, f"lie {BLOCK_GAP - 5} nm apart; blocks keep {BLOCK_GAP} nm")
+
+
+@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
+def test_overlapping_blocks_are_refused(tmp_path, left_of):
+    refused(beside(-5, left_of), tmp_path, "overlap; blocks keep")
+
+
+def test_block_on_the_outline_is_accepted_and_one_step_past_it_is_refused(tmp_path):
+    cell = mirror_and_sink()
+    width, height = cell.cell_outline
+    device = boxes(cell)["XMS"]
+    cell.place("XMS", width - (device[2] - device[0]), height - (device[3] - device[1]))
+    assert boxes(cell)["XMS"][2:] == (width, height)
+
+    cell.place("XMS", width - (device[2] - device[0]) + 5, device[1])
+    refused(cell, tmp_path / "right", "XMS at .* lies outside the outline")
+    cell = mirror_and_sink()
+    cell.place("XMS", device[0], height - (device[3] - device[1]) + 5)
+    refused(cell, tmp_path / "top", "XMS at .* lies outside the outline")
+    cell = mirror_and_sink()
+    cell.place("om_", -5, 1000)
+    refused(cell, tmp_path / "left", "om_ at .* lies outside the outline")
+    cell = mirror_and_sink()
+    cell.place("om_", 1000, -5)
+    refused(cell, tmp_path / "bottom", "om_ at .* lies outside the outline")
+
+
+def test_block_without_a_place_is_refused(tmp_path):
+    cell = mirror_and_sink()
+    del cell.places["XMS"]
+    refused(cell, tmp_path, "XMS have no place on the floorplan")
+
+
+def test_place_of_an_unknown_block_is_refused(tmp_path):
+    cell = mirror_and_sink()
+    cell.place("XNONE", 0, 0)
+    refused(cell, tmp_path, "places given for XNONE")
+
+
+@pytest.mark.parametrize("x, y", [(1002, 1000), (1000, 1003)], ids=["x", "y"])
+def test_place_off_the_grid_is_refused(tmp_path, x, y):
+    cell = mirror_and_sink()
+    cell.place("om_", x, y)
+    refused(cell, tmp_path, f"the place of om_ \\({x}, {y}\\) nm is off the 5 nm grid")
+
+
+def test_composite_without_an_outline_is_not_drawn(tmp_path):
+    cell = mirror_and_sink()
+    cell.cell_outline = None
+    assert not cell.drawn
+    refused(cell, tmp_path, "the composite has no outline")
+
+
+@pytest.mark.parametrize("add, message", [
+    (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.5), "SINK", "BIAS", "VSS", "IN"),
+     "XMT has its body on IN, not VSS; a device in its own well is not drawn yet"),
+    (lambda cell: cell.device("XMT", unit("pfet_01v8_lvt", 2.0, 0.5), "SINK", "BIAS", "VSS", "VSS"),
+     "XMT has its body on VSS, not VDD; a device in its own well is not drawn yet"),
+    (lambda cell: cell.resistor("XRT", resistor_unit("res_xhigh_po_0p35", l=12.5), "SINK", "BIAS", "VSS"),
+     "resistor XRT: resistor units are not drawn yet"),
+    (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.5, nf=2), "SINK", "BIAS", "VSS", "VSS"),
+     "XMT has 2 fingers, whose drains and sources are not strapped yet"),
+], ids=["nfet body on IN", "pfet body on VSS", "resistor", "two fingers"])
+def test_single_devices_that_are_not_drawn_yet_are_refused(tmp_path, add, message):
+    cell = mirror_and_sink()
+    add(cell)
+    refused(cell, tmp_path, message)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    cell = mirror_and_sink()
+    gds = draw(CELL, cell, ROOT)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return cell, gds, layout
+
+
+def test_each_block_is_a_subcell_at_its_place(drawn):
+    cell, _, layout = drawn
+    top = layout.top_cell()
+    assert top.name == CELL
+    instances = {instance.cell.name: instance for instance in top.each_inst()}
+    assert len(instances) == 2
+    found = boxes(cell)
+
+    # the part's subcell has its box's corner at the place, and fills its box
+    part = instances.pop(f"{CELL}_om")
+    left, bottom, _, _ = block_box(cell.parts["om_"])
+    x, y = cell.places["om_"]
+    assert (part.trans.disp.x, part.trans.disp.y, part.trans.rot) == (x - left, y - bottom, 0)
+    box = part.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == found["om_"]
+
+    # the generator cell of the single device lies inside its box, which has the corner at the place
+    (name, device), = instances.items()
+    assert name.startswith("sky130_fd_pr__nfet_01v8_lvt_")
+    box = device.bbox()
+    left, bottom, right, top = found["XMS"]
+    assert (left, bottom) == cell.places["XMS"]
+    assert left <= box.left and bottom <= box.bottom and box.right <= right and box.top <= top
+
+
+def test_every_net_is_labelled_once_on_metal_1(drawn):
+    _, _, layout = drawn
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*MET1)))
+    labels = [shape.text for shape in top.shapes(layout.layer(*MET1_LABEL)).each() if shape.is_text()]
+    assert sorted(text.string for text in labels) == ["BIAS", "IN", "OUT", "SINK", "VSS"]
+    for text in labels:
+        point = db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
+        assert not (db.Region(point) & metal).is_empty(), text.string
+
+
+def test_ports_of_the_composite_are_pins(drawn):
+    magic_file = ROOT / "build" / "mag" / CELL / f"{CELL}.mag"
+    ports = re.findall(r"^rlabel metal1 (?:-?\d+ ){4}0 (\w+)\nport (\d+) nsew (\w+) (\w+)$",
+                       magic_file.read_text(), re.M)
+    assert ports == [("IN", "1", "signal", "input"), ("OUT", "2", "signal", "bidirectional"),
+                     ("BIAS", "3", "signal", "input"), ("VSS", "4", "ground", "bidirectional")]
+
+
+def test_composite_passes_magic_full_drc(drawn):
+    _, gds, _ = drawn
+    assert drc(CELL, gds, ROOT / "build" / "drc" / CELL) == (0, [])
+
+
+def test_net_with_no_metal_to_label_is_refused(tmp_path):
+    cell = Composite(("D", "G", "S", "VDD"))
+    cell.device("XMP", unit("pfet_01v8_lvt", 2.0, 0.5), "D", "G", "S", "VDD")
+    left, bottom, right, top = single_box(cell.singles()[0])
+    cell.outline(right - left, top - bottom)
+    cell.place("XMP", 0, 0)
+    refused(cell, tmp_path, "nets VDD of refused have no drawn metal to be labelled on")
