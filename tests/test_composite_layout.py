@@ -10,7 +10,7 @@ from reversebiascells.composite import BLOCK_GAP, block_box, single_box
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
-from composite_layouts import draw, mirror_and_sink  # noqa: E402
+from composite_layouts import draw, extract, mirror_and_sink  # noqa: E402
 from ntap_layouts import drc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_composite_layout"
@@ -165,7 +165,7 @@ def test_every_net_is_labelled_once_on_metal_1(drawn):
     top = layout.top_cell()
     metal = db.Region(top.begin_shapes_rec(layout.layer(*MET1)))
     labels = [shape.text for shape in top.shapes(layout.layer(*MET1_LABEL)).each() if shape.is_text()]
-    assert sorted(text.string for text in labels) == ["BIAS", "IN", "OUT", "SINK", "VSS"]
+    assert sorted(text.string for text in labels) == ["BIAS", "OUT", "REF", "SINK", "VSS"]
     for text in labels:
         point = db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
         assert not (db.Region(point) & metal).is_empty(), text.string
@@ -175,8 +175,33 @@ def test_ports_of_the_composite_are_pins(drawn):
     magic_file = ROOT / "build" / "mag" / CELL / f"{CELL}.mag"
     ports = re.findall(r"^rlabel metal1 (?:-?\d+ ){4}0 (\w+)\nport (\d+) nsew (\w+) (\w+)$",
                        magic_file.read_text(), re.M)
-    assert ports == [("IN", "1", "signal", "input"), ("OUT", "2", "signal", "bidirectional"),
+    assert ports == [("REF", "1", "signal", "input"), ("OUT", "2", "signal", "bidirectional"),
                      ("BIAS", "3", "signal", "input"), ("VSS", "4", "ground", "bidirectional")]
+
+
+def subcircuit(netlist, name):
+    """Ports and instance lines of one subcircuit of an extracted netlist."""
+    found = re.search(rf"^\.subckt {name} (.*)\n((?:.*\n)*?)\.ends", netlist, re.M)
+    assert found, f"no subcircuit {name} in:\n{netlist}"
+    return found.group(1).split(), {line.split()[0]: line.split()[1:] for line in found.group(2).splitlines()
+                                    if line.startswith("X")}
+
+
+def test_labels_name_the_nets_of_the_blocks_below_them(drawn):
+    netlist = extract(CELL, ROOT)
+    ports, instances = subcircuit(netlist, CELL)
+    assert ports == ["REF", "OUT", "BIAS", "VSS"]
+    assert instances[f"X{CELL}_om_0"] == ["REF", "OUT", "VSS", f"{CELL}_om"]
+
+    # The device's terminals are read through its generator cell, whose ports Magic names by position, and
+    # Magic may take either diffusion as the drain. Its source is labelled at the mirror's rail, as its route
+    # there is not drawn yet, so its own stripe stays an unnamed node.
+    *nets, name = instances["XXMS"]
+    inner_ports, inner = subcircuit(netlist, name)
+    drain, gate, source, body = (dict(zip(inner_ports, nets))[node] for node in inner["X0"][:4])
+    assert (gate, body) == ("BIAS", "VSS")
+    first, second = sorted((drain, source))
+    assert first == "SINK" and second.startswith("XMS/")
 
 
 def test_composite_passes_magic_full_drc(drawn):

@@ -10,10 +10,11 @@ COMMAND = "tests/cases/composite_layouts.py"
 
 
 def mirror_and_sink():
-    """A 1:4 Mirror in its ptap ring and one single nfet beside it that sinks from a net of its own, all on VSS."""
-    cell = Composite(("IN", "OUT", "BIAS", "VSS"), {"VSS": "supply", "IN": "input", "BIAS": "input"})
+    """A 1:4 Mirror in its ptap ring, its input renamed REF, and one single nfet beside it that sinks from a net
+    of its own, all on VSS."""
+    cell = Composite(("REF", "OUT", "BIAS", "VSS"), {"VSS": "supply", "REF": "input", "BIAS": "input"})
     mirror = mirror_1x4()
-    cell.add(mirror, "om_", {"IN": "IN", "OUT": "OUT", "VSS": "VSS"})
+    cell.add(mirror, "om_", {"IN": "REF", "OUT": "OUT", "VSS": "VSS"})
     cell.device("XMS", unit("nfet_01v8_lvt", w=2.0, l=0.5), "SINK", "BIAS", "VSS", "VSS")
 
     left, bottom, right, top = block_box(mirror)
@@ -33,3 +34,12 @@ def draw(cell, obj, root):
     gds.parent.mkdir(parents=True, exist_ok=True)
     shutil.move(folder / f"{cell}.gds", gds)
     return gds
+
+
+def extract(cell, root):
+    """Magic's hierarchical netlist of a drawn cell, extracted from the cells that draw() left in its folder."""
+    folder = Path(root) / "build" / "mag" / cell
+    script = folder / "extract.tcl"
+    script.write_text("\n".join([f"load {cell}", "extract all", "ext2spice lvs", "ext2spice", "quit -noprompt", ""]))
+    magic(script, folder)
+    return (folder / f"{cell}.spice").read_text()
