@@ -33,35 +33,42 @@ def refused(cell, tmp_path, message):
     assert not any(tmp_path.iterdir())
 
 
-def beside(gap, left_of=False):
-    """The test composite with the single device gap nm to the right of the mirror, or to its left."""
+def beside(gap, side):
+    """The test composite with the single device gap nm from the mirror on one side of it."""
     cell = mirror_and_sink()
+    cell.outline(60000, 60000)
+    cell.place("om_", 20000, 20000)
     mirror = boxes(cell)["om_"]
-    left, bottom, right, _ = single_box(cell.singles()[0])
-    if left_of:
-        cell.place("om_", mirror[0] + right - left + gap, mirror[1])
-        cell.place("XMS", mirror[0], mirror[1])
-    else:
-        cell.place("XMS", mirror[2] + gap, mirror[1])
+    left, bottom, right, top = single_box(cell.singles()[0])
+    places = {
+        "right": (mirror[2] + gap, mirror[1]),
+        "left": (mirror[0] - gap - (right - left), mirror[1]),
+        "above": (mirror[0], mirror[3] + gap),
+        "below": (mirror[0], mirror[1] - gap - (top - bottom)),
+    }
+    cell.place("XMS", *places[side])
     return cell
 
 
-@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
-def test_blocks_at_the_gap_are_accepted(left_of):
-    cell = beside(BLOCK_GAP, left_of)
-    found = boxes(cell)
-    first, second = (found["XMS"], found["om_"]) if left_of else (found["om_"], found["XMS"])
-    assert second[0] - first[2] == BLOCK_GAP
+SIDES = ["right", "left", "above", "below"]
 
 
-@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
-def test_blocks_closer_than_the_gap_are_refused(tmp_path, left_of):
-    refused(beside(BLOCK_GAP - 5, left_of), tmp_path, f"lie {BLOCK_GAP - 5} nm apart; blocks keep {BLOCK_GAP} nm")
+@pytest.mark.parametrize("side", SIDES)
+def test_blocks_at_the_gap_are_accepted(side):
+    found = boxes(beside(BLOCK_GAP, side))
+    mirror, device = found["om_"], found["XMS"]
+    gaps = (device[0] - mirror[2], mirror[0] - device[2], device[1] - mirror[3], mirror[1] - device[3])
+    assert max(gaps) == BLOCK_GAP
 
 
-@pytest.mark.parametrize("left_of", [False, True], ids=["device right", "device left"])
-def test_overlapping_blocks_are_refused(tmp_path, left_of):
-    refused(beside(-5, left_of), tmp_path, "overlap; blocks keep")
+@pytest.mark.parametrize("side", SIDES)
+def test_blocks_closer_than_the_gap_are_refused(tmp_path, side):
+    refused(beside(BLOCK_GAP - 5, side), tmp_path, f"lie {BLOCK_GAP - 5} nm apart; blocks keep {BLOCK_GAP} nm")
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_overlapping_blocks_are_refused(tmp_path, side):
+    refused(beside(-5, side), tmp_path, "overlap; blocks keep")
 
 
 def test_block_on_the_outline_is_accepted_and_one_step_past_it_is_refused(tmp_path):
