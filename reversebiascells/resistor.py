@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from . import kit
 from .geometry import GRID_NM, Placed
+from .magic import grid, paint
 
 DEVICE = "res_xhigh_po_0p35"
 
@@ -25,12 +26,6 @@ def _nm(device, key):
         return round(device.rule(key) * 1000)
     except KeyError:
         raise kit.KitError(f"{device.name} has no rule {key} in kit {kit.KIT_NAME}") from None
-
-
-def _i(value_nm):
-    if value_nm % GRID_NM:
-        raise ValueError(f"{value_nm} nm is off the {GRID_NM} nm grid")
-    return value_nm // GRID_NM
 
 
 @dataclass(frozen=True)
@@ -90,10 +85,6 @@ def pins(placed):
     return found
 
 
-def _paint(lines, layer, x1, y1, x2, y2):
-    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}; paint {layer}")
-
-
 def tcl(placed, cell):
     """Magic Tcl lines that draw a placed res_xhigh_po_0p35 unit as its own cell, with its outline's lower
     left corner at the cell's origin. The kit's generator draws the resistor with no guard ring, a p-tap
@@ -114,47 +105,47 @@ def tcl(placed, cell):
     lines.append("# resistor")
     x1, y1 = x - drawn.half_width, y - drawn.poly_half
     x2, y2 = x + drawn.half_width, y + drawn.poly_half
-    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
+    lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x1)} {grid(y1)}")
     lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} "
                  f"w {unit.w:g} l {unit.l:g} m 1 nx 1 guard 0")
     lines.append(f"select cell {placed.name}")
-    expected = f"{_i(x1)} {_i(y1)} {_i(x2)} {_i(y2)}"
+    expected = f"{grid(x1)} {grid(y1)} {grid(x2)} {grid(y2)}"
     lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
     lines.append("")
 
     lines.append("# end pins")
-    _paint(lines, "m1", x - PIN_HALF, top - PIN_OVERLAP, x + PIN_HALF, drawn.height)
-    _paint(lines, "m1", x - PIN_HALF, 0, x + PIN_HALF, bottom + PIN_OVERLAP)
+    paint(lines, "m1", x - PIN_HALF, top - PIN_OVERLAP, x + PIN_HALF, drawn.height)
+    paint(lines, "m1", x - PIN_HALF, 0, x + PIN_HALF, bottom + PIN_OVERLAP)
     lines.append("")
 
     lines.append("# body tap")
     tap = drawn.tap_x
     low, high = y - drawn.poly_half, y + drawn.poly_half
     contact_low, contact_high = low + TAP_ENCLOSURE, high - TAP_ENCLOSURE
-    _paint(lines, "psd", tap - TAP_DIFFUSION // 2, low, tap + TAP_DIFFUSION // 2, high)
-    _paint(lines, "li", tap - TAP_CONTACT // 2, contact_low - LICON_TO_LI, tap + TAP_CONTACT // 2,
+    paint(lines, "psd", tap - TAP_DIFFUSION // 2, low, tap + TAP_DIFFUSION // 2, high)
+    paint(lines, "li", tap - TAP_CONTACT // 2, contact_low - LICON_TO_LI, tap + TAP_CONTACT // 2,
            contact_high + LICON_TO_LI)
-    _paint(lines, "psc", tap - TAP_CONTACT // 2, contact_low, tap + TAP_CONTACT // 2, contact_high)
-    _paint(lines, "m1", tap - TAP_METAL_HALF, 0, tap + TAP_METAL_HALF, drawn.height)
-    _paint(lines, "mcon", tap - TAP_CONTACT // 2, contact_low, tap + TAP_CONTACT // 2, contact_high)
+    paint(lines, "psc", tap - TAP_CONTACT // 2, contact_low, tap + TAP_CONTACT // 2, contact_high)
+    paint(lines, "m1", tap - TAP_METAL_HALF, 0, tap + TAP_METAL_HALF, drawn.height)
+    paint(lines, "mcon", tap - TAP_CONTACT // 2, contact_low, tap + TAP_CONTACT // 2, contact_high)
 
     # an end on the body net joins the tap along its own edge
     if r0 == body:
-        _paint(lines, "m1", tap - TAP_METAL_HALF, drawn.height - BAR, x + PIN_HALF, drawn.height)
+        paint(lines, "m1", tap - TAP_METAL_HALF, drawn.height - BAR, x + PIN_HALF, drawn.height)
     if r1 == body:
-        _paint(lines, "m1", tap - TAP_METAL_HALF, 0, x + PIN_HALF, BAR)
+        paint(lines, "m1", tap - TAP_METAL_HALF, 0, x + PIN_HALF, BAR)
     lines.append("")
 
     lines.append("# pins")
     for index, (net, (label_x, label_y)) in enumerate(pins(placed).items(), 1):
-        lines.append(f"box values {_i(label_x - LABEL_HALF)} {_i(label_y - LABEL_HALF)} "
-                     f"{_i(label_x + LABEL_HALF)} {_i(label_y + LABEL_HALF)}")
+        lines.append(f"box values {grid(label_x - LABEL_HALF)} {grid(label_y - LABEL_HALF)} "
+                     f"{grid(label_x + LABEL_HALF)} {grid(label_y + LABEL_HALF)}")
         lines.append(f"label {net} c m1")
         lines.append(f"port make {index}")
         lines.append(f"port {net} class inout")
     lines.append("")
 
     lines.append("# outline")
-    lines.append(f"property FIXED_BBOX {{0 0 {_i(drawn.width)} {_i(drawn.height)}}}")
+    lines.append(f"property FIXED_BBOX {{0 0 {grid(drawn.width)} {grid(drawn.height)}}}")
     lines.append("")
     return lines

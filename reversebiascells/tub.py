@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from . import layout
 from .geometry import Geometry, Placed
-from .magic import _i, _paint
+from .magic import grid, paint
 
 # Room between the device's straps and the inner edge of the n-well ring. The kit keeps n-diffusion
 # 0.34 um and p-tap 0.13 um from an n-well.
@@ -33,7 +33,7 @@ class Tub:
 
     def placement(self):
         """The line that places the tub cell in the edited cell with its device at the unit's position."""
-        return f"getcell {self.cell} child 0 0 parent {_i(self.x_nm)} {_i(self.y_nm)}"
+        return f"getcell {self.cell} child 0 0 parent {grid(self.x_nm)} {grid(self.y_nm)}"
 
 
 def tub(placed, cell, rail="VSS", supply="VDD"):
@@ -76,19 +76,19 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
     x1, y1 = -shape.half_x, -shape.half_y
     unit = placed.unit
     parameters = f"w {unit.w:g} l {unit.l:g} nf {unit.nf} m 1 guard 0 topc 1 botc 1 full_metal 1"
-    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
+    lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x1)} {grid(y1)}")
     lines.append(f"magic::gencell sky130::{unit.device.model} {placed.name} {parameters}")
     lines.append(f"select cell {placed.name}")
-    expected = f"{_i(x1)} {_i(y1)} {_i(x1 + 2 * shape.half_x)} {_i(y1 + 2 * shape.half_y)}"
+    expected = f"{grid(x1)} {grid(y1)} {grid(x1 + 2 * shape.half_x)} {grid(y1 + 2 * shape.half_y)}"
     lines.append(f"if {{[box values] ne {{{expected}}}}} {{error \"{placed.name} landed at [box values]\"}}")
     lines.append("")
 
     # Magic keeps one well type at a point, so the p-well goes down before the n-well ring over its edge
     lines.append("# wells")
-    _paint(lines, "dnwell", *deep)
-    _paint(lines, "pwell", *inner)
+    paint(lines, "dnwell", *deep)
+    paint(lines, "pwell", *inner)
     for side in _sides(inner, outer):
-        _paint(lines, "nwell", *side)
+        paint(lines, "nwell", *side)
     lines.append("")
 
     lines.append("# n-well ring tap")
@@ -99,8 +99,8 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
     tap_outer = tuple(edge + step for edge, step in zip(middle, (-TAP_BAND // 2, -TAP_BAND // 2,
                                                                  TAP_BAND // 2, TAP_BAND // 2)))
     for side in _sides(tap_inner, tap_outer):
-        _paint(lines, "nsd", *side)
-        _paint(lines, "li", *side)
+        paint(lines, "nsd", *side)
+        paint(lines, "li", *side)
     half = layout.CONTACT // 2
     cuts = [
         (middle[0] - half, middle[1] - half, middle[0] + half, middle[3] + half),
@@ -109,40 +109,40 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
         (middle[0] - half, middle[3] - half, middle[2] + half, middle[3] + half),
     ]
     for cut in cuts:
-        _paint(lines, "nsc", *cut)
+        paint(lines, "nsc", *cut)
 
     # only the right side carries metal 1, so the straps cross the other sides on metal 1 over bare li
     supply_metal = (tap_inner[2], tap_outer[1], tap_outer[2], tap_outer[3])
-    _paint(lines, "m1", *supply_metal)
-    _paint(lines, "mcon", *cuts[1])
+    paint(lines, "m1", *supply_metal)
+    paint(lines, "mcon", *cuts[1])
     lines.append("")
 
     lines.append("# p-well tap")
-    _paint(lines, "psd", *tap)
-    _paint(lines, "li", *tap)
+    paint(lines, "psd", *tap)
+    paint(lines, "li", *tap)
     contact = (tap[0] + layout.CONTACT, rail_middle - half, tap[2] - layout.CONTACT, rail_middle + half)
-    _paint(lines, "psc", *contact)
-    _paint(lines, "mcon", *contact)
+    paint(lines, "psc", *contact)
+    paint(lines, "mcon", *contact)
     lines.append("")
 
     # straps out to the left edge
     lines.append("# straps")
     for rect in drawing.rects:
-        _paint(lines, *rect)
+        paint(lines, *rect)
     pins = []
     buses = dict(drawing.buses)
     buses[placed.source] = (left, rail_bottom, right, rail_top)
     for net in (placed.drain, placed.gate, placed.source):
         _, low, end, high = buses[net]
-        _paint(lines, "m1", outer[0], low, end, high)
+        paint(lines, "m1", outer[0], low, end, high)
         pins.append((net, outer[0] + layout.LABEL_HALF, layout.grid_middle(low, high)))
     pins.append((supply, layout.grid_middle(supply_metal[0], supply_metal[2]), 0))
     lines.append("")
 
     lines.append("# pins")
     for index, (net, x, y) in enumerate(pins, 1):
-        lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
-                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+        lines.append(f"box values {grid(x - layout.LABEL_HALF)} {grid(y - layout.LABEL_HALF)} "
+                     f"{grid(x + layout.LABEL_HALF)} {grid(y + layout.LABEL_HALF)}")
         lines.append(f"label {net} c m1")
         lines.append(f"port make {index}")
         lines.append(f"port {net} use {'power' if net == supply else 'signal'}")

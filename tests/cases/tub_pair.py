@@ -5,7 +5,7 @@ from pathlib import Path
 
 from reversebiascells import kit, layout
 from reversebiascells.geometry import Geometry, Placed, generated_by, unit, write_text
-from reversebiascells.magic import _i, _paint
+from reversebiascells.magic import grid, paint
 from reversebiascells.tools import ToolError, magic
 from reversebiascells.tub import DNWELL_INSIDE, tub
 
@@ -68,39 +68,39 @@ def script(case, neighbour=None, twin=None):
     shape = layout.unit_shape(plain.unit)
     x1, y1 = plain.x_nm - shape.half_x, plain.y_nm - shape.half_y
     device = plain.unit
-    lines.append(f"box values {_i(x1)} {_i(y1)} {_i(x1)} {_i(y1)}")
+    lines.append(f"box values {grid(x1)} {grid(y1)} {grid(x1)} {grid(y1)}")
     lines.append(f"magic::gencell sky130::{device.device.model} {plain.name} "
                  f"w {device.w:g} l {device.l:g} nf 1 m 1 guard 0 topc 1 botc 1 full_metal 1")
     drawing = layout.route_row(Geometry(units=[plain]), "VSS")
     for rect in drawing.rects:
-        _paint(lines, *rect)
+        paint(lines, *rect)
     _, rail_bottom, rail_top = drawing.rail
     left, _, right, _ = drawing.extent
     middle = layout.grid_middle(rail_bottom, rail_top)
-    _paint(lines, "m1", left, rail_bottom, right, rail_top)
-    _paint(lines, "psd", left, middle - 240, right, middle + 240)
-    _paint(lines, "li", left, middle - 240, right, middle + 240)
+    paint(lines, "m1", left, rail_bottom, right, rail_top)
+    paint(lines, "psd", left, middle - 240, right, middle + 240)
+    paint(lines, "li", left, middle - 240, right, middle + 240)
     contact = (left + layout.CONTACT, middle - 85, right - layout.CONTACT, middle + 85)
-    _paint(lines, "psc", *contact)
-    _paint(lines, "mcon", *contact)
+    paint(lines, "psc", *contact)
+    paint(lines, "mcon", *contact)
     lines.append("")
 
     if neighbour is not None:
         lines.append("# neighbouring n-well")
         edge = drawn.outline[0] - neighbour
         well = (edge - NEIGHBOUR_SIDE, -NEIGHBOUR_SIDE // 2, edge, NEIGHBOUR_SIDE // 2)
-        _paint(lines, "nwell", *well)
-        _paint(lines, "nsd", well[0] + 400, well[1] + 400, well[2] - 400, well[3] - 400)
-        _paint(lines, "li", well[0] + 400, well[1] + 400, well[2] - 400, well[3] - 400)
-        _paint(lines, "nsc", well[0] + 800, well[1] + 800, well[2] - 800, well[3] - 800)
+        paint(lines, "nwell", *well)
+        paint(lines, "nsd", well[0] + 400, well[1] + 400, well[2] - 400, well[3] - 400)
+        paint(lines, "li", well[0] + 400, well[1] + 400, well[2] - 400, well[3] - 400)
+        paint(lines, "nsc", well[0] + 800, well[1] + 800, well[2] - 800, well[3] - 800)
         lines.append("")
 
     lines.append("# pins")
     pins = [(net, x, y) for net, x, y in drawn.pins]
     pins += [(net, x, y) for net, x, y, _ in drawing.labels] + [("VSS", layout.grid_middle(left, right), middle)]
     for index, (net, x, y) in enumerate(pins, 1):
-        lines.append(f"box values {_i(x - layout.LABEL_HALF)} {_i(y - layout.LABEL_HALF)} "
-                     f"{_i(x + layout.LABEL_HALF)} {_i(y + layout.LABEL_HALF)}")
+        lines.append(f"box values {grid(x - layout.LABEL_HALF)} {grid(y - layout.LABEL_HALF)} "
+                     f"{grid(x + layout.LABEL_HALF)} {grid(y + layout.LABEL_HALF)}")
         lines.append(f"label {net} c m1")
         lines.append(f"port make {index}")
     lines += [
