@@ -2,7 +2,7 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
-from . import layout, magic
+from . import layout, magic, router
 from .geometry import GRID_NM, Geometry, Placed, Port, Unit, generated_by, is_drain_stripe, write_text
 from .primitives import RAILS, Primitive
 from .xschem import PIN_SYMBOLS
@@ -43,6 +43,9 @@ class Composite(Primitive):
         self.part_nets = {}
         self.places = {}
         self.cell_outline = None
+        self.channels = []
+        self.currents = {}
+        self.keep_clear = []
         self._next_row = 0
         self._single_row = None
         self._single_column = 0
@@ -120,6 +123,21 @@ class Composite(Primitive):
         its gate pads, each grown by the implant margin."""
         self.places[name] = (x_nm, y_nm)
 
+    def channel(self, y_nm, height_nm):
+        """A band across the whole outline from y_nm up, kept for routing tracks, which no block may overlap."""
+        self.channels.append((y_nm, height_nm))
+
+    def current(self, net, ma):
+        """The DC current of a net at 100 C in mA, which sets the width of its routes."""
+        if isinstance(ma, bool) or not isinstance(ma, (int, float)) or not ma > 0 or ma == float("inf"):
+            raise ValueError(f"the current of {net} must be a positive number of mA, not {ma!r}")
+        self.currents[net] = ma
+
+    def no_route(self, name):
+        """Mark a block (a part's prefix or a single device's name) as one that no route may cross."""
+        if name not in self.keep_clear:
+            self.keep_clear.append(name)
+
     def check(self):
         if not self.geometry.units:
             raise ValueError("the composite holds no devices")
@@ -188,6 +206,27 @@ class Composite(Primitive):
                     found = "overlap" if gap < 0 else f"lie {gap} nm apart"
                     raise ValueError(f"{name} at {box} nm and {other} at {near} nm {found}; blocks keep "
                                      f"{BLOCK_GAP} nm apart")
+
+        bands = []
+        for y, band_height in self.channels:
+            _check_grid("the channel", y, band_height)
+            if band_height <= 0:
+                raise ValueError(f"the channel at {y} nm has a height of {band_height} nm")
+            if y < 0 or y + band_height > height:
+                raise ValueError(f"the channel from {y} to {y + band_height} nm lies outside the outline of "
+                                 f"{width} x {height} nm")
+            for bottom, top in bands:
+                if y < top and bottom < y + band_height:
+                    raise ValueError(f"the channels from {bottom} to {top} nm and from {y} to {y + band_height} nm "
+                                     "overlap")
+            bands.append((y, y + band_height))
+            for name, box in blocks:
+                if box[1] < y + band_height and y < box[3]:
+                    raise ValueError(f"{name} at {box} nm overlaps the channel from {y} to {y + band_height} nm")
+        unknown = [name for name in self.keep_clear if name not in shapes]
+        if unknown:
+            raise ValueError(f"{', '.join(unknown)} are marked as blocks that no route may cross, but are not "
+                             "blocks")
         return blocks
 
     def tcl(self, cell, command):
@@ -208,7 +247,7 @@ class Composite(Primitive):
             nets = self.part_nets[prefix]
             left, bottom, _, _ = block_box(part)
             x, y = blocks[prefix][:2]
-            found += [(nets[net], px - left + x, py - bottom + y, layer)
+            found += [router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer)
                       for net, px, py, layer in magic.pins(part.route())]
 
         lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
@@ -227,15 +266,24 @@ class Composite(Primitive):
             x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
             magic.gencell(lines, placed, x, y)
             pads += single_pads(placed, x, y)
-            found += single_pins(placed, x, y)
+            found += [router.Pin(net, placed.name, px, py, layer) for net, px, py, layer in single_pins(placed, x, y)]
         for x1, y1, x2, y2 in pads:
             magic.paint(lines, "m1", x1, y1, x2, y2)
         lines.append("")
 
-        # Each net is labelled once, at its first pin; nets that span blocks are joined by the router later.
+        # Without a channel the cell is drawn unrouted, and nets that span blocks stay open.
+        if self.channels:
+            routing = router.route(found, blocks, [(y, y + h) for y, h in self.channels], self.port_order,
+                                   self.currents, self.keep_clear)
+            lines.append("# routes")
+            for layer, x1, y1, x2, y2 in routing.rects:
+                magic.paint(lines, layer, x1, y1, x2, y2)
+            lines.append("")
+
+        # each net is labelled once, at its first pin
         pins = {}
-        for net, x, y, layer in found:
-            pins.setdefault(net, (x, y, layer))
+        for pin in found:
+            pins.setdefault(pin.net, (pin.x, pin.y, pin.layer))
         nets = sorted({net for placed in self.geometry.units for net in placed.nets})
         unlabelled = [net for net in nets if net not in pins]
         if unlabelled:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from reversebiascells import Composite, unit
 from reversebiascells.cells import mirror_1x4
-from reversebiascells.composite import block_box
+from reversebiascells.composite import BLOCK_GAP, block_box, single_box
 from reversebiascells.tools import magic
 
 COMMAND = "tests/cases/composite_layouts.py"
@@ -21,6 +21,32 @@ def mirror_and_sink():
     cell.outline(right - left + 6000, top - bottom + 2000)
     cell.place("om_", 1000, 1000)
     cell.place("XMS", right - left + 3000, 1000)
+    return cell
+
+
+def routed_pair():
+    """The 1:4 Mirror in its ptap ring, whose nets stay inside it, and two single nfets of 2/1.5 beside its ring,
+    XMA below a routing channel and XMB above it. The nfets share their gate G and their source S and have their
+    drains on A and B. S carries 1.5 mA, more than one track of metal 2."""
+    cell = Composite(("A", "B", "G", "S"), {"G": "input"})
+    mirror = mirror_1x4()
+    cell.add(mirror, "om_", {"IN": "REF", "OUT": "OUT", "VSS": "VSS"})
+    device = unit("nfet_01v8_lvt", w=2.0, l=1.5)
+    cell.device("XMA", device, "A", "G", "S", "VSS")
+    cell.device("XMB", device, "B", "G", "S", "VSS")
+    cell.current("S", 1.5)
+
+    left, bottom, right, top = block_box(mirror)
+    mirror_width, mirror_height = right - left, top - bottom
+    left, bottom, right, top = single_box(cell.singles()[0])
+    width, height = right - left, top - bottom
+    channel = 4000
+    x = 1000 + mirror_width + BLOCK_GAP
+    cell.outline(x + width + 1000, 1000 + mirror_height + channel + height + 1000)
+    cell.place("om_", 1000, 1000)
+    cell.place("XMA", x, 1000)
+    cell.channel(1000 + mirror_height, channel)
+    cell.place("XMB", x, 1000 + mirror_height + channel)
     return cell
 
 

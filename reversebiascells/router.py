@@ -1,0 +1,162 @@
+import math
+from dataclasses import dataclass, field
+
+from .layout import PAD2, VIA, VIA2, VIA_PAD
+
+# Horizontal tracks are metal 2 and vertical wires metal 3, both 400 nm wide at a 700 nm pitch. The width holds
+# a via2 with the kit's metal 2 overlap on every side, and the 300 nm gap keeps clear of metal 2's wide-metal
+# spacing (met2.3a, 280 nm) once adjacent tracks are joined into a wide wire.
+TRACK = 400
+TRACK_GAP = 300
+PITCH = TRACK + TRACK_GAP
+
+# metal 3 spacing (met3.2)
+WIRE_GAP = 300
+
+# via2 region inset from the edges of the metal 2 and metal 3 that it joins (via2.4a, 45 nm)
+VIA2_INSET = 50
+
+# DC electromigration limits in mA per um of width, DCCURRENTDENSITY AVERAGE of met2 and met3 in
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef. The kit gives them at
+# Tj = 90 C and holds no figure at 100 C, so the router applies the 90 C figure to currents at 100 C.
+EM_LIMIT_MA_PER_UM = {"m2": 2.8, "m3": 6.8}
+EM_SOURCE = "sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE at Tj = 90 C"
+
+# the vias from each pin layer up to metal 3
+PIN_VIAS = {"m1": ("v1", "v2"), "m2": ("v2",), "m3": ()}
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    block: str
+    x: int
+    y: int
+    layer: str
+
+
+@dataclass(frozen=True)
+class Channel:
+    bottom: int
+    top: int
+
+    @property
+    def middle(self):
+        return (self.bottom + self.top) / 2
+
+    @property
+    def capacity(self):
+        return (self.top - self.bottom - TRACK_GAP) // PITCH
+
+
+@dataclass
+class Routing:
+    """Each routed net's channel (by index) and tracks (counted from the channel's bottom), and the rectangles
+    that draw the routes as (layer, x1, y1, x2, y2)."""
+    tracks: dict = field(default_factory=dict)
+    rects: list = field(default_factory=list)
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.rects.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def tracks_for(current_ma, layer):
+    """Whole tracks of one layer that carry current_ma within the kit's limit; a net without a current takes
+    one."""
+    if current_ma is None:
+        return 1
+    per_track = EM_LIMIT_MA_PER_UM[layer] * TRACK / 1000
+    return max(1, math.ceil(round(current_ma / per_track, 9)))
+
+
+def wire_width(tracks):
+    return tracks * PITCH - TRACK_GAP
+
+
+def route(pins, blocks, channels, ports, currents, keep_clear):
+    """Give every net with pins in two or more blocks, and every port, its tracks in one channel.
+
+    pins is a list of Pin in drawing order, blocks maps each block to its box, channels is a list of
+    (bottom, top) bands, currents maps nets to mA at 100 C and keep_clear names blocks that no route may cross."""
+    channels = [Channel(bottom, top) for bottom, top in sorted(channels)]
+    if not channels:
+        raise ValueError("the floorplan has no routing channel")
+    known = {pin.net for pin in pins}
+    unknown = sorted(set(currents) - known)
+    if unknown:
+        raise ValueError(f"currents given for {', '.join(unknown)}, which are not nets of the cell")
+    for name in keep_clear:
+        if name not in blocks:
+            raise ValueError(f"{name} is marked as a block that no route may cross, but it is not a block")
+
+    # one pin of each net in each block, the first drawn
+    reached = {}
+    for pin in pins:
+        reached.setdefault(pin.net, {}).setdefault(pin.block, pin)
+    nets = sorted(net for net, found in reached.items() if len(found) > 1 or net in ports)
+    missing = sorted(set(ports) - set(reached))
+    if missing:
+        raise ValueError(f"ports {', '.join(missing)} have no pin to route")
+
+    # each net in the channel nearest its pins, the lower one on a tie
+    chosen = {}
+    for net in nets:
+        ends = reached[net].values()
+        chosen[net] = min(range(len(channels)),
+                          key=lambda index: (sum(abs(pin.y - channels[index].middle) for pin in ends), index))
+
+    routing = Routing()
+    wires = []
+    for index, channel in enumerate(channels):
+        next_track = 0
+        for net in (net for net in nets if chosen[net] == index):
+            count = tracks_for(currents.get(net), "m2")
+            if next_track + count > channel.capacity:
+                raise ValueError(f"channel {channel.bottom} to {channel.top} nm holds {channel.capacity} tracks, "
+                                 f"too few for {net} and the nets below it")
+            routing.tracks[net] = (index, tuple(range(next_track, next_track + count)))
+            low = channel.bottom + TRACK_GAP + next_track * PITCH
+            high = low + wire_width(count)
+            next_track += count
+
+            half = wire_width(tracks_for(currents.get(net), "m3")) // 2
+            ends = sorted(reached[net].values(), key=lambda pin: (pin.x, pin.y, pin.block))
+            routing.add("m2", ends[0].x - half, low, ends[-1].x + half, high)
+            for pin in ends:
+                wires.append((net, pin.block, _vertical(routing, pin, half, low, high)))
+
+    for name in keep_clear:
+        for net, block, box in wires:
+            if block != name and _overlap(box, blocks[name], 0):
+                raise ValueError(f"the vertical wire of {net} from {block} crosses {name}, which no route may cross")
+    for number, (net, block, box) in enumerate(wires):
+        for other, other_block, near in wires[number + 1:]:
+            if other != net and _overlap(box, near, WIRE_GAP):
+                raise ValueError(f"the vertical wires of {net} from {block} and {other} from {other_block} touch")
+    return routing
+
+
+def _vertical(routing, pin, half, low, high):
+    """A metal 3 wire from the pin to the net's tracks, with the pin's vias stacked at its foot and via2 where it
+    meets the tracks. Returns the wire's box with its foot."""
+    if pin.layer not in PIN_VIAS:
+        raise ValueError(f"pin of {pin.net} in {pin.block} is on {pin.layer}, which the router does not reach")
+    x, y = pin.x, pin.y
+    foot = max(half, PAD2 // 2)
+    vias = PIN_VIAS[pin.layer]
+    # Metal 1 reaches past via1 above and below it, as a narrow diffusion stripe does not reach past its sides.
+    if "v1" in vias:
+        routing.add("m1", x - VIA // 2, y - VIA_PAD // 2, x + VIA // 2, y + VIA_PAD // 2)
+        routing.add("v1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    if vias:
+        routing.add("m2", x - PAD2 // 2, y - PAD2 // 2, x + PAD2 // 2, y + PAD2 // 2)
+        routing.add("v2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+
+    bottom, top = min(y - foot, low), max(y + foot, high)
+    routing.add("m3", x - half, bottom, x + half, top)
+    routing.add("v2", x - half + VIA2_INSET, low + VIA2_INSET, x + half - VIA2_INSET, high - VIA2_INSET)
+    return (x - foot, bottom, x + foot, top)
+
+
+def _overlap(box, other, gap):
+    return box[0] < other[2] + gap and other[0] < box[2] + gap and box[1] < other[3] + gap and other[1] < box[3] + gap
