@@ -280,8 +280,8 @@ class Composite(Primitive):
                 magic.paint(lines, layer, x1, y1, x2, y2)
             lines.append("")
 
-        # each net is labelled once, at its first pin
-        pins = {}
+        # each net is labelled once, on its route or else at its first pin
+        pins = dict(routing.labels) if self.channels else {}
         for pin in found:
             pins.setdefault(pin.net, (pin.x, pin.y, pin.layer))
         nets = sorted({net for placed in self.geometry.units for net in placed.nets})

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from .geometry import GRID_NM
 from .layout import PAD2, VIA, VIA2, VIA_PAD
 
 # Horizontal tracks are metal 2 and vertical wires metal 3, both 400 nm wide at a 700 nm pitch. The width holds
@@ -9,6 +10,10 @@ from .layout import PAD2, VIA, VIA2, VIA_PAD
 TRACK = 400
 TRACK_GAP = 300
 PITCH = TRACK + TRACK_GAP
+
+# Each net's wire runs on past its last via, so that its label lies on metal 2 clear of the via. Magic would
+# move a label drawn over a via onto the via.
+LABEL_ROOM = 300
 
 # metal 3 spacing (met3.2)
 WIRE_GAP = 300
@@ -51,9 +56,10 @@ class Channel:
 
 @dataclass
 class Routing:
-    """Each routed net's channel (by index) and tracks (counted from the channel's bottom), and the rectangles
-    that draw the routes as (layer, x1, y1, x2, y2)."""
+    """Each routed net's channel (by index) and tracks (counted from the channel's bottom), the place of its
+    label as (x, y, layer), and the rectangles that draw the routes as (layer, x1, y1, x2, y2)."""
     tracks: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
     rects: list = field(default_factory=list)
 
     def add(self, layer, x1, y1, x2, y2):
@@ -121,7 +127,9 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
 
             half = wire_width(tracks_for(currents.get(net), "m3")) // 2
             ends = sorted(reached[net].values(), key=lambda pin: (pin.x, pin.y, pin.block))
-            routing.add("m2", ends[0].x - half, low, ends[-1].x + half, high)
+            right = ends[-1].x + half + LABEL_ROOM
+            routing.add("m2", ends[0].x - half, low, right, high)
+            routing.labels[net] = (right - LABEL_ROOM // 2, _grid_middle(low, high), "m2")
             for pin in ends:
                 wires.append((net, pin.block, _vertical(routing, pin, half, low, high)))
 
@@ -156,6 +164,10 @@ def _vertical(routing, pin, half, low, high):
     routing.add("m3", x - half, bottom, x + half, top)
     routing.add("v2", x - half + VIA2_INSET, low + VIA2_INSET, x + half - VIA2_INSET, high - VIA2_INSET)
     return (x - foot, bottom, x + foot, top)
+
+
+def _grid_middle(low, high):
+    return (low + high) // 2 // GRID_NM * GRID_NM
 
 
 def _overlap(box, other, gap):

@@ -19,8 +19,11 @@ from ntap_layouts import drc  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_router"
 CELL = "routed_pair"
 
-# Magic's sky130 GDS layer of metal 2
+# Magic's sky130 GDS layers of metal 1 labels, metal 2, its labels and via2
+MET1_LABEL = (68, 5)
 MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2_CUT = (69, 44)
 
 # one track of metal 2 at the kit's limit, in mA
 ONE_TRACK_MA = router.EM_LIMIT_MA_PER_UM["m2"] * TRACK / 1000
@@ -278,6 +281,28 @@ def test_the_drawn_channel_holds_one_net_a_track_and_the_wide_net_joined(drawn):
     assert math.ceil(1.5 / ONE_TRACK_MA) == 2
     assert spans == [(TRACK_GAP, TRACK), (TRACK_GAP + PITCH, TRACK), (TRACK_GAP + 2 * PITCH, TRACK),
                      (TRACK_GAP + 3 * PITCH, 2 * PITCH - TRACK_GAP)]
+
+
+def test_routed_nets_are_labelled_on_their_tracks_clear_of_vias(drawn):
+    cell, gds = drawn
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    texts = {layer: sorted((shape.text.string, shape.text.x, shape.text.y)
+                           for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text())
+             for layer in (MET1_LABEL, MET2_LABEL)}
+    assert [name for name, _, _ in texts[MET1_LABEL]] == ["OUT", "REF", "VSS"]
+    assert [name for name, _, _ in texts[MET2_LABEL]] == ["A", "B", "G", "S"]
+
+    (bottom, _), = cell.channels
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*MET2)))
+    vias = db.Region(top.begin_shapes_rec(layout.layer(*VIA2_CUT)))
+    for first, (name, x, y) in enumerate(texts[MET2_LABEL]):
+        point = db.Region(db.Box(x - 50, y - 50, x + 50, y + 50))
+        assert (point - metal).is_empty(), name
+        assert (point & vias.sized(100)).is_empty(), name
+        middle = bottom + TRACK_GAP + first * PITCH + (TRACK if name != "S" else 2 * PITCH - TRACK_GAP) // 2
+        assert y == middle, name
 
 
 def test_the_routed_composite_passes_magic_full_drc(drawn):
