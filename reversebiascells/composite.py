@@ -275,6 +275,11 @@ class Composite(Primitive):
         if self.channels:
             routing = router.route(found, blocks, [(y, y + h) for y, h in self.channels], self.port_order,
                                    self.currents, self.keep_clear)
+            width, height = self.cell_outline
+            outside = [rect for rect in routing.rects
+                       if rect[1] < 0 or rect[2] < 0 or rect[3] > width or rect[4] > height]
+            if outside:
+                raise ValueError(f"routes reach past the outline of {width} x {height} nm: {outside[0]}")
             lines.append("# routes")
             for layer, x1, y1, x2, y2 in routing.rects:
                 magic.paint(lines, layer, x1, y1, x2, y2)

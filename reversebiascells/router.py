@@ -25,7 +25,6 @@ VIA2_INSET = 50
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef. The kit gives them at
 # Tj = 90 C and holds no figure at 100 C, so the router applies the 90 C figure to currents at 100 C.
 EM_LIMIT_MA_PER_UM = {"m2": 2.8, "m3": 6.8}
-EM_SOURCE = "sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE at Tj = 90 C"
 
 # the vias from each pin layer up to metal 3
 PIN_VIAS = {"m1": ("v1", "v2"), "m2": ("v2",), "m3": ()}

@@ -9,6 +9,7 @@ import pytest
 
 from reversebiascells import Composite, unit
 from reversebiascells import router
+from reversebiascells.geometry import GRID_NM
 from reversebiascells.router import PITCH, TRACK, TRACK_GAP, Pin
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -234,6 +235,25 @@ def test_a_route_over_the_no_route_mirror_is_refused(tmp_path):
     assert "# routes" in cell.write_magic(tmp_path / "allowed" / f"{CELL}.tcl").read_text()
     cell.no_route("om_")
     refused(cell, tmp_path / "refused", "the vertical wire of . from XMA crosses om_, which no route may cross")
+
+
+def test_routes_past_the_outline_are_refused(tmp_path):
+    """S's wire runs on past its last pin for its label; an outline that ends one step before it is refused."""
+    routing_end = max(rect[3] for rect in _routes(routed_pair()))
+    cell = routed_pair()
+    cell.outline(routing_end, cell.cell_outline[1])
+    assert "# routes" in cell.write_magic(tmp_path / "inside" / f"{CELL}.tcl").read_text()
+    cell.outline(routing_end - 5, cell.cell_outline[1])
+    refused(cell, tmp_path / "outside", "routes reach past the outline of")
+
+
+def _routes(cell):
+    """The routes of a composite as (layer, x1, y1, x2, y2), read back from the routing step of its Tcl."""
+    text = cell.tcl(CELL, "test")
+    section = text.split("# routes\n", 1)[1].split("\n\n", 1)[0]
+    found = re.findall(r"^box values (-?\d+) (-?\d+) (-?\d+) (-?\d+); paint (\w+)$", section, re.M)
+    assert found and len(found) == len(section.splitlines())
+    return [(layer, *(int(value) * GRID_NM for value in box)) for *box, layer in found]
 
 
 def test_writing_twice_gives_the_same_tcl(tmp_path):
