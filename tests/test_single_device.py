@@ -1,0 +1,165 @@
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from reversebiascells import unit
+from reversebiascells.geometry import Placed
+from reversebiascells.single import LATCHUP, outline_nm, pins, shape, tcl
+from reversebiascells.tools import magic
+from test_resistor_unit import lvs, subcircuit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+from ntap_layouts import drc  # noqa: E402
+
+FOLDER = Path(__file__).resolve().parents[1] / "build" / "tests" / "single_device"
+
+# the channel's input bias sink, its first level shift, and the booster load, netted as in the channel
+CASES = {
+    "bias_sink": ("XMIB", ("nfet_01v8", 8, 1, 28), ("IN", "IREF", "VSS", "VSS")),
+    "level_shift": ("XMSH1", ("nfet_01v8_lvt", 10, 0.5, 2), ("SH1", "SH1", "IN", "VSS")),
+    "load": ("XMLOAD", ("pfet_01v8_lvt", 10, 1, 16), ("G1", "PB", "VDD", "VDD")),
+}
+
+# a Magic run takes about three seconds; the three cases run side by side
+WORKERS = 3
+
+
+def placed(case, nets=None):
+    name, (device, w, l, nf), default = CASES[case]
+    drain, gate, source, body = nets or default
+    return Placed(name=name, unit=unit(device, w=w, l=l, nf=nf), group="single", row=0, column=0, x_nm=0,
+                  y_nm=0, drain=drain, gate=gate, source=source, body=body)
+
+
+def draw(case, folder):
+    """The device drawn alone by the single-device writer, written to GDS, and read back flat and extracted."""
+    folder.mkdir(parents=True)
+    script = ["drc off", "snap internal", "tech unlock *", "", *tcl(placed(case), case),
+              "select top cell", f"writeall force {case}", f"gds write {case}.gds", "quit -noprompt", ""]
+    (folder / "draw.tcl").write_text("\n".join(script))
+    magic(folder / "draw.tcl", folder)
+
+    extraction = folder / "extract"
+    extraction.mkdir()
+    script = ["gds readonly true", f"gds read {(folder / f'{case}.gds').resolve()}", f"load {case}",
+              f"flatten {case}_flat", f"load {case}_flat", "select top cell", "extract all",
+              "ext2spice lvs", "ext2spice format ngspice", f"ext2spice -o {case}.spice", "quit -noprompt", ""]
+    (extraction / "extract.tcl").write_text("\n".join(script))
+    magic(extraction / "extract.tcl", extraction)
+    return folder / f"{case}.gds", extraction / f"{case}.spice"
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {case: pool.submit(draw, case, FOLDER / case) for case in CASES}
+        return {case: future.result() for case, future in futures.items()}
+
+
+def one_line(case, folder, nf=None):
+    """The device as the project's netlists give it, W over all fingers, in a subcircuit of the cell's pins."""
+    device = placed(case)
+    nf = nf or device.unit.nf
+    nets = list(dict.fromkeys(device.nets))
+    path = folder / f"{case}.spice"
+    path.write_text(f"* {case}\n.subckt {case} {' '.join(nets)}\n{device.name} {' '.join(device.nets)} "
+                    f"{device.unit.device.model} W={nf * device.unit.w:g} L={device.unit.l:g} nf={nf}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_device_passes_magic_full_drc(drawn, case):
+    gds, _ = drawn[case]
+    count, errors = drc(case, gds, FOLDER / case / "drc")
+    assert (count, errors) == (0, []), errors
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_extracted_fingers_have_the_devices_size_and_nets(drawn, case):
+    device = placed(case)
+    ports, lines = subcircuit(drawn[case][1])
+    assert set(ports[1:]) == set(device.nets)
+    fingers = [line.split() for line in lines if line.startswith("X")]
+    assert len(fingers) == device.unit.nf, lines
+    for _, drain, gate, source, body, model, *parameters in fingers:
+        values = dict(parameter.split("=", 1) for parameter in parameters)
+        assert model == device.unit.device.model
+        assert float(values["w"]) == pytest.approx(device.unit.w, abs=1e-9)
+        assert float(values["l"]) == pytest.approx(device.unit.l, abs=1e-9)
+        assert {drain, source} == {device.drain, device.source}
+        assert (gate, body) == (device.gate, device.body)
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_device_lvs_passes_against_its_one_line_netlist(drawn, case):
+    folder = FOLDER / case / "lvs"
+    folder.mkdir()
+    matched, report = lvs(drawn[case][1], f"{case}_flat", one_line(case, folder), case, folder)
+    assert matched, report[-2000:]
+
+
+def test_device_lvs_fails_against_one_finger_fewer(drawn):
+    folder = FOLDER / "bias_sink" / "lvs_fingers"
+    folder.mkdir()
+    matched, _ = lvs(drawn["bias_sink"][1], "bias_sink_flat", one_line("bias_sink", folder, nf=27), "bias_sink",
+                     folder)
+    assert not matched
+
+
+def test_pins_lie_on_the_left_edge_one_for_each_net():
+    for case in CASES:
+        device = placed(case)
+        found = pins(device)
+        assert [net for net, *_ in found] == list(dict.fromkeys((device.drain, device.gate, device.source,
+                                                                  device.body)))
+        width, height = outline_nm(device)[2:]
+        assert all(x == 50 and 0 < y < height and layer == "m1" for _, x, y, layer in found)
+        assert len([line for line in tcl(device, case) if line.startswith("label ")]) == len(found)
+
+
+def test_short_gate_with_two_fingers_fails():
+    device = Placed(name="XM", unit=unit("nfet_01v8_lvt", w=10, l=0.15, nf=2), group="single", row=0, column=0,
+                    x_nm=0, y_nm=0, drain="D", gate="G", source="VSS", body="VSS")
+    with pytest.raises(ValueError, match="staggered gate contacts"):
+        tcl(device, "short")
+    one = Placed(name="XM", unit=unit("nfet_01v8_lvt", w=10, l=0.15, nf=1), group="single", row=0, column=0,
+                 x_nm=0, y_nm=0, drain="D", gate="G", source="VSS", body="VSS")
+    assert outline_nm(one)[2] > 0
+
+
+def test_body_off_its_rail_fails():
+    with pytest.raises(ValueError, match="body on IN, not VSS"):
+        shape(placed("level_shift", ("SH1", "SH1", "IN", "IN")))
+    with pytest.raises(ValueError, match="body on VSS, not VDD"):
+        shape(placed("load", ("G1", "PB", "VDD", "VSS")))
+
+
+@pytest.mark.parametrize("nets, message", [
+    (("IN", "IREF", "IN", "VSS"), "drain and source"),
+    (("IN", "VSS", "VSS", "VSS"), "gate and source"),
+    (("IN", "VSS", "NS", "VSS"), "gate and body"),
+    (("VSS", "IREF", "NS", "VSS"), "drain and body"),
+])
+def test_terminals_sharing_a_net_other_than_a_diode_or_tied_source_fail(nets, message):
+    with pytest.raises(ValueError, match=message):
+        shape(placed("bias_sink", nets))
+
+
+def test_device_just_past_the_latchup_distance_fails():
+    # the gate bars move out with the diffusion's edges, so the reach grows by the whole change of w
+    device = placed("level_shift")
+    room = LATCHUP - shape(device).reach
+    assert shape(placed_with_width(device, device.unit.w_nm + room - 10)).reach == LATCHUP - 10
+    with pytest.raises(ValueError, match="latch-up"):
+        shape(placed_with_width(device, device.unit.w_nm + room))
+
+
+def placed_with_width(device, w_nm):
+    return Placed(name=device.name, unit=unit(device.unit.device.name, w=w_nm / 1000, l=device.unit.l,
+                                              nf=device.unit.nf), group="single", row=0, column=0, x_nm=0, y_nm=0,
+                  drain=device.drain, gate=device.gate, source=device.source, body=device.body)
