@@ -2,8 +2,8 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
-from . import layout, magic
-from .geometry import GRID_NM, Geometry, Placed, Port, Unit, generated_by, is_drain_stripe, write_text
+from . import layout, magic, single
+from .geometry import GRID_NM, Geometry, Placed, Port, Unit, generated_by, write_text
 from .primitives import RAILS, Primitive
 from .xschem import PIN_SYMBOLS
 
@@ -21,7 +21,7 @@ PORT_CLASSES = {"input": "input", "output": "output", "inout": "inout", "supply"
 
 class Composite(Primitive):
     """A cell of parts and single devices, written as one subcircuit and one schematic, and laid out as blocks
-    on a floorplan: each part a subcell, each single device a generator cell."""
+    on a floorplan: each part and each single device a subcell."""
 
     def __init__(self, ports, directions=None):
         self.port_order = tuple(ports)
@@ -116,8 +116,8 @@ class Composite(Primitive):
     def place(self, name, x_nm, y_nm):
         """Put the lower-left corner of a part (by its prefix) or a single device (by its name) at (x_nm, y_nm).
 
-        The corner is that of the block's box: a part's outline with its rings, or a device's generator cell with
-        its gate pads, each grown by the implant margin."""
+        The corner is that of the block's box: a part's outline with its rings, or a device's cell with its straps
+        and tap, each grown by the implant margin."""
         self.places[name] = (x_nm, y_nm)
 
     def check(self):
@@ -220,17 +220,18 @@ class Composite(Primitive):
                          f"parent {magic.grid(x)} {magic.grid(y)}")
         lines.append("")
 
+        # each single device is a subcell of its own, drawn before the top cell is taken up again
         lines.append("# single devices")
-        pads = []
         for placed in self.singles():
+            subcell = f"{cell}_{placed.name}"
+            if subcell in subcells.values():
+                raise ValueError(f"single device {placed.name} would share the subcell name {subcell} with a part")
             left, bottom, _, _ = single_box(placed)
             x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
-            magic.gencell(lines, placed, x, y)
-            pads += single_pads(placed, x, y)
+            lines += single.tcl(placed, subcell)
+            lines += [f"load {cell} -silent", f"getcell {subcell} child 0 0 parent {magic.grid(x)} {magic.grid(y)}",
+                      ""]
             found += single_pins(placed, x, y)
-        for x1, y1, x2, y2 in pads:
-            magic.paint(lines, "m1", x1, y1, x2, y2)
-        lines.append("")
 
         # Each net is labelled once, at its first pin; nets that span blocks are joined by the router later.
         pins = {}
@@ -315,40 +316,17 @@ def _check_single(placed):
     if placed.body != rail:
         raise ValueError(f"device {placed.name} has its body on {placed.body}, not {rail}; a device in its own "
                          "well is not drawn yet")
-    if unit.nf > 1:
-        raise ValueError(f"device {placed.name} has {unit.nf} fingers, whose drains and sources are not "
-                         "strapped yet")
 
 
 def single_box(placed):
-    """A single MOS device's generator cell with its gate pads and the implant margin, in the coordinates in
-    which its cell box has its lower-left corner at (0, 0)."""
+    """A single MOS device's cell from single.py with the implant margin, in the coordinates in which its
+    outline has its lower-left corner at (0, 0)."""
     _check_single(placed)
-    shape = layout.unit_shape(placed.unit)
-    left, bottom = 0, 0
-    right, top = 2 * shape.half_x, 2 * shape.half_y
-    for x1, y1, x2, y2 in single_pads(placed, 0, 0):
-        left, bottom, right, top = min(left, x1), min(bottom, y1), max(right, x2), max(top, y2)
-    return left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
-
-
-def single_pads(placed, x, y):
-    """Metal 1 over both gate contacts of a one-finger device, wide enough for the metal 1 minimum area."""
-    shape = layout.unit_shape(placed.unit)
-    centre_x, centre_y = x + shape.half_x, y + shape.half_y
-    half = max(shape.gate_half_x, layout.MIN_PAD_HALF)
-    gate = centre_x + shape.gates[0]
-    return [(gate - half, centre_y + side * shape.gate_y - layout.GATE_PAD_HALF,
-             gate + half, centre_y + side * shape.gate_y + layout.GATE_PAD_HALF) for side in (1, -1)]
+    _, _, right, top = single.outline_nm(placed)
+    return -IMPLANT_MARGIN, -IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
 
 
 def single_pins(placed, x, y):
-    """Drain and source on their diffusion stripes and the gate on its upper contact, as (net, x, y, layer)."""
-    shape = layout.unit_shape(placed.unit)
-    centre_x, centre_y = x + shape.half_x, y + shape.half_y
-    found = []
-    for index, offset in enumerate(shape.stripes):
-        net = placed.drain if is_drain_stripe(index, placed.unit.nf) else placed.source
-        found.append((net, centre_x + offset, centre_y, "m1"))
-    found.append((placed.gate, centre_x + shape.gates[0], centre_y + shape.gate_y, "m1"))
-    return found
+    """The pins of a single device's cell placed with its outline's lower-left corner at (x, y), as
+    (net, x, y, layer)."""
+    return [(net, x + px, y + py, layer) for net, px, py, layer in single.pins(placed)]

@@ -41,8 +41,8 @@ def _check(placed):
         raise ValueError(f"{placed!r} is not a placed MOS unit")
     rail = RAILS[placed.unit.device.polarity]
     if placed.body != rail:
-        raise ValueError(f"device {placed.name} has its body on {placed.body}, not {rail}; its tap strap "
-                         f"would tie {placed.body} to the {'substrate' if rail == 'VSS' else 'n-well'}")
+        raise ValueError(f"device {placed.name} has its body on {placed.body}, not {rail}; only a body on the "
+                         "rail is drawn")
     terminals = dict(zip(("drain", "gate", "source", "body"), placed.nets))
     for first, second in (("drain", "source"), ("gate", "source"), ("gate", "body"), ("drain", "body")):
         if terminals[first] == terminals[second]:

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from reversebiascells import Composite, resistor_unit, unit
-from reversebiascells.composite import BLOCK_GAP, block_box, single_box
+from reversebiascells import Composite, resistor_unit, single, unit
+from reversebiascells.composite import BLOCK_GAP, IMPLANT_MARGIN, block_box, single_box
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
@@ -124,9 +124,9 @@ def test_composite_without_an_outline_is_not_drawn(tmp_path):
      "XMT has its body on VSS, not VDD; a device in its own well is not drawn yet"),
     (lambda cell: cell.resistor("XRT", resistor_unit("res_xhigh_po_0p35", l=12.5), "SINK", "BIAS", "VSS"),
      "resistor XRT: resistor units are not drawn yet"),
-    (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.5, nf=2), "SINK", "BIAS", "VSS", "VSS"),
-     "XMT has 2 fingers, whose drains and sources are not strapped yet"),
-], ids=["nfet body on IN", "pfet body on VSS", "resistor", "two fingers"])
+    (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.15, nf=2), "SINK", "BIAS", "VSS", "VSS"),
+     "l=0.15 um with nf=2 needs staggered gate contacts, which are not drawn yet"),
+], ids=["nfet body on IN", "pfet body on VSS", "resistor", "two short fingers"])
 def test_single_devices_that_are_not_drawn_yet_are_refused(tmp_path, add, message):
     cell = mirror_and_sink()
     add(cell)
@@ -158,12 +158,13 @@ def test_each_block_is_a_subcell_at_its_place(drawn):
     box = part.bbox()
     assert (box.left, box.bottom, box.right, box.top) == found["om_"]
 
-    # the generator cell of the single device lies inside its box, which has the corner at the place
-    (name, device), = instances.items()
-    assert name.startswith("sky130_fd_pr__nfet_01v8_lvt_")
-    box = device.bbox()
+    # the single device's subcell has its outline's corner one implant margin inside its box
+    device = instances.pop(f"{CELL}_XMS")
     left, bottom, right, top = found["XMS"]
     assert (left, bottom) == cell.places["XMS"]
+    assert (device.trans.disp.x, device.trans.disp.y, device.trans.rot) == (left + IMPLANT_MARGIN,
+                                                                          bottom + IMPLANT_MARGIN, 0)
+    box = device.bbox()
     assert left <= box.left and bottom <= box.bottom and box.right <= right and box.top <= top
 
 
@@ -200,15 +201,18 @@ def test_labels_name_the_nets_of_the_blocks_below_them(drawn):
     assert ports == ["REF", "OUT", "BIAS", "VSS"]
     assert instances[f"X{CELL}_om_0"] == ["REF", "OUT", "VSS", f"{CELL}_om"]
 
-    # The device's terminals are read through its generator cell, whose ports Magic names by position, and
-    # Magic may take either diffusion as the drain. Its source is labelled at the mirror's rail, as its route
-    # there is not drawn yet, so its own stripe stays an unnamed node.
-    *nets, name = instances["XXMS"]
+    # The device's subcell names its own pins, and its terminals are read through its generator cell, whose
+    # ports Magic names by position. Magic may take either diffusion as the drain. No route joins the device's
+    # VSS to the mirror's yet; Magic joins them through the substrate under their p-taps.
+    *nets, name = instances[f"X{CELL}_XMS_0"]
+    assert (nets, name) == (["SINK", "BIAS", "VSS"], f"{CELL}_XMS")
     inner_ports, inner = subcircuit(netlist, name)
-    drain, gate, source, body = (dict(zip(inner_ports, nets))[node] for node in inner["X0"][:4])
+    assert inner_ports == ["SINK", "BIAS", "VSS"]
+    generator_ports, fingers = subcircuit(netlist, inner["XXMS"][-1])
+    drain, gate, source, body = (dict(zip(generator_ports, inner["XXMS"][:4]))[node]
+                                 for node in fingers["X0"][:4])
     assert (gate, body) == ("BIAS", "VSS")
-    first, second = sorted((drain, source))
-    assert first == "SINK" and second.startswith("XMS/")
+    assert sorted((drain, source)) == ["SINK", "VSS"]
 
 
 def test_composite_passes_magic_full_drc(drawn):
@@ -216,10 +220,22 @@ def test_composite_passes_magic_full_drc(drawn):
     assert drc(CELL, gds, ROOT / "build" / "drc" / CELL) == (0, [])
 
 
-def test_net_with_no_metal_to_label_is_refused(tmp_path):
+def pfet_alone():
     cell = Composite(("D", "G", "S", "VDD"))
     cell.device("XMP", unit("pfet_01v8_lvt", 2.0, 0.5), "D", "G", "S", "VDD")
     left, bottom, right, top = single_box(cell.singles()[0])
     cell.outline(right - left, top - bottom)
     cell.place("XMP", 0, 0)
-    refused(cell, tmp_path, "nets VDD of refused have no drawn metal to be labelled on")
+    return cell
+
+
+def test_body_of_a_single_device_is_labelled_on_its_tap(tmp_path):
+    script = pfet_alone().write_magic(tmp_path / "alone.tcl").read_text()
+    assert [line for line in script.splitlines() if line.startswith("label ")].count("label VDD c m1") == 2
+
+
+def test_net_with_no_metal_to_label_is_refused(tmp_path, monkeypatch):
+    # every net of a single device has a pin, so the body's pin is taken away to reach the refusal
+    pins = single.pins
+    monkeypatch.setattr(single, "pins", lambda placed: [pin for pin in pins(placed) if pin[0] != "VDD"])
+    refused(pfet_alone(), tmp_path, "nets VDD of refused have no drawn metal to be labelled on")

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from reversebiascells import unit
+from reversebiascells import Composite, unit
+from reversebiascells.composite import BLOCK_GAP, single_box
 from reversebiascells.geometry import Placed
 from reversebiascells.single import LATCHUP, outline_nm, pins, shape, tcl
 from reversebiascells.tools import magic
@@ -163,3 +164,24 @@ def placed_with_width(device, w_nm):
     return Placed(name=device.name, unit=unit(device.unit.device.name, w=w_nm / 1000, l=device.unit.l,
                                               nf=device.unit.nf), group="single", row=0, column=0, x_nm=0, y_nm=0,
                   drain=device.drain, gate=device.gate, source=device.source, body=device.body)
+
+
+def test_three_devices_a_block_gap_apart_in_a_composite_pass_magic_full_drc():
+    """The three cases side by side in a composite, so that the pfet's n-well and each tap face the
+    neighbouring cell at the composite's block gap."""
+    cell = Composite(("IN", "IREF", "SH1", "G1", "PB", "VDD", "VSS"))
+    x = 0
+    for case in CASES:
+        device = placed(case)
+        cell.device(device.name, device.unit, *device.nets)
+        left, bottom, right, top = single_box(device)
+        cell.place(device.name, x, 0)
+        x += right - left + BLOCK_GAP
+    cell.outline(x - BLOCK_GAP, max(single_box(device)[3] - single_box(device)[1] for device in cell.singles()))
+
+    folder = FOLDER / "composite"
+    shutil.rmtree(folder, ignore_errors=True)
+    script = cell.write_magic(folder / "three_singles.tcl", "tests/test_single_device.py")
+    magic(script, folder)
+    count, errors = drc("three_singles", folder / "three_singles.gds", folder / "drc")
+    assert (count, errors) == (0, []), errors
