@@ -4,13 +4,17 @@ from . import layout, magic
 from .geometry import Placed, is_drain_stripe
 from .primitives import RAILS
 
-# Magic's full rules (LU.2 for n-diffusion and a p-tap, LU.3 for p-diffusion and an n-tap) allow 15 um from
-# a tap's contact to any point of the diffusion it serves.
-LATCHUP = 15000
+# Magic's full rules give LU.2 (n-diffusion to a p-tap) and LU.3 (p-diffusion to an n-tap) as 15 um, but
+# check them by growing each tap's contact by 14.915 um, so that is the reach allowed here.
+LATCHUP = 14915
 
 # room left and right of the generator cell, where every strap ends at the cell's edge and its label lies
 # clear of the vias over the end stripes
 MARGIN = 300
+
+# A finger too wide for one tap strap takes a second above its drain bus. A metal 2 riser in the cell's right
+# margin, this far from the generator cell, joins the two straps.
+RISER = 300
 
 # the tap strap's diffusion, its contact inset from the diffusion's ends, and its local interconnect reach
 TAP_DIFFUSION = 410
@@ -34,6 +38,7 @@ class Shape:
     gate_low: int
     drain_low: int
     reach: int
+    top_tap_y: int = None
 
 
 def _check(placed):
@@ -51,10 +56,11 @@ def _check(placed):
 
 
 def shape(placed):
-    """Where the device, its gate bars, its buses and its tap strap lie in its cell.
+    """Where the device, its gate bars, its buses and its tap straps lie in its cell.
 
     From the bottom up the cell holds the tap strap, the source bus, the device between its lower and upper
-    gate bars, and the drain bus."""
+    gate bars, the drain bus, and a second tap strap if the first lies too far from the top of the diffusion.
+    reach is the farthest that any point of the diffusion lies from the nearest tap contact."""
     _check(placed)
     unit = placed.unit
     drawn = layout.unit_shape(unit)
@@ -67,14 +73,21 @@ def shape(placed):
     height = max(drain_low + layout.BUS, centre_y + drawn.half_y)
     width = 2 * (MARGIN + drawn.half_x)
 
-    # the tap's contact runs the whole width of the device, so the farthest diffusion is its top edge
-    reach = centre_y + unit.w_nm // 2 - (tap_y - layout.CONTACT // 2)
-    if reach >= LATCHUP:
-        raise ValueError(f"device {placed.name}: its diffusion reaches {reach} nm from its tap strap's contact, "
-                         f"not under the {LATCHUP} nm of the kit's latch-up rules (LU.2, LU.3)")
-    return Shape(width=width, height=height, centre_x=width // 2, centre_y=centre_y, tap_y=tap_y,
-                 source_low=source_low, gate_low=gate_low, drain_low=drain_low,
-                 reach=reach)
+    # the taps' contacts run the whole width of the device, so only the diffusion's height counts
+    low, high = centre_y - unit.w_nm // 2, centre_y + unit.w_nm // 2
+    reach = high - (tap_y + layout.CONTACT // 2)
+    top_tap_y = None
+    if reach > LATCHUP:
+        top_tap_y = drain_low + layout.BUS + layout.BUS_GAP + layout.GATE_PAD_HALF
+        contact = top_tap_y - layout.CONTACT // 2
+        reach = min(reach, contact - low, -(-(contact - (tap_y + layout.CONTACT // 2)) // 2))
+        height = top_tap_y + TAP_DIFFUSION // 2 + well
+        width += 2 * MARGIN
+    if reach > LATCHUP:
+        raise ValueError(f"device {placed.name}: its diffusion reaches {reach} nm from its tap straps' contacts, "
+                         f"past the {LATCHUP} nm of the kit's latch-up rules (LU.2, LU.3)")
+    return Shape(width=width, height=height, centre_x=MARGIN + drawn.half_x, centre_y=centre_y, tap_y=tap_y,
+                 source_low=source_low, gate_low=gate_low, drain_low=drain_low, reach=reach, top_tap_y=top_tap_y)
 
 
 def outline_nm(placed):
@@ -99,7 +112,8 @@ def tcl(placed, cell):
     """Magic Tcl lines that draw a single MOS device as its own cell, with its outline's lower left corner at
     the cell's origin. The kit's generator draws the device with guard 0, its drain stripes go up on metal 2
     to a drain bus and its source stripes down to a source bus, its gate contacts are joined by metal 1 bars,
-    and a tap strap on its body lies under the source bus. Each strap ends at both side edges of the cell.
+    and a tap strap on its body lies under the source bus, with a second over the drain bus for a wide finger.
+    Each strap ends at both side edges of the cell.
     The lines expect Magic's internal snap, as the project's writers set it."""
     drawn = shape(placed)
     unit = placed.unit
@@ -142,21 +156,19 @@ def tcl(placed, cell):
         magic.paint(lines, "m1", 0, drawn.gate_low, right, drawn.drain_low)
     lines.append("")
 
-    lines.append("# tap strap")
-    diffusion, contact = TAPS[polarity]
-    tap_left, tap_right = MARGIN, right - MARGIN
-    low, high = drawn.tap_y - TAP_DIFFUSION // 2, drawn.tap_y + TAP_DIFFUSION // 2
-    cut_low, cut_high = drawn.tap_y - layout.CONTACT // 2, drawn.tap_y + layout.CONTACT // 2
+    lines.append("# tap straps")
     if polarity == "p":
-        magic.paint(lines, "nwell", 0, 0, right, y0 + device.half_y)
-    magic.paint(lines, diffusion, tap_left, low, tap_right, high)
-    magic.paint(lines, "li", tap_left + TAP_INSET - LICON_TO_LI, cut_low, tap_right - TAP_INSET + LICON_TO_LI,
-                cut_high)
-    magic.paint(lines, contact, tap_left + TAP_INSET, cut_low, tap_right - TAP_INSET, cut_high)
-    magic.paint(lines, "m1", 0, drawn.tap_y - layout.GATE_PAD_HALF, right, drawn.tap_y + layout.GATE_PAD_HALF)
-    magic.paint(lines, "mcon", tap_left + TAP_INSET, cut_low, tap_right - TAP_INSET, cut_high)
+        magic.paint(lines, "nwell", 0, 0, right, drawn.height)
+    tap_left, tap_right = x0 - device.half_x, x0 + device.half_x
+    _tap(lines, polarity, tap_left, tap_right, right, drawn.tap_y)
     if placed.source == placed.body:
         magic.paint(lines, "m1", 0, drawn.tap_y, right, drawn.source_low + layout.BUS)
+    if drawn.top_tap_y is not None:
+        _tap(lines, polarity, tap_left, tap_right, right, drawn.top_tap_y)
+        riser = tap_right + RISER
+        for y in (drawn.tap_y, drawn.top_tap_y):
+            _via1(lines, riser, y - layout.VIA_PAD // 2, y + layout.VIA_PAD // 2)
+        magic.paint(lines, "m2", riser - layout.VIA // 2, drawn.tap_y, riser + layout.VIA // 2, drawn.top_tap_y)
     lines.append("")
 
     lines.append("# pins")
@@ -171,6 +183,18 @@ def tcl(placed, cell):
     lines.append(f"property FIXED_BBOX {{0 0 {magic.grid(drawn.width)} {magic.grid(drawn.height)}}}")
     lines.append("")
     return lines
+
+
+def _tap(lines, polarity, left, right, width, y):
+    """A tap strap of the body's tap diffusion from left to right, with its contacts, and metal 1 over it from
+    the cell's left edge to its right edge."""
+    diffusion, contact = TAPS[polarity]
+    cut_low, cut_high = y - layout.CONTACT // 2, y + layout.CONTACT // 2
+    magic.paint(lines, diffusion, left, y - TAP_DIFFUSION // 2, right, y + TAP_DIFFUSION // 2)
+    magic.paint(lines, "li", left + TAP_INSET - LICON_TO_LI, cut_low, right - TAP_INSET + LICON_TO_LI, cut_high)
+    magic.paint(lines, contact, left + TAP_INSET, cut_low, right - TAP_INSET, cut_high)
+    magic.paint(lines, "m1", 0, y - layout.GATE_PAD_HALF, width, y + layout.GATE_PAD_HALF)
+    magic.paint(lines, "mcon", left + TAP_INSET, cut_low, right - TAP_INSET, cut_high)
 
 
 def _via1(lines, x, y1, y2):

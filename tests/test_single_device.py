@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from reversebiascells import Composite, unit
+from reversebiascells import Composite, single, unit
 from reversebiascells.composite import BLOCK_GAP, single_box
 from reversebiascells.geometry import Placed
 from reversebiascells.single import LATCHUP, outline_nm, pins, shape, tcl
@@ -18,14 +18,16 @@ from ntap_layouts import drc  # noqa: E402
 
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "tests" / "single_device"
 
-# the channel's input bias sink, its first level shift, and the booster load, netted as in the channel
+# the channel's input bias sink, its first level shift, the booster load and the output mirror's A cascode,
+# netted as in the channel
 CASES = {
     "bias_sink": ("XMIB", ("nfet_01v8", 8, 1, 28), ("IN", "IREF", "VSS", "VSS")),
     "level_shift": ("XMSH1", ("nfet_01v8_lvt", 10, 0.5, 2), ("SH1", "SH1", "IN", "VSS")),
     "load": ("XMLOAD", ("pfet_01v8_lvt", 10, 1, 16), ("G1", "PB", "VDD", "VDD")),
+    "cascode": ("XMCA", ("nfet_01v8_lvt", 15, 0.5, 8), ("D1", "VBC", "NA", "VSS")),
 }
 
-# a Magic run takes about three seconds; the three cases run side by side
+# a Magic run takes about three seconds; three cases run side by side
 WORKERS = 3
 
 
@@ -151,13 +153,57 @@ def test_terminals_sharing_a_net_other_than_a_diode_or_tied_source_fail(nets, me
         shape(placed("bias_sink", nets))
 
 
-def test_device_just_past_the_latchup_distance_fails():
-    # the gate bars move out with the diffusion's edges, so the reach grows by the whole change of w
+def test_wide_finger_takes_a_second_tap_strap_just_past_the_latchup_reach():
+    # the gate bars move out with the diffusion's edges, so one strap's reach grows by the whole change of w
     device = placed("level_shift")
     room = LATCHUP - shape(device).reach
-    assert shape(placed_with_width(device, device.unit.w_nm + room - 10)).reach == LATCHUP - 10
-    with pytest.raises(ValueError, match="latch-up"):
-        shape(placed_with_width(device, device.unit.w_nm + room))
+    widest = shape(placed_with_width(device, device.unit.w_nm + room // 10 * 10))
+    assert widest.reach <= LATCHUP and widest.top_tap_y is None
+    wider = shape(placed_with_width(device, device.unit.w_nm + room // 10 * 10 + 10))
+    assert wider.top_tap_y is not None and wider.reach < LATCHUP
+    assert shape(placed("cascode")).top_tap_y is not None and shape(placed("bias_sink")).top_tap_y is None
+
+
+def test_finger_too_wide_for_two_tap_straps_fails():
+    device = placed("level_shift")
+
+    def fits(w_nm):
+        try:
+            return shape(placed_with_width(device, w_nm)).reach <= LATCHUP
+        except ValueError:
+            return False
+
+    # the widest finger that two straps serve, found by halving in steps of 10 nm
+    low, high = device.unit.w_nm, 60000
+    while high - low > 10:
+        middle = (low + high) // 20 * 10
+        low, high = (middle, high) if fits(middle) else (low, middle)
+    assert fits(low) and shape(placed_with_width(device, low)).top_tap_y is not None
+    with pytest.raises(ValueError, match="past the 14915 nm of the kit's latch-up rules"):
+        shape(placed_with_width(device, low + 10))
+
+
+@pytest.mark.parametrize("over, errors", [
+    (0, []),
+    (10, ["N-diff distance to P-tap must be < 15.0um (LU.2) (3 areas)"]),
+], ids=["at the reach", "one step past"])
+def test_latchup_reach_is_the_one_that_magics_rules_check(monkeypatch, over, errors):
+    """One tap strap held under a device whose diffusion reaches the allowed reach, and one step past it."""
+    monkeypatch.setattr(single, "LATCHUP", 2 * LATCHUP)
+    device = placed("level_shift", ("D", "G", "VSS", "VSS"))
+    room = LATCHUP - shape(device).reach
+    device = placed_with_width(device, device.unit.w_nm + room // 10 * 10 + over)
+    assert shape(device).top_tap_y is None and LATCHUP - 10 < shape(device).reach - over <= LATCHUP
+    case = f"reach_{shape(device).reach}"
+    folder = FOLDER / case
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    script = ["drc off", "snap internal", "tech unlock *", "", *tcl(device, case), "select top cell",
+              f"writeall force {case}", f"gds write {case}.gds", "quit -noprompt", ""]
+    (folder / "draw.tcl").write_text("\n".join(script))
+    magic(folder / "draw.tcl", folder)
+    count, found = drc(case, folder / f"{case}.gds", folder / "drc")
+    assert found == errors and (count == 0) == (not errors)
 
 
 def placed_with_width(device, w_nm):
