@@ -40,7 +40,7 @@ def routed_pair():
     mirror_width, mirror_height = right - left, top - bottom
     left, bottom, right, top = single_box(cell.singles()[0])
     width, height = right - left, top - bottom
-    channel = 4000
+    channel = 5000
     x = 1000 + mirror_width + BLOCK_GAP
     cell.outline(x + width + 1000, 1000 + mirror_height + channel + height + 1000)
     cell.place("om_", 1000, 1000)
