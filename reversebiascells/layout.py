@@ -56,6 +56,8 @@ class UnitShape:
     gates: tuple
     gate_y: int
     gate_half_x: int
+    top_gates: tuple
+    bottom_gates: tuple
 
 
 def gate_contact_y(unit):
@@ -85,16 +87,42 @@ def unit_half_y(unit):
     return half_y
 
 
+def staggered(unit):
+    """Whether Magic's generator alternates a MOS unit's gate contacts between its top and its bottom.
+
+    Below min_allc two neighbouring poly contacts do not fit side by side, so each finger gets one contact, the
+    leftmost finger at the bottom."""
+    return unit.kind == "mos" and unit.nf > 1 and unit.l_nm < nm("min_allc", unit.device)
+
+
 def unit_shape(unit):
+    if staggered(unit):
+        raise ValueError(f"l={unit.l} um with nf={unit.nf} needs staggered gate contacts, which only "
+                         "interleaved_shape and route_interleaved draw")
+    return _shape(unit)
+
+
+def interleaved_shape(unit):
+    """The shape of a MOS unit whose gate contacts alternate between its top and its bottom."""
+    if not staggered(unit):
+        raise ValueError(f"l={unit.l} um with nf={unit.nf} has a gate contact at both ends of every finger")
+    return _shape(unit)
+
+
+def _shape(unit):
     device = unit.device
     l, w, nf = unit.l_nm, unit.w_nm, unit.nf
-    if nf > 1 and l < nm("min_allc", device):
-        raise ValueError(f"l={unit.l} um with nf={nf} needs staggered gate contacts, which are not drawn yet")
     g2dc = nm("gate_to_diffcont", device)
     diff_surround = nm("diff_surround", device)
     poly_surround = nm("poly_surround", device)
 
-    finger = l + 2 * (g2dc + CONTACT // 2 + diff_surround)
+    # Several fingers of a gate shorter than min_effl take the pitch of a min_effl gate, whose half Magic
+    # rounds up to its grid. Only a unit with staggered gate contacts is that short.
+    drawn = l
+    if staggered(unit) and l < nm("min_effl", device):
+        drawn = 2 * GRID_NM * -(-nm("min_effl", device) // (2 * GRID_NM))
+
+    finger = drawn + 2 * (g2dc + CONTACT // 2 + diff_surround)
     pitch = finger - (2 * diff_surround + CONTACT)
     width = (nf - 1) * pitch + finger
     stripes = tuple(-nf * pitch // 2 + j * pitch for j in range(nf + 1))
@@ -103,6 +131,7 @@ def unit_shape(unit):
     half_x = width // 2
     if device.polarity == "p":
         half_x += nm("sub_surround", device)
+    top_gates, bottom_gates = (gates[1::2], gates[0::2]) if staggered(unit) else (gates, gates)
     return UnitShape(
         half_x=half_x,
         half_y=unit_half_y(unit),
@@ -110,6 +139,8 @@ def unit_shape(unit):
         gates=gates,
         gate_y=gate_contact_y(unit),
         gate_half_x=contact_length // 2 + 60,
+        top_gates=top_gates,
+        bottom_gates=bottom_gates,
     )
 
 
@@ -228,6 +259,69 @@ def route_row(geometry, rail):
     right = max(placed.x_nm + shapes[placed.name].half_x for placed in units)
     bottom = min(rail_bottom, -half_y)
     drawing.extent = (left, bottom, right, max(top, half_y, w_half))
+    drawing.rail = (rail, rail_bottom, rail_top)
+    return drawing
+
+
+def route_interleaved(placed, rail):
+    """Straps for one MOS unit whose gate contacts alternate between its top and its bottom.
+
+    A gate bar on metal 1 runs over each row of contacts, and a link right of the unit joins the two bars.
+    The drains go up on metal 2 over the top bar to their bus, and the sources down over the bottom bar to the
+    rail."""
+    unit = placed.unit
+    if unit.kind != "mos" or not staggered(unit):
+        raise ValueError(f"unit {placed.name} has no staggered gate contacts; route it with route_row")
+    if placed.source != rail:
+        raise ValueError(f"unit {placed.name}: only a source on {rail} is routed")
+    if len({placed.drain, placed.gate, rail}) != 3:
+        raise ValueError(f"unit {placed.name}: drain {placed.drain}, gate {placed.gate} and source {rail} "
+                         "must be three nets")
+    shape = interleaved_shape(unit)
+    x0, y0 = placed.x_nm, placed.y_nm
+    hw = unit.w_nm // 2
+    drawing = Drawing()
+
+    top_low = y0 + shape.gate_y - GATE_PAD_HALF
+    bottom_high = y0 - shape.gate_y + GATE_PAD_HALF
+    drain_low = top_low + VIA_PAD + BUS_GAP
+    rail_top = bottom_high - 2 * GATE_PAD_HALF - BUS_GAP
+    rail_bottom = rail_top - BUS
+    link_left = x0 + shape.half_x + BUS_GAP
+    link_right = link_left + BUS
+
+    # drains up to their bus, sources down to the rail
+    drains = []
+    for index, offset in enumerate(shape.stripes):
+        x = x0 + offset
+        if is_drain_stripe(index, unit.nf):
+            drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
+            drawing.add("m2", x - VIA // 2, y0 + hw, x + VIA // 2, drain_low + BUS)
+            drawing.add("v1", x - VIA // 2, drain_low + (BUS - VIA) // 2,
+                        x + VIA // 2, drain_low + (BUS + VIA) // 2)
+            drains.append(x)
+        else:
+            drawing.via1(x, y0 - hw, y0 - hw + VIA_PAD)
+            drawing.add("m2", x - VIA // 2, y0 - hw + VIA_PAD, x + VIA // 2, rail_bottom)
+            drawing.add("v1", x - VIA // 2, rail_bottom + (BUS - VIA) // 2,
+                        x + VIA // 2, rail_bottom + (BUS + VIA) // 2)
+    drain_bus = (drains[0] - VIA // 2, drain_low, drains[-1] + VIA // 2, drain_low + BUS)
+    drawing.add("m1", *drain_bus)
+
+    # gate bars over the top and the bottom contacts, joined right of the unit
+    top_bar = (x0 + shape.top_gates[0] - shape.gate_half_x, top_low, link_right, top_low + 2 * GATE_PAD_HALF)
+    bottom_bar = (x0 + shape.bottom_gates[0] - shape.gate_half_x, bottom_high - 2 * GATE_PAD_HALF,
+                  link_right, bottom_high)
+    drawing.add("m1", *top_bar)
+    drawing.add("m1", *bottom_bar)
+    drawing.add("m1", link_left, bottom_bar[1], link_right, top_bar[3])
+
+    drawing.buses = {placed.drain: drain_bus, placed.gate: top_bar}
+    for net, (left, low, right, high) in drawing.buses.items():
+        drawing.labels.append((net, grid_middle(left, right), grid_middle(low, high), "m1"))
+    keep_labels_off_vias(drawing)
+    drawing.extent = (x0 - shape.half_x, min(rail_bottom, y0 - shape.half_y), link_right,
+                      max(drain_bus[3], y0 + shape.half_y))
     drawing.rail = (rail, rail_bottom, rail_top)
     return drawing
 

@@ -42,7 +42,10 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
     The device sits at the cell's origin. Its drain, gate and source come out to metal 1 pins at the left edge,
     crossing the n-well ring on its local interconnect, and the ring's metal 1 on the right side is the
     supply pin. The outline and the pins are given in the coordinates of the parent, where the device sits at
-    the placed unit's position."""
+    the placed unit's position.
+
+    A unit of several fingers shorter than the kit's min_allc has its gate contacts alternating between top
+    and bottom, and is strapped by route_interleaved. Every other unit is strapped by route_row."""
     if not isinstance(placed, Placed) or placed.unit.kind != "mos" or placed.unit.device.polarity != "n":
         raise ValueError(f"{placed!r} is not a placed NMOS unit")
     if placed.body == rail:
@@ -55,11 +58,15 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
 
     local = Placed(placed.name, placed.unit, placed.group, 0, 0, 0, 0, placed.drain, placed.gate,
                    placed.source, placed.body)
-    drawing = layout.route_row(Geometry(units=[local]), placed.source)
+    if layout.staggered(placed.unit):
+        drawing = layout.route_interleaved(local, placed.source)
+        shape = layout.interleaved_shape(placed.unit)
+    else:
+        drawing = layout.route_row(Geometry(units=[local]), placed.source)
+        shape = layout.unit_shape(placed.unit)
     _, rail_bottom, rail_top = drawing.rail
     left, bottom, right, top = drawing.extent
     rail_middle = layout.grid_middle(rail_bottom, rail_top)
-    shape = layout.unit_shape(placed.unit)
 
     # p-well tap under the source rail, which the body shares
     tap = (left, rail_middle - TAP_HALF, right, rail_middle + TAP_HALF)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from reversebiascells import layout
 from reversebiascells.geometry import Placed, unit
 from reversebiascells.tools import ToolError
 from reversebiascells.tub import DNWELL_CLEARANCE, NWELL_CLEARANCE, tub
@@ -125,11 +126,13 @@ def test_tub_refuses_what_it_does_not_draw(arguments, message):
         tub(placed(**arguments), "M1_tub")
 
 
-def test_tub_refuses_interleaved_gate_contacts():
+def test_tub_outline_keeps_the_gate_link_of_staggered_contacts():
     short = Placed("M1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "A", 0, 0, 0, 0,
                    drain="D1", gate="G1", source="IN", body="IN")
-    with pytest.raises(ValueError, match="needs staggered gate contacts"):
-        tub(short, "M1_tub")
+    drawn = tub(short, "M1_tub")
+    link_right = layout.route_interleaved(short, "IN").extent[2]
+    assert drawn.outline[0] < -layout.interleaved_shape(short.unit).half_x and link_right < drawn.outline[2]
+    assert [pin[0] for pin in drawn.pins] == ["D1", "G1", "IN", "VDD"]
 
 
 @pytest.mark.parametrize("text", [

@@ -18,8 +18,9 @@ CELL = "tub_pair"
 # the plain device sits this far right of the tub's outline
 GAP = 2000
 
-# M1's finger at 0.15 um, and four fingers at 0.3 um, the shortest gate whose fingers the straps can join
-TUB_UNITS = {"one_finger": (10, 0.15, 1), "four_fingers": (2.5, 0.3, 4)}
+# one finger of M1, four fingers at 0.3 um with gate contacts at both ends, and M1 whole with its gate
+# contacts alternating between top and bottom
+TUB_UNITS = {"one_finger": (10, 0.15, 1), "four_fingers": (2.5, 0.3, 4), "sixteen_fingers": (10, 0.15, 16)}
 
 REFERENCE = """\
 * {header}
@@ -130,18 +131,18 @@ def reference(case, folder, body="IN"):
     return write_text(Path(folder) / f"{CELL}_{body}.spice", text)
 
 
-def extract(gds, folder):
-    """The flattened pair extracted with Magic for LVS; the path of its SPICE netlist."""
+def extract(gds, folder, cell=CELL):
+    """The flattened cell extracted with Magic for LVS; the path of its SPICE netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{CELL}_flat.spice"
+    netlist = folder / f"{cell}_flat.spice"
     netlist.unlink(missing_ok=True)
     path = write_text(folder / "extract.tcl", "\n".join([
         "gds readonly true",
         f"gds read {Path(gds).resolve()}",
-        f"load {CELL}",
-        f"flatten {CELL}_flat",
-        f"load {CELL}_flat",
+        f"load {cell}",
+        f"flatten {cell}_flat",
+        f"load {cell}_flat",
         "select top cell",
         "extract all",
         "ext2spice lvs",
@@ -155,7 +156,7 @@ def extract(gds, folder):
     return netlist
 
 
-def lvs(layout_netlist, reference_netlist, folder, pdk_root=None):
+def lvs(layout_netlist, reference_netlist, folder, pdk_root=None, cell=CELL):
     """Run netgen on the two netlists; the final result line of its report."""
     if shutil.which("netgen") is None:
         raise ToolError("netgen is not on PATH")
@@ -165,8 +166,8 @@ def lvs(layout_netlist, reference_netlist, folder, pdk_root=None):
     report.unlink(missing_ok=True)
     setup = kit.magic_rcfile(pdk_root).parents[1] / "netgen" / "sky130A_setup.tcl"
     result = subprocess.run(
-        ["netgen", "-batch", "lvs", f"{Path(layout_netlist).resolve()} {CELL}_flat",
-         f"{Path(reference_netlist).resolve()} {CELL}", str(setup), str(report)],
+        ["netgen", "-batch", "lvs", f"{Path(layout_netlist).resolve()} {cell}_flat",
+         f"{Path(reference_netlist).resolve()} {cell}", str(setup), str(report)],
         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
     )
     (folder / "netgen.log").write_text(result.stdout + result.stderr)
