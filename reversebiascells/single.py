@@ -8,9 +8,13 @@ from .primitives import RAILS
 # check them by growing each tap's contact by 14.915 um, so that is the reach allowed here.
 LATCHUP = 14915
 
-# room left and right of the generator cell, where every strap ends at the cell's edge and its label lies
-# clear of the vias over the end stripes
+# room left and right of the generator cell, where every strap ends at the cell's edge
 MARGIN = 300
+
+# Each net's pin has a column of its own in the side margins, two on each side, a routing track's pitch
+# apart, so that the router's vertical wires from the pins never touch.
+PIN_PITCH = 700
+PIN_COLUMNS = 2
 
 # A finger too wide for one tap strap takes a second above its drain bus. A metal 2 riser in the cell's right
 # margin, this far from the generator cell, joins the two straps.
@@ -71,7 +75,8 @@ def shape(placed):
     gate_low = centre_y + drawn.gate_y - layout.GATE_PAD_HALF
     drain_low = gate_low + 2 * layout.GATE_PAD_HALF + layout.BUS_GAP
     height = max(drain_low + layout.BUS, centre_y + drawn.half_y)
-    width = 2 * (MARGIN + drawn.half_x)
+    side = PIN_COLUMNS * PIN_PITCH
+    width = 2 * (side + drawn.half_x)
 
     # the taps' contacts run the whole width of the device, so only the diffusion's height counts
     low, high = centre_y - unit.w_nm // 2, centre_y + unit.w_nm // 2
@@ -86,7 +91,7 @@ def shape(placed):
     if reach > LATCHUP:
         raise ValueError(f"device {placed.name}: its diffusion reaches {reach} nm from its tap straps' contacts, "
                          f"past the {LATCHUP} nm of the kit's latch-up rules (LU.2, LU.3)")
-    return Shape(width=width, height=height, centre_x=MARGIN + drawn.half_x, centre_y=centre_y, tap_y=tap_y,
+    return Shape(width=width, height=height, centre_x=side + drawn.half_x, centre_y=centre_y, tap_y=tap_y,
                  source_low=source_low, gate_low=gate_low, drain_low=drain_low, reach=reach, top_tap_y=top_tap_y)
 
 
@@ -96,16 +101,22 @@ def outline_nm(placed):
 
 
 def pins(placed):
-    """Each distinct net of the device as (net, x, y, layer) at the left end of its strap, in nm from the
-    outline's lower left. Every strap runs from the cell's left edge to its right edge."""
+    """Each distinct net of the device as (net, x, y, layer) on its strap, in nm from the outline's lower left,
+    in a pin column of its own: drain and gate in the left margin, source and body in the right one. Every
+    strap runs from the cell's left edge to its right edge."""
     drawn = shape(placed)
-    x = layout.LABEL_HALF
-    found = {}
-    found[placed.drain] = (x, drawn.drain_low + layout.BUS // 2)
-    found.setdefault(placed.gate, (x, drawn.gate_low + layout.GATE_PAD_HALF))
-    found[placed.source] = (x, drawn.source_low + layout.BUS // 2)
-    found.setdefault(placed.body, (x, drawn.tap_y))
-    return [(net, px, py, "m1") for net, (px, py) in found.items()]
+    columns = [PIN_PITCH // 2 + column * PIN_PITCH for column in range(PIN_COLUMNS)]
+    columns += [drawn.width - x for x in columns]
+    strap_y = {
+        placed.drain: drawn.drain_low + layout.BUS // 2,
+        placed.gate: drawn.gate_low + layout.GATE_PAD_HALF,
+        placed.source: drawn.source_low + layout.BUS // 2,
+        placed.body: drawn.tap_y,
+    }
+    found = []
+    for net in dict.fromkeys((placed.drain, placed.gate, placed.source, placed.body)):
+        found.append((net, columns[len(found)], strap_y[net], "m1"))
+    return found
 
 
 def tcl(placed, cell):

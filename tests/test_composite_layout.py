@@ -125,7 +125,7 @@ def test_composite_without_an_outline_is_not_drawn(tmp_path):
     (lambda cell: cell.resistor("XRT", resistor_unit("res_xhigh_po_0p35", l=12.5), "SINK", "BIAS", "VSS"),
      "resistor XRT: resistor units are not drawn yet"),
     (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.15, nf=2), "SINK", "BIAS", "VSS", "VSS"),
-     "l=0.15 um with nf=2 needs staggered gate contacts, which are not drawn yet"),
+     "l=0.15 um with nf=2 needs staggered gate contacts, which only interleaved_shape and route_interleaved draw"),
 ], ids=["nfet body on IN", "pfet body on VSS", "resistor", "two short fingers"])
 def test_single_devices_that_are_not_drawn_yet_are_refused(tmp_path, add, message):
     cell = mirror_and_sink()

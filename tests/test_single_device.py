@@ -114,14 +114,17 @@ def test_device_lvs_fails_against_one_finger_fewer(drawn):
     assert not matched
 
 
-def test_pins_lie_on_the_left_edge_one_for_each_net():
+def test_pins_lie_in_columns_of_their_own_one_for_each_net():
+    # drain and gate in the left margin, source and body in the right one, a routing pitch apart
     for case in CASES:
         device = placed(case)
         found = pins(device)
         assert [net for net, *_ in found] == list(dict.fromkeys((device.drain, device.gate, device.source,
                                                                   device.body)))
         width, height = outline_nm(device)[2:]
-        assert all(x == 50 and 0 < y < height and layer == "m1" for _, x, y, layer in found)
+        columns = [350, 1050, width - 350, width - 1050]
+        assert [x for _, x, *_ in found] == columns[:len(found)]
+        assert all(0 < y < height and layer == "m1" for _, _, y, layer in found)
         assert len([line for line in tcl(device, case) if line.startswith("label ")]) == len(found)
 
 

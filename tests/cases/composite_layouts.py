@@ -18,9 +18,11 @@ def mirror_and_sink():
     cell.device("XMS", unit("nfet_01v8_lvt", w=2.0, l=0.5), "SINK", "BIAS", "VSS", "VSS")
 
     left, bottom, right, top = block_box(mirror)
-    cell.outline(right - left + 6000, top - bottom + 2000)
+    device = single_box(cell.singles()[0])
+    x = right - left + 3000
+    cell.outline(x + device[2] - device[0] + 1000, max(top - bottom, device[3] - device[1]) + 2000)
     cell.place("om_", 1000, 1000)
-    cell.place("XMS", right - left + 3000, 1000)
+    cell.place("XMS", x, 1000)
     return cell
 
 
