@@ -9,6 +9,7 @@ import pytest
 
 from reversebiascells import Composite, unit
 from reversebiascells import router
+from reversebiascells.composite import BLOCK_GAP
 from reversebiascells.geometry import GRID_NM
 from reversebiascells.router import PITCH, TRACK, TRACK_GAP, Pin
 
@@ -224,14 +225,18 @@ def test_an_unknown_no_route_block_is_refused(tmp_path):
 
 
 def test_a_route_over_the_no_route_mirror_is_refused(tmp_path):
-    """XMA moved below the mirror's level sends its wires up across the mirror when the channel is above it."""
+    """XMA moved below the mirror sends its wires up across the mirror to the channel above it."""
     cell = routed_pair()
-    mirror = dict(cell.blocks())["om_"]
-    cell.outline(cell.cell_outline[0], cell.cell_outline[1] + 5000)
+    blocks = dict(cell.blocks())
+    mirror, device = blocks["om_"], blocks["XMA"]
+    rise = device[3] - device[1] + BLOCK_GAP
+    cell.outline(cell.cell_outline[0], cell.cell_outline[1] + rise)
     for name, (x, y) in list(cell.places.items()):
-        cell.place(name, x, y + 5000)
-    cell.channels = [(y + 5000, height) for y, height in cell.channels]
+        cell.place(name, x, y + rise)
+    cell.channels = [(y + rise, height) for y, height in cell.channels]
     cell.place("XMA", mirror[0] + 1000, 1000)
+    moved = dict(cell.blocks())["XMA"]
+    assert mirror[0] < moved[0] and moved[2] < mirror[2] and moved[3] < mirror[1] + rise
     assert "# routes" in cell.write_magic(tmp_path / "allowed" / f"{CELL}.tcl").read_text()
     cell.no_route("om_")
     refused(cell, tmp_path / "refused", "the vertical wire of . from XMA crosses om_, which no route may cross")
@@ -265,6 +270,10 @@ def test_writing_twice_gives_the_same_tcl(tmp_path):
 
 # the drawn test composite
 
+# Each routed net of the test composite as its first track and its count of tracks, from the channel's bottom.
+# VSS joins the mirror's rail to the single devices' taps.
+TRACKS = {"A": (0, 1), "B": (1, 1), "G": (2, 1), "S": (3, 2), "VSS": (5, 1)}
+
 @pytest.fixture(scope="module")
 def drawn():
     cell = routed_pair()
@@ -272,20 +281,22 @@ def drawn():
     return cell, gds
 
 
-def subcircuit_instances(netlist, name):
-    found = re.search(rf"^\.subckt {name} (.*)\n((?:.*\n)*?)\.ends", netlist, re.M)
-    assert found, f"no subcircuit {name} in:\n{netlist}"
-    return {line.split()[0]: line.split()[1:] for line in found.group(2).splitlines() if line.startswith("X")}
+def pair_devices(netlist):
+    """The two nfets of 2/1.5 in a flat extraction, each as (drain, gate, source, body); the mirror's units are
+    2/0.5."""
+    found = [line.split()[1:5] for line in netlist.splitlines()
+             if line.startswith("X") and re.search(r" l=1\.5( |$)", line)]
+    assert len(found) == 2, f"not two devices of l=1.5 in:\n{netlist}"
+    return found
 
 
 def test_nets_on_both_sides_of_the_channel_are_joined_in_the_extraction(drawn):
-    instances = subcircuit_instances(extract(CELL, ROOT), CELL)
+    devices = pair_devices(extract(CELL, ROOT, flat=True))
 
-    # The generator cells name their ports by position, and Magic may take either diffusion as the drain, so the
-    # diffusions are compared as a pair. G and S are labelled at XMA only, and reach XMB through the routes.
-    low, high = instances["XXMA"], instances["XXMB"]
-    assert (low[2], low[3]) == ("G", "VSS") and (high[2], high[3]) == ("G", "VSS")
-    assert sorted(low[:2]) == ["A", "S"] and sorted(high[:2]) == ["B", "S"]
+    # Magic may take either diffusion as the drain, so the diffusions are compared as a pair. G and S are
+    # labelled at XMA only, and reach XMB through the routes.
+    assert all((gate, body) == ("G", "VSS") for _, gate, _, body in devices)
+    assert sorted(sorted((drain, source)) for drain, _, source, _ in devices) == [["A", "S"], ["B", "S"]]
 
 
 def test_the_drawn_channel_holds_one_net_a_track_and_the_wide_net_joined(drawn):
@@ -297,10 +308,9 @@ def test_the_drawn_channel_holds_one_net_a_track_and_the_wide_net_joined(drawn):
     metal = (db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*MET2))) & band).merged()
     spans = sorted((polygon.bbox().bottom - bottom, polygon.bbox().height()) for polygon in metal.each())
 
-    # A, B and G take one track each and S, at 1.5 mA, two
+    # A, B, G and VSS take one track each and S, at 1.5 mA, two
     assert math.ceil(1.5 / ONE_TRACK_MA) == 2
-    assert spans == [(TRACK_GAP, TRACK), (TRACK_GAP + PITCH, TRACK), (TRACK_GAP + 2 * PITCH, TRACK),
-                     (TRACK_GAP + 3 * PITCH, 2 * PITCH - TRACK_GAP)]
+    assert spans == [(TRACK_GAP + first * PITCH, count * PITCH - TRACK_GAP) for first, count in TRACKS.values()]
 
 
 def test_routed_nets_are_labelled_on_their_tracks_clear_of_vias(drawn):
@@ -311,18 +321,18 @@ def test_routed_nets_are_labelled_on_their_tracks_clear_of_vias(drawn):
     texts = {layer: sorted((shape.text.string, shape.text.x, shape.text.y)
                            for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text())
              for layer in (MET1_LABEL, MET2_LABEL)}
-    assert [name for name, _, _ in texts[MET1_LABEL]] == ["OUT", "REF", "VSS"]
-    assert [name for name, _, _ in texts[MET2_LABEL]] == ["A", "B", "G", "S"]
+    assert [name for name, _, _ in texts[MET1_LABEL]] == ["OUT", "REF"]
+    assert [name for name, _, _ in texts[MET2_LABEL]] == list(TRACKS)
 
     (bottom, _), = cell.channels
     metal = db.Region(top.begin_shapes_rec(layout.layer(*MET2)))
     vias = db.Region(top.begin_shapes_rec(layout.layer(*VIA2_CUT)))
-    for first, (name, x, y) in enumerate(texts[MET2_LABEL]):
+    for name, x, y in texts[MET2_LABEL]:
         point = db.Region(db.Box(x - 50, y - 50, x + 50, y + 50))
         assert (point - metal).is_empty(), name
         assert (point & vias.sized(100)).is_empty(), name
-        middle = bottom + TRACK_GAP + first * PITCH + (TRACK if name != "S" else 2 * PITCH - TRACK_GAP) // 2
-        assert y == middle, name
+        first, count = TRACKS[name]
+        assert y == bottom + TRACK_GAP + first * PITCH + (count * PITCH - TRACK_GAP) // 2, name
 
 
 def test_the_routed_composite_passes_magic_full_drc(drawn):
@@ -335,7 +345,9 @@ def test_without_the_channel_the_same_floorplan_leaves_xmb_apart(tmp_path):
     cell = routed_pair()
     cell.channels = []
     draw("unrouted_pair", cell, tmp_path)
-    instances = subcircuit_instances(extract("unrouted_pair", tmp_path), "unrouted_pair")
-    assert instances["XXMA"][2] == "G" and "S" in instances["XXMA"][:2]
-    gate, body = instances["XXMB"][2:4]
-    assert body == "VSS" and gate not in ("G", "S") and "S" not in instances["XXMB"][:2]
+    devices = pair_devices(extract("unrouted_pair", tmp_path, flat=True))
+    low, = [device for device in devices if "A" in (device[0], device[2])]
+    high, = [device for device in devices if "B" in (device[0], device[2])]
+    assert low[1] == "G" and "S" in (low[0], low[2])
+    drain, gate, source, body = high
+    assert body == "VSS" and gate not in ("G", "S") and "S" not in (drain, source)

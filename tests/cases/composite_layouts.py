@@ -27,9 +27,10 @@ def mirror_and_sink():
 
 
 def routed_pair():
-    """The 1:4 Mirror in its ptap ring, whose nets stay inside it, and two single nfets of 2/1.5 beside its ring,
-    XMA below a routing channel and XMB above it. The nfets share their gate G and their source S and have their
-    drains on A and B. S carries 1.5 mA, more than one track of metal 2."""
+    """The 1:4 Mirror in its ptap ring, whose REF and OUT stay inside it, and two single nfets of 2/1.5 beside its
+    ring, XMA below a routing channel and XMB above it. The nfets share their gate G and their source S and have
+    their drains on A and B. S carries 1.5 mA, more than one track of metal 2. VSS, the mirror's rail and the
+    nfets' body, is routed as well."""
     cell = Composite(("A", "B", "G", "S"), {"G": "input"})
     mirror = mirror_1x4()
     cell.add(mirror, "om_", {"IN": "REF", "OUT": "OUT", "VSS": "VSS"})
@@ -64,10 +65,13 @@ def draw(cell, obj, root):
     return gds
 
 
-def extract(cell, root):
-    """Magic's hierarchical netlist of a drawn cell, extracted from the cells that draw() left in its folder."""
+def extract(cell, root, flat=False):
+    """Magic's netlist of a drawn cell, extracted from the cells that draw() left in its folder: hierarchical,
+    or with flat set every device in the top cell, named by number, on the top cell's nets."""
     folder = Path(root) / "build" / "mag" / cell
     script = folder / "extract.tcl"
-    script.write_text("\n".join([f"load {cell}", "extract all", "ext2spice lvs", "ext2spice", "quit -noprompt", ""]))
+    hierarchy = ["ext2spice hierarchy off"] if flat else []
+    script.write_text("\n".join([f"load {cell}", "extract all", "ext2spice lvs", *hierarchy, "ext2spice",
+                                  "quit -noprompt", ""]))
     magic(script, folder)
     return (folder / f"{cell}.spice").read_text()
