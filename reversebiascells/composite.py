@@ -2,7 +2,7 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
-from . import layout, magic, router, single
+from . import layout, magic, resistor, router, single, tub
 from .geometry import GRID_NM, Geometry, Placed, Port, Unit, generated_by, write_text
 from .primitives import RAILS, Primitive
 from .xschem import PIN_SYMBOLS
@@ -14,6 +14,9 @@ BLOCK_GAP = 1270
 # Magic's GDS output grows the n+ and p+ implants 0.125 um past diffusion and tap, out of the boxes that the
 # writers compute, so every block's box takes this margin.
 IMPLANT_MARGIN = 125
+
+# the net of a deep n-well tub's n-well ring
+TUB_SUPPLY = RAILS["p"]
 
 # Magic's port class of each port direction
 PORT_CLASSES = {"input": "input", "output": "output", "inout": "inout", "supply": "inout"}
@@ -146,6 +149,7 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"device names repeat: {', '.join(repeated)}")
         connected = {net for placed in self.geometry.units for net in placed.nets}
+        connected |= {TUB_SUPPLY for placed in self.singles() if _kind(placed) == "tub"}
         open_ports = [name for name in self.port_order if name not in connected]
         if open_ports:
             raise ValueError(f"ports connected to no device: {', '.join(open_ports)}")
@@ -199,13 +203,23 @@ class Composite(Primitive):
                 raise ValueError(f"{name} at {box} nm lies outside the outline of {width} x {height} nm")
             blocks.append((name, box))
 
+        tubs = {placed.name for placed in self.singles() if _kind(placed) == "tub"}
+        nets = {net for placed in self.geometry.units if placed.name not in tubs for net in placed.nets}
+        if tubs and TUB_SUPPLY not in set(self.port_order) | nets:
+            raise ValueError(f"the n-well rings of {', '.join(sorted(tubs))} are on {TUB_SUPPLY}, which is neither "
+                             "a port nor a net of another device")
         for index, (name, box) in enumerate(blocks):
             for other, near in blocks[index + 1:]:
                 gap = max(near[0] - box[2], box[0] - near[2], near[1] - box[3], box[1] - near[3])
-                if gap < BLOCK_GAP:
+                needed = _clearance(name in tubs, other in tubs)
+                if gap < needed:
                     found = "overlap" if gap < 0 else f"lie {gap} nm apart"
-                    raise ValueError(f"{name} at {box} nm and {other} at {near} nm {found}; blocks keep "
-                                     f"{BLOCK_GAP} nm apart")
+                    rule = f"blocks keep {BLOCK_GAP} nm apart"
+                    if name in tubs and other in tubs:
+                        rule = f"deep n-well tubs keep {needed} nm apart"
+                    elif name in tubs or other in tubs:
+                        rule = f"a deep n-well tub keeps {needed} nm from other blocks"
+                    raise ValueError(f"{name} at {box} nm and {other} at {near} nm {found}; {rule}")
 
         bands = []
         for y, band_height in self.channels:
@@ -267,7 +281,7 @@ class Composite(Primitive):
                 raise ValueError(f"single device {placed.name} would share the subcell name {subcell} with a part")
             left, bottom, _, _ = single_box(placed)
             x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
-            lines += single.tcl(placed, subcell)
+            lines += single_tcl(placed, subcell)
             lines += [f"load {cell} -silent", f"getcell {subcell} child 0 0 parent {magic.grid(x)} {magic.grid(y)}",
                       ""]
             found += [router.Pin(net, placed.name, px, py, layer) for net, px, py, layer in single_pins(placed, x, y)]
@@ -290,7 +304,8 @@ class Composite(Primitive):
         pins = dict(routing.labels) if self.channels else {}
         for pin in found:
             pins.setdefault(pin.net, (pin.x, pin.y, pin.layer))
-        nets = sorted({net for placed in self.geometry.units for net in placed.nets})
+        nets = {net for placed in self.geometry.units for net in placed.nets}
+        nets = sorted(nets | {TUB_SUPPLY for placed in self.singles() if _kind(placed) == "tub"})
         unlabelled = [net for net in nets if net not in pins]
         if unlabelled:
             raise ValueError(f"nets {', '.join(unlabelled)} of {cell} have no drawn metal to be labelled on")
@@ -359,27 +374,83 @@ def block_box(part):
     return left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
 
 
-def _check_single(placed):
+def _kind(placed):
+    """How a single device is drawn: a strapped cell on its rail, a tub, or a resistor unit."""
     unit = placed.unit
     if unit.kind == "resistor":
-        raise ValueError(f"resistor {placed.name}: resistor units are not drawn yet")
+        return "resistor"
     if unit.kind != "mos":
         raise ValueError(f"{placed.name}: single {unit.kind} units are not drawn yet")
     rail = RAILS[unit.device.polarity]
-    if placed.body != rail:
-        raise ValueError(f"device {placed.name} has its body on {placed.body}, not {rail}; a device in its own "
-                         "well is not drawn yet")
+    if placed.body == rail:
+        return "single"
+    if unit.device.polarity == "n" and placed.body == placed.source:
+        return "tub"
+    if placed.body == placed.source:
+        raise ValueError(f"device {placed.name} has its body on its source {placed.source}, not on its rail {rail}; "
+                         "only an NMOS device is drawn in a deep n-well tub")
+    raise ValueError(f"device {placed.name} has its body on {placed.body}, neither its rail {rail} nor its source "
+                     f"{placed.source}; only a device on its rail and an NMOS device with its body on its source, "
+                     "in a deep n-well tub, are drawn")
+
+
+def _clearance(first_is_tub, second_is_tub):
+    """The least gap between two blocks' boxes. A tub's box is its outline, the n-well ring's outer edge, and
+    the deep n-well of another tub lies inside that tub's outline."""
+    if first_is_tub and second_is_tub:
+        return max(BLOCK_GAP, tub.NWELL_CLEARANCE, tub.DNWELL_CLEARANCE - tub.DNWELL_INSIDE)
+    if first_is_tub or second_is_tub:
+        return max(BLOCK_GAP, tub.NWELL_CLEARANCE)
+    return BLOCK_GAP
+
+
+def _tub(placed, cell):
+    """A tub device drawn at its cell's origin, its ring on the supply and its p-well apart from the rail."""
+    return tub.tub(replace(placed, x_nm=0, y_nm=0), cell, rail=RAILS["n"], supply=TUB_SUPPLY)
 
 
 def single_box(placed):
-    """A single MOS device's cell from single.py with the implant margin, in the coordinates in which its
-    outline has its lower-left corner at (0, 0)."""
-    _check_single(placed)
-    _, _, right, top = single.outline_nm(placed)
+    """A single device's cell with the implant margin, in the coordinates of its cell. A tub's box is its
+    outline, as its implants lie inside its n-well ring."""
+    kind = _kind(placed)
+    if kind == "tub":
+        return _tub(placed, placed.name).outline
+    if kind == "resistor":
+        _, _, right, top = resistor.outline_nm(placed.unit)
+    else:
+        _, _, right, top = single.outline_nm(placed)
     return -IMPLANT_MARGIN, -IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
 
 
+def single_tcl(placed, cell):
+    """Magic Tcl lines that draw a single device as its own cell."""
+    kind = _kind(placed)
+    if kind == "tub":
+        return _tub(placed, cell).lines
+    if kind == "resistor":
+        return resistor.tcl(placed, cell)
+    return single.tcl(placed, cell)
+
+
 def single_pins(placed, x, y):
-    """The pins of a single device's cell placed with its outline's lower-left corner at (x, y), as
-    (net, x, y, layer)."""
-    return [(net, x + px, y + py, layer) for net, px, py, layer in single.pins(placed)]
+    """The pins of a single device's cell placed with its origin at (x, y), as (net, x, y, layer)."""
+    kind = _kind(placed)
+    if kind == "tub":
+        found = [(net, px, py, "m1") for net, px, py in _tub(placed, placed.name).pins]
+    elif kind == "resistor":
+        found = _resistor_pins(placed)
+    else:
+        found = single.pins(placed)
+    return [(net, x + px, y + py, layer) for net, px, py, layer in found]
+
+
+def _resistor_pins(placed):
+    """The ends' pins of a resistor unit, and its body's pin on the tap strap, which runs the cell's height
+    beside the resistor. Both ends lie on the resistor's axis, so a net on an end that is also the body is
+    reached from the tap, whose column keeps its wire clear of the other end's."""
+    r0, r1, body = placed.terminals
+    drawn = resistor.shape(placed.unit)
+    found = {body: (drawn.tap_x, resistor.LABEL_HALF)}
+    found.setdefault(r0, (drawn.centre_x, drawn.height - resistor.LABEL_HALF))
+    found.setdefault(r1, (drawn.centre_x, resistor.LABEL_HALF))
+    return [(net, px, py, "m1") for net, (px, py) in found.items()]

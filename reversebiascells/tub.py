@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from . import layout
 from .geometry import Geometry, Placed
 from .magic import grid, paint
+from .router import PITCH
 
 # Room between the device's straps and the inner edge of the n-well ring. The kit keeps n-diffusion
 # 0.34 um and p-tap 0.13 um from an n-well.
@@ -20,6 +21,10 @@ NWELL_CLEARANCE = 4500 - DNWELL_INSIDE
 DNWELL_CLEARANCE = 6300 - DNWELL_INSIDE
 
 TAP_HALF = 240
+
+# The drain, gate and source pins lie in columns of their own over the n-well ring's left side and the margin
+# inside it, a routing pitch apart, so that the router's vertical wires from the pins never touch.
+PIN_PITCH = PITCH
 
 
 @dataclass(frozen=True)
@@ -39,9 +44,9 @@ class Tub:
 def tub(placed, cell, rail="VSS", supply="VDD"):
     """A MOS unit drawn as its own cell in an isolated p-well inside a deep n-well.
 
-    The device sits at the cell's origin. Its drain, gate and source come out to metal 1 pins at the left edge,
-    crossing the n-well ring on its local interconnect, and the ring's metal 1 on the right side is the
-    supply pin. The outline and the pins are given in the coordinates of the parent, where the device sits at
+    The device sits at the cell's origin. Its drain, gate and source straps come out on metal 1 to the left
+    edge, crossing the n-well ring over its local interconnect, and each has its pin in a column of its own
+    near that edge. The ring's metal 1 on the right side is the supply pin. The outline and the pins are given in the coordinates of the parent, where the device sits at
     the placed unit's position.
 
     A unit of several fingers shorter than the kit's min_allc has its gate contacts alternating between top
@@ -139,10 +144,10 @@ def tub(placed, cell, rail="VSS", supply="VDD"):
     pins = []
     buses = dict(drawing.buses)
     buses[placed.source] = (left, rail_bottom, right, rail_top)
-    for net in (placed.drain, placed.gate, placed.source):
+    for column, net in enumerate((placed.drain, placed.gate, placed.source)):
         _, low, end, high = buses[net]
         paint(lines, "m1", outer[0], low, end, high)
-        pins.append((net, outer[0] + layout.LABEL_HALF, layout.grid_middle(low, high)))
+        pins.append((net, outer[0] + PIN_PITCH // 2 + column * PIN_PITCH, layout.grid_middle(low, high)))
     pins.append((supply, layout.grid_middle(supply_metal[0], supply_metal[2]), 0))
     lines.append("")
 

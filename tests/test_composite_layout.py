@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from reversebiascells import Composite, resistor_unit, single, unit
+from reversebiascells import Composite, single, unit
 from reversebiascells.composite import BLOCK_GAP, IMPLANT_MARGIN, block_box, single_box
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -119,14 +119,12 @@ def test_composite_without_an_outline_is_not_drawn(tmp_path):
 
 @pytest.mark.parametrize("add, message", [
     (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.5), "SINK", "BIAS", "VSS", "IN"),
-     "XMT has its body on IN, not VSS; a device in its own well is not drawn yet"),
+     "XMT has its body on IN, neither its rail VSS nor its source VSS"),
     (lambda cell: cell.device("XMT", unit("pfet_01v8_lvt", 2.0, 0.5), "SINK", "BIAS", "VSS", "VSS"),
-     "XMT has its body on VSS, not VDD; a device in its own well is not drawn yet"),
-    (lambda cell: cell.resistor("XRT", resistor_unit("res_xhigh_po_0p35", l=12.5), "SINK", "BIAS", "VSS"),
-     "resistor XRT: resistor units are not drawn yet"),
+     "XMT has its body on its source VSS, not on its rail VDD; only an NMOS device is drawn in a deep n-well tub"),
     (lambda cell: cell.device("XMT", unit("nfet_01v8_lvt", 2.0, 0.15, nf=2), "SINK", "BIAS", "VSS", "VSS"),
      "l=0.15 um with nf=2 needs staggered gate contacts, which only interleaved_shape and route_interleaved draw"),
-], ids=["nfet body on IN", "pfet body on VSS", "resistor", "two short fingers"])
+], ids=["nfet body on IN", "pfet body on VSS", "two short fingers"])
 def test_single_devices_that_are_not_drawn_yet_are_refused(tmp_path, add, message):
     cell = mirror_and_sink()
     add(cell)
