@@ -123,7 +123,8 @@ class Composite(Primitive):
         """Put the lower-left corner of a part (by its prefix) or a single device (by its name) at (x_nm, y_nm).
 
         The corner is that of the block's box: a part's outline with its rings, or a device's cell with its straps
-        and tap, each grown by the implant margin."""
+        and tap, each grown by the implant margin. A device in a deep n-well tub has its tub's outline as its box,
+        and every other block keeps the tub's well clearances from it."""
         self.places[name] = (x_nm, y_nm)
 
     def channel(self, y_nm, height_nm):
@@ -149,7 +150,7 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"device names repeat: {', '.join(repeated)}")
         connected = {net for placed in self.geometry.units for net in placed.nets}
-        connected |= {TUB_SUPPLY for placed in self.singles() if _kind(placed) == "tub"}
+        connected |= {TUB_SUPPLY for placed in self.singles() if _in_tub(placed)}
         open_ports = [name for name in self.port_order if name not in connected]
         if open_ports:
             raise ValueError(f"ports connected to no device: {', '.join(open_ports)}")
@@ -203,7 +204,7 @@ class Composite(Primitive):
                 raise ValueError(f"{name} at {box} nm lies outside the outline of {width} x {height} nm")
             blocks.append((name, box))
 
-        tubs = {placed.name for placed in self.singles() if _kind(placed) == "tub"}
+        tubs = {placed.name for placed in self.singles() if _in_tub(placed)}
         nets = {net for placed in self.geometry.units if placed.name not in tubs for net in placed.nets}
         if tubs and TUB_SUPPLY not in set(self.port_order) | nets:
             raise ValueError(f"the n-well rings of {', '.join(sorted(tubs))} are on {TUB_SUPPLY}, which is neither "
@@ -245,7 +246,8 @@ class Composite(Primitive):
 
     def tcl(self, cell, command):
         """Magic's Tcl for the cell: each part as a subcell drawn by its own writer, each single device as a
-        strapped cell of its own, and every net labelled at one of its pins."""
+        cell of its own (a strapped cell on its rail, a deep n-well tub or a resistor unit), and every net labelled
+        at one of its pins."""
         blocks = dict(self.blocks())
         subcells = {prefix: f"{cell}_{prefix.rstrip('_') or prefix}" for prefix in self.parts}
         repeated = sorted({name for name in subcells.values() if list(subcells.values()).count(name) > 1})
@@ -305,7 +307,7 @@ class Composite(Primitive):
         for pin in found:
             pins.setdefault(pin.net, (pin.x, pin.y, pin.layer))
         nets = {net for placed in self.geometry.units for net in placed.nets}
-        nets = sorted(nets | {TUB_SUPPLY for placed in self.singles() if _kind(placed) == "tub"})
+        nets = sorted(nets | {TUB_SUPPLY for placed in self.singles() if _in_tub(placed)})
         unlabelled = [net for net in nets if net not in pins]
         if unlabelled:
             raise ValueError(f"nets {', '.join(unlabelled)} of {cell} have no drawn metal to be labelled on")
@@ -374,6 +376,14 @@ def block_box(part):
     return left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
 
 
+def _in_tub(placed):
+    """Whether a single device is an NMOS device with its body on its source and off the rail, which is drawn
+    in a deep n-well tub."""
+    unit = placed.unit
+    return (unit.kind == "mos" and unit.device.polarity == "n" and placed.body != RAILS["n"]
+            and placed.body == placed.source)
+
+
 def _kind(placed):
     """How a single device is drawn: a strapped cell on its rail, a tub, or a resistor unit."""
     unit = placed.unit
@@ -384,7 +394,7 @@ def _kind(placed):
     rail = RAILS[unit.device.polarity]
     if placed.body == rail:
         return "single"
-    if unit.device.polarity == "n" and placed.body == placed.source:
+    if _in_tub(placed):
         return "tub"
     if placed.body == placed.source:
         raise ValueError(f"device {placed.name} has its body on its source {placed.source}, not on its rail {rail}; "

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from reversebiascells import Composite, unit
-from reversebiascells.composite import BLOCK_GAP, single_box
+from reversebiascells import Composite, layout, resistor, resistor_unit, unit
+from reversebiascells.composite import BLOCK_GAP, single_box, single_pins
+from reversebiascells.layout import PAD2
+from reversebiascells.router import PITCH
 from reversebiascells.tub import DNWELL_CLEARANCE, DNWELL_INSIDE, NWELL_CLEARANCE
 from test_resistor_unit import judge
 
@@ -14,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import tub_pair  # noqa: E402
 from composite_layouts import draw  # noqa: E402
 from ntap_layouts import drc  # noqa: E402
-from tub_composite import CELL, tub_sink_resistor  # noqa: E402
+from tub_composite import CELL, size, tub_sink_resistor  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_composite_tub"
 
@@ -163,3 +165,30 @@ def test_tub_supply_port_counts_as_connected(tmp_path):
     # VDD holds only the n-well ring, and the netlist keeps it as a port
     text = tub_sink_resistor().write_spice(tmp_path / "cell.spice").read_text()
     assert ".subckt cell D1 G1 IN IREF NRC VDD VSS" in text
+
+
+def test_resistor_body_net_is_reached_from_its_tap_column():
+    placed = next(placed for placed in tub_sink_resistor().singles() if placed.name == "XRRC")
+    drawn = resistor.shape(placed.unit)
+    assert single_pins(placed, 0, 0) == [("VSS", drawn.tap_x, resistor.LABEL_HALF, "m1"),
+                                         ("NRC", drawn.centre_x, drawn.height - resistor.LABEL_HALF, "m1")]
+
+
+def test_resistor_with_both_ends_routed_to_one_channel_is_refused(tmp_path):
+    # both ends lie on the resistor's axis, so the wire from one end would run over the other's pin
+    cell = tub_sink_resistor()
+    cell.resistor("XRB", resistor_unit("res_xhigh_po_0p35", l=0.55), "NRC", "IREF", "VSS")
+    _, _, right, top = dict(tub_sink_resistor().blocks())["XRRC"]
+    width, height = size(cell, "XRB")
+    cell.place("XRB", right + BLOCK_GAP, top - height)
+    cell.outline(right + BLOCK_GAP + width, cell.cell_outline[1])
+    refused(cell, tmp_path, "the vertical wires of IREF from XRB and NRC from XRB touch")
+
+
+def test_tub_pins_lie_in_columns_of_their_own_left_of_the_device():
+    placed = next(placed for placed in tub_sink_resistor().singles() if placed.name == "XM1")
+    left = single_box(placed)[0]
+    pins = single_pins(placed, 0, 0)
+    assert [net for net, *_ in pins] == ["D1", "G1", "IN", "VDD"]
+    assert [x - left for _, x, _, _ in pins[:3]] == [PITCH // 2, PITCH // 2 + PITCH, PITCH // 2 + 2 * PITCH]
+    assert pins[2][1] + PAD2 // 2 < -layout.interleaved_shape(placed.unit).half_x
