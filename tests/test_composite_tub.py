@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import tub_pair  # noqa: E402
 from composite_layouts import draw  # noqa: E402
 from ntap_layouts import drc  # noqa: E402
-from tub_composite import CELL, size, tub_sink_resistor  # noqa: E402
+from tub_composite import CELL, size, tub_neighbours, tub_sink_resistor  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "tests" / "test_composite_tub"
 
@@ -115,6 +115,15 @@ def test_block_one_step_inside_the_tubs_clearance_is_refused(tmp_path, side):
     gap = NWELL_CLEARANCE - 5
     refused(sink_beside_tub(gap, side), tmp_path,
             f"lie {gap} nm apart; a deep n-well tub keeps {NWELL_CLEARANCE} nm from other blocks")
+
+
+def test_pfet_and_resistor_at_the_tubs_clearance_pass_magic_full_drc():
+    cell = tub_neighbours()
+    found = dict(cell.blocks())
+    assert found["XMP"][0] - found["XM1"][2] == NWELL_CLEARANCE
+    assert found["XRRC"][1] - found["XM1"][3] == NWELL_CLEARANCE
+    gds = draw("tub_neighbours", cell, ROOT / "neighbours")
+    assert drc("tub_neighbours", gds, ROOT / "neighbours" / "drc") == (0, [])
 
 
 def test_tub_clearance_exceeds_the_block_gap():

@@ -41,3 +41,21 @@ def tub_sink_resistor(gap=NWELL_CLEARANCE):
     cell.channel(channel_y, CHANNEL)
     cell.place("XRRC", resistor_x, channel_y + CHANNEL)
     return cell
+
+
+def tub_neighbours():
+    """M1 in its tub with a pfet's n-well to its right and the cascode bias resistor above it, both at the
+    tub's n-well clearance, and no routing channel."""
+    cell = Composite(("D1", "G1", "IN", "P", "NRC", "VDD", "VSS"), {"VDD": "supply", "VSS": "supply"})
+    cell.device("XM1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "D1", "G1", "IN", "IN")
+    cell.device("XMP", unit("pfet_01v8_lvt", w=2, l=0.5), "P", "G1", "VDD", "VDD")
+    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=0.55), "NRC", "VSS", "VSS")
+
+    tub_width, tub_height = size(cell, "XM1")
+    pfet_width, _ = size(cell, "XMP")
+    _, resistor_height = size(cell, "XRRC")
+    cell.outline(tub_width + NWELL_CLEARANCE + pfet_width, tub_height + NWELL_CLEARANCE + resistor_height)
+    cell.place("XM1", 0, 0)
+    cell.place("XMP", tub_width + NWELL_CLEARANCE, 0)
+    cell.place("XRRC", 0, tub_height + NWELL_CLEARANCE)
+    return cell
