@@ -264,7 +264,7 @@ class Composite(Primitive):
             left, bottom, _, _ = block_box(part)
             x, y = blocks[prefix][:2]
             found += [router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer)
-                      for net, px, py, layer in magic.pins(part.route())]
+                      for net, px, py, layer in magic.landings(part.route())]
 
         lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
         lines.append("# parts")

@@ -43,6 +43,9 @@ VIA3 = 320
 PAD2 = 400
 PAD3 = 500
 
+# metal 2 spacing (met2.2)
+MET2_SPACING = 140
+
 
 def nm(key, device):
     return round(device.rule(key) * 1000)

@@ -28,6 +28,39 @@ def pins(drawing):
     return list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
 
 
+def landings(drawing):
+    """Every net of a routed primitive as (net, x, y, layer) on its bus or its rail, where the router lands.
+
+    The router lands on a pin with a metal 2 pad, so each pin moves from its label along its bus to the nearest
+    point where that pad keeps the metal 2 spacing (met2.2) to the primitive's own metal 2."""
+    rail, rail_bottom, rail_top = drawing.rail
+    left, _, right, _ = drawing.extent
+    shapes = dict(drawing.buses)
+    shapes[rail] = (left, rail_bottom, right, rail_top)
+    metal2 = [rect[1:] for rect in drawing.rects if rect[0] == "m2"]
+    return [(net, landing(net, x, y, shapes.get(net), metal2), y, layer) for net, x, y, layer in pins(drawing)]
+
+
+def landing(net, x, y, shape, metal2):
+    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) clears all of metal2."""
+    reach = layout.PAD2 // 2 + layout.MET2_SPACING
+
+    def clear(at):
+        return not any(x1 < at + reach and at - reach < x2 and y1 < y + reach and y - reach < y2
+                       for x1, y1, x2, y2 in metal2)
+
+    if shape is None:
+        if not clear(x):
+            raise ValueError(f"the pin of {net} at {x}, {y} nm lies too near the cell's own metal 2")
+        return x
+    low, high = shape[0] + layout.PAD2 // 2, shape[2] - layout.PAD2 // 2
+    for step in range(0, max(x - low, high - x) + 1, GRID_NM):
+        for at in (x - step, x + step):
+            if low <= at <= high and clear(at):
+                return at
+    raise ValueError(f"the bus of {net} has no room for a landing pad clear of the cell's metal 2")
+
+
 def gencell(lines, placed, x1, y1):
     """A MOS unit from the kit's generator with its cell box's lower-left corner at (x1, y1)."""
     unit = placed.unit
