@@ -107,6 +107,21 @@ The bottom plates of bit k's units and the drains of its switches meet on the in
 
 `python -m channel views` writes its schematic, symbol and netlist, and `make views` writes those of every cell.
 
+## Composite layout
+
+A Composite is laid out from a floorplan in its source. `outline(width_nm, height_nm)` sets the cell's outline, `place(name, x_nm, y_nm)` puts a part (by its prefix) or a single device (by its name) with the lower-left corner of its box on a point of the 5 nm grid, and `channel(y_nm, height_nm)` reserves a horizontal band of the outline for routing. A composite without an outline is not drawn, which is the case of rx_channel today.
+
+| Block | Drawn as |
+|---|---|
+| part | a subcell from the part's own writer, with its ring |
+| MOS device on its rail | a cell of its own, `guard 0`, its fingers strapped to a drain bus, a source bus and gate bars, with a tap strap on its body within the reach of the kit's latch-up rules LU.2 and LU.3, and one pin column for each net in its side margins |
+| NMOS device with its body on its source | a cell of its own in a deep n-well tub, with an isolated p-well on the body, an n-well ring with its tap on VDD and a p-well tap, also for the staggered gate contacts of several fingers shorter than 0.26 µm |
+| res_xhigh_po_0p35 unit | the kit's generator with a body tap and metal 1 pins |
+
+Blocks keep the kit's n-well spacing of 1.27 µm apart, a tub keeps 4.1 µm to other blocks and 5.5 µm to another tub, and no block may overlap a channel. A floorplan that breaks one of these, a block outside the outline, a block without a place and a place off the grid raise ValueError before anything is written.
+
+The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad clears the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source, and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
+
 ## Layout check and gradient study
 
 Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads the centre of each MOS device's gate and of each MIM unit's cap, with its nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. Each failure names the cell.
