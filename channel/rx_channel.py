@@ -1,5 +1,7 @@
-from reversebiascells import (CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, resistor_unit,
-                              unit)
+from reversebiascells import (CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic,
+                              resistor_unit, unit)
+from reversebiascells.composite import block_box, single_box, tub_pins
+from reversebiascells.tub import NWELL_CLEARANCE
 
 PORTS = ("VDD", "VSS", "IN", "OUT", "IREF", "X0", "X1", "X2", "X3", "C0", "C1", "C2")
 DIRECTIONS = {"VDD": "supply", "VSS": "supply", "IREF": "input", "OUT": "output",
@@ -42,6 +44,11 @@ REFERENCE_FINGER = dict(w=2.4, l=1)
 # offset sink switch unit, one for each bias unit of the offset sink
 SWITCH_FINGER = dict(w=5, l=0.15)
 
+INPUT_FINGER = dict(w=10, l=0.15)
+INPUT_FINGERS = 16
+SHIFT_FINGER = dict(w=10, l=0.5)
+SHIFT_FINGERS = 2
+
 
 def bias_unit(fingers):
     return unit("nfet_01v8", nf=fingers, **BIAS_FINGER)
@@ -54,6 +61,15 @@ def source_unit(units=1):
 # one switch unit for each offset unit, so every bit has the same switch drop
 def switch_unit():
     return unit("nfet_01v8_lvt", **SWITCH_FINGER)
+
+
+def input_unit():
+    return unit("nfet_01v8_lvt", nf=INPUT_FINGERS, **INPUT_FINGER)
+
+
+# the booster's level shifts and its NMOS pair
+def shift_unit():
+    return unit("nfet_01v8_lvt", nf=SHIFT_FINGERS, **SHIFT_FINGER)
 
 
 def dac4():
@@ -95,10 +111,10 @@ def rx_channel():
     cell.device("XMPC", source_unit(CASCODE_BIAS_UNITS), "VBC", "PB", "VDD", "VDD")
 
     # input device in its own p-well, body on IN
-    cell.device("XM1", unit("nfet_01v8_lvt", w=10, l=0.15, nf=16), "D1", "G1", "IN", "IN")
+    cell.device("XM1", input_unit(), "D1", "G1", "IN", "IN")
 
     # booster: a diode level shift on IN and the IN reference drive an NMOS pair loaded on G1
-    shift = unit("nfet_01v8_lvt", w=10, l=0.5, nf=2)
+    shift = shift_unit()
     cell.device("XMSH1", shift, "SH1", "SH1", "IN", "VSS")
     cell.device("XMRU", unit("nfet_01v8", **REFERENCE_FINGER), "SH2", "SH2", "RSW", "VSS")
     cell.device("XMRS", switch_unit(), "RSW", "VDD", "VSS", "VSS")
@@ -122,4 +138,63 @@ def rx_channel():
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
     cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")
     cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=CASCODE_RESISTOR_LENGTH), "NRC", "VSS", "VSS")
+    return cell
+
+
+INPUT_PORTS = ("IN", "G1", "D1", "VSH", "BIAS", "X0", "X1", "X2", "X3", "VDD", "VSS")
+INPUT_DIRECTIONS = {"G1": "input", "D1": "output", "BIAS": "input", "VDD": "supply", "VSS": "supply",
+                    **{f"X{bit}": "input" for bit in range(4)}}
+
+# DC currents at 100 C in mA: IN carries the input bias sink and dac4 at code 1111, D1 M1 at its largest current
+INPUT_CURRENTS = {"IN": 0.8, "D1": 0.7, "VSS": 0.8, "VSH": 0.03, "BIAS": 0.01}
+
+# The lower channel holds the offset code X0 to X3, whose pins face it, and the upper channel the seven other
+# nets, each with one spare track. dac4 has IN on its top edge over X0 on its bottom edge, so their wires leave
+# it on opposite sides.
+CODE_CHANNEL = 4200
+INPUT_CHANNEL = 6000
+MARGIN = 1000
+
+
+def _size(box):
+    left, bottom, right, top = box
+    return right - left, top - bottom
+
+
+def rx_input():
+    """The input block: M1 in its deep n-well tub with its body on IN, the input bias sink, dac4 and the level
+    shift on IN. dac4 lies between two routing channels, and the single devices above the upper one, with M1
+    over dac4's IN pin between the level shift and the sink, so that IN's wires stay short."""
+    cell = Composite(INPUT_PORTS, INPUT_DIRECTIONS)
+    cell.device("XM1", input_unit(), "D1", "G1", "IN", "IN")
+    cell.device("XMIB", bias_unit(2 * IB_UNITS), "IN", "BIAS", "VSS", "VSS")
+    offset = dac4()
+    cell.add(offset, "off_", {"IN": "IN", "BIAS": "BIAS", "VSS": "VSS"} | {f"X{bit}": f"X{bit}" for bit in range(4)})
+    cell.device("XMSH1", shift_unit(), "VSH", "VSH", "IN", "VSS")
+    for net, current in INPUT_CURRENTS.items():
+        cell.current(net, current)
+
+    singles = {placed.name: _size(single_box(placed)) for placed in cell.singles()}
+    dac_width, dac_height = _size(block_box(offset))
+    row = max(height for _, height in singles.values())
+
+    # The level shift, M1 and the sink lie from left to right, M1's IN pin over dac4's. Their wires then share
+    # one column, as two wires of one net closer than the metal 3 spacing would break it.
+    dac_x = MARGIN
+    dac_y = MARGIN + CODE_CHANNEL
+    dac_in = next(x for net, x, _, _ in magic.landings(offset.route()) if net == "IN") - block_box(offset)[0]
+    m1 = next(placed for placed in cell.singles() if placed.name == "XM1")
+    tub_in = next(x for net, x, _ in tub_pins(m1) if net == "IN")
+    tub_x = dac_x + dac_in - tub_in
+    shift_x = tub_x - NWELL_CLEARANCE - singles["XMSH1"][0]
+    sink_x = tub_x + singles["XM1"][0] + NWELL_CLEARANCE
+    row_y = dac_y + dac_height + INPUT_CHANNEL
+    width = max(dac_x + dac_width, sink_x + singles["XMIB"][0]) + MARGIN
+    cell.outline(width, row_y + row + MARGIN)
+    cell.channel(MARGIN, CODE_CHANNEL)
+    cell.place("off_", dac_x, dac_y)
+    cell.channel(dac_y + dac_height, INPUT_CHANNEL)
+    cell.place("XMSH1", shift_x, row_y)
+    cell.place("XM1", tub_x, row_y)
+    cell.place("XMIB", sink_x, row_y)
     return cell

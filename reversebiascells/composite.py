@@ -111,6 +111,16 @@ class Composite(Primitive):
         self._check_unit(name, unit, "resistor", "resistor")
         return self._single(name, unit, terminals=(r0, r1, body))
 
+    def matched_groups(self):
+        """The matched groups of the parts, which keep their names in the composite. Single devices match
+        nothing."""
+        groups = {}
+        for prefix, part in self.parts.items():
+            for group in part.matched_groups():
+                if groups.setdefault(group, prefix) != prefix:
+                    raise ValueError(f"parts {groups[group]!r} and {prefix!r} both hold a matched group {group}")
+        return sorted(groups)
+
     @property
     def drawn(self):
         return self.cell_outline is not None
@@ -430,6 +440,13 @@ def single_box(placed):
     else:
         _, _, right, top = single.outline_nm(placed)
     return -IMPLANT_MARGIN, -IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
+
+
+def tub_pins(placed):
+    """A tub device's pins as (net, x, y), in nm from its box's lower left corner."""
+    drawn = _tub(placed, placed.name)
+    left, bottom = drawn.outline[:2]
+    return [(net, x - left, y - bottom) for net, x, y in drawn.pins]
 
 
 def single_tcl(placed, cell):

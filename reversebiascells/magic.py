@@ -2,6 +2,7 @@ from pathlib import Path
 
 from . import layout
 from .geometry import GRID_NM, generated_by, write_text
+from .router import PITCH
 
 RAIL_USE = {"VSS": "ground", "VDD": "power"}
 
@@ -31,34 +32,60 @@ def pins(drawing):
 def landings(drawing):
     """Every net of a routed primitive as (net, x, y, layer) on its bus or its rail, where the router lands.
 
-    The router lands on a pin with a metal 2 pad, so each pin moves from its label along its bus to the nearest
-    point where that pad keeps the metal 2 spacing (met2.2) to the primitive's own metal 2."""
+    The router lands on a pin with a via1 and a metal 2 pad, so each pin moves from its label along its bus to
+    the nearest point where that pad keeps the metal 2 spacing (met2.2) to the primitive's own metal 2, or else
+    to a via1 of the bus's own, which the router's via1 then covers exactly. The rail's pin, which may land
+    anywhere along the primitive, also keeps a routing pitch from the other pins, so that its vertical wire
+    clears theirs."""
     rail, rail_bottom, rail_top = drawing.rail
     left, _, right, _ = drawing.extent
     shapes = dict(drawing.buses)
     shapes[rail] = (left, rail_bottom, right, rail_top)
     metal2 = [rect[1:] for rect in drawing.rects if rect[0] == "m2"]
-    return [(net, landing(net, x, y, shapes.get(net), metal2), y, layer) for net, x, y, layer in pins(drawing)]
+    vias = [rect[1:] for rect in drawing.rects if rect[0] == "v1"]
+    found = []
+    for net, x, y, layer in pins(drawing):
+        shape = shapes.get(net)
+        taken = [at for _, at, _, _ in found] if net == rail else []
+        found.append((net, landing(net, x, y, shape, metal2, taken, vias), y, layer))
+    return found
 
 
-def landing(net, x, y, shape, metal2):
-    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) clears all of metal2."""
+def landing(net, x, y, shape, metal2, taken=(), vias=()):
+    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) lies a routing pitch from every
+    x in taken and clears all of metal2, or sits on a via1 of the shape's own, centred at (x, y) and of the
+    router's size, clearing the metal 2 of other nets."""
     reach = layout.PAD2 // 2 + layout.MET2_SPACING
 
+    def near(at, rect):
+        x1, y1, x2, y2 = rect
+        return x1 < at + reach and at - reach < x2 and y1 < y + reach and y - reach < y2
+
+    own = {}
+    if shape is not None:
+        for via in vias:
+            if (via[2] - via[0] == layout.VIA and via[3] - via[1] == layout.VIA and (via[1] + via[3]) // 2 == y
+                    and shape[0] <= via[0] and via[2] <= shape[2] and shape[1] <= via[1] and via[3] <= shape[3]):
+                own[(via[0] + via[2]) // 2] = [rect for rect in metal2 if _touch(rect, via)]
+
     def clear(at):
-        return not any(x1 < at + reach and at - reach < x2 and y1 < y + reach and y - reach < y2
-                       for x1, y1, x2, y2 in metal2)
+        if any(abs(at - other) < PITCH for other in taken):
+            return False
+        return not any(near(at, rect) and rect not in own.get(at, ()) for rect in metal2)
 
     if shape is None:
         if not clear(x):
             raise ValueError(f"the pin of {net} at {x}, {y} nm lies too near the cell's own metal 2")
         return x
     low, high = shape[0] + layout.PAD2 // 2, shape[2] - layout.PAD2 // 2
-    for step in range(0, max(x - low, high - x) + 1, GRID_NM):
-        for at in (x - step, x + step):
-            if low <= at <= high and clear(at):
-                return at
+    for at in sorted({*range(low, high + 1, GRID_NM), *own}, key=lambda at: (abs(at - x), at)):
+        if clear(at):
+            return at
     raise ValueError(f"the bus of {net} has no room for a landing pad clear of the cell's metal 2")
+
+
+def _touch(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 def gencell(lines, placed, x1, y1):
