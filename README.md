@@ -92,9 +92,25 @@ The drains of bit k's units and the sources of its switches meet on the inner ne
 
 The bottom plates of bit k's units and the drains of its switches meet on the inner net BOTk, which the layout labels on metal 1 without making it a port. The layout check judges the centroids of the three bit groups, the dummies on all four sides of the array and the ring around every device, switches included.
 
+## Cell rx_input
+
+`rx_input` is the channel's input block, a Composite built in `channel/rx_channel.py` from the same units as rx_channel. It holds the input device M1 (nfet_01v8_lvt, 16 fingers of 10/0.15 µm) in its deep n-well tub with its body on IN, the input bias sink XMIB, the offset sink dac4 and the level shift XMSH1. Its floorplan puts dac4 between a code channel below it, which carries X0 to X3, and an input channel above it, which carries the other nets, with M1, XMIB and XMSH1 above the input channel. M1's IN pin lies over dac4's, so that IN's track stays short. The cell measures 116.3 by 45.3 µm.
+
+| Port | Connects |
+|---|---|
+| IN | M1's source and body, XMIB's drain, dac4's IN and XMSH1's source |
+| G1, D1 | M1's gate and drain |
+| VSH | XMSH1's drain and gate |
+| BIAS | gates of XMIB and of dac4's units |
+| X0 to X3 | dac4's code |
+| VDD | the n-well ring of M1's tub |
+| VSS | sources and taps of XMIB and dac4, and XMSH1's body |
+
+The layout check on rx_input judges the centroids of dac4's bit groups only. A Composite holds no rings and no dummy count of its own, so dac4's dummies and ring are judged in dac4's own check and not again here.
+
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, only its offset sink dac4 and its CapBank capbank3 are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3 and its input block rx_input are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
 
 | Port | Direction | Description |
 |---|---|---|
