@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import benchrun
+from drawn import draw_alone
 from reversebiascells import KitError, resistor_unit
 from reversebiascells.geometry import Placed
 from reversebiascells.resistor import outline_nm, tcl
@@ -50,20 +51,7 @@ def placed(case):
 
 def draw(case, folder):
     """The unit drawn alone by the resistor writer, written to GDS, and read back flat and extracted."""
-    folder.mkdir(parents=True)
-    script = ["drc off", "snap internal", "tech unlock *", "", *tcl(placed(case), case),
-              "select top cell", f"writeall force {case}", f"gds write {case}.gds", "quit -noprompt", ""]
-    (folder / "draw.tcl").write_text("\n".join(script))
-    magic(folder / "draw.tcl", folder)
-
-    extraction = folder / "extract"
-    extraction.mkdir()
-    script = ["gds readonly true", f"gds read {(folder / f'{case}.gds').resolve()}", f"load {case}",
-              f"flatten {case}_flat", f"load {case}_flat", "select top cell", "extract all",
-              "ext2spice lvs", "ext2spice format ngspice", f"ext2spice -o {case}.spice", "quit -noprompt", ""]
-    (extraction / "extract.tcl").write_text("\n".join(script))
-    magic(extraction / "extract.tcl", extraction)
-    return folder / f"{case}.gds", extraction / f"{case}.spice"
+    return draw_alone(tcl(placed(case), case), case, folder)
 
 
 def subcircuit(path):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from drawn import draw_alone
 from reversebiascells import Composite, single, unit
 from reversebiascells.composite import BLOCK_GAP, single_box
 from reversebiascells.geometry import Placed
@@ -40,20 +41,7 @@ def placed(case, nets=None):
 
 def draw(case, folder):
     """The device drawn alone by the single-device writer, written to GDS, and read back flat and extracted."""
-    folder.mkdir(parents=True)
-    script = ["drc off", "snap internal", "tech unlock *", "", *tcl(placed(case), case),
-              "select top cell", f"writeall force {case}", f"gds write {case}.gds", "quit -noprompt", ""]
-    (folder / "draw.tcl").write_text("\n".join(script))
-    magic(folder / "draw.tcl", folder)
-
-    extraction = folder / "extract"
-    extraction.mkdir()
-    script = ["gds readonly true", f"gds read {(folder / f'{case}.gds').resolve()}", f"load {case}",
-              f"flatten {case}_flat", f"load {case}_flat", "select top cell", "extract all",
-              "ext2spice lvs", "ext2spice format ngspice", f"ext2spice -o {case}.spice", "quit -noprompt", ""]
-    (extraction / "extract.tcl").write_text("\n".join(script))
-    magic(extraction / "extract.tcl", extraction)
-    return folder / f"{case}.gds", extraction / f"{case}.spice"
+    return draw_alone(tcl(placed(case), case), case, folder)
 
 
 @pytest.fixture(scope="module")
