@@ -5,9 +5,9 @@ from printed import printed_once, run_log
 # operating points as the deck names them, Ipheff in uA and offset code
 POINTS = {"m150_c6": (-150, 6), "p150_c6": (150, 6), "m150_c15": (-150, 15), "p150_c15": (150, 15)}
 
-NODES = ("vdd", "vin", "vout", "vg1", "vd1", "vna", "vnb", "vtail", "vsh1", "vsh2")
+NODES = ("vdd", "vin", "vout", "vg1", "vd1", "vna", "vnb", "vtail", "vsh1", "vsh2", "vfs", "vvbc")
 SATURATION = ("vdsat_mib", "vdsat_mtail", "vdsat_mcb", "vdsat_mload", "vdsat_mf1", "vdsat_mf2",
-              "vdsat_mps1", "vdsat_mps2")
+              "vdsat_mps1", "vdsat_mps2", "vdsat_ma", "vdsat_mpc")
 
 
 class HeadroomError(Exception):
@@ -36,6 +36,9 @@ def margins(value, code):
         "out_mv": value["vout"] - value["vnb"] - value["vdsat_mcb"] - 0.2,
         "tail_mv": value["vtail"] - value["vdsat_mtail"],
         "shift_mv": min(vdd - value["vsh1"] - value["vdsat_mps1"], vdd - value["vsh2"] - value["vdsat_mps2"]),
+        "mirror_mv": value["vna"] - value["vdsat_ma"],
+        "fold_cascode_mv": value["vfs"] - value["vd1"] - value["vdsat_mf2"],
+        "bias_mv": vdd - value["vvbc"] - value["vdsat_mpc"],
     }
 
 

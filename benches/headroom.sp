@@ -82,7 +82,7 @@ foreach code 6 15
     echo "vin_$point = $&value"
     let value = v(out)
     echo "vout_$point = $&value"
-    foreach node g1 d1 na nb tail sh1 sh2
+    foreach node g1 d1 na nb tail sh1 sh2 fs vbc
       let value = v(xdut.$node)
       echo "v{$node}_$point = $&value"
     end
@@ -117,6 +117,10 @@ foreach code 6 15
     echo "vdsat_mps1_$point = $&value"
     let value = @m.xdut.xmps2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     echo "vdsat_mps2_$point = $&value"
+    let value = @m.xdut.xom_a1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    echo "vdsat_ma_$point = $&value"
+    let value = @m.xdut.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    echo "vdsat_mpc_$point = $&value"
 
     * one unit of each switched-on bit, and its switch
     foreach bit $bits
