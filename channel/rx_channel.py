@@ -1,5 +1,4 @@
-from reversebiascells import (CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic,
-                              resistor_unit, unit)
+from reversebiascells import CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic, unit
 from reversebiascells.composite import block_box, single_box, tub_pins
 from reversebiascells.tub import NWELL_CLEARANCE
 
@@ -28,12 +27,19 @@ MIRROR_FINGERS = 8
 CASCODE_FINGER = dict(w=15, l=0.5)
 
 # The cascode bias runs at four source units. VBC recovers from the output's swing through XMCR and
-# XRRC, and at 25 uA that recovery was the slowest tail of the step response. XRRC's step follows the
-# resistor corner. At 0.55 um it leaves the A cascode 6 mV of the drains margin at ff with high passives,
-# and settling at ss with low passives within 8.7 ns.
-CASCODE_RESISTOR_LENGTH = 0.55
+# XMCU, and at 25 uA that recovery was the slowest tail of the step response. XMCR is the cascodes' device
+# and XMCU the mirror unit's, in triode with its gate on VBC, so the step that XMCU sets under XMCR follows
+# the A unit's saturation voltage over process and temperature. Its width centres VBC between the A unit's
+# saturation at the most mirror current and XMPC's at 1.08 V. A resistor in its place followed the resistor
+# corner, and its mismatch moved VBC by 45 mV sigma (design review V1).
 CASCODE_BIAS_UNITS = 4
 CASCODE_BIAS_FINGER = dict(w=10, l=0.5)
+CASCODE_STEP_FINGER = dict(w=5.4, l=1.1)
+
+# The fold cascode's bias diode is wide enough to leave XMF2 room above its saturation voltage at ff,
+# 100 C, 1.08 V with Ipheff +150 uA, where the fold has the least room. A wider diode takes that room from
+# XMF1 and lowers the fold current.
+FOLD_CASCODE_DIODE = dict(w=11.5, l=1.5, nf=3)
 
 # The IN reference is a diode of the bias unit's device at 6.7 times the unit's current density, on a
 # replica of one offset switch unit. The booster holds IN one lvt level shift below the top of this stack,
@@ -128,7 +134,7 @@ def rx_channel():
     cell.device("XMF1", unit("pfet_01v8_lvt", w=10, l=0.7, nf=130), "FS", "PBF", "VDD", "VDD")
     cell.device("XMF2", unit("pfet_01v8_lvt", w=10, l=0.35, nf=90), "D1", "PBC", "FS", "VDD")
     cell.device("XMFD", unit("pfet_01v8_lvt", w=10, l=0.7, nf=10), "PBF", "PBF", "VDD", "VDD")
-    cell.device("XMCD", unit("pfet_01v8_lvt", w=11.5, l=1.5, nf=2), "PBC", "PBC", "VDD", "VDD")
+    cell.device("XMCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD")
 
     # output mirror under low-voltage cascodes, and the cascode bias
     mirror = Mirror("nfet_01v8_lvt", nf=MIRROR_FINGERS, ratio="1:4", pattern="ABBA", dummies=1, diode=False,
@@ -137,7 +143,7 @@ def rx_channel():
     cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
     cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")
-    cell.resistor("XRRC", resistor_unit("res_xhigh_po_0p35", l=CASCODE_RESISTOR_LENGTH), "NRC", "VSS", "VSS")
+    cell.device("XMCU", unit("nfet_01v8_lvt", **CASCODE_STEP_FINGER), "NRC", "VBC", "VSS", "VSS")
     return cell
 
 

@@ -22,7 +22,7 @@ from ntap_layouts import drc  # noqa: E402
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "tests" / "resistor_unit"
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
-# XRRC of the channel as it is netted there, and a longer unit with each terminal on its own net
+# XRRC as the channel's former cascode bias netted it, and a longer unit with each terminal on its own net
 CASES = {
     "unit_xrrc": ("XRRC", 0.55, ("NRC", "VSS", "VSS")),
     "unit_long": ("XRL", 5.0, ("A", "B", "VSS")),
