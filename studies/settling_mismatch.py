@@ -56,13 +56,16 @@ class Point:
 
     @property
     def folder(self):
-        return f"{self.corner}_code_{self.bits}"
+        return f"{self.corner}_temp_{self.temp:g}_vdd_{self.vdd:g}_code_{self.bits}"
 
 
-# the slowest point of each settling row on the schematic, nominal
+# the slowest point of each settling row on the schematic without mismatch, before the cascode bias
+# repair and after it
 POINTS = (
     Point("settling", "ss_low_passives", 20, 1.08),
     Point("settling_code15", "ss", 100, 1.32, code=15),
+    Point("settling", "ss", 20, 1.2),
+    Point("settling_code15", "ss", 100, 1.2, code=15),
 )
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tests/cases/settling_mismatch"))
 import runs  # noqa: E402
 import settling_mismatch as study  # noqa: E402
 
-CODE_0110, CODE_1111 = study.POINTS
+CODE_0110, CODE_1111, *_ = study.POINTS
 COUNT = study.SAMPLES
 
 # 39 samples at 8 ns and one at 12 ns: mean 8.1 ns, variance (39 * 0.1^2 + 3.9^2) / 39 = 0.4 ns^2
@@ -38,7 +38,8 @@ def test_command_lines():
         "--at", "temp=100", "--at", "vdd=1.32", "--at", "code=15", "-j", "3", "--out", "/out/ss_code_1111"]
     assert study.command(CODE_0110, folder)[7:14] == [
         "--corner", "ss_low_passives", "--at", "temp=20", "--at", "vdd=1.08", "-j"]
-    assert [point.bits for point in study.POINTS] == ["0110", "1111"]
+    assert [point.bits for point in study.POINTS] == ["0110", "1111", "0110", "1111"]
+    assert len({point.folder for point in study.POINTS}) == len(study.POINTS)
 
 
 def test_points_are_the_rows_of_the_configuration():
@@ -174,7 +175,7 @@ def test_read_agrees_with_signoff_to_its_rounding(tmp_path, spread, agrees):
 
 def test_study_and_report(tmp_path):
     def simulate(point, folder):
-        where = "ss_low_passives temp=20.0 vdd=1.08" if point is CODE_0110 else runs.WHERE
+        where = " ".join([point.corner, *(f"{name}={float(value)}" for name, value in sorted(point.settings.items()))])
         values = ONE_SLOW if point is CODE_0110 else RAMP[::-1]
         runs.write(folder, values, where=where)
         return runs.output(values, where=where), 100.0
@@ -183,7 +184,7 @@ def test_study_and_report(tmp_path):
     text = study.report(results)
     assert "| ss_low_passives, 20 °C, 1.08 V | 0110 | 10.030 | 8.100 | 1.897 | 12.000 | 40 |" in text
     assert "| ss, 100 °C, 1.32 V | 1111 | 10.030 | 9.025 | 1.754 | 10.000 | 1 |" in text
-    assert f"--at code=15 -j 3 --out {tmp_path / 'ss_code_1111'}    # 100 s" in text
+    assert f"--at code=15 -j 3 --out {tmp_path / CODE_1111.folder}    # 100 s" in text
 
 
 @pytest.mark.parametrize("printed, code", [
