@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the plan's design review (Design review of the channel plan), R1 to R11, with the failing case, its severity, the change it caused and the test or run that covers it. Where that test is not built yet, the row says so and names its open item in ``signoff/pending``. The second table holds the four cases of a second review of the plan, S1 to S4, with the rule that each part must follow and where it stands. The third table holds the findings of the review of the changed plan that this project has answered so far.
+The first table holds each finding of the plan's design review (Design review of the channel plan), R1 to R11, with the failing case, its severity, the change it caused and the test or run that covers it. Where that test is not built yet, the row says so and names its open item in ``signoff/pending``. The second table holds the four cases of a second review of the plan, S1 to S4, with the rule that each part must follow and where it stands. The third table holds the findings of the review of the changed plan that this project has answered so far, and the fourth the findings of the review of the changed design.
 
 Findings of the design review
 -----------------------------
@@ -130,3 +130,26 @@ T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) ar
      - medium
      - The simulated netlist carries the junction areas of every MOS device from the geometry object. The output mirror is sized on that netlist by the pair bench and a Monte Carlo of its unit, with 13.5 ns as the settling target at code 1111. The unit became 120/1.1 µm, because L and not area sets the spread, and its cascode bias was raised to 100 µA to speed the recovery of VBC.
      - ``tests/test_junction.py`` compares the four values of units of 1, 3 and 8 fingers with a hand calculation and with Magic's extraction. Every row was read again with junction areas (rx_channel operating point, section Junction areas). ``gain_mismatch`` is met with 40 samples at tt, ss and ff (3σ at most 1.90 %), with ``tests/test_pair.py`` for the measurement and ``tests/test_pair_crosscheck.py`` for the comparison of the pair's 3σ with the hand figure from the unit's Monte Carlo. ``settling_code15`` reads 10.16 ns against the 13.5 ns target. M1's tub and the wiring are not in the schematic netlist. They come with the layout, ``todo:cell:rx_channel``.
+
+Findings of the review of the changed design
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - XRRC, res_xhigh_po_0p35 at 0.35 × 0.55 µm, had a body mismatch of 4.64 %/√(w·l), 10.6 % σ, so VBC moved about 45 mV σ from channel to channel against nominal margins of 6 to 40 mV. With XRRC at L = 0.65 µm, headroom_drains read -5.8 mV at ff_high_passives, 100 °C, 1.32 V (nominal 6.4 mV). With L = 0.40 µm, settling read 12.57 ns at ss_low_passives_hot, 100 °C, 1.08 V (nominal 6.74 ns). In 40 samples the A unit of the output mirror and the bias source XMPC fell below their saturation voltages, and no row judged either device or ran a headroom margin with mismatch.
+     - high
+     - VBC comes from XMCR, a diode of the cascodes' device, on XMCU, a triode device of the mirror unit's kind with its gate on VBC, so the channel holds no resistor. XMCU's width centres VBC between the A unit's saturation and XMPC's. The fold cascode's bias diode XMCD went from two fingers to three, because XMF2's own margin, judged for the first time, was under its 3σ. The sizes tried and the reasoning stand in the rx_channel operating point, section Cascode bias.
+     - The rows ``headroom_mirror``, ``headroom_fold_cascode`` and ``headroom_bias`` of the headroom bench at the 18 points and the crossings, and the rows ``headroom_drains_mismatch``, ``headroom_mirror_mismatch``, ``headroom_fold_cascode_mismatch``, ``headroom_bias_mismatch``, ``headroom_in_mismatch`` and ``headroom_g1_mismatch`` with 40 samples at ss, ss_low_passives_hot, ff_low_vdd and ff, with ``tests/test_headroom.py`` and ``tests/test_headroom_device.py``. All are met on the schematic in the ``signoff run`` at commit 9af620f (rx_channel operating point, sections Headroom and Headroom under mismatch), and their open items on the extracted netlist are ``channel:spec:headroom_*`` until the channel's layout exists. The settling study ``studies/settling_mismatch.py`` with ``tests/test_settling_mismatch.py``, run outside CI before and after the repair (rx_channel operating point, section Settling under mismatch).
+   * - V2
+     - Every project corner runs every row at its six temperature and supply points, so the step bench runs 96 times. At the 76 s that one finger-level step run took (T3), that is 122 CPU-minutes, 61 minutes on 2 cores, before RC and before the other benches.
+     - medium
+     - Not answered yet. The benches' extracted short forms, with the time step and stop time set by the settling window and checked once against the long form at the slowest point, come with the channel's extracted sign-off. No corner, point or row is dropped.
+     - CI time by bench on the schematic and the extracted netlist, measured in the issue "Extracted sign-off of every binding row, headroom on the extracted netlist, and the gain and offset faults", with ``taskset -c 0,1``. Its open item is ``todo:cell:rx_channel``.

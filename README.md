@@ -171,7 +171,7 @@ make test
 
 `signoff run signoff/channel.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which the test target prints. `signoff/channel.limits.toml` is a copy of the locked limits of the specification.
 
-The locked limits name three corners, and `signoff/channel.toml` adds five crossings of the specification's ranges that those corners leave out. Every row without its own `corners` runs at all eight, and a row with `at` takes each corner's process and passives at every temperature and supply it lists. Rows whose names end in `_crossing` run at the five crossings alone, each at its own temperature and supply.
+The locked limits name three corners, and `signoff/channel.toml` adds five crossings of the specification's ranges that those corners leave out. Every row without its own `corners` runs at all eight, and a row with `at` takes each corner's process and passives at every temperature and supply it lists. Rows whose names end in `_crossing` run at the five crossings alone, each at its own temperature and supply. Rows with `samples` run 40 mismatch samples with fixed seeds at each of their corners, at the corner's own temperature and supply, and judge the mean less or plus 3σ. These are gain_mismatch, offset_monotonic_mismatch and the headroom rows whose names end in `_mismatch`.
 
 | Corner | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|

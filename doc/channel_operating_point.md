@@ -8,16 +8,16 @@ The booster differs from the plan in one respect. Its NMOS pair is driven by NMO
 
 | Stage | Devices | Size (W/L in µm) | Current at tt |
 |---|---|---|---|
-| input device M1 | XM1, nfet_01v8_lvt, body on IN | 160/0.15, 16 fingers | 162 to 461 µA |
+| input device M1 | XM1, nfet_01v8_lvt, body on IN | 160/0.15, 16 fingers | 161 to 461 µA |
 | input bias sink | XMIB, nfet_01v8, 14 bias units | 224/1 | 335 µA |
 | offset sink | dac4, 15 units of XMREF's size in a UnitArray, each switched onto IN by its own nfet_01v8_lvt switch unit | 16/1 a unit, switch units 5/0.15 | 23.9 µA a unit |
 | level shift | XMSH1 on IN, fed by XMPS1 | 20/0.5, source 160/1 | 25 µA |
 | IN reference | diode XMRU, nfet_01v8, on XMRS, a copy of one offset switch unit with its gate on VDD, fed by XMPS2 | 2.4/1, switch 5/0.15, source 160/1 | 25 µA |
 | booster pair | XMP1 (load XMLOAD on G1), XMP2, tail XMTAIL | 20/0.5, load 160/1, tail 32/1 | 24 µA each, tail 48 µA |
 | CapBank | 1, 2 and 4 MIM units of 7 × 7 µm, switches of 4/0.15 each | about 100 fF a unit | none |
-| fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 900/0.35, 100/0.7, 23/1.5 | 700 µA |
-| output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 120/1.1 a unit in 8 fingers, cascodes 120/0.5 and 480/0.5 | 244 to 540 µA into A |
-| cascode bias | XMCR on XRRC (res_xhigh_po_0p35, L = 0.55), fed by XMPC of four source units | 40/0.5, source 640/1 | 100 µA |
+| fold source | XMF1, XMF2 cascode, diode XMFD, cascode bias XMCD | 1300/0.7, 900/0.35, 100/0.7, 34.5/1.5 | 685 µA |
+| output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 120/1.1 a unit in 8 fingers, cascodes 120/0.5 and 480/0.5 | 226 to 522 µA into A |
+| cascode bias | diode XMCR, nfet_01v8_lvt like the cascodes, on XMCU, nfet_01v8_lvt like the mirror unit with its gate on VBC, fed by XMPC of four source units | 40/0.5, 5.4/1.1, source 640/1 | 100 µA |
 
 Every pfet has L of at least 0.35 µm, and the channel holds no ideal element. Currents are from the tt point of the headroom run below.
 
@@ -25,31 +25,32 @@ The netlist that the benches simulate carries the drain and source areas and per
 
 ## Operating point
 
-The benches set the offset code to 0110 and the CapBank code to 000 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below are from the headroom bench of `signoff run signoff/channel.toml`, at tt, 20 °C and 1.2 V, where Iphoff measured 143.1 µA at code 0110 and 357.8 µA at code 1111.
+The benches set the offset code to 0110 and the CapBank code to 000 (`CAPBANK_CODE`). Iph is the measured Iphoff plus the wanted Ipheff. The figures below, and the currents of the devices table, are from the headroom bench of `signoff run signoff/channel.toml` at commit 9af620f, at tt, 20 °C and 1.2 V, where Iphoff measured 143.1 µA at code 0110 and 357.8 µA at code 1111.
 
 | Node or branch | Ipheff -150 µA | Ipheff +150 µA |
 |---|---|---|
 | IN | 0.284 V | 0.286 V |
 | G1 | 0.906 V | 0.854 V |
-| D1 | 0.595 V | 0.665 V |
-| A drain (NA) | 0.346 V | 0.304 V |
-| B drain (NB) | 0.353 V | 0.308 V |
-| OUT | 1.102 V | 0.983 V |
+| D1 | 0.590 V | 0.664 V |
+| A drain (NA) | 0.272 V | 0.228 V |
+| B drain (NB) | 0.278 V | 0.232 V |
+| cascode bias (VBC) | 0.891 V | 0.891 V |
+| OUT | 1.110 V | 0.991 V |
 | booster tail | 0.284 V | 0.285 V |
 | M1 current | 461 µA | 161 µA |
-| mirror input (A unit) | 244 µA | 541 µA |
-| fold source | 705 µA | 702 µA |
-| output current | 0.978 mA | 2.166 mA |
+| mirror input (A unit) | 226 µA | 522 µA |
+| fold source | 686 µA | 683 µA |
+| output current | 0.904 mA | 2.091 mA |
 
-M1 and the mirror input never run under 150 µA, as design review R4 requires. The fold source carries about 700 µA rather than 600 µA, because the PMOS diode that sets it sees a larger drain voltage than XMF1. The input bias sink is set to 14 units so that M1 keeps 150 µA at Ipheff = +150 µA with the 25 µA of the level shift flowing into IN.
+M1 and the mirror input never run under 150 µA, as design review R4 requires. The fold source carries about 685 µA rather than 600 µA, because the PMOS diode that sets it sees a larger drain voltage than XMF1. The input bias sink is set to 14 units so that M1 keeps 150 µA at Ipheff = +150 µA with the 25 µA of the level shift flowing into IN.
 
 ## IN reference
 
 The booster holds IN where its two inputs are equal. One input, SH1, is the lvt diode XMSH1 of 25 µA above IN. The other, SH2, is the top of a stack of two replicas that XMPS2 feeds with 25 µA. XMRU is a diode of the bias unit's device, nfet_01v8 with L = 1 µm, but 2.4 µm wide, so it runs at 6.7 times the unit's current density. It stands on XMRS, a copy of one offset switch unit with its gate on VDD. IN is therefore the stack's voltage less one lvt level shift. The stack moves with the nfet_01v8 threshold and overdrive, which set the sinks' saturation voltage, and holds no resistor.
 
-The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). With the stack, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points. The rows that the cascode bias sets still move with the passives, headroom_out by up to 94 mV.
+The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). With the stack, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points. The rows that the cascode bias set then still moved with the passives, headroom_out by up to 94 mV.
 
-The replica's width sets IN, and with it the room above the sinks against the room that G1 and M1 keep. XRRC, which sets the output cascodes' step above VBC, still follows the resistor corner, and at high passives it left the A cascode short of drain-source voltage at ff, 100 °C, 1.32 V. The table gives the runs of the headroom and step benches with `signoff sim signoff/channel.toml BENCH --schematic -j 8` over the 18 points and the crossings, while the two were chosen. Each figure is the least or, for settling, the greatest over those points.
+The replica's width sets IN, and with it the room above the sinks against the room that G1 and M1 keep. The cascode bias then still held a resistor, XRRC, which followed the resistor corner and at high passives left the A cascode short of drain-source voltage at ff, 100 °C, 1.32 V. The table gives the runs of the headroom and step benches with `signoff sim signoff/channel.toml BENCH --schematic -j 8` over the 18 points and the crossings, while the two were chosen. Each figure is the least or, for settling, the greatest over those points.
 
 | XMRU width | XRRC length | headroom_in | headroom_g1 | headroom_m1 | headroom_drains | settling |
 |---|---|---|---|---|---|---|
@@ -60,28 +61,75 @@ The replica's width sets IN, and with it the room above the sinks against the ro
 | 2.4 µm | 0.5 µm | 29.5 mV | 54.2 mV | 78.1 mV | 8.9 mV | 10.48 ns |
 | 2.4 µm | 0.55 µm | 29.5 mV | 54.2 mV | 77.6 mV | 6.4 mV | 8.68 ns |
 
-The last line is the channel as built. Its figures are from the `signoff run` at commit c4d267a that the tables below quote, after the offset sink's switches were split into one unit for each bias unit, which moved its settling from 8.66 to 8.68 ns.
-
-The channel uses 2.4 µm and 0.55 µm. A shorter XRRC lowers the cascodes' sources, which gives the A cascode room at ff with high passives, but at 0.5 µm settling slowed to 10.48 ns at ss with low passives, 100 °C, 1.08 V.
+The last line is from the `signoff run` at commit c4d267a, after the offset sink's switches were split into one unit for each bias unit. The channel keeps XMRU at 2.4 µm. A shorter XRRC lowered the cascodes' sources, which gave the A cascode room at ff with high passives, but at 0.5 µm settling slowed to 10.48 ns at ss with low passives, 100 °C, 1.08 V. XRRC has since been replaced by a transistor (section Cascode bias).
 
 IN still rises with the supply. At ss, 20 °C, Ipheff -150 µA and code 0110 it reads 0.261 V at 1.08 V and 0.283 V at 1.32 V. SH2 rises by 15 mV of that, and the booster's own offset, SH1 less SH2, moves from -12.5 mV to +2.8 mV.
 
+## Cascode bias
+
+VBC, the gate of both output cascodes, must hold the output mirror's A unit above its saturation voltage at the most mirror current, where the A cascode's Vgs is largest and the unit's saturation voltage too. It must also leave the A cascode above its own saturation voltage at the least mirror current, and leave the bias source XMPC room below VDD at 1.08 V. At ss, 100 °C, 1.08 V and Ipheff +150 µA these bounds leave VBC a window of about 110 mV. The drains row sees the A cascode's edge first, because an A cascode near triode lets NA rise above NB.
+
+VBC was the Vgs of the diode XMCR plus the 100 µA drop on XRRC, a res_xhigh_po_0p35 resistor of 0.35 × 0.55 µm. That drop of about 0.38 V moved by 15 % with the resistor corner, which the transistors do not follow, and the resistor's own mismatch of 10.6 % σ moved VBC by about 45 mV σ (design review V1). A resistor of 50 times the area would cut the mismatch to about 1.5 % σ, but it would keep the corner spread, which already left the drains margin at 6.4 mV at ff with high passives.
+
+The bias therefore holds no resistor. XMCR, a diode of the cascodes' device (nfet_01v8_lvt, L = 0.5 µm), stands on XMCU, a device of the mirror unit's kind (nfet_01v8_lvt, L = 1.1 µm) whose gate is on VBC. XMCU runs in triode, so its drain voltage is about the bias current divided by its β and its overdrive, which follows the mobility and threshold that set the A unit's saturation voltage over process and temperature. XMCR's source sits near NA, so its Vgs follows the cascodes' threshold with the same body effect. The width of XMCU centres VBC in the window. The channel now holds no resistor, and the passive corners no longer move its operating point.
+
+The fold cascode XMF2 had its own margin judged for the first time in the same work, and it read 2.1 mV at ff, 100 °C, 1.08 V with Ipheff +150 µA, with a σ of 4.2 mV in 40 samples. Its bias diode XMCD went from two fingers to three (34.5/1.5 µm), which raises PBC and moves fold room from XMF1 to XMF2.
+
+The sizes tried are below. Each line is one change of `channel/rx_channel.py` at commit 6756209, run with `make views schematics` and `signoff sim signoff/channel.toml headroom --schematic -j 8` over the 18 points and the crossings, and each figure is the least over those 48 points. These runs are recorded here and are not kept as a script.
+
+| Step under XMCR | XMCD | headroom_mirror | headroom_bias | headroom_drains | headroom_fold_cascode |
+|---|---|---|---|---|---|
+| XRRC, L = 0.55 µm | 23/1.5 | 31.3 mV | 13.8 mV | 6.4 mV | 2.1 mV |
+| XMCU 4/1.1 | 23/1.5 | 92.8 mV | 6.5 mV | 9.1 mV | 5.0 mV |
+| XMCU 4.5/1.1 | 23/1.5 | 77.0 mV | 24.6 mV | 10.2 mV | 4.2 mV |
+| XMCU 5/1.1 | 23/1.5 | 60.0 mV | 42.5 mV | 10.8 mV | 3.3 mV |
+| XMCU 5.5/1.1 | 23/1.5 | 44.2 mV | 58.7 mV | 11.2 mV | 2.3 mV |
+| XMCU 6/1.1 | 23/1.5 | 29.6 mV | 73.9 mV | 11.5 mV | 1.1 mV |
+| XMCU 8/1.1 | 23/1.5 | -19.7 mV | 124.0 mV | 12.2 mV | -5.8 mV |
+| XMCU 12/1.1 | 23/1.5 | -91.2 mV | 187.1 mV | 13.1 mV | -29.7 mV |
+| XMCU 5/1.1 | 34.5/1.5 | 66.0 mV | 42.5 mV | 10.5 mV | 52.7 mV |
+| XMCU 5.2/1.1 | 34.5/1.5 | 59.6 mV | 49.1 mV | 10.7 mV | 52.3 mV |
+| XMCU 5.2/1.1 | 46/1.5 | 64.3 mV | 49.1 mV | 10.5 mV | 84.4 mV |
+| XMCU 5.4/1.1 | 34.5/1.5 | 53.4 mV | 55.6 mV | 10.9 mV | 52.0 mV |
+
+The channel takes XMCU 5.4/1.1 and XMCD 34.5/1.5, the last line, where the A unit and XMPC keep about the same margin. The A unit's margin now spans 53.4 to 78.0 mV over the 48 points, against 31.3 to 210.2 mV with XRRC. With XMCU 5.2/1.1 the ac bench gave a least gain of 3.917 A/A and a least bandwidth of 139.3 MHz with XMCD 23/1.5, and 3.909 A/A and 130.3 MHz with XMCD 34.5/1.5, as the lower fold current costs some gain and bandwidth. A wider XMCD would take more room from XMF1 for no need.
+
+In 40 samples at ff_low_vdd with XRRC and XMCD 23/1.5, the A unit's margin had a σ of 23.0 mV, XMPC's 26.4 mV and XMF2's 4.2 mV, from `signoff sim signoff/channel.toml headroom --schematic --samples 40 --corner ff_low_vdd` at commit 6756209. With the chosen sizes the same σ are 4.1, 4.7 and 3.7 mV (section Headroom under mismatch).
+
 ## Headroom
 
-Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points of the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The figures are from the headroom bench of `signoff run signoff/channel.toml`, which runs the rows at the crossings as well (section Crossings). The bench's post script names the operating point where each margin is least.
+Each margin is the least over Ipheff of -150 and +150 µA at offset codes 0110 and 1111 in one run, and the table gives the least over the 18 points of the three locked corners at 20 and 100 °C and 1.08, 1.2 and 1.32 V. The figures are from the headroom bench of `signoff run signoff/channel.toml` at commit 9af620f, which runs the rows at the crossings as well (section Crossings). No crossing gives a smaller margin than the 18 points. The bench's post script names the operating point where each margin is least.
 
 | Row | Requirement | Smallest margin | Point | Operating point |
 |---|---|---|---|---|
-| headroom_in | IN 0.1 V above the sinks' saturation voltage | 29.5 mV | ss, 20 °C, 1.08 V | -150 µA, code 1111 |
-| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 54.2 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
-| headroom_m1 | M1 drain-source voltage over 0.15 V | 79.1 mV | ff, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_fold | fold source above its two saturation voltages | 112.8 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
-| headroom_drains | A and B drains within 20 mV | 9.8 mV | ss, 100 °C, 1.32 V | -150 µA, code 0110 |
-| headroom_out | OUT 0.2 V above the B cascode's saturation | 209.8 mV | tt, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_in | IN 0.1 V above the sinks' saturation voltage | 29.5 mV | ss, 20 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_g1 | G1 below VDD less the booster load's saturation voltage | 53.7 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_m1 | M1 drain-source voltage over 0.15 V | 73.2 mV | ff, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_fold | fold source above its two saturation voltages | 127.1 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_drains | A and B drains within 20 mV | 10.9 mV | ff, 100 °C, 1.32 V | -150 µA, code 0110 |
+| headroom_out | OUT 0.2 V above the B cascode's saturation | 217.4 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
 | headroom_tail | booster tail source saturated | 154.2 mV | ss, 20 °C, 1.08 V | -150 µA, code 0110 |
 | headroom_shift | level-shift sources saturated | 91.7 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
+| headroom_mirror | output mirror's A unit saturated | 53.4 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_fold_cascode | fold cascode XMF2 saturated | 52.0 mV | ff, 100 °C, 1.08 V | +150 µA, code 0110 |
+| headroom_bias | cascode bias source XMPC saturated | 55.6 mV | ss, 100 °C, 1.08 V | -150 µA, code 0110 |
 
-The fold row judges the sum of the two devices' saturation voltages, and the room is not shared evenly. An operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave XMF1 111 mV above its saturation voltage and XMF2 only 2 mV. The output mirror's A unit had 61 mV there, a margin that no row judges. A wider cascode bias diode XMCD shares the fold's room more evenly (46/1.5 gave 52 and 84 mV), but it lowers the fold current, and with it the least gain to 3.895 A/A and the least bandwidth to 120.8 MHz, so XMCD stays at 23/1.5.
+The operating point names the first of the points with the least margin, and at code 0110 and code 1111 each margin reads the same to within 0.1 mV except headroom_in. headroom_bias does not depend on Ipheff. headroom_mirror is taken at the least and the most mirror current, and the most, at Ipheff +150 µA, sets it at every point. The fold row judges the sum of XMF1's and XMF2's margins, and headroom_fold_cascode XMF2's alone, so XMF1's own margin is the difference of the two, 75.1 mV at ff, 100 °C, 1.08 V and Ipheff +150 µA. No row judges XMF1 alone, nor the B units of the output mirror, which headroom_drains holds within 20 mV of the A unit's drain.
+
+### Headroom under mismatch
+
+The project rows `headroom_drains_mismatch`, `headroom_mirror_mismatch`, `headroom_fold_cascode_mismatch`, `headroom_bias_mismatch`, `headroom_in_mismatch` and `headroom_g1_mismatch` run the headroom bench with 40 mismatch samples at four corners, each at its own temperature and supply. Each corner is where one of these margins is least without mismatch in the table above. ss (20 °C, 1.08 V) holds headroom_in's least point, ss_low_passives_hot (ss at 100 °C, 1.08 V) that of headroom_g1 and headroom_bias, ff_low_vdd (ff at 100 °C, 1.08 V) that of headroom_mirror and headroom_fold_cascode, and ff (100 °C, 1.32 V) that of headroom_drains. The judged figure is the mean less 3σ, and it must be at least zero. The table gives it for every row at every corner, with the least sample in brackets, from the same `signoff run` at commit 9af620f.
+
+| Row | ss | ss_low_passives_hot | ff_low_vdd | ff |
+|---|---|---|---|---|
+| headroom_drains_mismatch | 12.2 mV (13.1) | 11.5 mV (12.4) | 11.1 mV (12.0) | 8.3 mV (9.1) |
+| headroom_mirror_mismatch | 48.0 mV (51.4) | 45.6 mV (49.1) | 42.0 mV (45.4) | 57.5 mV (61.3) |
+| headroom_fold_cascode_mismatch | 101.1 mV (104.6) | 65.5 mV (69.2) | 41.3 mV (45.5) | 268.7 mV (272.9) |
+| headroom_bias_mismatch | 88.8 mV (95.0) | 42.0 mV (47.5) | 62.3 mV (68.3) | 270.2 mV (277.3) |
+| headroom_in_mismatch | 18.2 mV (21.3) | 25.6 mV (28.6) | 60.6 mV (64.4) | 89.7 mV (94.9) |
+| headroom_g1_mismatch | 54.1 mV (61.2) | 35.8 mV (42.8) | 89.7 mV (97.4) | 305.0 mV (313.2) |
+
+Every row holds at every corner. The 3σ of the six margins lie between 2.5 mV (drains) and 21.6 mV (G1). headroom_in keeps the least, 18.2 mV at ss. The A unit's 3σ is 12.1 to 14.1 mV, against 69 mV with XRRC.
 
 ## Crossings
 
@@ -95,50 +143,57 @@ A crossing is a corner that pairs a process with a supply, a temperature or a pa
 | ss_low_passives_hot | ss | 100 °C | 1.08 V | low |
 | ff_high_passives | ff | 100 °C | 1.32 V | high |
 
-The figures below are from one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder. The rows of the ac and step benches and headroom_in were read again from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, after the offset sink's switches were split into units, which runs every crossing at the same points. The other rows read the same there.
+The figures below are from the `signoff run signoff/channel.toml` at commit 9af620f, at each crossing's own temperature and supply. Each cell gives the row's figure and, in brackets, its margin to the nearer limit. A headroom figure is a margin already. headroom_in_crossing and headroom_g1_crossing read the same figures as headroom_in and headroom_g1 in the same run. The mirror bench of mirror_1x4 runs on its extracted layout, and mirror_1x4 holds no resistor or capacitor of the kit, so its figures change with process and temperature only.
+
+| Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
+|---|---|---|---|---|---|---|
+| gain_ac | 3.8 to 4.2 A/A | 3.9653 (0.1653) | 3.9207 (0.1207) | 3.9285 (0.1285) | 3.9094 (0.1094) | 3.9673 (0.1673) |
+| bandwidth | at least 80 MHz | 152.9 (72.9) | 162.4 (82.4) | 130.0 (50.0) | 138.5 (58.5) | 177.7 (97.7) |
+| gain_step | 3.8 to 4.2 A/A | 3.9642 (0.1642) | 3.9176 (0.1176) | 3.9257 (0.1257) | 3.9062 (0.1062) | 3.9661 (0.1661) |
+| settling | at most 15 ns | 7.060 (7.940) | 5.995 (9.005) | 5.325 (9.675) | 5.991 (9.009) | 5.923 (9.077) |
+| settling_code15 | at most 15 ns | 8.795 (6.205) | 7.911 (7.089) | 9.447 (5.553) | 9.118 (5.882) | 8.430 (6.570) |
+| inl | at most 1 % | 0.0291 (0.9709) | 0.0231 (0.9769) | 0.0397 (0.9603) | 0.0235 (0.9765) | 0.0184 (0.9816) |
+| offset_unit | 20 to 32 µA | 23.835 (3.835) | 24.143 (4.143) | 23.663 (3.663) | 23.941 (3.941) | 24.258 (4.258) |
+| offset_monotonic | at least 0.5 LSB | 0.999999 (0.499999) | 0.999994 (0.499994) | 0.999993 (0.499993) | 0.999989 (0.499989) | 1.000000 (0.500000) |
+| headroom_in | at least 0 mV | 64.81 | 73.21 | 29.51 | 36.40 | 104.77 |
+| headroom_g1 | at least 0 mV | 289.64 | 110.24 | 72.32 | 53.71 | 327.54 |
+| headroom_m1 | at least 0 mV | 171.07 | 86.27 | 182.79 | 129.35 | 73.21 |
+| headroom_fold | at least 0 mV | 431.15 | 127.05 | 186.72 | 133.73 | 377.40 |
+| headroom_drains | at least 0 mV | 12.51 | 13.69 | 14.81 | 14.13 | 10.87 |
+| headroom_out | at least 0 mV | 566.84 | 217.43 | 359.88 | 259.25 | 420.69 |
+| headroom_tail | at least 0 mV | 174.16 | 192.79 | 154.22 | 169.42 | 213.19 |
+| headroom_shift | at least 0 mV | 335.59 | 103.70 | 115.84 | 91.65 | 315.90 |
+| headroom_mirror | at least 0 mV | 73.40 | 53.36 | 59.89 | 56.79 | 70.56 |
+| headroom_fold_cascode | at least 0 mV | 336.31 | 51.95 | 110.88 | 75.73 | 279.36 |
+| headroom_bias | at least 0 mV | 318.67 | 77.12 | 103.65 | 55.56 | 287.97 |
+| mirror_ratio | 3.96 to 4.04 A/A | 3.99866 (0.03866) | 3.99877 (0.03877) | 3.99866 (0.03866) | 3.99885 (0.03885) | 3.99877 (0.03877) |
+| mirror_ratio_offset | none, a stretch row | 4.2210 | 4.2099 | 4.2210 | 4.1965 | 4.2099 |
+
+Every row is met at every crossing. Without the resistor in the cascode bias, the channel's operating point no longer depends on the passive corner. At each of the six points of a row with `at`, ss_low_passives therefore reads what ss reads, and ff_high_passives what ff reads, in every row but bandwidth, settling and settling_code15, which the capacitor corner moves through the MIM units of the CapBank on G1.
+
+A row comes within 10 % of its limit where its margin is under 10 % of the window for a two-sided row (0.04 A/A for the gains, 0.008 A/A for mirror_ratio), under 10 % of the limit for a one-sided row (8 MHz for bandwidth, 1.5 ns for settling), and under 10 % of the voltage that the margin is taken from for a headroom row. `benches/headroom.py` takes each headroom margin from the voltage in the table below. The voltages are read from each run's log at the operating point where the margin is least, at each crossing's own point. headroom_g1 is the only row within 10 %, at ss_low_passives (72.3 mV of 998.2 mV, 7.2 %) and at ss_low_passives_hot (53.7 mV of 978.6 mV, 5.5 %). The next closest are headroom_g1 at ff_low_vdd (11.4 %) and headroom_in at ss_low_passives (12.7 %). The gains keep at least 26 % of their window, mirror_ratio 48 %, and bandwidth and the settling rows at least 37 % of their limits.
+
+| Row | Margin taken from | Least share | Crossing |
+|---|---|---|---|
+| headroom_in | 0.1 V plus the larger saturation voltage of the input bias sink and the offset sink (unit plus switch) | 12.7 % (29.5 of 231.9 mV) | ss_low_passives |
+| headroom_g1 | VDD less the booster load's saturation voltage | 5.5 % (53.7 of 978.6 mV) | ss_low_passives_hot |
+| headroom_m1 | 0.15 V | 48.8 % (73.2 of 150 mV) | ff_high_passives |
+| headroom_fold | the sum of the fold source's two saturation voltages | 40.4 % (127.1 of 314.4 mV) | ff_low_vdd |
+| headroom_drains | 20 mV | 54.4 % (10.9 of 20 mV) | ff_high_passives |
+| headroom_out | the B cascode's saturation voltage plus 0.2 V | 61.4 % (217.4 of 354.1 mV) | ff_low_vdd |
+| headroom_tail | the booster tail source's saturation voltage | 125 % (169.4 of 135.5 mV) | ss_low_passives_hot |
+| headroom_shift | the saturation voltage of the level-shift source with the smaller margin | 90.4 % (91.6 of 101.4 mV) | ss_low_passives_hot |
+| headroom_mirror | the A unit's saturation voltage | 25.1 % (53.4 of 212.9 mV) | ff_low_vdd |
+| headroom_fold_cascode | XMF2's saturation voltage | 34.9 % (52.0 of 149.0 mV) | ff_low_vdd |
+| headroom_bias | XMPC's saturation voltage | 54.8 % (55.6 of 101.4 mV) | ss_low_passives_hot |
+
+When the crossings were added, one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder, took the wall-clock time below on a machine that other jobs shared.
 
 ```sh
 signoff sim signoff/channel.toml BENCH --schematic --corner NAME --at temp=T --at vdd=V -j 1
 ```
 
-BENCH is ac, headroom and step for rx_channel. The step bench runs its code 0110 point and the code 1111 point of settling_code15 in one command, and settling_code15 is taken from that run. signoff also accepts `--at code=15`, which runs every row of the step bench at code 1111 alone, and those five runs gave the same settling_code15 figures. The mirror bench of mirror_1x4 ran with the same command without `--schematic`, after `make layout`. signoff then extracts `build/gds/mirror_1x4.gds` with Magic, with the rc parasitics of the cell's entry, and simulates the extracted netlist.
-
-Each cell gives the row's figure and, in brackets, its margin to the nearer limit. A headroom figure is a margin already. headroom_in_crossing and headroom_g1_crossing read the same figures as headroom_in and headroom_g1 in the same runs.
-
-| Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
-|---|---|---|---|---|---|---|
-| gain_ac | 3.8 to 4.2 A/A | 3.9669 (0.1669) | 3.9219 (0.1219) | 3.9362 (0.1362) | 3.9190 (0.1190) | 3.9670 (0.1670) |
-| bandwidth | at least 80 MHz | 161.3 (81.3) | 162.1 (82.1) | 137.1 (57.1) | 140.6 (60.6) | 175.1 (95.1) |
-| gain_step | 3.8 to 4.2 A/A | 3.9656 (0.1656) | 3.9184 (0.1184) | 3.9338 (0.1338) | 3.9152 (0.1152) | 3.9651 (0.1651) |
-| settling | at most 15 ns | 7.951 (7.049) | 6.374 (8.626) | 8.680 (6.320) | 6.732 (8.268) | 7.765 (7.235) |
-| settling_code15 | at most 15 ns | 9.574 (5.426) | 8.340 (6.660) | 9.835 (5.165) | 9.567 (5.433) | 9.351 (5.649) |
-| headroom_in | at least 0 mV | 64.82 | 73.27 | 29.54 | 36.46 | 104.79 |
-| headroom_g1 | at least 0 mV | 289.90 | 111.04 | 72.68 | 54.20 | 328.10 |
-| headroom_m1 | at least 0 mV | 175.61 | 93.02 | 189.64 | 138.07 | 77.62 |
-| headroom_fold | at least 0 mV | 428.12 | 112.79 | 178.96 | 119.48 | 372.36 |
-| headroom_drains | at least 0 mV | 11.39 | 14.04 | 14.92 | 14.59 | 6.39 |
-| headroom_out | at least 0 mV | 433.41 | 215.02 | 334.76 | 268.02 | 304.29 |
-| headroom_tail | at least 0 mV | 174.16 | 192.82 | 154.24 | 169.45 | 213.20 |
-| headroom_shift | at least 0 mV | 335.59 | 103.67 | 115.84 | 91.65 | 315.90 |
-| mirror_ratio | 3.96 to 4.04 A/A | 3.99866 (0.03866) | 3.99877 (0.03877) | 3.99866 (0.03866) | 3.99885 (0.03885) | 3.99877 (0.03877) |
-| mirror_ratio_offset | none, a stretch row | 4.2210 | 4.2099 | 4.2210 | 4.1965 | 4.2099 |
-
-Every row is met at every crossing. The mirror bench feeds IN from an ideal source and holds OUT at V(IN), and mirror_1x4 holds no resistor or capacitor of the kit, so its figures change with process and temperature only.
-
-A row comes within 10 % of its limit where its margin is under 10 % of the window for a two-sided row (0.04 A/A for the gains, 0.008 A/A for mirror_ratio), under 10 % of the limit for a one-sided row (8 MHz for bandwidth, 1.5 ns for settling), and under 10 % of the voltage that the margin is taken from for a headroom row. `benches/headroom.py` takes each headroom margin from the voltage in the table below. The voltages are read from each run's log at the operating point where the margin is least, and each row's least share fell at that same point. headroom_g1 is the only row within 10 %, at ss_low_passives (72.7 mV of 998.2 mV, 7.3 %) and at ss_low_passives_hot (54.2 mV of 978.6 mV, 5.5 %). The next closest are headroom_g1 at ff_low_vdd (11.5 %) and headroom_in at ss_low_passives (12.7 %). The gains keep at least 29 % of their window, mirror_ratio 48 %, and bandwidth and the settling rows at least 34 % of their limits.
-
-| Row | Margin taken from | Least share | Crossing |
-|---|---|---|---|
-| headroom_in | 0.1 V plus the larger saturation voltage of the input bias sink and the offset sink (unit plus switch) | 12.7 % (29.6 of 231.9 mV) | ss_low_passives |
-| headroom_g1 | VDD less the booster load's saturation voltage | 5.5 % (54.2 of 978.6 mV) | ss_low_passives_hot |
-| headroom_m1 | 0.15 V | 51.7 % (77.6 of 150 mV) | ff_high_passives |
-| headroom_fold | the sum of the fold source's two saturation voltages | 34.9 % (112.8 of 323.1 mV) | ff_low_vdd |
-| headroom_drains | 20 mV | 31.9 % (6.4 of 20 mV) | ff_high_passives |
-| headroom_out | the B cascode's saturation voltage plus 0.2 V | 60.4 % (215.0 of 356.2 mV) | ff_low_vdd |
-| headroom_tail | the booster tail source's saturation voltage | 125 % (169.5 of 135.5 mV) | ss_low_passives_hot |
-| headroom_shift | the saturation voltage of the level-shift source with the smaller margin | 90.4 % (91.7 of 101.4 mV) | ss_low_passives_hot |
-
-Each run took the wall-clock time below, four at a time on a machine that other jobs shared.
+BENCH is ac, headroom and step for rx_channel. The step bench runs its code 0110 point and the code 1111 point of settling_code15 in one command. signoff also accepts `--at code=15`, which runs every row of the step bench at code 1111 alone. The mirror bench of mirror_1x4 ran with the same command without `--schematic`, after `make layout`. signoff then extracts `build/gds/mirror_1x4.gds` with Magic, with the rc parasitics of the cell's entry, and simulates the extracted netlist.
 
 | Bench | ss_high_vdd | ff_low_vdd | ss_low_passives | ss_low_passives_hot | ff_high_passives |
 |---|---|---|---|---|---|
@@ -193,28 +248,49 @@ At ss, 100 °C, 1.32 V, the ngspice library's XRRC holds VBC 53 mV lower and the
 
 ## Gain, bandwidth and settling
 
-The figures are from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each.
+The figures are from the `signoff run signoff/channel.toml` at commit 9af620f, judged on the schematic at the 18 points, and for gain_mismatch at the three locked corners with 40 samples each. No crossing gives a worse figure (section Crossings).
 
 | Row | Limit | Worst value | Point |
 |---|---|---|---|
-| gain_ac | 3.8 to 4.2 A/A | 3.916 A/A | ss, 100 °C, 1.08 V |
-| gain_step | 3.8 to 4.2 A/A | 3.913 A/A | ss, 100 °C, 1.08 V |
-| bandwidth | at least 80 MHz | 140.7 MHz | ss, 20 °C, 1.08 V |
-| settling | at most 15 ns | 8.58 ns | ss, 100 °C, 1.32 V |
-| settling_code15 | at most 15 ns | 10.03 ns | ss, 100 °C, 1.32 V |
-| gain_mismatch | -3 to +3 % at 3σ | -1.395 % | ss |
+| gain_ac | 3.8 to 4.2 A/A | 3.909 A/A | ss, 100 °C, 1.08 V |
+| gain_step | 3.8 to 4.2 A/A | 3.906 A/A | ss, 100 °C, 1.08 V |
+| bandwidth | at least 80 MHz | 130.0 MHz | ss, 20 °C, 1.08 V |
+| settling | at most 15 ns | 7.16 ns | ss, 20 °C, 1.2 V |
+| settling_code15 | at most 15 ns | 9.56 ns | ss, 100 °C, 1.2 V |
+| gain_mismatch | -3 to +3 % at 3σ | +1.458 % | ss |
 
-At the worst point of settling_code15 the falling edge is the slower one (10.03 ns against 6.07 ns), from the functions of `benches/settle.py` applied to each edge of that run. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.5 ns to spare. The crossings give the least bandwidth and the slowest settling of all (section Crossings).
+At the worst point of each settling row the falling edge is the slower one, 7.16 ns against 5.22 ns at code 0110 and 9.56 ns against 6.44 ns at code 1111, from the functions of `benches/settle.py` applied to each edge of those runs. The design target of 13.5 ns at code 1111 on this netlist, which leaves 1.5 ns for the wiring's RC, is met with 3.9 ns to spare.
+
+### Settling under mismatch
+
+The step bench of the settling rows runs with 40 mismatch samples at the slowest point of each settling row, outside CI. `python3 studies/settling_mismatch.py` runs `signoff sim signoff/channel.toml step --schematic --samples 40` at each point and reads settle_ns from every sample's run. The first two points are the slowest of the channel with XRRC in its cascode bias, and the study ran there at commit 72f4da8, before the repair. The last two are the slowest after it, and the study ran at all four at commit 9af620f. 3σ is three times the sample standard deviation.
+
+| Point | Code | Cascode bias | Nominal | Mean | 3σ | Slowest sample |
+|---|---|---|---|---|---|---|
+| ss_low_passives, 20 °C, 1.08 V | 0110 | XRRC | 8.680 ns | 8.397 ns | 3.323 ns | 9.633 ns |
+| ss, 100 °C, 1.32 V | 1111 | XRRC | 10.030 ns | 10.068 ns | 0.925 ns | 10.904 ns |
+| ss_low_passives, 20 °C, 1.08 V | 0110 | XMCU | 5.325 ns | 5.452 ns | 0.980 ns | 7.327 ns |
+| ss, 100 °C, 1.32 V | 1111 | XMCU | 9.370 ns | 9.397 ns | 0.743 ns | 9.944 ns |
+| ss, 20 °C, 1.2 V | 0110 | XMCU | 7.158 ns | 6.469 ns | 3.284 ns | 7.708 ns |
+| ss, 100 °C, 1.2 V | 1111 | XMCU | 9.558 ns | 9.583 ns | 0.846 ns | 10.201 ns |
+
+```sh
+python3 studies/settling_mismatch.py
+```
+
+The study wrote the table to `build/studies/settling_mismatch/results.md` with the `signoff sim` command of each point. Before the repair the two points took 129 and 139 s with three ngspice processes, and after it the four took 11 min 29 s in all on a machine that other jobs shared.
+
+The slowest sample at code 1111 is 10.20 ns after the repair, within the 13.5 ns design target at both of its points, against 10.90 ns before it. At code 0110 the samples do not spread as a normal distribution. Most lie near the nominal figure, while a few settle 2 to 4 ns sooner, because the rising edge rings to just inside the ±1 % band and a small change of that swing moves its last band crossing by about 4 ns. The 3σ there overstates the slow side, and the slowest sample is the figure to read. The review's case at ss_low_passives_hot, 100 °C, 1.08 V, which read 12.57 ns with XRRC at 2.9σ, is not among these points; its nominal figure after the repair is 5.99 ns (section Crossings).
 
 ## INL
 
-The inl bench (`benches/inl.sp`) measures Iphoff at offset code 0110 as the step bench does, and sweeps Iph from Iphoff - 150 µA to Iphoff + 150 µA in 2 µA steps. `benches/inl.py` fits a least-squares line of the output current against Ipheff over each of the 31 windows of 120 µA that start on a 2 µA step inside the operating range. For each point of a window, xL is the Ipheff at which the window's line gives the point's output current, and the script prints `inl_pct`, the largest |x - xL| / 120 µA over every point of every window (the specification's glossary, section 3.1). A window holds both of its end points. The glossary writes the fitting range as ]x0, x1], and leaving out the first point would read 0.0387 % instead of 0.0398 % at the worst point.
+The inl bench (`benches/inl.sp`) measures Iphoff at offset code 0110 as the step bench does, and sweeps Iph from Iphoff - 150 µA to Iphoff + 150 µA in 2 µA steps. `benches/inl.py` fits a least-squares line of the output current against Ipheff over each of the 31 windows of 120 µA that start on a 2 µA step inside the operating range. For each point of a window, xL is the Ipheff at which the window's line gives the point's output current, and the script prints `inl_pct`, the largest |x - xL| / 120 µA over every point of every window (the specification's glossary, section 3.1). A window holds both of its end points. The glossary writes the fitting range as ]x0, x1]. Leaving out the first point of each window read 0.0387 % instead of 0.0398 % at the worst point of the `signoff run` at commit d03e2a5 (ff, 100 °C, 1.08 V), and was not read again.
 
 | Row | Limit | Worst value | Point | Window |
 |---|---|---|---|---|
-| inl | at most 1 % | 0.0398 % | ff, 100 °C, 1.08 V | Ipheff +30 to +150 µA |
+| inl | at most 1 % | 0.0397 % | ss, 20 °C, 1.08 V | Ipheff -150 to -30 µA |
 
-The figure is from the whole `signoff run signoff/channel.toml` of `make test` at commit d03e2a5, judged on the schematic at the 18 points and at the crossings, where ff_low_vdd repeats the worst point. Every point at 1.08 V has its largest error at Ipheff +150 µA, where the output current begins to compress. `tests/test_inl.py` runs the post script on a synthetic transfer with a known quadratic term and reads its INL to within 1e-5 of the analytic value.
+The figure is from the `signoff run signoff/channel.toml` at commit 9af620f, judged on the schematic at the 18 points and at the crossings, where ss_low_passives repeats the worst point. `tests/test_inl.py` runs the post script on a synthetic transfer with a known quadratic term and reads its INL to within 1e-5 of the analytic value.
 
 ## Offset sink
 
@@ -225,7 +301,7 @@ The dac bench (`benches/dac.sp`) takes Iphoff of each code as the photocurrent a
 | Row | Limit | Worst value | Point |
 |---|---|---|---|
 | offset_unit | 20 to 32 µA | 23.663 µA | ss and ss_low_passives, 20 °C, 1.08 V |
-| offset_monotonic | at least 0.5 LSB | 0.99995 LSB | tt, 20 °C, 1.2 V |
+| offset_monotonic | at least 0.5 LSB | 0.99997 LSB | ff, 20 °C, 1.08 V |
 | offset_monotonic_mismatch | at least 0.5 LSB, 3σ below the mean | 0.916 LSB | ss |
 
 iphunit_ua is greatest at ff, 100 °C, 1.32 V, with 24.258 µA. Without mismatch every step lies within 0.01 % of one LSB, so offset_monotonic can fail on the schematic only through a fault in the sink. The mismatch row is the one that the unit's size answers (design review S1). It runs 40 samples with fixed seeds at each locked corner, and the judged figure is the mean less 3σ.
@@ -236,7 +312,7 @@ iphunit_ua is greatest at ff, 100 °C, 1.32 V, with 24.258 µA. Without mismatch
 | ss | 0.9692 LSB | 0.0530 LSB | 0.9161 LSB | 0.9192 LSB |
 | ff | 0.9729 LSB | 0.0461 LSB | 0.9268 LSB | 0.9297 LSB |
 
-The figures of this section are from the whole `signoff run signoff/channel.toml` of `make test` at commit c4d267a, judged on the schematic.
+The figures of this section are from the `signoff run signoff/channel.toml` at commit 9af620f, judged on the schematic.
 
 In the 120 samples the smallest step falls most often from code 0111 to 1000, from 1011 to 1100 and from 0011 to 0100, where the most units change. The unit keeps its size, since the judged figure leaves 0.42 LSB to the limit.
 
@@ -251,7 +327,7 @@ The start-up bench (`benches/startup.sp`) ramps VDD, the 25 µA at IREF and the 
 | ss, 20 °C, 1.08 V | 0.263 V | 0.983 µs |
 | ff, 100 °C, 1.32 V | 0.348 V | 0.988 µs |
 
-The figures are from `signoff sim signoff/channel.toml startup --schematic --corner ss` and `--corner ff`. IN follows the ramp into its band about 15 ns before the ramp ends, with no overshoot and no ringing. Early in the ramp the bench's ideal photocurrent has nowhere to go, so it lifts IN through M1's body junction and XMF2's drain junction to 1.46 V at ss while VDD is at 0.31 V, and the sinks pull IN down to 64 mV at 0.58 µs once they turn on. The ideal source keeps its 150 µA at any voltage, which a photodiode does not, and the drawn layout will add the junction from M1's p-well to its deep n-well on VDD, which the schematic lacks and which clamps IN one diode drop above VDD. This part of the waveform is therefore the bench's worst case, and no row judges it.
+The table is from the `signoff run signoff/channel.toml` at commit 9af620f. The waveform below was read from runs of `signoff sim signoff/channel.toml startup --schematic --corner ss` and `--corner ff` before the cascode bias repair, which were not repeated. IN follows the ramp into its band about 15 ns before the ramp ends, with no overshoot and no ringing. Early in the ramp the bench's ideal photocurrent has nowhere to go, so it lifts IN through M1's body junction and XMF2's drain junction to 1.46 V at ss while VDD is at 0.31 V, and the sinks pull IN down to 64 mV at 0.58 µs once they turn on. The ideal source keeps its 150 µA at any voltage, which a photodiode does not, and the drawn layout will add the junction from M1's p-well to its deep n-well on VDD, which the schematic lacks and which clamps IN one diode drop above VDD. This part of the waveform is therefore the bench's worst case, and no row judges it.
 
 ## Junction areas
 
@@ -271,13 +347,13 @@ The pair bench (`benches/pair.sp`) holds two channels with independent mismatch 
 
 | Corner | Mean | 3σ | Judged figure |
 |---|---|---|---|
-| tt | -0.009 % | 1.298 % | -1.307 % |
-| ss | -0.010 % | 1.385 % | -1.395 % |
-| ff | +0.014 % | 0.977 % | +0.991 % |
+| tt | +0.064 % | 1.263 % | +1.327 % |
+| ss | +0.070 % | 1.388 % | +1.458 % |
+| ff | +0.046 % | 0.872 % | +0.918 % |
 
-Before the offset sink became dac4, the same run at commit a059153 gave a 3σ of 1.561 % at tt, 1.693 % at ss and 1.172 % at ff. The output mirror and the other devices that set the gain did not change. The kit draws one random number for each device in the order of the netlist, and the eleven switch units that dac4 added ahead of the output mirror gave every later device other draws. A 3σ taken from 40 samples has a standard error of about 11 %, and the two runs differ by 17 to 18 %, so the 2.3 % target keeps its room for this spread.
+The table is from the `signoff run signoff/channel.toml` at commit 9af620f. Before the cascode bias repair, the same run at commit c4d267a gave a 3σ of 1.298 % at tt, 1.385 % at ss and 0.977 % at ff, with means within 0.015 % of zero, and before the offset sink became dac4, at commit a059153, 1.561 %, 1.693 % and 1.172 %. The output mirror did not change in either step. The kit draws one random number for each device in the order of the netlist, so the eleven switch units that dac4 added ahead of the output mirror gave every later device other draws. The repair lowered the mirror's current by 4 to 7 % and changed the devices after it in the netlist, and how much of the last change each cause made was not traced. A 3σ taken from 40 samples has a standard error of about 11 %, and the 2.3 % target keeps its room for this spread.
 
-`tests/test_pair_crosscheck.py` runs the pair bench with the same 40 seeds at tt and reads 1.298 %, as the run above does. It compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.344 %. The pair reads 0.97 times the hand figure here and read 1.16 times it with the earlier draws, and the test fails a bench that is off by a factor of 2 in either direction.
+At commit 9af620f, `python3 -m pytest -s tests/test_pair_crosscheck.py` ran the pair bench with the same 40 seeds at tt and read 1.263 %, as the run above does. The test compares that figure with the hand figure 1.12 · σunit · √2 · 3 from a Monte Carlo of the 120/1.1 unit at the A unit's current and drain voltage at Ipheff 0, which gave 1.333 %. The pair reads 0.95 times the hand figure here, and read 0.97 and 1.16 times it at the earlier commits named above, and the test fails a bench that is off by a factor of 2 in either direction.
 
 ### Unit study
 
@@ -293,7 +369,7 @@ Before the offset sink became dac4, the same run at commit a059153 gave a 3σ of
 | 120/1.1 | 3.73 pF | 3.21 mS | 1.44 % | 2.07 % | 25 mV |
 | 170/1.15 | 5.41 pF | 3.55 mS | 1.43 % | 1.97 % | 52 mV |
 
-The channel's unit is 120/1.1 in eight fingers of 15 µm (`MIRROR_FINGER` and `MIRROR_FINGERS` in `channel/rx_channel.py`), with cascodes of the same width at L = 0.5 µm. The middle of the range is where the pair bench measures. The study's 25 mV of saturation margin is taken at the former drain voltages, and in the channel, whose cascode bias holds the drains higher, an operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave the A unit 61 mV.
+The channel's unit is 120/1.1 in eight fingers of 15 µm (`MIRROR_FINGER` and `MIRROR_FINGERS` in `channel/rx_channel.py`), with cascodes of the same width at L = 0.5 µm. The middle of the range is where the pair bench measures. The study's 25 mV of saturation margin is taken at the former drain voltages. In the channel the cascode bias sets the drains, and the row headroom_mirror judges the A unit's margin (section Headroom).
 
 ### Sizes tried
 
