@@ -19,27 +19,27 @@ Findings of the design review
      - With IN set by an NMOS Vgs less a PMOS Vsg, IN spreads by 0.25 V over the corners in a window 0.02 V wide. The sinks leave saturation at ss, 20 °C, and M1 enters triode at ff, 100 °C.
      - high
      - The booster is a differential stage that holds IN at a reference VRI, about 0.1 V above the sinks' saturation voltage, through matched followers on IN and VRI.
-     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``), binding at all 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``tests/test_headroom.py``. Met on the schematic, least 24.9 mV (rx_channel operating point). The layout is not drawn yet, ``todo:cell:rx_channel``.
+     - The row ``headroom_in`` of the headroom bench (``benches/headroom.sp``, ``benches/headroom.py``), binding at the 18 points at Ipheff of -150 and +150 µA and offset codes 0110 and 1111, with ``headroom_in_crossing`` and ``headroom_in_mismatch``, and ``tests/test_headroom.py``. It is met on the schematic and not yet judged on the extracted netlist, because the channel has no layout (``todo:cell:rx_channel``). Its least value stands in the rx_channel operating point, section Headroom.
    * - R2
      - G1 was checked without body effect. With IN at 0.25 V it reaches 0.944 V at ss, 20 °C, 1.08 V, above its 0.93 V limit, and ff was checked only at 1.32 V.
      - medium
      - M1 sits in an isolated p-well with its body on IN and W about 160 µm. The booster load has at most 0.1 V saturation voltage, and the headroom table includes ff at 1.08 V.
-     - The row ``headroom_g1`` of the headroom bench. Met on the schematic at all 18 points, least 49.2 mV at ss, 100 °C, 1.08 V.
+     - The row ``headroom_g1`` of the headroom bench, with ``headroom_g1_crossing`` and ``headroom_g1_mismatch``. It is met on the schematic and not yet judged on the extracted netlist, because the channel has no layout (``todo:cell:rx_channel``). Its least value stands in the rx_channel operating point, section Headroom.
    * - R3
      - The fold source's output conductance takes signal current from D1, and the output mirror's drains differ by up to 0.8 V. At Ipheff = 0 the gain falls to 3.47 A/A at tt and 3.77 A/A at ss, 1.08 V, under the 3.8 A/A row.
      - high
      - The fold source is cascoded with 1 % budgeted for its loss, and low-voltage cascodes hold both mirror drains near 0.3 V.
-     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains``, all met on the schematic at 18 points (least gain 3.913 A/A, drains within 11.9 mV). ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the spec row ``mirror_ratio`` at 18 points, with ``tests/test_mirror_bench.py``.
+     - The rows ``gain_ac`` and ``gain_step`` (``benches/ac.sp``, ``benches/step.sp``) and ``headroom_drains`` at the 18 points, met on the schematic and not yet judged on the extracted netlist (``todo:cell:rx_channel``). Their worst values stand in the rx_channel operating point, sections Gain, bandwidth and settling, and Headroom. ``tests/test_channel_gain.py`` holds the two gains within 1 % of each other at tt. The ratio of mirror_1x4 alone with matched drains is held by the row ``mirror_ratio`` at 18 points on mirror_1x4's extracted layout, with ``tests/test_mirror_bench.py``, and its figures stand in the rx_channel operating point, section Crossings.
    * - R4
      - The output mirror, sized for matching, carried only 50 µA at Ipheff = -150 µA, and its pole gave 31 to 49 MHz.
      - high
      - Ib = 300 µA and IF = 600 µA keep the mirror and M1 at 150 µA or more. The ac bench reports the lowest bandwidth of Ipheff -150, 0 and +150 µA.
-     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA, met on the schematic at 18 points (least 138.4 MHz). The headroom bench prints M1 and mirror currents, which stay at 161 µA or more at tt (rx_channel operating point).
+     - The row ``bandwidth`` of the ac bench, the lowest of Ipheff -150, 0 and +150 µA at the 18 points. It is met on the schematic and not yet judged on the extracted netlist, because the channel has no layout (``todo:cell:rx_channel``). Its worst value stands in the rx_channel operating point, section Gain, bandwidth and settling. The headroom bench prints the currents of M1 and of the mirror's A unit, which the rx_channel operating point, section Operating point, gives at tt.
    * - R5
      - Settling was measured on the rising edge only and relative to the step. On the falling edge the ±1 % band of the end value is under 0.2 % of the step, which took 15.3 ns at ff, 100 °C, 1.32 V.
      - high
      - ``settle_ns`` is the worse of both edges, each to ±1 % of its end value. M1's lowest current is raised (R4), the offset sink has its own small unit, and Cin is budgeted at 0.3 pF above the diode.
-     - The row ``settling`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, met on the schematic at 18 points (worst 8.00 ns), and ``settling_code15`` with all offset units on IN (10.16 ns). ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
+     - The rows ``settling`` and ``settling_code15`` of the step bench with the post script ``benches/settle.py``, the worse of both edges, the second with all offset units on IN. Both are met on the schematic at 18 points and not yet judged on the extracted netlist (``todo:cell:rx_channel``), and their worst values stand in the rx_channel operating point, section Gain, bandwidth and settling. ``tests/test_settle.py`` checks the script against a single-pole response of known time constant, synthetic and from ngspice.
    * - R6
      - The mismatch row at 18 points needed 720 pair runs, about 100 CPU-minutes, more than a 60-minute CI on 2 cores.
      - high
@@ -59,12 +59,12 @@ Findings of the design review
      - Every fault patch edits Python, but the copy that signoff plants it in holds the clean build, so the faulty views would never reach a check.
      - medium
      - Every ``[[fault]]`` entry has ``build = "make views layout"``.
-     - The faults check in signoff, where ``broken_ring``, ``swapped_centroid`` and ``swapped_centroid_gradient`` are caught after ``make views layout`` in the copy. The three faults of the gain and the offset sink are not planted yet, ``todo:fault:drop_output_finger``, ``todo:fault:open_dac_drain`` and ``todo:fault:open_dac_drain_lvs``.
+     - The faults check in signoff, where ``broken_ring``, ``swapped_centroid``, ``swapped_centroid_gradient`` and ``open_dac_drain_lvs`` are caught after ``make views layout`` in the copy. The two faults that a row of the channel must catch are not planted yet, ``todo:fault:drop_output_finger`` and ``todo:fault:open_dac_drain``.
    * - R10
      - A matching budget of 0.6 % per unit left no margin, because a 3σ estimated from 40 samples carries about 11 % error.
      - medium
      - The design target is 3σ under 2.3 %, with the unit area set from a Monte Carlo of the unit.
-     - The row ``gain_mismatch`` of the pair bench (``benches/pair.sp``, ``benches/pair.py``, ``tests/test_pair.py``), met on the schematic with 40 samples at tt, ss and ff (largest 3σ 1.90 % at ss). The Monte Carlo of the mirror unit (``studies/run_mirror_unit.py``, described in the Output mirror unit study) was run once. The full 18-point draw is ``todo:study:mc_full``. The unit of the library cell mirror_1x4 (2 × 0.5 µm) is not sized by it.
+     - The row ``gain_mismatch`` of the pair bench (``benches/pair.sp``, ``benches/pair.py``, ``tests/test_pair.py``), with 40 samples at tt, ss and ff. It is met on the schematic and not yet judged on the extracted netlist (``todo:cell:rx_channel``), and its judged figure at each corner stands in the rx_channel operating point, section Gain mismatch and the output mirror, with ``tests/test_pair_crosscheck.py``. The Monte Carlo of the mirror unit (``studies/run_mirror_unit.py``, described in the Output mirror unit study) was run once. The full 18-point draw is ``todo:study:mc_full``. The unit of the library cell mirror_1x4 (2 × 0.5 µm) is not sized by it.
    * - R11
      - With the raised currents, power reaches 3.3 mW at Ipheff = +150 µA and 1.32 V, and noise is 90 to 105 nA once the sinks keep a 0.2 V saturation voltage.
      - low (stretch)
@@ -74,7 +74,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The studies behind S1, S2 and S4 are described, with their commands and figures, in ``doc/second_review_studies.md``.
+The studies behind S1, S2 and S4 are described, with their commands and figures, in the Second review studies.
 
 .. list-table::
    :header-rows: 1
@@ -88,13 +88,13 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
    * - S1
      - The offset sink's small unit can miss the 0.5 LSB step limit under mismatch while a nominal dac bench reads about 1 LSB. A 4 × 0.5 µm nfet_01v8_lvt unit at 25 µA gives 0.49 to 0.53 LSB for the step from code 7 to 8 at 3σ.
      - high
-     - The sink unit is sized so that the dac bench, run with mismatch samples, keeps ``step_min_lsb`` at or above 0.5 LSB at 3σ with room for the error of a 40-sample estimate. nfet_01v8 at 4 × 0.5 µm (0.65 to 0.67 LSB) and nfet_01v8_lvt at 8 × 1 µm (0.74 to 0.76 LSB) both meet it.
+     - The sink unit is sized so that the dac bench, run with mismatch samples, keeps ``step_min_lsb`` at or above 0.5 LSB at 3σ with room for the error of a 40-sample estimate. nfet_01v8 at 4 × 0.5 µm and nfet_01v8_lvt at 8 × 1 µm both meet it in the study of the Second review studies, section S1.
      - The rows ``offset_unit`` and ``offset_monotonic`` at the 18 points and the project row ``offset_monotonic_mismatch``, with 40 samples at tt, ss and ff, all from the dac bench (``benches/dac.sp`` and ``benches/dac.py``). They are met on the schematic, and their worst values stand in the rx_channel operating point, section Offset sink. The extracted netlist is not judged until the channel's layout exists, so the three rows stay in ``signoff/pending``. ``tests/test_dac.py`` tests the measurement and ``tests/test_dac_crosscheck.py`` compares iphunit_ua with a second method. The unit Monte Carlo in ``studies/`` ran once.
    * - S2
      - The NMOS pair of the booster has no room for its tail source. Behind 10/0.35 µm PMOS followers at 20 µA the tail node is at -0.056 V at ff, 100 °C (0.008 V with the followers' wells on VDD), and at 0.074 V at tt. Raising Vsg to lift it leaves the follower sources too little room at ss, 20 °C, 1.08 V.
      - high
      - The headroom bench prints a margin for the booster tail source and for the level shifts' current sources against their saturation voltages, as binding rows at all 18 points. The study shows that an NMOS pair behind PMOS followers does not fit at VIN = 0.25 V, so the channel drives its pair from NMOS diodes stacked on IN and VRI at the pair's current density, which puts the tail at VRI at every corner.
-     - The rows ``headroom_tail`` and ``headroom_shift``, met on the schematic at 18 points (least 139.9 mV and 85.6 mV). The single-device study in ``studies/`` was run once at four corners.
+     - The rows ``headroom_tail`` and ``headroom_shift``. Both are met on the schematic at 18 points and not yet judged on the extracted netlist (``todo:cell:rx_channel``), and their least values stand in the rx_channel operating point, section Headroom. The single-device study in ``studies/`` was run once at four corners.
    * - S3
      - The ac, step and headroom benches leave the offset code open, so they could pass with the sinks off. Code 0 reaches Ipheff = -150 µA only with current drawn out of IN.
      - medium
@@ -123,13 +123,13 @@ T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) ar
    * - T1
      - VRI was a 25 µA drop on an xhigh_po resistor and moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner. The locked corners always pair ss with high passives. At ss with low passives and 1.08 V, headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (Ipheff -150 µA, code 0110).
      - high
-     - The IN reference is a stack of a diode of the bias unit's device at 6.7 times the unit's current density on a copy of the bit 0 switch, fed with 25 µA, and the booster holds IN one lvt level shift below its top. No resistor sets IN. The cascode bias resistor XRRC went from 0.6 to 0.55 µm, because at ff with high passives it left the A cascode 1.7 mV of the drains margin. The five crossings are corners of the project's configuration, so every row without its own corners runs there, and the rows that a crossing threatens have ``_crossing`` rows at the crossings' own temperature and supply.
-     - ``headroom_in`` and ``headroom_g1`` with ``headroom_in_crossing`` and ``headroom_g1_crossing``, met on the schematic in ``signoff run`` (least 29.5 mV and 54.2 mV, the same at the crossings). The crossings run and the start-up row ``startup`` (rx_channel operating point, sections Crossings and Start-up). ``tests/test_crossings.py`` checks the corners and the crossing rows of the configuration and runs the headroom bench at each crossing.
+     - The IN reference is a stack of a diode of the bias unit's device at 6.7 times the unit's current density on a copy of the bit 0 switch, fed with 25 µA, and the booster holds IN one lvt level shift below its top. No resistor sets IN. The cascode bias resistor XRRC went from 0.6 to 0.55 µm, because at ff with high passives it left the A cascode short of drain-source voltage (rx_channel operating point, section IN reference), and finding V1 later replaced it by a transistor. The five crossings are corners of the project's configuration, so every row without its own corners runs there, and the rows that a crossing threatens have ``_crossing`` rows at the crossings' own temperature and supply.
+     - ``headroom_in`` and ``headroom_g1`` with ``headroom_in_crossing`` and ``headroom_g1_crossing``, met on the schematic in ``signoff run`` and not yet judged on the extracted netlist (``todo:cell:rx_channel``). Their figures at each crossing stand in the rx_channel operating point, section Crossings, and the start-up row ``startup`` in its section Start-up. ``tests/test_crossings.py`` checks the corners and the crossing rows of the configuration and runs the headroom bench at each crossing.
    * - T4
      - The schematic netlist carried no ad, as, pd or ps, so every schematic bench ran without junction capacitance. The 80/0.5 output mirror gave a pair 3σ of 3.35 % in a 60-sample Monte Carlo, over the 2.3 % target, and larger units load D1.
      - medium
      - The simulated netlist carries the junction areas of every MOS device from the geometry object. The output mirror is sized on that netlist by the pair bench and a Monte Carlo of its unit, with 13.5 ns as the settling target at code 1111. The unit became 120/1.1 µm, because L and not area sets the spread, and its cascode bias was raised to 100 µA to speed the recovery of VBC.
-     - ``tests/test_junction.py`` compares the four values of units of 1, 3 and 8 fingers with a hand calculation and with Magic's extraction. Every row was read again with junction areas (rx_channel operating point, section Junction areas). ``gain_mismatch`` is met with 40 samples at tt, ss and ff (3σ at most 1.90 %), with ``tests/test_pair.py`` for the measurement and ``tests/test_pair_crosscheck.py`` for the comparison of the pair's 3σ with the hand figure from the unit's Monte Carlo. ``settling_code15`` reads 10.16 ns against the 13.5 ns target. M1's tub and the wiring are not in the schematic netlist. They come with the layout, ``todo:cell:rx_channel``.
+     - ``tests/test_junction.py`` compares the four values of units of 1, 3 and 8 fingers with a hand calculation and with Magic's extraction. Every row was read again with junction areas (rx_channel operating point, section Junction areas). ``gain_mismatch`` is met on the schematic with 40 samples at tt, ss and ff, with ``tests/test_pair.py`` for the measurement and ``tests/test_pair_crosscheck.py`` for the comparison of the pair's 3σ with the hand figure from the unit's Monte Carlo. ``settling_code15`` is met on the schematic, and the rx_channel operating point, section Gain, bandwidth and settling, holds it against the 13.5 ns target. M1's tub and the wiring are not in the schematic netlist. They come with the layout, ``todo:cell:rx_channel``.
 
 Findings of the review of the changed design
 --------------------------------------------

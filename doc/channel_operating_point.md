@@ -19,7 +19,7 @@ The booster differs from the plan in one respect. Its NMOS pair is driven by NMO
 | output mirror | A and B units of a Mirror, cascodes XMCA and XMCB | 120/1.1 a unit in 8 fingers, cascodes 120/0.5 and 480/0.5 | 226 to 522 µA into A |
 | cascode bias | diode XMCR, nfet_01v8_lvt like the cascodes, on XMCU, nfet_01v8_lvt like the mirror unit with its gate on VBC, fed by XMPC of four source units | 40/0.5, 5.4/1.1, source 640/1 | 100 µA |
 
-Every pfet has L of at least 0.35 µm, and the channel holds no ideal element. Currents are from the tt point of the headroom run below.
+Every pfet has L of at least 0.35 µm, and the channel holds no ideal element. Currents are from the tt point of the run that the section Operating point names.
 
 The netlist that the benches simulate carries the drain and source areas and perimeters (ad, as, pd, ps) of every MOS device, computed from the geometry object as Magic's generator draws the fingers. Every figure in this document is from that netlist.
 
@@ -48,9 +48,9 @@ M1 and the mirror input never run under 150 µA, as design review R4 requires. T
 
 The booster holds IN where its two inputs are equal. One input, SH1, is the lvt diode XMSH1 of 25 µA above IN. The other, SH2, is the top of a stack of two replicas that XMPS2 feeds with 25 µA. XMRU is a diode of the bias unit's device, nfet_01v8 with L = 1 µm, but 2.4 µm wide, so it runs at 6.7 times the unit's current density. It stands on XMRS, a copy of one offset switch unit with its gate on VDD. IN is therefore the stack's voltage less one lvt level shift. The stack moves with the nfet_01v8 threshold and overdrive, which set the sinks' saturation voltage, and holds no resistor.
 
-The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). With the stack, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points. The rows that the cascode bias set then still moved with the passives, headroom_out by up to 94 mV.
+The reference it replaces was a 25 µA drop on a res_xhigh_po_0p35 resistor. That drop moved about 21 % with the resistor corner, while the sinks' saturation voltage follows the transistor corner, so at ss with low passives and 1.08 V headroom_in read -3.5 mV at 20 °C and -11.7 mV at 100 °C (design review T1). In the runs of the table below, headroom_in, headroom_g1, headroom_tail and headroom_shift read the same at ss with high and with low passives to within 0.1 mV at each of the six points, while the rows that the cascode bias set still moved with the passives, headroom_out by up to 94 mV. Since the cascode bias holds no resistor, every headroom row reads the same at both passive corners (section Crossings).
 
-The replica's width sets IN, and with it the room above the sinks against the room that G1 and M1 keep. The cascode bias then still held a resistor, XRRC, which followed the resistor corner and at high passives left the A cascode short of drain-source voltage at ff, 100 °C, 1.32 V. The table gives the runs of the headroom and step benches with `signoff sim signoff/channel.toml BENCH --schematic -j 8` over the 18 points and the crossings, while the two were chosen. Each figure is the least or, for settling, the greatest over those points.
+The replica's width sets IN, and with it the room above the sinks against the room that G1 and M1 keep. The cascode bias then still held a resistor, XRRC, which followed the resistor corner and at high passives left the A cascode short of drain-source voltage at ff, 100 °C, 1.32 V. The table gives the runs of the headroom and step benches with `signoff sim signoff/channel.toml BENCH --schematic -j 8` over the 18 points and the crossings, made on scratch copies of commit 8c88287 while the two were chosen, before the choice was committed as a00bc89. Each figure is the least or, for settling, the greatest over those points.
 
 | XMRU width | XRRC length | headroom_in | headroom_g1 | headroom_m1 | headroom_drains | settling |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The replica's width sets IN, and with it the room above the sinks against the ro
 
 The last line is from the `signoff run` at commit c4d267a, after the offset sink's switches were split into one unit for each bias unit. The channel keeps XMRU at 2.4 µm. A shorter XRRC lowered the cascodes' sources, which gave the A cascode room at ff with high passives, but at 0.5 µm settling slowed to 10.48 ns at ss with low passives, 100 °C, 1.08 V. XRRC has since been replaced by a transistor (section Cascode bias).
 
-IN still rises with the supply. At ss, 20 °C, Ipheff -150 µA and code 0110 it reads 0.261 V at 1.08 V and 0.283 V at 1.32 V. SH2 rises by 15 mV of that, and the booster's own offset, SH1 less SH2, moves from -12.5 mV to +2.8 mV.
+IN still rises with the supply. In the `signoff run` at commit 9af620f, at ss, 20 °C, Ipheff -150 µA and code 0110, it reads 0.261 V at 1.08 V and 0.283 V at 1.32 V. SH2 rises by 15 mV of that, and the booster's own offset, SH1 less SH2, moves from -12.5 mV to +2.8 mV.
 
 ## Cascode bias
 
@@ -187,7 +187,7 @@ A row comes within 10 % of its limit where its margin is under 10 % of the windo
 | headroom_fold_cascode | XMF2's saturation voltage | 34.9 % (52.0 of 149.0 mV) | ff_low_vdd |
 | headroom_bias | XMPC's saturation voltage | 54.8 % (55.6 of 101.4 mV) | ss_low_passives_hot |
 
-When the crossings were added, one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder, took the wall-clock time below on a machine that other jobs shared.
+When the crossings were added, on a scratch copy of commit 8c88287 before they were committed as a00bc89, one run of each bench at each crossing's own temperature and supply, four runs at a time, each with its own `--out` folder, took the wall-clock time below on a machine that other jobs shared.
 
 ```sh
 signoff sim signoff/channel.toml BENCH --schematic --corner NAME --at temp=T --at vdd=V -j 1
@@ -207,7 +207,7 @@ BENCH is ac, headroom and step for rx_channel. The step bench runs its code 0110
 
 signoff simulates with the kit's combined library under `libs.tech/combined`, which holds continuous models of the MOS devices and sets the process and the passive corners by parameter files. The kit's other library, `libs.tech/ngspice/sky130.lib.spice`, selects a process by a `.lib` section of binned models, which includes the files of typical resistors and capacitors from `r+c`. Its sections for other passive corners pair them with tt only, so a crossing takes the process's section with its two `r+c` files exchanged for those of the crossing's passives.
 
-At commit a059153, before the offset sink became dac4, `signoff sim signoff/channel.toml step --schematic -j 4` ran the step bench at the three locked corners and the five crossings, each at 20 and 100 °C and 1.08, 1.2 and 1.32 V, at code 0110 and at code 1111, 96 runs in 172 s. The slowest point at code 0110 is 8.657 ns at ss_low_passives, 20 °C, 1.08 V, and at code 1111 10.028 ns at ss, 100 °C, 1.32 V, which is the slowest of all the runs. `studies/model_library.py` runs the deck that signoff wrote for a point twice, as written and with its cards of the combined library replaced by those of the ngspice library, and reads both with `benches/settle.py`.
+At commit a059153, before the offset sink became dac4, `signoff sim signoff/channel.toml step --schematic -j 4` ran the step bench at the three locked corners and the five crossings, each at 20 and 100 °C and 1.08, 1.2 and 1.32 V, at code 0110 and at code 1111, 96 runs in 172 s. The slowest point at code 0110 was 8.657 ns at ss_low_passives, 20 °C, 1.08 V, and at code 1111 10.028 ns at ss, 100 °C, 1.32 V, which was the slowest of all the runs. `studies/model_library.py` runs the deck that signoff wrote for a point twice, as written and with its cards of the combined library replaced by those of the ngspice library, and reads both with `benches/settle.py`.
 
 ```sh
 python3 studies/model_library.py build/signoff/channel.sim.step/spec/step/ss_low_passives_temp_20_vdd_1.08 \
@@ -219,9 +219,9 @@ python3 studies/model_library.py build/signoff/channel.sim.step/spec/step/ss_low
 | ss_low_passives, 20 °C, 1.08 V, code 0110 | 8.657 ns | 8.950 ns | +0.29 ns (+3.4 %) | 3.9338 A/A | 3.9279 A/A |
 | ss, 100 °C, 1.32 V, code 1111 | 10.028 ns | 10.420 ns | +0.39 ns (+3.9 %) | 3.9611 A/A | 3.9607 A/A |
 
-The runs with the combined library repeat signoff's figures. The ngspice library settles 3.4 and 3.9 % slower, and moves the gain by 0.15 % at most. The slowest point keeps 4.6 ns to the 15 ns limit with either library.
+The runs with the combined library repeat signoff's figures. The ngspice library settles 3.4 and 3.9 % slower, and moves the gain by 0.15 % at most. The slowest point kept 4.6 ns to the 15 ns limit with either library. This comparison was not run again after the cascode bias repair.
 
-To find the device behind the difference, decks in a scratch folder, which are not kept as a script, took one device's model at a time from the combined library into the ngspice library's deck, with the subcircuit renamed and the combined library's parameter files included, and replaced the cascode bias resistor XRRC by a plain resistor of the combined library's value. The table gives settle_ns.
+To find the device behind the difference, decks in a scratch folder at the same commit, which are not kept as a script, took one device's model at a time from the combined library into the ngspice library's deck, with the subcircuit renamed and the combined library's parameter files included, and replaced the cascode bias resistor XRRC by a plain resistor of the combined library's value. The table gives settle_ns.
 
 | Deck | ss_low_passives, 20 °C, 1.08 V, code 0110 | ss, 100 °C, 1.32 V, code 1111 |
 |---|---|---|
@@ -237,7 +237,7 @@ The model of nfet_01v8_lvt makes the difference, and at ss with high passives XR
 
 At Iph = 150 µA and code 0110, M1 carries 309 µA with either library. The ngspice library gives it 3.5 % less gm (5.14 against 5.33 mS) and 11 % more gate capacitance (cgg 112 against 101 fF) at ss, 100 °C, 1.32 V, and 2.8 % less gm with 11 % more cgg at ss_low_passives, 20 °C, 1.08 V. The bin of nfet_01v8_lvt that holds M1's fingers (L = 0.15 µm, W = 10 µm) has a dlc of 12.1 nm in the combined library and 2.2 nm in the ngspice library, so the ngspice library's gate is 20 nm longer for its capacitance, 145.5 against 125.8 nm.
 
-XRRC, res_xhigh_po_0p35 with L = 0.55 µm, reads as below at 100 µA. The combined library's value hardly changes from 20 to 100 °C, while the ngspice library's falls by 8.6 %. The ngspice library's high and low corners move it by 10.7 %, the combined library's by 14.8 %.
+XRRC, res_xhigh_po_0p35 with L = 0.55 µm, which the channel then held, reads as below at 100 µA in the same scratch decks. The combined library's value hardly changes from 20 to 100 °C, while the ngspice library's falls by 8.6 %. The ngspice library's high and low corners move it by 10.7 %, the combined library's by 14.8 %.
 
 | Library | Typical, 20 °C | Typical, 100 °C | High, 20 °C | High, 100 °C | Low, 20 °C | Low, 100 °C |
 |---|---|---|---|---|---|---|
@@ -331,7 +331,7 @@ The table is from the `signoff run signoff/channel.toml` at commit 9af620f. The 
 
 ## Junction areas
 
-The table compares the worst values of the rows before and after the netlist gained junction areas, both with the former output mirror of 80/0.5 units and CapBank code 100. The first column is from `signoff run signoff/channel.toml` at commit 4183885, the second from the same command once the junction areas were merged. The headroom rows did not move, because junction capacitance does not change an operating point.
+The table compares the worst values of the rows before and after the netlist gained junction areas, both with the former output mirror of 80/0.5 units and CapBank code 100. The first column is from `signoff run signoff/channel.toml` at commit 4183885, the second from the same command at commit 7f1f53e, which merged the junction areas. The headroom rows did not move, because junction capacitance does not change an operating point.
 
 | Row | Without junction areas | With junction areas |
 |---|---|---|
@@ -357,7 +357,7 @@ At commit 9af620f, `python3 -m pytest -s tests/test_pair_crosscheck.py` ran the 
 
 ### Unit study
 
-`python3 studies/run_mirror_unit.py` runs a Monte Carlo of the 1:4 mirror alone with the kit's mismatch models, 200 mirrors a run with seed 1, at the A unit's lowest, middle and highest current at tt, ss and ff, with its drains held at the voltages of the channel with the 80/0.5 unit. The Output mirror unit study gives its bench and every table. The table below takes some of its units, with the largest pair 3σ (3·√2 times the σ of the 1:4 ratio) of the three corners, which is at ss for every unit, and the least saturation margin at the highest current, which is at ff.
+`python3 studies/run_mirror_unit.py` runs a Monte Carlo of the 1:4 mirror alone with the kit's mismatch models, 200 mirrors a run with seed 1, at the A unit's lowest, middle and highest current at tt, ss and ff, with its drains held at the voltages of the channel with the 80/0.5 unit. The Output mirror unit study gives its bench and every table, from its run at commit 1302f34. The table below takes some of its units, with the largest pair 3σ (3·√2 times the σ of the 1:4 ratio) of the three corners, which is at ss for every unit, and the least saturation margin at the highest current, which is at ff.
 
 | Unit W/L (µm) | C of five units | gm of A at tt low | Pair 3σ in the middle | Pair 3σ at the low end | Vds − Vdsat |
 |---|---|---|---|---|---|
@@ -373,7 +373,7 @@ The channel's unit is 120/1.1 in eight fingers of 15 µm (`MIRROR_FINGER` and `M
 
 ### Sizes tried
 
-Each line below is one change of `channel/rx_channel.py` in a scratch copy, run with `signoff sim signoff/channel.toml pair --schematic --samples 40 --corner ss` and with the ac, step and headroom benches. These runs are recorded here and are not kept as a script. All are on the netlist with junction areas. The mismatch column gives the judged figure at ss, and the settling column settling_code15 at ff, 100 °C, 1.08 V. The fold margin is the least of the points run, which is at ff, 100 °C, 1.08 V. A blank cell was not run.
+Each line below is one change of `channel/rx_channel.py` in a scratch copy of the tree after commit 7f1f53e merged the junction areas, and the sizes chosen were committed as 8112078 (80/1.1) and 32310e2 (120/1.1). Each was run with `signoff sim signoff/channel.toml pair --schematic --samples 40 --corner ss` and with the ac, step and headroom benches. These runs are recorded here and are not kept as a script. All are on the netlist with junction areas. The mismatch column gives the judged figure at ss, and the settling column settling_code15 at ff, 100 °C, 1.08 V. The fold margin is the least of the points run, which is at ff, 100 °C, 1.08 V. A blank cell was not run.
 
 The first runs kept CapBank code 100.
 
@@ -410,11 +410,11 @@ Wider cascodes raised NA at ff, 100 °C, 1.08 V and +150 µA from 0.247 to 0.300
 
 A wider unit at L = 0.5 µm does not lower the mismatch, because it moves the unit toward weak inversion, where gm/Id rises about as fast as the threshold spread falls. A longer unit lowers gm/Id and the spread together, so L sets the mismatch.
 
-The longer unit slowed the channel in two ways. The D1 pole moved down, as the unit study shows for the five units' gate capacitance and the A unit's gm (3.73 pF and 3.21 mS for 120/1.1 against 1.18 pF and 3.67 mS). With the 80/1.1 unit and CapBank code 100, the lowest bandwidth fell from 200.5 to 144.3 MHz, and with the 120/1.1 unit and code 000 it is 138.4 MHz. The larger step came from the cascode bias node VBC. With the 80/1.0 unit and the bias at 25 µA, a 10 nF capacitor from one bias node to VSS at a time changed settling_code15 at ff, 100 °C, 1.08 V from 16.57 ns to 9.80 ns on VBC, and by less than 1.1 ns on PBC, PBF, PB, IREF, TAIL or VRI. The output's swing reaches VBC through the cascodes' gate-drain capacitance, and VBC recovers through XMCR and XRRC. Raising the bias to 100 µA lowers that node's resistance about fourfold, and cascodes scaled in L like the unit doubled its capacitance.
+The longer unit slowed the channel in two ways. The D1 pole moved down, as the unit study shows for the five units' gate capacitance and the A unit's gm (3.73 pF and 3.21 mS for 120/1.1 against 1.18 pF and 3.67 mS). In these runs, with the 80/1.1 unit and CapBank code 100, the lowest bandwidth fell from 200.5 to 144.3 MHz, and with the 120/1.1 unit and code 000 it was 138.4 MHz. The larger step came from the cascode bias node VBC. With the 80/1.0 unit and the bias at 25 µA, a 10 nF capacitor from one bias node to VSS at a time changed settling_code15 at ff, 100 °C, 1.08 V from 16.57 ns to 9.80 ns on VBC, and by less than 1.1 ns on PBC, PBF, PB, IREF, TAIL or VRI. The output's swing reaches VBC through the cascodes' gate-drain capacitance, and VBC recovered through XMCR and XRRC, as it now does through XMCR and XMCU. Raising the bias to 100 µA lowers that node's resistance about fourfold, and cascodes scaled in L like the unit doubled its capacitance.
 
 ## CapBank code
 
-`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first column is from its run with junction areas and the former 80/0.5 unit, the second from its run with the 120/1.1 unit and its bias. The third is from its run with the replica IN reference and XRRC at 0.55 µm, before the offset sink became dac4, which covers the crossings as well and took 9 min 22 s with `JOBS=8`. At commit c4d267a code 000 reads 8.68 ns at the same point.
+`CAPBANK_CODE` in `channel/rx_channel.py` is the code with the shortest settling at the 1.0 pF diode. `studies/capbank_code.sh` runs the step bench on the schematic at the 18 points for each code, and the table gives the worst settling of each code with its point. The first two columns were recorded at commit 8c88287 from its runs on scratch copies after commit 7f1f53e merged the junction areas, the first with the former 80/0.5 unit and the second with the 120/1.1 unit and its bias. The third was recorded at commit da2c408 from its run on the tree of its parent, e2841b4, with the replica IN reference and XRRC at 0.55 µm, before the offset sink became dac4. That run covers the crossings as well and took 9 min 22 s with `JOBS=8`. At commit c4d267a code 000 reads 8.68 ns at the same point.
 
 | C0 C1 C2 | 80/0.5 unit | Point | 120/1.1 unit | Point | Replica IN reference | Point |
 |---|---|---|---|---|---|---|
@@ -439,41 +439,37 @@ The specification allows a diode capacitance from 0.8 to 1.2 pF. The CapBank stu
 python3 studies/capbank_study.py -j 5 --out build/studies/capbank
 ```
 
-The tables below are from that command at commit f61a746, with five ngspice processes of one thread each on a machine that other jobs shared. The 432 runs took 17 min 9 s and the crossings 42 s, 17 min 51 s in all, and one run took 7.2 to 17.5 s. An earlier run of the same command at commit 0d0d81b, where the study laid out its tables otherwise, gave every figure the same. At ss, 100 °C, 1.08 V with 1.2 pF and code 110, `signoff sim signoff/channel.toml step --schematic --corner ss --at temp=100 --at vdd=1.08 --at capbank=3 --at cdiode=1.2p` gave the same 11.589 ns from the xschem netlist, with the same waveform byte for byte. At 1.0 pF the study repeats the settling figures of the sections Crossings and Gain, bandwidth and settling.
+The tables below are from that command at commit 2f641ed, whose channel is that of 9af620f, with five ngspice processes of one thread each on a machine that other jobs shared. The 432 runs took 16 min 37 s and the crossings 42 s. The same command at commit f61a746, before the cascode bias repair, gave code 000 as the best code at each capacitance as well, with a worst settling of 8.286, 8.576 and 9.041 ns. At 1.0 pF the study repeats the settling figures of the sections Crossings and Gain, bandwidth and settling.
 
 | Diode capacitance | Best code C0 C1 C2 | Worst settling | Point | Worst at the crossings | Crossing |
 |---|---|---|---|---|---|
-| 0.8 pF | 0 0 0 | 8.286 ns | ss, 100 °C, 1.32 V | 9.097 ns | ss_low_passives_hot |
-| 1.0 pF | 0 0 0 | 8.576 ns | ss, 100 °C, 1.32 V | 8.680 ns | ss_low_passives |
-| 1.2 pF | 0 0 0 | 9.041 ns | ss, 20 °C, 1.2 V | 9.170 ns | ss_low_passives |
+| 0.8 pF | 0 0 0 | 5.815 ns | ff, 100 °C, 1.08 V | 5.815 ns | ff_low_vdd |
+| 1.0 pF | 0 0 0 | 7.158 ns | ss, 20 °C, 1.2 V | 7.060 ns | ss_high_vdd |
+| 1.2 pF | 0 0 0 | 7.841 ns | ss, 100 °C, 1.32 V | 7.457 ns | ss_high_vdd |
 
-Every capacitance has a code that meets the 15 ns limit, and code 000, which `CAPBANK_CODE` sets, is the best at each. It leaves at least 5.8 ns to the limit at the 18 points and at the crossings. The table below gives the worst settling of every code over the 18 points.
+Every capacitance has a code that meets the 15 ns limit, and code 000, which `CAPBANK_CODE` sets, is the best at each. It leaves at least 7.1 ns to the limit at the 18 points and at the crossings. The table below gives the worst settling of every code over the 18 points.
 
 | C0 C1 C2 | 0.8 pF | Point | 1.0 pF | Point | 1.2 pF | Point |
 |---|---|---|---|---|---|---|
-| 0 0 0 | 8.286 ns | ss, 100 °C, 1.32 V | 8.576 ns | ss, 100 °C, 1.32 V | 9.041 ns | ss, 20 °C, 1.2 V |
-| 1 0 0 | 9.259 ns | ss, 100 °C, 1.32 V | 9.283 ns | ss, 100 °C, 1.32 V | 9.295 ns | ss, 100 °C, 1.32 V |
-| 0 1 0 | 10.482 ns | ss, 100 °C, 1.32 V | 10.555 ns | ss, 100 °C, 1.32 V | 10.607 ns | ss, 100 °C, 1.32 V |
-| 1 1 0 | 11.555 ns | ss, 100 °C, 1.32 V | 11.670 ns | ss, 100 °C, 1.32 V | 11.767 ns | ss, 100 °C, 1.32 V |
-| 0 0 1 | 12.499 ns | ss, 100 °C, 1.2 V | 12.661 ns | ss, 100 °C, 1.2 V | 12.808 ns | ss, 100 °C, 1.2 V |
-| 1 0 1 | 13.348 ns | ss, 100 °C, 1.2 V | 13.550 ns | ss, 100 °C, 1.2 V | 13.734 ns | ss, 100 °C, 1.2 V |
-| 0 1 1 | 14.107 ns | ss, 100 °C, 1.08 V | 14.339 ns | ss, 100 °C, 1.08 V | 14.573 ns | ss, 100 °C, 1.08 V |
-| 1 1 1 | 14.806 ns | ss, 100 °C, 1.08 V | 15.077 ns | ss, 100 °C, 1.08 V | 15.340 ns | ss, 100 °C, 1.08 V |
+| 0 0 0 | 5.815 ns | ff, 100 °C, 1.08 V | 7.158 ns | ss, 20 °C, 1.2 V | 7.841 ns | ss, 100 °C, 1.32 V |
+| 1 0 0 | 8.506 ns | ss, 100 °C, 1.2 V | 8.647 ns | ss, 20 °C, 1.08 V | 8.770 ns | ss, 20 °C, 1.08 V |
+| 0 1 0 | 10.197 ns | ss, 100 °C, 1.2 V | 10.282 ns | ss, 100 °C, 1.2 V | 10.378 ns | ss, 100 °C, 1.08 V |
+| 1 1 0 | 11.541 ns | ss, 100 °C, 1.08 V | 11.678 ns | ss, 100 °C, 1.08 V | 11.819 ns | ss, 100 °C, 1.08 V |
+| 0 0 1 | 12.674 ns | ss, 100 °C, 1.08 V | 12.842 ns | ss, 100 °C, 1.08 V | 13.012 ns | ss, 100 °C, 1.08 V |
+| 1 0 1 | 13.638 ns | ss, 100 °C, 1.08 V | 13.839 ns | ss, 100 °C, 1.08 V | 14.042 ns | ss, 100 °C, 1.08 V |
+| 0 1 1 | 14.475 ns | ss, 100 °C, 1.08 V | 14.712 ns | ss, 100 °C, 1.08 V | 14.946 ns | ss, 100 °C, 1.08 V |
+| 1 1 1 | 15.207 ns | ss, 100 °C, 1.08 V | 15.482 ns | ss, 100 °C, 1.08 V | 15.750 ns | ss, 100 °C, 1.08 V |
 
-From code 100 upward each step of the code adds 0.7 to 1.3 ns to the worst settling, while the diode capacitance moves a code's worst settling by less than 0.8 ns. Code 111 misses the limit by 0.077 ns at 1.0 pF and by 0.340 ns at 1.2 pF, both at ss, 100 °C, 1.08 V. The falling edge is the slower one there. It passes its end value by 2.6 % of the step at 1.0 pF and 2.9 % at 1.2 pF, and returns through a slow tail that leaves the ±1 % band for the last time 15.08 and 15.34 ns after the edge. At the same point and 1.2 pF, code 000 passes its end value by 2.6 % of the step as well, but its falling edge settles in 4.59 ns. The miss is therefore the slow tail of the falling edge, not its overshoot.
+From code 100 upward each step of the code adds 0.7 to 1.7 ns to the worst settling, while the diode capacitance moves the worst settling of each of these codes by less than 0.6 ns, and that of code 000 by 2.0 ns. Code 111 misses the limit at every capacitance, by 0.207, 0.482 and 0.750 ns, all at ss, 100 °C, 1.08 V. Before the repair it missed by 0.077 ns at 1.0 pF and 0.340 ns at 1.2 pF and met it at 0.8 pF. The larger codes were meant for larger diode capacitances than the specification allows, and the channel runs at code 000, so no row runs code 111.
 
 At the crossings the best code of each capacitance settles as below.
 
 | Crossing | 0.8 pF | 1.0 pF | 1.2 pF |
 |---|---|---|---|
-| ss_high_vdd, 20 °C, 1.32 V | 7.785 ns | 7.951 ns | 8.996 ns |
-| ff_low_vdd, 100 °C, 1.08 V | 6.301 ns | 6.374 ns | 6.503 ns |
-| ss_low_passives, 20 °C, 1.08 V | 8.226 ns | 8.680 ns | 9.170 ns |
-| ss_low_passives_hot, 100 °C, 1.08 V | 9.097 ns | 6.732 ns | 6.788 ns |
-| ff_high_passives, 100 °C, 1.32 V | 7.448 ns | 7.765 ns | 8.065 ns |
+| ss_high_vdd, 20 °C, 1.32 V | 5.003 ns | 7.060 ns | 7.457 ns |
+| ff_low_vdd, 100 °C, 1.08 V | 5.815 ns | 5.995 ns | 6.178 ns |
+| ss_low_passives, 20 °C, 1.08 V | 5.284 ns | 5.325 ns | 5.452 ns |
+| ss_low_passives_hot, 100 °C, 1.08 V | 5.786 ns | 5.991 ns | 6.188 ns |
+| ff_high_passives, 100 °C, 1.32 V | 5.766 ns | 5.923 ns | 6.096 ns |
 
-The best code was expected to grow with the diode capacitance. That trend shows only at 1.2 pF, and only at some points. There code 100 settles faster than code 000 at tt and ss at 20 °C with 1.2 and 1.32 V, by up to 0.51 ns, but its worst point is 0.25 ns slower. With code 000 the rising edge overshoots more as the diode capacitance grows, 7.8, 9.8 and 11.7 % of the step at ss, 100 °C, 1.32 V, and that edge sets the worst point at 1.2 pF.
-
-At ss_low_passives_hot the 0.8 pF diode settles 2.4 ns later than the 1.0 pF diode, although its rising edge overshoots less (4.2 % of the step against 5.7 %). About 9 ns after that edge the output passes through a second, slow rise of about 1 % of its end value, which at 0.8 pF reaches just past the band and at 1.0 pF stays just inside it. The settling figure therefore jumps by about 2.4 ns where this rise meets the band edge, and a small change of the design can move a point across it.
-
-The overshoots, the tail and the late rise were read from the waveforms of the study's runs with the functions of `benches/settle.py` applied to each edge, in a scratch script that is not kept.
+The best code was expected to grow with the diode capacitance. It does not in this run, where code 000 is the best at every capacitance by at least 0.9 ns. The run at commit f61a746 found the waveform effects behind that, overshoot of the rising edge that grows with the diode capacitance, a slow tail of the falling edge at code 111, and a late rise of about 1 % at ss_low_passives_hot that moved the settling figure by 2.4 ns where it met the band edge. Those were read from the waveforms of that run with the functions of `benches/settle.py` applied to each edge, in a scratch script that is not kept, and were not read again after the repair.

@@ -2,7 +2,7 @@
 
 The channel's output mirror is a 1:4 Mirror of nfet_01v8_lvt units. It was 80/0.5 (W/L in µm, eight fingers of 10 µm) when this study began, and the channel took 120/1.1 from it. Its A unit carries the folded current and its four B units drive OUT, with both drains held near 0.3 V by low-voltage cascodes. The gain mismatch row is the 3σ of 200·(G1 − G2)/(G1 + G2) between two channels, and its design target is 2.3 %. This study measures the spread of the mirror's incremental ratio dIout/dIin with the kit's mismatch models for a set of candidate units, and names the unit that meets the target.
 
-`python3 studies/run_mirror_unit.py` wrote every table below, with seed 1 and 200 mirrors a run. It made 216 ngspice runs, four at a time, in 19 minutes of wall time on this machine while other runs shared the cores, and it leaves each run's folder and `results.md` under `build/studies/mirror_unit`, or under the folder that `--work` names.
+`python3 studies/run_mirror_unit.py` wrote every table below at commit 1302f34, with seed 1 and 200 mirrors a run, and the tables were recorded at commit 8c88287. The script has changed since only in how it finds the kit's model library (commit a059153), and the study was not run again. It made 216 ngspice runs, four at a time, in 19 minutes of wall time on this machine while other runs shared the cores, and it leaves each run's folder and `results.md` under `build/studies/mirror_unit`, or under the folder that `--work` names.
 
 ## Bench
 
@@ -22,7 +22,7 @@ The kit's ss parameters give the L = 0.5 µm bin of nfet_01v8_lvt a slightly neg
 
 ## Operating points
 
-The currents and drain voltages at the ends of the range are the A unit's current and NA from `signoff sim signoff/channel.toml headroom --schematic --corner C --at temp=T --at vdd=V` at each locked corner as it stands (tt at 20 °C and 1.2 V, ss at 20 °C and 1.08 V, ff at 100 °C and 1.32 V). They are read at Ipheff of −150 and +150 µA with offset code 0110. The B drains are held at NA as well. The middle, at Ipheff = 0 where the pair bench measures, lies halfway between the ends, because the A current is linear in Ipheff.
+The currents and drain voltages at the ends of the range are the A unit's current and NA from `signoff sim signoff/channel.toml headroom --schematic --corner C --at temp=T --at vdd=V` at each locked corner as it stands (tt at 20 °C and 1.2 V, ss at 20 °C and 1.08 V, ff at 100 °C and 1.32 V), with the 80/0.5 unit, before the study's first commit (89e80e3). They are read at Ipheff of −150 and +150 µA with offset code 0110. The B drains are held at NA as well. The middle, at Ipheff = 0 where the pair bench measures, lies halfway between the ends, because the A current is linear in Ipheff.
 
 | Corner | Temperature | A current low, middle, high | A drain low, middle, high |
 |---|---|---|---|
@@ -164,7 +164,7 @@ Saturation limits L at a given W. A longer L raises Vov, and at ff with 635.8 µ
 
 The study first set its own rule: a pair 3σ under 2.3 % at the low and the high end of every corner, at least 50 mV of Vds − Vdsat at every corner's highest current (about the 55 mV of the 80/0.5 unit), and the least gate capacitance. No unit of 85 to 110 µm² meets it. 80/1.1 and 80/1.3 meet the target but leave saturation at ff, and 170/0.5, 220/0.5, 120/0.75 and 120/0.9 stay over the target at ss low. 170/1.15 is the least unit that meets that rule by the direct figure and at the kit's σVth, at 1.97 % and 2.19 % at ss low with 52 mV of margin, but it puts 5.41 pF on D1, 4.58 times the 1.18 pF of the 80/0.5 unit.
 
-The channel took 120/1.1 in eight fingers of 15 µm. The pair bench measures the gain between Ipheff −60 and +60 µA, where 120/1.1 reads 1.44 % at ss, and 1.60 % at the kit's σVth. At the low end of ss it reads 2.07 %, and 2.30 % at the kit's σVth, which is at the target. Its saturation margin of 25 mV here is taken at the drain voltages of the channel with the 80/0.5 unit. The resized channel's cascode bias holds the drains higher, and an operating point at ff, 100 °C, 1.08 V with low passives and Ipheff +150 µA gave the A unit 61 mV. Its 3.73 pF on D1 is 0.69 times that of 170/1.15. The rx_channel operating point document gives the pair bench's figures and the sizes that were tried on the channel.
+The channel took 120/1.1 in eight fingers of 15 µm. The pair bench measures the gain between Ipheff −60 and +60 µA, where 120/1.1 reads 1.44 % at ss, and 1.60 % at the kit's σVth. At the low end of ss it reads 2.07 %, and 2.30 % at the kit's σVth, which is at the target. Its saturation margin of 25 mV here is taken at the drain voltages of the channel with the 80/0.5 unit. In the channel the cascode bias sets the drains, and the row headroom_mirror judges the A unit's margin (rx_channel operating point, section Headroom). Its 3.73 pF on D1 is 0.69 times that of 170/1.15. The rx_channel operating point document gives the pair bench's figures and the sizes that were tried on the channel.
 
 ## Reuse
 

@@ -1,6 +1,6 @@
 # Second review studies
 
-A second review of the plan (issue 6) raised four cases, S1 to S4 in `doc/design_review.rst`. Cases S1 and S2 concern single devices and were simulated here, each on the smallest circuit that shows it. Cases S3 and S4 concern benches and a check that were not written when these studies ran, so they were answered with the rule that each must follow. For S4 a short geometry probe of the drawn ring was run as well.
+A second review of the plan raised four cases, S1 to S4 of the Design review, section Cases of the second review. Cases S1 and S2 concern single devices and were simulated here, each on the smallest circuit that shows it. Cases S3 and S4 concern benches and a check that were not written when these studies ran, so they were answered with the rule that each must follow. For S4 a short geometry probe of the drawn ring was run as well.
 
 | Study | Files | Command | Runs |
 |---|---|---|---|
@@ -8,7 +8,7 @@ A second review of the plan (issue 6) raised four cases, S1 to S4 in `doc/design
 | booster tail (S2) | `studies/booster_tail.sp` | `python3 studies/run_second_review.py --only booster --work DIR` | 4 ngspice runs |
 | ring layers (S4) | `studies/ring_layers.py` | `python3 studies/ring_layers.py build/gds/mirror_1x4.gds [--cut tap\|li1\|met1]` | KLayout only |
 
-The runner writes each run into its own folder under DIR (default `build/studies`), with a `.spiceinit` that sets one thread and a `corner.spice` and `case.spice` that hold the kit corner, temperature, seed and sizes. It runs two ngspice processes at a time, stops on any ngspice error and writes the tables below to `DIR/results.md`. Without `--only` it runs both studies, which took 51 s of wall time on this machine. The figures below come from `python3 studies/run_second_review.py`, and a second run gave the same figures.
+The runner writes each run into its own folder under DIR (default `build/studies`), with a `.spiceinit` that sets one thread and a `corner.spice` and `case.spice` that hold the kit corner, temperature, seed and sizes. It runs two ngspice processes at a time, stops on any ngspice error and writes the tables below to `DIR/results.md`. Without `--only` it runs both studies, which took 51 s of wall time on this machine. The figures below come from `python3 studies/run_second_review.py` at commit 083736a, and a second run at the same commit gave the same figures. The ring probe of S4 ran at the same commit.
 
 ## S1: offset sink unit mismatch
 
@@ -86,4 +86,4 @@ The merged reading passes a ring cut in any single layer, so the review's case s
 
 ## Not run
 
-The dac bench with mismatch samples does not exist yet, so the rule of S1 has not run as a check. The headroom bench (S2 and S3) and the ring check (S4) were written afterwards, and `doc/design_review.rst` names the rows and tests that now cover them. The sink unit was simulated only at tt and 20 °C. The booster figures are single devices with ideal current sources, without the PMOS load, the tail source device or the loop around them. In the ss run the kit's model check warned that Eta0 of nfet_01v8_lvt is negative, and the run went on to its operating point.
+When these studies ran, the dac bench, the headroom bench and the ring check did not exist. They were written afterwards, and the Design review names the rows and tests that now cover each case. The rule of S1 runs as the row offset_monotonic_mismatch, whose figures stand in the rx_channel operating point, section Offset sink. The sink unit was simulated only at tt and 20 °C. The booster figures are single devices with ideal current sources, without the PMOS load, the tail source device or the loop around them. In the ss run the kit's model check warned that Eta0 of nfet_01v8_lvt is negative, and the run went on to its operating point.
