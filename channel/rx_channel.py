@@ -1,4 +1,5 @@
-from reversebiascells import CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic, unit
+from reversebiascells import (CapBank, Composite, DeviceRow, GuardRing, Mirror, SwitchedArray, UnitArray, magic,
+                              unit)
 from reversebiascells.composite import block_box, single_box, tub_pins
 from reversebiascells.tub import NWELL_CLEARANCE
 
@@ -92,6 +93,27 @@ def capbank3():
     bank = CapBank("cap_mim_m3_1", w=7, l=7, bits=3, switch=unit("nfet_01v8_lvt", w=4, l=0.15))
     GuardRing(around=[bank], tap="ptap")
     return bank
+
+
+# the fold source's devices, and its bias diodes, as rx_channel nets them
+FOLD_SOURCE = dict(w=10, l=0.7, nf=130)
+FOLD_CASCODE = dict(w=10, l=0.35, nf=90)
+FOLD_DIODE = dict(w=10, l=0.7, nf=10)
+FOLD_PORTS = ("D1", "PBF", "PBC", "VDD")
+
+
+def fold_source():
+    """The cascoded fold source and its two bias diodes in one row, in one n-well inside an ntap ring. The row
+    reads XMFD, XMF1, XMF2, XMCD from the left, so that PBF and FS each join neighbours and D1 runs over
+    XMCD alone to its pin right of the row."""
+    row = DeviceRow([
+        ("XMFD", unit("pfet_01v8_lvt", **FOLD_DIODE), "PBF", "PBF", "VDD", "VDD"),
+        ("XMF1", unit("pfet_01v8_lvt", **FOLD_SOURCE), "FS", "PBF", "VDD", "VDD"),
+        ("XMF2", unit("pfet_01v8_lvt", **FOLD_CASCODE), "D1", "PBC", "FS", "VDD"),
+        ("XMCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD"),
+    ], ports=FOLD_PORTS)
+    GuardRing(around=[row], tap="ntap")
+    return row
 
 
 def rx_channel():

@@ -21,6 +21,8 @@ IMPLANTS = {"ptap": PSDM, "ntap": NSDM}
 def check_cell(obj, cell, root="."):
     """Judge the drawn layout of one cell: group centroids, dummies at the array's ends and guard rings.
 
+    An object without matched groups by design, such as a row of unmatched devices, is judged on its rings
+    alone, and each of its rings must hold every device of the layout.
     Returns one message per failure, each naming the cell; an empty list is a pass."""
     root = Path(root)
     gds = root / "build" / "gds" / f"{cell}.gds"
@@ -28,8 +30,10 @@ def check_cell(obj, cell, root="."):
 
     groups, failures = expected_groups(obj, cell)
     matched = sorted(obj.matched_groups())
-    if not matched:
+    if obj.grouped and not matched:
         failures.append(f"nothing to judge: {cell} (the object has no matched group)")
+    if not obj.grouped and not obj.geometry.rings:
+        failures.append(f"nothing to judge: {cell} (the object has neither a matched group nor a ring)")
 
     try:
         layout = read_gds(cell, gds)
@@ -37,13 +41,19 @@ def check_cell(obj, cell, root="."):
     except (ExtractionError, KitError, ToolError, OSError) as error:
         return failures + [f"layout unreadable: {cell} ({first_line(error).removeprefix(f'{cell}: ')})"]
 
-    array = [device for device in found if signature(device) in groups]
-    if not array:
-        failures.append(f"nothing to judge: {cell} (no device of its groups in the layout)")
-    failures += symmetry(cell, array, groups, matched)
+    if obj.grouped:
+        array = [device for device in found if signature(device) in groups]
+        if not array:
+            failures.append(f"nothing to judge: {cell} (no device of its groups in the layout)")
+        failures += symmetry(cell, array, groups, matched)
 
-    # only the rows of the matched array need dummies, so a row of switches beside it is left out
-    failures += dummies(cell, [device for device in array if groups[signature(device)] in {*matched, "D"}], obj)
+        # only the rows of the matched array need dummies, so a row of switches beside it is left out
+        failures += dummies(cell, [device for device in array if groups[signature(device)] in {*matched, "D"}],
+                            obj)
+    else:
+        array = found
+        if not array:
+            failures.append(f"nothing to judge: {cell} (no device in the layout)")
     for ring in obj.geometry.rings:
         failures += ring_failures(cell, layout, ring, array)
     return failures

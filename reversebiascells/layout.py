@@ -266,6 +266,106 @@ def route_row(geometry, rail):
     return drawing
 
 
+# A device of a row of unmatched devices takes its gate up on a metal 2 riser right of its last diffusion
+# stripe, a metal 2 spacing clear of that stripe and of the next device's first.
+RISER_STEP = VIA + MET2_SPACING
+
+# Each bus of such a row ends in a pin column of its own right of the row, a routing pitch from the next.
+PIN_PITCH = 700
+
+
+def row_risers(units):
+    """The x of each unit's gate riser in a row of unmatched MOS units, by unit name."""
+    return {placed.name: placed.x_nm + unit_shape(placed.unit).stripes[-1] + RISER_STEP for placed in units}
+
+
+def route_device_row(units, rail):
+    """Straps for one row of unmatched MOS units of one polarity, each with its own nets, their upper gate
+    contacts at one height.
+
+    Stripes on the rail go down on metal 2 to the rail under the row. Every other stripe goes up on metal 2 to
+    a metal 1 bus of its net above the row, one bus for each net, stacked in the order in which the nets first
+    appear from the left. A metal 1 bar joins each unit's upper gate contacts and runs right to the unit's gate
+    riser, which goes up on metal 2 to the bus of its gate net. Each bus runs right past the row to a pin column
+    of its own, clear of all metal 2, where its label lies."""
+    shapes = {placed.name: unit_shape(placed.unit) for placed in units}
+    tops = {placed.y_nm + shapes[placed.name].gate_y for placed in units}
+    if len(tops) != 1:
+        raise ValueError("the units of a row must have their upper gate contacts at one height")
+    gate_y = tops.pop()
+    bottom_gate = min(placed.y_nm - shapes[placed.name].gate_y for placed in units)
+    risers = row_risers(units)
+    drawing = Drawing()
+
+    bar_low = gate_y - GATE_PAD_HALF
+    rail_top = bottom_gate - GATE_PAD_HALF - BUS_GAP
+    rail_bottom = rail_top - BUS
+
+    # one bus for each net off the rail, from the bottom up in order of appearance
+    nets = []
+    for placed in units:
+        stripes = [placed.drain if is_drain_stripe(index, placed.unit.nf) else placed.source
+                   for index in range(placed.unit.nf + 1)]
+        for net in [placed.gate, *stripes]:
+            if net != rail and net not in nets:
+                nets.append(net)
+    bus_low = {net: bar_low + VIA_PAD + BUS_GAP + index * (BUS + BUS_GAP) for index, net in enumerate(nets)}
+    reach = {}
+
+    def up(net, x, low):
+        drawing.add("m2", x - VIA // 2, low, x + VIA // 2, bus_low[net] + BUS)
+        drawing.add("v1", x - VIA // 2, bus_low[net] + (BUS - VIA) // 2, x + VIA // 2, bus_low[net] + (BUS + VIA) // 2)
+        reach[net] = min(reach.get(net, x), x)
+
+    for placed in units:
+        if placed.gate == rail:
+            raise ValueError(f"unit {placed.name}: a gate on the rail {rail} is not routed")
+        shape = shapes[placed.name]
+        x0, y0 = placed.x_nm, placed.y_nm
+        hw = placed.unit.w_nm // 2
+        for index, offset in enumerate(shape.stripes):
+            x = x0 + offset
+            net = placed.drain if is_drain_stripe(index, placed.unit.nf) else placed.source
+            if net == rail:
+                drawing.via1(x, y0 - hw, y0 - hw + VIA_PAD)
+                drawing.add("m2", x - VIA // 2, y0 - hw + VIA_PAD, x + VIA // 2, rail_bottom)
+                drawing.add("v1", x - VIA // 2, rail_bottom + (BUS - VIA) // 2,
+                            x + VIA // 2, rail_bottom + (BUS + VIA) // 2)
+            else:
+                drawing.via1(x, y0 + hw - VIA_PAD, y0 + hw)
+                up(net, x, y0 + hw)
+
+        # the upper gate bar out to the riser, and the lower contacts joined to meet the metal 1 minimum area
+        half = max(shape.gate_half_x, MIN_PAD_HALF)
+        riser = risers[placed.name]
+        drawing.add("m1", x0 + shape.gates[0] - half, bar_low, riser + VIA // 2, bar_low + 2 * GATE_PAD_HALF)
+        drawing.via1(riser, bar_low, bar_low + VIA_PAD)
+        up(placed.gate, riser, bar_low + VIA_PAD)
+        drawing.add("m1", x0 + shape.gates[0] - half, y0 - shape.gate_y - GATE_PAD_HALF,
+                    x0 + shape.gates[-1] + half, y0 - shape.gate_y + GATE_PAD_HALF)
+
+    # the pin columns start a pad's half and the metal 2 spacing right of the row's last metal 2
+    metal2 = max(rect[3] for rect in drawing.rects if rect[0] == "m2")
+    first = round_up(metal2 + MET2_SPACING + PAD2 // 2)
+    for index, net in enumerate(nets):
+        column = first + index * PIN_PITCH
+        low = bus_low[net]
+        bus = (reach[net] - VIA // 2, low, column + PIN_PITCH // 2, low + BUS)
+        drawing.add("m1", *bus)
+        drawing.buses[net] = bus
+        drawing.labels.append((net, column, grid_middle(low, low + BUS), "m1"))
+
+    left = min(placed.x_nm - shapes[placed.name].half_x for placed in units)
+    right = max([placed.x_nm + shapes[placed.name].half_x for placed in units]
+                + [bus[2] for bus in drawing.buses.values()])
+    bottom = min([rail_bottom] + [placed.y_nm - shapes[placed.name].half_y for placed in units])
+    top = max([bus[3] for bus in drawing.buses.values()] + [placed.y_nm + shapes[placed.name].half_y
+                                                             for placed in units])
+    drawing.extent = (left, bottom, right, top)
+    drawing.rail = (rail, rail_bottom, rail_top)
+    return drawing
+
+
 def route_interleaved(placed, rail):
     """Straps for one MOS unit whose gate contacts alternate between its top and its bottom.
 

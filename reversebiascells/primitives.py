@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 from fractions import Fraction
 
@@ -102,6 +103,9 @@ class Primitive:
     rail = "VSS"
     drawn = True
     port_order = ()
+
+    # whether the layout check must find matched groups in the drawn cell
+    grouped = True
 
     def write_magic(self, path, command=None):
         return magic.write(self, path, command or f"{type(self).__name__}.write_magic")
@@ -390,6 +394,77 @@ class CapBank(Primitive):
 
     def capacitance_fF(self, bit):
         return sum(placed.unit.capacitance_fF for placed in self.geometry.units if placed.group == f"bit{bit}")
+
+
+class DeviceRow(Primitive):
+    """Unmatched MOS devices of one polarity side by side in one row, each with its own name, size and nets,
+    sharing one well. Every body is on the rail, and a source lies on the rail or on a net of its own.
+
+    devices holds (name, unit, drain, gate, source, body) for each device, from left to right. ports names the
+    nets that the row shows, the rail among them; the others stay inner nets. By default every net is a port,
+    in order of first appearance with the rail last. The layout check finds no matched group in a row and judges
+    only its rings."""
+
+    grouped = False
+
+    def __init__(self, devices, ports=None):
+        devices = list(devices)
+        if not devices:
+            raise ValueError("a device row needs at least one device")
+        for entry in devices:
+            if not isinstance(entry, tuple) or len(entry) != 6:
+                raise ValueError(f"each device of a row is (name, unit, drain, gate, source, body), not {entry!r}")
+            _check_mos(entry[1], f"the unit of {entry[0]}")
+            if not isinstance(entry[0], str) or not re.fullmatch(r"X\w+", entry[0]):
+                raise ValueError(f"device name {entry[0]!r} must be X and then letters, digits or underscores, "
+                                 "as every kit device is a subcircuit")
+        names = [entry[0] for entry in devices]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise ValueError(f"device names repeat: {', '.join(repeated)}")
+        polarities = {entry[1].device.polarity for entry in devices}
+        if len(polarities) != 1:
+            kinds = ", ".join(f"{name} {entry[1].device.name}" for name, entry in zip(names, devices))
+            raise ValueError(f"the devices of a row share one well, so they must be of one polarity, not {kinds}")
+        self.rail = RAILS[polarities.pop()]
+        for name, _, drain, gate, source, body in devices:
+            if body != self.rail:
+                raise ValueError(f"device {name} has its body on {body}; the row's devices share one well on "
+                                 f"{self.rail}")
+            if gate == self.rail:
+                raise ValueError(f"device {name} has its gate on the rail {self.rail}, which a row does not route")
+
+        nets = []
+        for _, _, *terminals in devices:
+            nets += [net for net in terminals if net != self.rail and net not in nets]
+        nets.append(self.rail)
+        self.port_order = tuple(nets if ports is None else ports)
+        repeated = sorted({name for name in self.port_order if self.port_order.count(name) > 1})
+        unknown = [name for name in self.port_order if name not in nets]
+        if repeated or unknown or self.rail not in self.port_order:
+            raise ValueError(f"ports {', '.join(self.port_order)} must name nets of the row once each, the rail "
+                             f"{self.rail} among them")
+        self.geometry = Geometry(ports=[Port(name, "inout", "m1") for name in self.port_order])
+
+        # left to right, each device clear of the one before and of its gate riser, upper gate contacts level
+        shapes = [layout.unit_shape(entry[1]) for entry in devices]
+        gate_y = max(shape.gate_y for shape in shapes)
+        right = riser = None
+        for column, ((name, unit, drain, gate, source, body), shape) in enumerate(zip(devices, shapes)):
+            x = shape.half_x
+            if right is not None:
+                x = max(right + layout.UNIT_GAP + shape.half_x, riser + layout.RISER_STEP - shape.stripes[0])
+            placed = Placed(name=name, unit=unit, group="row", row=0, column=column, x_nm=x,
+                            y_nm=gate_y - shape.gate_y, drain=drain, gate=gate, source=source, body=body)
+            self.geometry.units.append(placed)
+            right = x + shape.half_x
+            riser = layout.row_risers([placed])[name]
+
+    def matched_groups(self):
+        return []
+
+    def route(self):
+        return layout.route_device_row(self.geometry.units, self.rail)
 
 
 class GuardRing:

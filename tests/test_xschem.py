@@ -1,6 +1,6 @@
 import pytest
 
-from channel import dac4
+from channel import dac4, fold_source
 from netlists import parse_netlist, same, xschem_netlist
 from reversebiascells.cells import CELLS
 from reversebiascells.primitives import Mirror
@@ -11,6 +11,7 @@ COMMAND = "tests/test_xschem.py"
 @pytest.mark.parametrize("cell, build", [
     ("mirror_1x4", CELLS["mirror_1x4"]),
     ("dac4", dac4),
+    ("fold_source", fold_source),
     ("mirror_nf4", lambda: Mirror("nfet_01v8_lvt", w=1.0, l=0.5, ratio="1:2", nf=4)),
     ("pmos_pair", lambda: Mirror("pfet_01v8_lvt", w=1.0, l=0.35, ratio="1:1")),
 ])
