@@ -49,6 +49,7 @@ class Composite(Primitive):
         self.channels = []
         self.currents = {}
         self.keep_clear = []
+        self.branches = {}
         self._next_row = 0
         self._single_row = None
         self._single_column = 0
@@ -146,6 +147,27 @@ class Composite(Primitive):
         if isinstance(ma, bool) or not isinstance(ma, (int, float)) or not ma > 0 or ma == float("inf"):
             raise ValueError(f"the current of {net} must be a positive number of mA, not {ma!r}")
         self.currents[net] = ma
+
+    def branch(self, net, name, blocks):
+        """Route the pins of the port net on the given blocks (parts' prefixes or single devices' names) as a
+        branch of their own, on tracks apart from the net's other pins, joined to them only beside the net's
+        label, which is its port pin. The branch carries no label of its own, so the net stays one net, and
+        current(name, ma) sets the width of its tracks."""
+        if not re.fullmatch(r"\w+", name):
+            raise ValueError(f"branch name {name!r} must be letters, digits or underscores")
+        if name in self.branches:
+            raise ValueError(f"a branch named {name} is already given")
+        if name in self.port_order:
+            raise ValueError(f"branch {name} has the name of a port")
+        if net not in self.port_order:
+            raise ValueError(f"branch {name} is of {net}, which is not a port; a branch meets its net at the port pin")
+        blocks = list(blocks)
+        if not blocks:
+            raise ValueError(f"branch {name} names no block")
+        repeated = sorted({block for block in blocks if blocks.count(block) > 1})
+        if repeated:
+            raise ValueError(f"branch {name} names {', '.join(repeated)} more than once")
+        self.branches[name] = (net, tuple(blocks))
 
     def no_route(self, name):
         """Mark a block (a part's prefix or a single device's name) as one that no route may cross."""
@@ -252,7 +274,33 @@ class Composite(Primitive):
         if unknown:
             raise ValueError(f"{', '.join(unknown)} are marked as blocks that no route may cross, but are not "
                              "blocks")
+        if self.branches and not self.channels:
+            raise ValueError(f"branches {', '.join(self.branches)} are given, but the floorplan has no channel to "
+                             "route them in")
+        self._check_branches(shapes)
         return blocks
+
+    def _check_branches(self, shapes):
+        """Each branch's blocks are blocks with a pin of its net, none in two branches of one net, and no branch
+        has the name of a net."""
+        block_nets = {prefix: set(nets.values()) for prefix, nets in self.part_nets.items()}
+        for placed in self.singles():
+            block_nets[placed.name] = set(placed.nets) | ({TUB_SUPPLY} if _in_tub(placed) else set())
+        nets = {net for placed in self.geometry.units for net in placed.nets}
+        taken = {}
+        for name, (net, members) in self.branches.items():
+            if name in nets:
+                raise ValueError(f"branch {name} has the name of a net")
+            unknown = [block for block in members if block not in shapes]
+            if unknown:
+                raise ValueError(f"branch {name} names {', '.join(unknown)}, which are neither parts nor single "
+                                 "devices")
+            lacking = [block for block in members if net not in block_nets[block]]
+            if lacking:
+                raise ValueError(f"branch {name} names {', '.join(lacking)}, which have no pin of {net}")
+            for block in members:
+                if taken.setdefault((net, block), name) != name:
+                    raise ValueError(f"{block} is in both branches {taken[net, block]} and {name} of {net}")
 
     def tcl(self, cell, command):
         """Magic's Tcl for the cell: each part as a subcell drawn by its own writer, each single device as a
@@ -301,7 +349,7 @@ class Composite(Primitive):
         # Without a channel the cell is drawn unrouted, and nets that span blocks stay open.
         if self.channels:
             routing = router.route(found, blocks, [(y, y + h) for y, h in self.channels], self.port_order,
-                                   self.currents, self.keep_clear)
+                                   self.currents, self.keep_clear, self.branches)
             width, height = self.cell_outline
             outside = [rect for rect in routing.rects
                        if rect[1] < 0 or rect[2] < 0 or rect[3] > width or rect[4] > height]

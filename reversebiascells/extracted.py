@@ -1,3 +1,4 @@
+import heapq
 import re
 import shlex
 from dataclasses import dataclass
@@ -134,3 +135,234 @@ def devices(ext):
             plates=plates,
         ))
     return found
+
+
+# The output branch and the bias branch of VSS share at most this resistance, from the channel's layout rules
+# (third review, T2). At about 1.3 % of gain an ohm, the bias sinks' common source then moves the gain by under
+# 0.3 %.
+SHARED_LIMIT_OHM = 0.2
+
+SPICE_NUMBER = r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
+
+
+@dataclass(frozen=True)
+class Network:
+    """The wire resistors of an extraction as (node, node, ohms), and its devices as (name, nodes, model)."""
+    resistors: tuple
+    devices: tuple
+    path: str
+
+    @property
+    def nodes(self):
+        return {node for a, b, _ in self.resistors for node in (a, b)}
+
+
+def extract_resistance(cell, gds, folder, pdk_root=None):
+    """Flatten a cell read from its GDS and extract it with Magic, wire resistance included, with the extraction
+    commands of signoff's pex; the path of the SPICE netlist, in which the node of each labelled net at its label
+    bears the net's name.
+
+    The subcells' labels are left out of the flat cell. With them a net bears two labels, and Magic 8.3.629
+    crashed in extresist on such a net."""
+    gds = Path(gds).resolve()
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise ExtractionError(f"{cell}: no layout at {gds}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = folder / f"{cell}.spice"
+    for old in [spice, *folder.glob("*.ext")]:
+        old.unlink(missing_ok=True)
+    script = folder / "extract_resistance.tcl"
+    script.write_text("\n".join([
+        "gds readonly true",
+        f"gds read {gds}",
+        f"load {cell}",
+        f"flatten -dotoplabels {cell}_flat",
+        f"load {cell}_flat",
+        "select top cell",
+        "extract do local",
+        "port makeall",
+        "extract all",
+        "extresist threshold 0",
+        "extresist tolerance 1e-6",
+        "extresist simplify off",
+        "extresist all",
+        "ext2spice lvs",
+        "ext2spice hierarchy off",
+        "ext2spice cthresh 0",
+        "ext2spice extresist on",
+        f"ext2spice -o {spice.name}",
+        "quit -noprompt",
+        "",
+    ]))
+    magic(script, folder, pdk_root)
+    if not spice.is_file():
+        raise ExtractionError(f"{cell}: Magic wrote no {spice.name}")
+    return spice
+
+
+def network(path):
+    """The resistor network and the devices of a flat SPICE netlist that Magic's ext2spice wrote with extresist
+    on. Every line must be read: a comment, a subcircuit's bounds, a device, a capacitor or a resistor."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+
+    # continuation lines join the line before them
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractionError(f"{path}: a continuation line begins the file: {line}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    resistors, devices = [], []
+    for line in lines:
+        # Magic ends some capacitor lines with a comment after $
+        fields = re.split(r"\s\$", line, maxsplit=1)[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word, letter = fields[0].lower(), fields[0][0].lower()
+        if word in (".subckt", ".ends", ".end"):
+            continue
+        if letter == "r" and len(fields) == 4 and re.fullmatch(SPICE_NUMBER, fields[3]):
+            resistors.append((fields[1], fields[2], float(fields[3])))
+        elif letter == "c" and len(fields) == 4 and re.fullmatch(SPICE_NUMBER + "[fpnu]?", fields[3]):
+            continue
+        elif letter == "x" and len(fields) >= 3:
+            names = [field for field in fields[1:] if "=" not in field]
+            if len(names) < 2 or any("=" not in field for field in fields[len(names) + 1:]):
+                raise ExtractionError(f"{path}: line not understood: {line}")
+            devices.append((fields[0], tuple(names[:-1]), names[-1]))
+        else:
+            raise ExtractionError(f"{path}: line not understood: {line}")
+    if not resistors:
+        raise ExtractionError(f"{path}: no resistor, so the netlist was not extracted with resistance")
+    return Network(tuple(resistors), tuple(devices), str(path))
+
+
+def shared_resistance(found, port, first, second):
+    """The resistance that the paths from the node port to the nodes first and second share,
+    (R(port, first) + R(port, second) - R(first, second)) / 2, from the effective resistances of the network."""
+    resistance = effective_resistances(found, [port, first, second])
+    return (resistance[port, first] + resistance[port, second] - resistance[first, second]) / 2
+
+
+def worst_shared(found, port, firsts, seconds):
+    """The most resistance that a path from port to a node of firsts shares with one to a node of seconds, as
+    (ohms, first, second); the first pair found wins a tie."""
+    firsts, seconds = list(firsts), list(seconds)
+    if not firsts or not seconds:
+        raise ExtractionError(f"{found.path}: no node given for one of the two branches")
+    resistance = effective_resistances(found, [port, *firsts, *seconds])
+    worst = None
+    for first in firsts:
+        for second in seconds:
+            ohms = (resistance[port, first] + resistance[port, second] - resistance[first, second]) / 2
+            if worst is None or ohms > worst[0]:
+                worst = (ohms, first, second)
+    return worst
+
+
+def shared_failures(found, port, firsts, seconds, limit_ohm=SHARED_LIMIT_OHM):
+    """The branches' worst shared resistance judged against the limit: one message if it is over, else none."""
+    ohms, first, second = worst_shared(found, port, firsts, seconds)
+    if ohms > limit_ohm:
+        return [f"branches share {ohms:.4f} ohm, over {limit_ohm} ohm: {first} and {second} from {port} "
+                f"in {found.path}"]
+    return []
+
+
+def effective_resistances(found, nodes):
+    """The effective resistance between every two of the given nodes, as {(node, node): ohms}.
+
+    Nodes joined by a resistor of 0 ohm are one node. The network is reduced to the given nodes by eliminating
+    every other node from its conductance matrix (Gaussian elimination, fewest neighbours first), and each pair
+    is then reduced alone."""
+    nodes = list(dict.fromkeys(nodes))
+    known = found.nodes
+    on_devices = {node for _, terminals, _ in found.devices for node in terminals}
+    for node in nodes:
+        if node not in known and node not in on_devices:
+            raise ExtractionError(f"{found.path}: no node {node}")
+        if node not in known:
+            raise ExtractionError(f"{found.path}: node {node} is not connected to the resistor network")
+
+    graph, merged = _conductances(found.resistors)
+    kept = {merged(node) for node in nodes}
+    start = merged(nodes[0])
+    reached, queue = {start}, [start]
+    while queue:
+        for neighbour in graph.get(queue.pop(), {}):
+            if neighbour not in reached:
+                reached.add(neighbour)
+                queue.append(neighbour)
+    apart = [node for node in nodes if merged(node) not in reached]
+    if apart:
+        raise ExtractionError(f"{found.path}: {', '.join(apart)} not connected to {nodes[0]} by resistors")
+
+    reduced = _reduce({node: graph[node] for node in reached}, kept)
+    resistance = {}
+    for index, node in enumerate(nodes):
+        for other in nodes[index:]:
+            a, b = merged(node), merged(other)
+            ohms = 0.0 if a == b else 1 / _reduce(reduced, {a, b})[a].get(b, 0.0)
+            resistance[node, other] = resistance[other, node] = ohms
+    return resistance
+
+
+def _conductances(resistors):
+    """The network as {node: {neighbour: siemens}}, with nodes joined by 0 ohm merged, and the merging as a
+    function from a node to the node that stands for it."""
+    parent = {}
+
+    def merged(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for a, b, ohms in resistors:
+        if ohms < 0:
+            raise ExtractionError(f"a resistor of {ohms} ohm between {a} and {b}")
+        if ohms == 0 and merged(a) != merged(b):
+            low, high = sorted((merged(a), merged(b)))
+            parent[high] = low
+
+    graph = {}
+    for a, b, ohms in resistors:
+        a, b = merged(a), merged(b)
+        graph.setdefault(a, {})
+        graph.setdefault(b, {})
+        if a != b:
+            graph[a][b] = graph[a].get(b, 0.0) + 1 / ohms
+            graph[b][a] = graph[b].get(a, 0.0) + 1 / ohms
+    return graph, merged
+
+
+def _reduce(graph, kept):
+    """The conductances among the kept nodes once every other node is eliminated (Kron reduction)."""
+    graph = {node: dict(neighbours) for node, neighbours in graph.items()}
+    queue = [(len(neighbours), node) for node, neighbours in graph.items() if node not in kept]
+    heapq.heapify(queue)
+    while queue:
+        degree, node = heapq.heappop(queue)
+        # a node's entry is stale once a neighbour's elimination has pushed it again
+        if node not in graph or degree != len(graph[node]):
+            continue
+        neighbours = graph.pop(node)
+        total = sum(neighbours.values())
+        for neighbour in neighbours:
+            del graph[neighbour][node]
+        pairs = sorted(neighbours.items())
+        for index, (a, to_a) in enumerate(pairs):
+            for b, to_b in pairs[index + 1:]:
+                siemens = to_a * to_b / total
+                graph[a][b] = graph[a].get(b, 0.0) + siemens
+                graph[b][a] = graph[b].get(a, 0.0) + siemens
+        for neighbour in neighbours:
+            if neighbour not in kept:
+                heapq.heappush(queue, (len(graph[neighbour]), neighbour))
+    return graph

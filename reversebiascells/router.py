@@ -78,16 +78,19 @@ def wire_width(tracks):
     return tracks * PITCH - TRACK_GAP
 
 
-def route(pins, blocks, channels, ports, currents, keep_clear):
+def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
     """Give every net with pins in two or more blocks, and every port, its tracks in one channel.
 
     pins is a list of Pin in drawing order, blocks maps each block to its box, channels is a list of
-    (bottom, top) bands, currents maps nets to mA at 100 C and keep_clear names blocks that no route may cross."""
+    (bottom, top) bands, currents maps nets and branches to mA at 100 C and keep_clear names blocks that no route
+    may cross. branches maps a branch's name to its port net and its blocks, whose pins of that net take tracks of
+    their own, joined to the net's tracks only beside the net's label."""
     channels = [Channel(bottom, top) for bottom, top in sorted(channels)]
     if not channels:
         raise ValueError("the floorplan has no routing channel")
+    branches = dict(branches or {})
     known = {pin.net for pin in pins}
-    unknown = sorted(set(currents) - known)
+    unknown = sorted(set(currents) - known - set(branches))
     if unknown:
         raise ValueError(f"currents given for {', '.join(unknown)}, which are not nets of the cell")
     for name in keep_clear:
@@ -102,6 +105,7 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
     missing = sorted(set(ports) - set(reached))
     if missing:
         raise ValueError(f"ports {', '.join(missing)} have no pin to route")
+    split = _split(reached, branches, ports, known)
 
     # each net in the channel nearest its pins, the lower one on a tie
     chosen = {}
@@ -115,15 +119,22 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
     for index, channel in enumerate(channels):
         next_track = 0
         for net in (net for net in nets if chosen[net] == index):
-            count = tracks_for(currents.get(net), "m2")
-            if next_track + count > channel.capacity:
-                raise ValueError(f"channel {channel.bottom} to {channel.top} nm holds {channel.capacity} tracks, "
-                                 f"too few for {net} and the nets below it")
-            routing.tracks[net] = (index, tuple(range(next_track, next_track + count)))
-            low = channel.bottom + TRACK_GAP + next_track * PITCH
-            high = low + wire_width(count)
-            next_track += count
+            # a net's branches take the tracks above its own
+            spans = {}
+            for name in (net, *sorted(name for name, (owner, _) in branches.items() if owner == net)):
+                count = tracks_for(currents.get(name), "m2")
+                if next_track + count > channel.capacity:
+                    raise ValueError(f"channel {channel.bottom} to {channel.top} nm holds {channel.capacity} tracks, "
+                                     f"too few for {name} and the nets below it")
+                routing.tracks[name] = (index, tuple(range(next_track, next_track + count)))
+                low = channel.bottom + TRACK_GAP + next_track * PITCH
+                spans[name] = (low, low + wire_width(count))
+                next_track += count
+            if len(spans) > 1:
+                wires += _branched(routing, net, spans, split, currents)
+                continue
 
+            low, high = spans[net]
             half = wire_width(tracks_for(currents.get(net), "m3")) // 2
             ends = sorted(reached[net].values(), key=lambda pin: (pin.x, pin.y, pin.block))
             right = ends[-1].x + half + LABEL_ROOM
@@ -132,6 +143,7 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
             for pin in ends:
                 wires.append((net, pin.block, _vertical(routing, pin, half, low, high)))
 
+    # A branch counts as a net of its own here, so that no wire of it comes near its net's other wires.
     for name in keep_clear:
         for net, block, box in wires:
             if block != name and _overlap(box, blocks[name], 0):
@@ -141,6 +153,59 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
             if other != net and _overlap(box, near, WIRE_GAP):
                 raise ValueError(f"the vertical wires of {net} from {block} and {other} from {other_block} touch")
     return routing
+
+
+def _split(reached, branches, ports, nets):
+    """The pins of each net and each branch by block, with a branch's blocks taken out of its net."""
+    ends = {net: dict(found) for net, found in reached.items()}
+    for name, (net, members) in sorted(branches.items()):
+        if name in nets:
+            raise ValueError(f"branch {name} has the name of a net")
+        if net not in ports:
+            raise ValueError(f"branch {name} is of {net}, which is not a port")
+        lacking = [block for block in members if block not in reached.get(net, {})]
+        if lacking:
+            raise ValueError(f"{', '.join(lacking)} in branch {name} have no pin of {net}")
+        taken = [block for block in members if block not in ends[net]]
+        if taken:
+            raise ValueError(f"{', '.join(taken)} in branch {name} are in another branch of {net}")
+        ends[name] = {block: ends[net].pop(block) for block in members}
+    return ends
+
+
+def _branched(routing, net, spans, ends, currents):
+    """A net with branches: its own pins on its tracks, labelled right of every wire of the net, and each branch
+    on its tracks, tied up to the net's tracks right of the label, each tie right of the one before.
+
+    The net's current reaches the label from the left and the branches' from the right, so the net and a branch
+    share no metal. Branches share the net's tracks between the label and the tie nearer to it. Returns the
+    vertical wires and ties as (route, block, box)."""
+    names = list(spans)
+    halves = {name: wire_width(tracks_for(currents.get(name), "m3")) // 2 for name in names}
+    reach = max(pin.x + halves[name] for name in names for pin in ends.get(name, {}).values())
+    ties, x = {}, reach + max(LABEL_ROOM, WIRE_GAP)
+    for name in names[1:]:
+        ties[name] = (x, x + 2 * halves[name])
+        x += 2 * halves[name] + WIRE_GAP
+
+    wires = []
+    for name in names:
+        low, high = spans[name]
+        found = sorted(ends.get(name, {}).values(), key=lambda pin: (pin.x, pin.y, pin.block))
+        left = min((pin.x - halves[name] for pin in found), default=reach)
+        right = max(right for _, right in ties.values()) if name == net else ties[name][1]
+        routing.add("m2", left, low, right, high)
+        for pin in found:
+            wires.append((name, pin.block, _vertical(routing, pin, halves[name], low, high)))
+    routing.labels[net] = (reach + LABEL_ROOM // 2, _grid_middle(*spans[net]), "m2")
+
+    for name, (left, right) in ties.items():
+        bottom, top = min(spans[net][0], spans[name][0]), max(spans[net][1], spans[name][1])
+        routing.add("m3", left, bottom, right, top)
+        for low, high in (spans[net], spans[name]):
+            routing.add("v2", left + VIA2_INSET, low + VIA2_INSET, right - VIA2_INSET, high - VIA2_INSET)
+        wires.append((name, f"its tie to {net}", (left, bottom, right, top)))
+    return wires
 
 
 def _vertical(routing, pin, half, low, high):
