@@ -58,7 +58,7 @@ def test_a_branch_takes_the_width_of_its_own_current():
     assert routing.tracks == {"S": (0, (0,)), "S_B": (0, (1, 2))}
 
 
-def test_without_branches_the_routing_is_the_same_as_before():
+def test_no_branches_and_an_empty_table_route_alike():
     blocks = {pin.block: (pin.x - 1000, pin.y - 1000, pin.x + 1000, pin.y + 1000) for pin in PINS}
     plain = router.route(PINS, blocks, [(10000, 16000)], ("S",), {}, [])
     assert branched(PINS, {}) == branched(PINS, None) == plain
