@@ -18,6 +18,7 @@ m.write_magic('lay/mirror_1x4.tcl'); m.write_xschem('sch/mirror_1x4.sch')
 | Mirror | `Mirror(device, w, l, ratio='1:4', pattern='ABBA', dummies=1, nf=1)` | groups A and B in the ratio, `dummies` dummy units at each row end |
 | SwitchedArray | `SwitchedArray(array, switch, output='IN', bias='BIAS')` | the units of a UnitArray with their gates on `bias`, and for each unit of bit k one switch unit from its drain, the inner net Uk, to `output`, gated by Xk |
 | CapBank | `CapBank('cap_mim_m3_1', unit_fF=100, bits=3, switch=None, dummies=1)` | 2^bits - 1 MIM units in binary groups on TOP, each unit with its own NMOS switch to VSS, `dummies` rings of dummy units around the array |
+| DeviceRow | `DeviceRow([(name, unit, drain, gate, source, body), ...], ports=None)` | unmatched MOS devices of one polarity side by side in one well, each body on the rail, each net on a metal 1 bus above the row with its pin right of the row |
 | GuardRing | `GuardRing(around=[m], tap='ptap', name='ring')` | one closed, named ring of tap diffusion, local interconnect and metal 1 on the rail of the objects inside |
 
 `w` is the width of one finger. A unit of `nf` fingers is drawn by Magic's generator with the finger width and written to SPICE and xschem with W = nf · w.
@@ -123,6 +124,17 @@ The layout check on rx_input judges the centroids of dac4's bit groups only. A C
 
 `python -m channel views` writes its schematic, symbol and netlist, and `make views` writes those of every cell.
 
+## Cell fold_source
+
+`fold_source` is the channel's fold source, a DeviceRow built by `fold_source()` in `channel/rx_channel.py` and drawn in an ntap ring on VDD. From the left it holds the diode XMFD that sets the fold current, the source XMF1, the cascode XMF2 and the cascode's bias diode XMCD, all pfet_01v8_lvt with the sizes of rx_channel. FS, between XMF1 and XMF2, is an inner net. The layout check judges its ring only, as a row holds no matched group. rx_channel does not use the cell yet.
+
+| Port | Connects |
+|---|---|
+| D1 | XMF2's drain |
+| PBF | gates of XMFD and XMF1, and XMFD's drain |
+| PBC | gates of XMF2 and XMCD, and XMCD's drain |
+| VDD | sources of XMFD, XMF1 and XMCD, and the n-well with its ring |
+
 ## Composite layout
 
 A Composite is laid out from a floorplan in its source. `outline(width_nm, height_nm)` sets the cell's outline, `place(name, x_nm, y_nm)` puts a part (by its prefix) or a single device (by its name) with the lower-left corner of its box on a point of the 5 nm grid, and `channel(y_nm, height_nm)` reserves a horizontal band of the outline for routing. A composite without an outline is not drawn, which is the case of rx_channel today.
@@ -136,7 +148,7 @@ A Composite is laid out from a floorplan in its source. `outline(width_nm, heigh
 
 Blocks keep the kit's n-well spacing of 1.27 µm apart, a tub keeps 4.1 µm to other blocks and 5.5 µm to another tub, and no block may overlap a channel. A floorplan that breaks one of these, a block outside the outline, a block without a place and a place off the grid raise ValueError before anything is written.
 
-The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad clears the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source, and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
+The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad clears the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source, and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
 
 ## Layout check and gradient study
 
