@@ -169,6 +169,15 @@ class Composite(Primitive):
             raise ValueError(f"branch {name} names {', '.join(repeated)} more than once")
         self.branches[name] = (net, tuple(blocks))
 
+    def pin_cuts(self, block, net):
+        """The via1 and via2 cuts with which the router lands on the pin of net on a block, set by its branch's
+        current if the block is in a branch of the net, or else by the net's."""
+        current = self.currents.get(net)
+        for name, (owner, members) in self.branches.items():
+            if owner == net and block in members:
+                current = self.currents.get(name)
+        return router.cuts_for(current, "v1"), router.cuts_for(current, "v2")
+
     def no_route(self, name):
         """Mark a block (a part's prefix or a single device's name) as one that no route may cross."""
         if name not in self.keep_clear:
@@ -321,8 +330,10 @@ class Composite(Primitive):
             nets = self.part_nets[prefix]
             left, bottom, _, _ = block_box(part)
             x, y = blocks[prefix][:2]
-            found += [router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer)
-                      for net, px, py, layer in magic.landings(part.route())]
+            cuts = {net: self.pin_cuts(prefix, nets[net]) for net in nets}
+            for net, px, py, layer, room, bounds in magic.landing_rooms(part.route(), block_box(part), cuts):
+                room = (room[0] - left + x, room[1] - bottom + y, room[2] - left + x, room[3] - bottom + y)
+                found.append(router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer, room, bounds))
 
         lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
         lines.append("# parts")
@@ -344,7 +355,10 @@ class Composite(Primitive):
             lines += single_tcl(placed, subcell)
             lines += [f"load {cell} -silent", f"getcell {subcell} child 0 0 parent {magic.grid(x)} {magic.grid(y)}",
                       ""]
-            found += [router.Pin(net, placed.name, px, py, layer) for net, px, py, layer in single_pins(placed, x, y)]
+            cuts = {net: self.pin_cuts(placed.name, net) for net, *_ in single_pins(placed, 0, 0)}
+            for net, px, py, layer, room, bounds, along in single_landings(placed, cuts):
+                room = (room[0] + x, room[1] + y, room[2] + x, room[3] + y)
+                found.append(router.Pin(net, placed.name, px + x, py + y, layer, room, bounds, along))
 
         # Without a channel the cell is drawn unrouted, and nets that span blocks stay open.
         if self.channels:
@@ -517,6 +531,46 @@ def single_pins(placed, x, y):
     else:
         found = single.pins(placed)
     return [(net, x + px, y + py, layer) for net, px, py, layer in found]
+
+
+def single_landings(placed, cuts=None):
+    """The pins of a single device's cell as router.Pin takes them, in the coordinates of its cell: (net, x, y,
+    layer, room, bounds, along). The room that the cell leaves for the router's landing and what bounds it come
+    from the metal that the cell's Tcl paints, as magic.land() finds them for the cuts given for each net, one
+    via1 and one via2 unless given. The metal 1 under a pin is its strap.
+
+    A strap taller than it is wide, such as a tub's n-well ring or a resistor's pin stripes, takes its via1
+    along its length, as magic.stripe_room() gives the room. A resistor's pins lie at the cell's edges, and
+    their single pads reach past it."""
+    kind = _kind(placed)
+    box = single_box(placed)
+    painted = _painted(single_tcl(placed, placed.name))
+    metal2 = [rect for layer, *rect in painted if layer == "m2"]
+    vias = [rect for layer, *rect in painted if layer == "v1"]
+    half = layout.PAD2 // 2
+    found = []
+    for net, x, y, layer in single_pins(placed, 0, 0):
+        straps = [rect for layer, *rect in painted
+                  if layer == "m1" and rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3]]
+        if not straps:
+            found.append((net, x, y, layer, (x - half, y - half, x + half, y + half), "the pin lies on no strap", "x"))
+            continue
+        strap = (min(rect[0] for rect in straps), min(rect[1] for rect in straps),
+                 max(rect[2] for rect in straps), max(rect[3] for rect in straps))
+        if kind == "resistor":
+            strap = max(straps, key=lambda rect: (rect[3] - rect[1], rect))
+        if strap[3] - strap[1] > strap[2] - strap[0]:
+            found.append((net, x, y, layer, *magic.stripe_room(x, y, strap, metal2, box), "y"))
+        else:
+            free = magic.land(x, y, strap, metal2, vias, box, (cuts or {}).get(net, (1, 1)))
+            found.append((net, x, y, layer, *free, "x"))
+    return found
+
+
+def _painted(lines):
+    """The rectangles that Tcl lines paint as (layer, x1, y1, x2, y2) in nm."""
+    found = re.findall(r"^box values (-?\d+) (-?\d+) (-?\d+) (-?\d+); paint (\w+)$", "\n".join(lines), re.M)
+    return [(layer, *(int(value) * GRID_NM for value in box)) for *box, layer in found]
 
 
 def _resistor_pins(placed):

@@ -46,6 +46,12 @@ PAD3 = 500
 # metal 2 spacing (met2.2)
 MET2_SPACING = 140
 
+# Cuts of an array sit on the kit's via pitch, the cut and its spacing: via1 0.15 um at 0.17 um (via.1a, via.2)
+# and via2 0.2 um at 0.2 um (via2.1a, via2.2). Magic draws each cut as a contact of VIA or VIA2 with its
+# border, so neighbouring contacts stay 60 and 120 nm apart.
+VIA_PITCH = 320
+VIA2_PITCH = 400
+
 
 def nm(key, device):
     return round(device.rule(key) * 1000)

@@ -37,24 +37,78 @@ def landings(drawing):
     to a via1 of the bus's own, which the router's via1 then covers exactly. The rail's pin, which may land
     anywhere along the primitive, also keeps a routing pitch from the other pins, so that its vertical wire
     clears theirs."""
+    return [found[:4] for found in landing_rooms(drawing, None)]
+
+
+def landing_rooms(drawing, box, cuts=None):
+    """The landings of a routed primitive as landings() gives them, each with the room that the primitive
+    leaves for the router's landing inside box and what bounds that room: (net, x, y, layer, room, bounds).
+
+    cuts maps nets to the count of via1 and via2 cuts that the router lands with, one of each unless given. A
+    landing moves along its bus to the nearest point where row_room() finds room for its arrays. Where there is
+    none, it keeps the place of a single pad and the room that land() finds there, which the router then
+    refuses. A pin that is not on a bus has room for a single pad."""
     rail, rail_bottom, rail_top = drawing.rail
     left, _, right, _ = drawing.extent
     shapes = dict(drawing.buses)
     shapes[rail] = (left, rail_bottom, right, rail_top)
-    metal2 = [rect[1:] for rect in drawing.rects if rect[0] == "m2"]
-    vias = [rect[1:] for rect in drawing.rects if rect[0] == "v1"]
+    metal2 = _Binned([rect[1:] for rect in drawing.rects if rect[0] == "m2"])
+    vias = _Binned([rect[1:] for rect in drawing.rects if rect[0] == "v1"])
+    half = layout.PAD2 // 2
     found = []
     for net, x, y, layer in pins(drawing):
         shape = shapes.get(net)
-        taken = [at for _, at, _, _ in found] if net == rail else []
-        found.append((net, landing(net, x, y, shape, metal2, taken, vias), y, layer))
+        taken = [at for _, at, *_ in found] if net == rail else []
+        if shape is None or box is None:
+            at = _land(net, x, y, shape, metal2, taken, vias)[0]
+            found.append((net, at, y, layer, (at - half, y - half, at + half, y + half), "the pin lies on no bus"))
+            continue
+        count, column = (cuts or {}).get(net, (1, 1))
+        span = (count - 1) * layout.VIA_PITCH
+        reach = span + layout.PAD2 // 2 + layout.MET2_SPACING
+
+        def fit(at):
+            return row_room(at, y, count, (column - 1) * layout.VIA2_PITCH + layout.PAD2, shape,
+                            metal2.within(at - reach, at + reach), vias.within(at - reach, at + reach), box)
+
+        try:
+            at, free = _land(net, x, y, shape, metal2, taken, vias, fit)
+            found.append((net, at, y, layer, free, ""))
+        except ValueError:
+            at = _land(net, x, y, shape, metal2, taken, vias)[0]
+            found.append((net, at, y, layer, *land(at, y, shape, metal2.rects, vias.rects, box, (count, column))))
     return found
+
+
+class _Binned:
+    """Rectangles filed by the stretches of x that they cross, to find those near a point quickly."""
+
+    STEP = 2000
+
+    def __init__(self, rects):
+        self.rects = list(rects)
+        self.bins = {}
+        for index, rect in enumerate(self.rects):
+            for number in range(rect[0] // self.STEP, rect[2] // self.STEP + 1):
+                self.bins.setdefault(number, []).append(index)
+
+    def within(self, x1, x2):
+        """The rectangles that reach into the stretch from x1 to x2, in the order given."""
+        found = {index for number in range(x1 // self.STEP, x2 // self.STEP + 1) for index in self.bins.get(number, ())}
+        return [self.rects[index] for index in sorted(found)
+                if self.rects[index][0] <= x2 and x1 <= self.rects[index][2]]
 
 
 def landing(net, x, y, shape, metal2, taken=(), vias=()):
     """The x nearest to x on the shape where the router's metal 2 pad at (x, y) lies a routing pitch from every
     x in taken and clears all of metal2, or sits on a via1 of the shape's own, centred at (x, y) and of the
     router's size, clearing the metal 2 of other nets."""
+    return _land(net, x, y, shape, _Binned(metal2), taken, _Binned(vias))[0]
+
+
+def _land(net, x, y, shape, metal2, taken=(), vias=(), fit=None):
+    """landing() on metal2 and vias filed by _Binned, and where fit is given the nearest x at which fit also
+    finds room. Returns the x and what fit found there."""
     reach = layout.PAD2 // 2 + layout.MET2_SPACING
 
     def near(at, rect):
@@ -63,25 +117,149 @@ def landing(net, x, y, shape, metal2, taken=(), vias=()):
 
     own = {}
     if shape is not None:
-        for via in vias:
-            if (via[2] - via[0] == layout.VIA and via[3] - via[1] == layout.VIA and (via[1] + via[3]) // 2 == y
-                    and shape[0] <= via[0] and via[2] <= shape[2] and shape[1] <= via[1] and via[3] <= shape[3]):
-                own[(via[0] + via[2]) // 2] = [rect for rect in metal2 if _touch(rect, via)]
+        own = {at: [rect for rect in metal2.rects if _touch(rect, via)]
+               for at, via in _own_vias(y, shape, vias.rects).items()}
 
     def clear(at):
         if any(abs(at - other) < PITCH for other in taken):
             return False
-        return not any(near(at, rect) and rect not in own.get(at, ()) for rect in metal2)
+        return not any(near(at, rect) and rect not in own.get(at, ()) for rect in metal2.within(at - reach, at + reach))
 
     if shape is None:
         if not clear(x):
             raise ValueError(f"the pin of {net} at {x}, {y} nm lies too near the cell's own metal 2")
-        return x
+        return x, None
     low, high = shape[0] + layout.PAD2 // 2, shape[2] - layout.PAD2 // 2
     for at in sorted({*range(low, high + 1, GRID_NM), *own}, key=lambda at: (abs(at - x), at)):
         if clear(at):
-            return at
+            free = fit(at) if fit else None
+            if fit is None or free is not None:
+                return at, free
+    if fit is not None:
+        raise ValueError(f"the bus of {net} has no room for the router's via arrays clear of the cell's metal 2")
     raise ValueError(f"the bus of {net} has no room for a landing pad clear of the cell's metal 2")
+
+
+def land(x, y, strap, metal2, vias, box, cuts=(1, 1)):
+    """The room that a block leaves for the router's landing at (x, y) on a strap of metal 1, with cuts giving
+    its count of via1 and via2 cuts, and what bounds that room, as the router's Pin takes them.
+
+    metal2 and vias are the block's metal 2 and via1. Where row_room() finds room for the arrays, the room holds
+    the row exactly and nothing bounds it. Where it does not, the room holds the longest row with fewer via1
+    cuts that row_room() finds, or else the room that room() finds, so that the router refuses it, and bounds
+    gives the room that is clear of all of metal2 and what bounds it."""
+    count, column = cuts
+    length = (column - 1) * layout.VIA2_PITCH + layout.PAD2
+    free = row_room(x, y, count, length, strap, metal2, vias, box)
+    if free is not None:
+        return free, ""
+    own = [via for via in vias if via == (x - layout.VIA // 2, y - layout.VIA // 2, x + layout.VIA // 2,
+                                         y + layout.VIA // 2)]
+    clear, bounds = room(x, y, strap, [rect for rect in metal2 if not any(_touch(rect, via) for via in own)], box)
+    fewer = (row_room(x, y, fewer, length, strap, metal2, vias, box) for fewer in range(count - 1, 0, -1))
+    free = next((found for found in fewer if found is not None), clear)
+    return free, f"{clear[2] - clear[0]} nm of the strap clear of the block's metal 2, from {bounds}"
+
+
+def _own_vias(y, shape, vias):
+    """The via1 cuts of the router's size centred on the height y inside the shape, by their x."""
+    return {(via[0] + via[2]) // 2: via for via in vias
+            if via[2] - via[0] == layout.VIA and via[3] - via[1] == layout.VIA and (via[1] + via[3]) // 2 == y
+            and shape[0] <= via[0] and via[2] <= shape[2] and shape[1] <= via[1] and via[3] <= shape[3]}
+
+
+def row_room(x, y, count, length, strap, metal2, vias, box):
+    """The room for a landing at (x, y) on a strap of metal 1, for a row of count via1 cuts along the strap that
+    holds the pad at x and a column of length nm across it at x, inside box. Returns None where they do not fit.
+
+    The row lies as near to its middle at x as it can, clear of metal2 by the metal 2 spacing, except that a
+    cut may sit on a via1 of the strap's own, whose metal 2 the row then covers. The room's ends along the
+    strap are the row's, so the router draws the row there. Across the strap the room reaches as far as the
+    column keeps clear of metal2, and stays off the side of the strap's own metal 2 that the row covers."""
+    half, gap = layout.PAD2 // 2, layout.MET2_SPACING
+    over = (layout.PAD2 - layout.VIA) // 2
+    span = (count - 1) * layout.VIA_PITCH
+    own = {at: [rect for rect in metal2 if _touch(rect, via)] for at, via in _own_vias(y, strap, vias).items()}
+    band = [rect for rect in metal2 if rect[1] < y + half + gap and y - half - gap < rect[3]]
+
+    # The row's first cut lies where the row holds the pad at x, on the strap and inside box. Of those places,
+    # the rows clear of all of band lie in the gaps that band leaves, and each row on a via of its own has a
+    # cut on that via. The row nearest to its middle at x is the best place of each gap, or one of those.
+    low = max(x - span, max(strap[0] - over, box[0]) + half)
+    high = min(x, min(strap[2] + over, box[2]) - half - span)
+    middle = x - span // 2
+    places = [at - index * layout.VIA_PITCH for at in own for index in range(count)]
+    start = low
+    for before, after in sorted((rect[0] - gap - half - span, rect[2] + gap + half) for rect in band):
+        if start <= min(before, high):
+            places.append(min(max(middle, start), before, high))
+        start = max(start, after)
+    if start <= high:
+        places.append(min(max(middle, start), high))
+    for first in sorted({at for at in places if low <= at <= high}, key=lambda at: (abs(at - middle), at)):
+        left, right = first - half, first + span + half
+        covered = [rect for at in range(first, first + span + 1, layout.VIA_PITCH) for rect in own.get(at, ())]
+        if all(rect in covered or rect[2] + gap <= left or right + gap <= rect[0] for rect in band):
+            break
+    else:
+        return None
+
+    bottom, top = box[1], box[3]
+    for rect in metal2:
+        if not (rect[0] < x + half + gap and x - half - gap < rect[2]):
+            continue
+        if rect in covered:
+            if rect[0] < x - half or x + half < rect[2]:
+                bottom = max(bottom, y - half) if rect[1] < y - half else bottom
+                top = min(top, y + half) if rect[3] > y + half else top
+        elif rect[3] <= y:
+            bottom = max(bottom, rect[3] + gap)
+        else:
+            top = min(top, rect[1] - gap)
+    if top - bottom < length or y - half < bottom or top < y + half:
+        return None
+    return left, bottom, right, top
+
+
+def room(x, y, strap, metal2, box):
+    """The largest room that a block leaves for a landing at (x, y) on a strap of metal 1, and what bounds it
+    along the strap: from one end of the strap to the other, as far as a metal 2 pad of the landing's height
+    keeps the metal 2 spacing to metal2, and up and down the pin's x as far as a pad of the landing's width
+    does, both inside box. Metal 2 over the pin leaves no room at all."""
+    half, gap = layout.PAD2 // 2, layout.MET2_SPACING
+
+    # the landing's metal 1 stays on the strap, and its metal 2 reaches past the ends of its via1 cuts
+    over = (layout.PAD2 - layout.VIA) // 2
+    left, right = (strap[0] - over, "the end of the strap"), (strap[2] + over, "the end of the strap")
+    left, right = max(left, (box[0], "the block's edge")), min(right, (box[2], "the block's edge"))
+    bottom, top = box[1], box[3]
+    for x1, y1, x2, y2 in metal2:
+        along, across = y1 < y + half + gap and y - half - gap < y2, x1 < x + half + gap and x - half - gap < x2
+        if along and across:
+            return (x, y, x, y), f"the block's metal 2 at {x1}, {y1} nm over the pin"
+        if along and x2 <= x:
+            left = max(left, (x2 + gap, f"the block's metal 2 at {x2} nm"))
+        elif along:
+            right = min(right, (x1 - gap, f"the block's metal 2 at {x1} nm"))
+        if across:
+            bottom, top = (max(bottom, y2 + gap), top) if y2 <= y else (bottom, min(top, y1 - gap))
+    return (left[0], bottom, right[0], top), f"{left[1]} on the left to {right[1]} on the right"
+
+
+def stripe_room(x, y, stripe, metal2, box):
+    """The room that a block leaves for the router's landing at (x, y) on a stripe of metal 1 that runs up and
+    down, and what bounds it: one pad wide, and along the stripe as far as the landing's metal 1 stays on it
+    and its metal 2 keeps the metal 2 spacing to metal2 inside box. The room always holds the pad at the pin,
+    which may reach past the end of the stripe."""
+    half, gap = layout.PAD2 // 2, layout.MET2_SPACING
+    over = (layout.PAD2 - layout.VIA_PAD) // 2
+    bottom, top = max(stripe[1] - over, box[1]), min(stripe[3] + over, box[3])
+    for x1, y1, x2, y2 in metal2:
+        if x1 < x + half + gap and x - half - gap < x2:
+            bottom, top = (max(bottom, y2 + gap), top) if y2 <= y else (bottom, min(top, y1 - gap))
+    bottom, top = min(bottom, y - half), max(top, y + half)
+    return (x - half, bottom, x + half, top), "the ends of the stripe of metal 1 under the pin, the block's edge " \
+                                              "and its metal 2"
 
 
 def _touch(first, second):

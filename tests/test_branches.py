@@ -48,8 +48,8 @@ def test_a_branch_takes_the_tracks_above_its_net_and_is_tied_to_them_right_of_th
     assert m2 == [("m2", -200, 10300, 6900, 10700), ("m2", 5800, 11000, 6900, 11400)]
     assert ("m3", 6500, 10300, 6900, 11400) in routing.rects
     vias = sorted(rect[1:] for rect in routing.rects if rect[0] == "v2" and 10000 <= rect[2] < 16000)
-    assert vias == [(-150, 10350, 150, 10650), (2850, 10350, 3150, 10650), (5850, 11050, 6150, 11350),
-                    (6550, 10350, 6850, 10650), (6550, 11050, 6850, 11350)]
+    assert vias == [(-140, 10360, 140, 10640), (2860, 10360, 3140, 10640), (5860, 11060, 6140, 11340),
+                    (6560, 10360, 6840, 10640), (6560, 11060, 6840, 11340)]
 
 
 def test_a_branch_takes_the_width_of_its_own_current():
@@ -197,7 +197,7 @@ def test_the_drawn_branches_share_less_than_the_limit(drawn):
     assert shared_failures(found, "VSS", [sources["DO"]], [sources["DB"]]) == []
 
 
-@pytest.mark.parametrize("length_nm, over", [(1400, False), (1500, True)])
+@pytest.mark.parametrize("length_nm, over", [(1850, False), (1950, True)])
 def test_a_shared_stretch_of_the_route_just_past_the_limit_fails(tmp_path, length_nm, over):
     """The label moved right past the tie makes a stretch of the net's two joined tracks, 1.1 um wide, that
     both currents run along, about 0.114 ohm a micrometre."""

@@ -91,7 +91,9 @@ def test_a_vertical_wire_takes_whole_tracks_of_metal_3_by_its_own_limit():
     one_track = router.EM_LIMIT_MA_PER_UM["m3"] * TRACK / 1000
     for current, count in ((one_track, 1), (one_track + 0.001, 2)):
         routing = routed(spread("A"), currents={"A": current})
-        widths = {rect[3] - rect[1] for rect in routing.rects if rect[0] == "m3"}
+        # the wires reach out of the channel, and the metal 3 where they meet the tracks does not
+        widths = {rect[3] - rect[1] for rect in routing.rects
+                  if rect[0] == "m3" and (rect[2] < 10000 or rect[4] > 14000)}
         assert widths == {count * PITCH - TRACK_GAP}
 
 
