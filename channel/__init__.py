@@ -1,5 +1,5 @@
-from .rx_channel import CAPBANK_CODE, PORTS, capbank3, dac4, rx_channel, rx_input
+from .rx_channel import CAPBANK_CODE, PORTS, capbank3, dac4, rx_channel, rx_input, rx_output
 
-CELLS = {"capbank3": capbank3, "dac4": dac4, "rx_channel": rx_channel, "rx_input": rx_input}
+CELLS = {"capbank3": capbank3, "dac4": dac4, "rx_channel": rx_channel, "rx_input": rx_input, "rx_output": rx_output}
 
-__all__ = ["CAPBANK_CODE", "CELLS", "PORTS", "capbank3", "dac4", "rx_channel", "rx_input"]
+__all__ = ["CAPBANK_CODE", "CELLS", "PORTS", "capbank3", "dac4", "rx_channel", "rx_input", "rx_output"]

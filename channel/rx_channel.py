@@ -1,5 +1,6 @@
-from reversebiascells import CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic, unit
-from reversebiascells.composite import block_box, single_box, tub_pins
+from reversebiascells import CapBank, Composite, GuardRing, Mirror, SwitchedArray, UnitArray, magic, router, unit
+from reversebiascells.composite import BLOCK_GAP, block_box, single_box, single_pins, tub_pins
+from reversebiascells.geometry import GRID_NM
 from reversebiascells.tub import NWELL_CLEARANCE
 
 PORTS = ("VDD", "VSS", "IN", "OUT", "IREF", "X0", "X1", "X2", "X3", "C0", "C1", "C2")
@@ -203,4 +204,74 @@ def rx_input():
     cell.place("XMSH1", shift_x, row_y)
     cell.place("XM1", tub_x, row_y)
     cell.place("XMIB", sink_x, row_y)
+    return cell
+
+
+OUTPUT_PORTS = ("D1", "OUT", "VBC", "VSS")
+OUTPUT_DIRECTIONS = {"D1": "input", "OUT": "output", "VBC": "input", "VSS": "supply"}
+
+# DC currents at 100 C in mA. OUT and NB carry the four B units at the most mirror current, D1 and NA the A unit
+# at M1's largest current, VBC and NRC the cascode bias. VSS takes all three.
+OUTPUT_CURRENTS = {"OUT": 2.2, "NB": 2.2, "D1": 0.7, "NA": 0.7, "VBC": 0.1, "NRC": 0.1, "VSS": 3.0}
+
+# The mirror's rail carries both sides of the mirror and XMCU's source the cascode bias, while the cascodes'
+# and XMCR's bodies carry no DC current, so their wires on VSS keep the width of one track.
+OUTPUT_PIN_CURRENTS = {("VSS", "om_"): 2.9, ("VSS", "XMCU"): 0.1, ("VSS", "XMCA"): 0, ("VSS", "XMCB"): 0,
+                       ("VSS", "XMCR"): 0}
+
+# one spare track above the eleven that the currents take
+OUTPUT_CHANNEL = 8700
+
+
+def output_mirror():
+    """The output mirror 1:4 under its cascodes: A is one unit and B four, in the order D B B A B B D, with
+    the gates on G and no diode, in a ptap ring."""
+    mirror = Mirror("nfet_01v8_lvt", nf=MIRROR_FINGERS, ratio="1:4", pattern="ABBA", dummies=1, diode=False,
+                    source_strap=True, **MIRROR_FINGER)
+    GuardRing(around=[mirror], tap="ptap")
+    return mirror
+
+
+def rx_output():
+    """The output block: the output mirror in its ring, its cascodes XMCA and XMCB, and the cascode bias XMCR
+    on XMCU. The mirror lies under one routing channel and the four single devices over it, XMCB left of the
+    mirror's middle and XMCA right of it, so that NA, NB and D1 cross the channel over the mirror's pins."""
+    cell = Composite(OUTPUT_PORTS, OUTPUT_DIRECTIONS)
+    mirror = output_mirror()
+    cell.add(mirror, "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
+    cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
+    cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
+    cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC",
+                "VSS")
+    cell.device("XMCU", unit("nfet_01v8_lvt", **CASCODE_STEP_FINGER), "NRC", "VBC", "VSS", "VSS")
+    for net, current in OUTPUT_CURRENTS.items():
+        cell.current(net, current)
+    for (net, block), current in OUTPUT_PIN_CURRENTS.items():
+        cell.current(net, current, block)
+
+    singles = {placed.name: _size(single_box(placed)) for placed in cell.singles()}
+    mirror_width, mirror_height = _size(block_box(mirror))
+    row = max(height for _, height in singles.values())
+
+    # The mirror's pins land near its middle, and their wires rise through the channel, so the cascodes leave
+    # a gap over them. XMCB's NB pin and XMCA's D1 pin, the nearest, then keep the metal 3 spacing from them.
+    nets = {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"}
+    rising = {net: (router.half_width(cell.currents, name, "om_"), True) for net, name in nets.items()}
+    offset = MARGIN - block_box(mirror)[0]
+    feet = [(x + offset, max(rising[net][0], magic.FOOT)) for net, x, _, _ in magic.landings(mirror.route(), rising)]
+    gap_left = min(x - foot for x, foot in feet) - router.WIRE_GAP - magic.FOOT
+    gap_right = max(x + foot for x, foot in feet) + router.WIRE_GAP + magic.FOOT
+    pins = {placed.name: [x for _, x, _, _ in single_pins(placed, -single_box(placed)[0], 0)]
+            for placed in cell.singles()}
+
+    row_y = MARGIN + mirror_height + OUTPUT_CHANNEL
+    cell.outline(mirror_width + 2 * MARGIN, row_y + row + MARGIN)
+    cell.place("om_", MARGIN, MARGIN)
+    cell.channel(MARGIN + mirror_height, OUTPUT_CHANNEL)
+    cell.place("XMCB", (gap_left - max(pins["XMCB"])) // GRID_NM * GRID_NM, row_y)
+    x = -(-(gap_right - min(pins["XMCA"])) // GRID_NM) * GRID_NM
+    for name in ("XMCA", "XMCR", "XMCU"):
+        cell.place(name, x, row_y)
+        x += singles[name][0] + BLOCK_GAP
+    cell.no_route("om_")
     return cell

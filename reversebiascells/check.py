@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .composite import subcell_name
 from .extracted import ExtractionError, devices, extract
 from .kit import KitError
 from .tools import ToolError
@@ -46,7 +47,52 @@ def check_cell(obj, cell, root="."):
     failures += dummies(cell, [device for device in array if groups[signature(device)] in {*matched, "D"}], obj)
     for ring in obj.geometry.rings:
         failures += ring_failures(cell, layout, ring, array)
+
+    # A composite holds no dummies or rings of its own, so each part's are judged on the part's devices and
+    # named by the part's subcell.
+    for prefix, (part, members, part_groups) in part_devices(obj, array).items():
+        owner = subcell_name(cell, prefix)
+        row = [device for device in members if part_groups[signature(device)] in {*part.matched_groups(), "D"}]
+        failures += dummies(owner, row, part)
+        for ring in part.geometry.rings:
+            failures += ring_failures(cell, layout, ring, members, owner)
     return failures
+
+
+def part_devices(obj, array):
+    """For a composite, each part by its prefix as (part, its devices, its groups by the signature on the
+    composite's nets). A device belongs to the part whose groups have its signature. A signature that several
+    parts share, such as that of dummies on the rail, goes to the part whose block holds the device. An object
+    without parts has none."""
+    parts = getattr(obj, "parts", {})
+    owners = {}
+    groups = {}
+    for prefix, part in parts.items():
+        nets = obj.part_nets[prefix]
+        groups[prefix] = {}
+        for key, group in expected_groups(part, prefix)[0].items():
+            if key[0] == "capacitor":
+                mapped = ("capacitor", nets[key[1]], nets[key[2]])
+            else:
+                mapped = (nets[key[0]], frozenset(nets[net] for net in key[1]))
+            groups[prefix][mapped] = group
+            owners.setdefault(mapped, []).append(prefix)
+
+    boxes = None
+    found = {prefix: [] for prefix in parts}
+    for device in array:
+        prefixes = owners.get(signature(device), [])
+        if len(prefixes) > 1:
+            boxes = boxes or dict(obj.blocks())
+            prefixes = [prefix for prefix in prefixes if within(device, boxes[prefix])]
+        if len(prefixes) == 1:
+            found[prefixes[0]].append(device)
+    return {prefix: (part, found[prefix], groups[prefix]) for prefix, part in parts.items()}
+
+
+def within(device, box):
+    left, bottom, right, top = box
+    return left <= device.x_nm <= right and bottom <= device.y_nm <= top
 
 
 def expected_groups(obj, cell):
@@ -191,17 +237,19 @@ def dummies(cell, array, obj):
     return failures
 
 
-def ring_failures(cell, layout, ring, array):
-    """One named ring, read alone from its own subcell, judged on each layer."""
+def ring_failures(cell, layout, ring, array, owner=None):
+    """One named ring, read alone from its own subcell, judged on each layer. owner is the cell whose ring it
+    is, the cell itself or a part's subcell in it, and names the ring's subcell and the failures."""
     name = ring.name
+    owner = owner or cell
     if ring.tap not in IMPLANTS:
-        return [f"cannot judge: {cell} {name} (tap {ring.tap!r} is not one of {', '.join(IMPLANTS)})"]
-    ring_cell = layout.cell(f"{cell}_{name}")
+        return [f"cannot judge: {owner} {name} (tap {ring.tap!r} is not one of {', '.join(IMPLANTS)})"]
+    ring_cell = layout.cell(f"{owner}_{name}")
     top = layout.cell(cell)
     if ring_cell is None:
-        return [f"ring missing: {cell} {name} (no cell {cell}_{name} in the GDS)"]
+        return [f"ring missing: {owner} {name} (no cell {owner}_{name} in the GDS)"]
     if ring_cell.cell_index() not in top.called_cells():
-        return [f"ring missing: {cell} {name} ({cell}_{name} is not placed in {cell})"]
+        return [f"ring missing: {owner} {name} ({owner}_{name} is not placed in {cell})"]
 
     def shapes(layer):
         found = top.begin_shapes_rec(layout.layer(*layer))
@@ -219,7 +267,7 @@ def ring_failures(cell, layout, ring, array):
         polygons = list(region.merged().each())
         holes = [polygon.holes() for polygon in polygons]
         if holes != [1]:
-            failures.append(f"ring open: {cell} {name} on {layer} ({counted(len(polygons), 'polygon')} "
+            failures.append(f"ring open: {owner} {name} on {layer} ({counted(len(polygons), 'polygon')} "
                             f"with {counted(sum(holes), 'hole')}, not one with one hole)")
             continue
         hole = db.Polygon(list(polygons[0].each_point_hole(0))).to_dtype(layout.dbu)
@@ -227,7 +275,7 @@ def ring_failures(cell, layout, ring, array):
                           if not hole.inside(db.DPoint(device.x_nm / 1000, device.y_nm / 1000))),
                          key=lambda device: (device.y_nm, device.x_nm))
         if outside:
-            failures.append(f"ring open: {cell} {name} on {layer} "
+            failures.append(f"ring open: {owner} {name} on {layer} "
                             f"({counted(len(outside), 'device')} outside its hole, the bottom-left one at "
                             f"{outside[0].x_nm:.0f}, {outside[0].y_nm:.0f} nm)")
     return failures

@@ -141,11 +141,16 @@ class Composite(Primitive):
         """A band across the whole outline from y_nm up, kept for routing tracks, which no block may overlap."""
         self.channels.append((y_nm, height_nm))
 
-    def current(self, net, ma):
-        """The DC current of a net at 100 C in mA, which sets the width of its routes."""
-        if isinstance(ma, bool) or not isinstance(ma, (int, float)) or not ma > 0 or ma == float("inf"):
-            raise ValueError(f"the current of {net} must be a positive number of mA, not {ma!r}")
-        self.currents[net] = ma
+    def current(self, net, ma, block=None):
+        """The DC current of a net at 100 C in mA, which sets the width of its routes. With block, the current
+        of that block's pin of the net, which sets the width of the vertical wire from that pin alone, and may
+        be zero for a pin that carries no DC current, such as a body's."""
+        least = 0 if block is not None else None
+        if (isinstance(ma, bool) or not isinstance(ma, (int, float)) or ma == float("inf")
+                or not (ma > 0 or ma == least)):
+            kind = "a positive number or zero" if block is not None else "a positive number"
+            raise ValueError(f"the current of {net} must be {kind} of mA, not {ma!r}")
+        self.currents[net if block is None else (net, block)] = ma
 
     def no_route(self, name):
         """Mark a block (a part's prefix or a single device's name) as one that no route may cross."""
@@ -259,13 +264,14 @@ class Composite(Primitive):
         cell of its own (a strapped cell on its rail, a deep n-well tub or a resistor unit), and every net labelled
         at one of its pins."""
         blocks = dict(self.blocks())
-        subcells = {prefix: f"{cell}_{prefix.rstrip('_') or prefix}" for prefix in self.parts}
+        subcells = {prefix: subcell_name(cell, prefix) for prefix in self.parts}
         repeated = sorted({name for name in subcells.values() if list(subcells.values()).count(name) > 1})
         if repeated:
             raise ValueError(f"parts would share the subcell names {', '.join(repeated)}")
 
         lines = [generated_by(command, "#"), ""]
         lines += ["drc off", "snap internal", "tech unlock *", ""]
+        wires = self._wires(blocks)
         found = []
         for prefix, part in self.parts.items():
             lines.append(f"# part {prefix}")
@@ -274,7 +280,7 @@ class Composite(Primitive):
             left, bottom, _, _ = block_box(part)
             x, y = blocks[prefix][:2]
             found += [router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer)
-                      for net, px, py, layer in magic.landings(part.route())]
+                      for net, px, py, layer in magic.landings(part.route(), wires[prefix])]
 
         lines += [f"load {cell} -silent", "select top cell", "erase *", ""]
         lines.append("# parts")
@@ -340,6 +346,34 @@ class Composite(Primitive):
         lines += magic.footer(cell)
         return "\n".join(lines)
 
+    def _wires(self, blocks):
+        """For each part, the vertical wire of each of its nets that the router will draw, as the half width and
+        whether it runs up, so that the part's pins land clear of each other's wires. The router chooses a
+        net's channel by the heights of its pins alone, so the pins' labels stand in for their landings."""
+        labels = []
+        for prefix, part in self.parts.items():
+            left, bottom, _, _ = block_box(part)
+            x, y = blocks[prefix][:2]
+            labels += [router.Pin(self.part_nets[prefix][net], prefix, px - left + x, py - bottom + y, layer)
+                       for net, px, py, layer in magic.pins(part.route())]
+        for placed in self.singles():
+            left, bottom, _, _ = single_box(placed)
+            x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
+            labels += [router.Pin(net, placed.name, px, py, layer) for net, px, py, layer in single_pins(placed, x, y)]
+
+        wires = {prefix: {} for prefix in self.parts}
+        if not self.channels:
+            return wires
+        channels = [router.Channel(y, y + height) for y, height in sorted(self.channels)]
+        reached, chosen = router.plan(labels, channels, self.port_order)
+        for prefix in self.parts:
+            for net, composite_net in self.part_nets[prefix].items():
+                pin = reached.get(composite_net, {}).get(prefix)
+                if composite_net in chosen and pin is not None:
+                    up = channels[chosen[composite_net]].middle > pin.y
+                    wires[prefix][net] = (router.half_width(self.currents, composite_net, prefix), up)
+        return wires
+
     def _check_unit(self, name, unit, kind, call):
         if not isinstance(unit, Unit) or unit.kind != kind:
             raise ValueError(f"{call}() takes a {kind} unit, not {unit!r}")
@@ -363,6 +397,11 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"device names repeat: {', '.join(repeated)}")
         self.geometry.units.extend(units)
+
+
+def subcell_name(cell, prefix):
+    """The name of the subcell that draws a part of a composite cell."""
+    return f"{cell}_{prefix.rstrip('_') or prefix}"
 
 
 def _check_grid(what, *values_nm):

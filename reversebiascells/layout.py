@@ -46,6 +46,10 @@ PAD3 = 500
 # metal 2 spacing (met2.2)
 MET2_SPACING = 140
 
+# The via columns along a source stripe end this far inside their metal, more than the kit's end overlaps
+# of metal 1 past via1 (via.5a) and of metal 2 past via2 (via2.4a).
+STRAP_INSET = 100
+
 
 def nm(key, device):
     return round(device.rule(key) * 1000)
@@ -263,6 +267,37 @@ def route_row(geometry, rail):
     bottom = min(rail_bottom, -half_y)
     drawing.extent = (left, bottom, right, max(top, half_y, w_half))
     drawing.rail = (rail, rail_bottom, rail_top)
+    return drawing
+
+
+def strap_sources(drawing, units, rail):
+    """A metal 3 strap over a routed row, joined to every stripe on the rail along its whole height.
+
+    Each such stripe takes a via1 column to a metal 2 stripe over it and a via2 column to the strap, so that
+    every unit's sources reach the strap through the same short path. The strap keeps the wide-metal spacing
+    below the feet of the router's wires from the gate bar, and so stays clear of every pin above the row."""
+    shapes = {placed.name: unit_shape(placed.unit) for placed in units}
+    gate_y = max(shapes[placed.name].gate_y for placed in units)
+    low = min(placed.y_nm - placed.unit.w_nm // 2 for placed in units)
+    high = (max(placed.y_nm for placed in units) + gate_y - PAD2 // 2 - WIDE_GAP) // GRID_NM * GRID_NM
+    columns = []
+    for placed in units:
+        half_w = placed.unit.w_nm // 2
+        for index, offset in enumerate(shapes[placed.name].stripes):
+            if placed.is_dummy or (placed.source == rail and not is_drain_stripe(index, placed.unit.nf)):
+                x = placed.x_nm + offset
+                columns.append(x)
+                bottom, top = placed.y_nm - half_w, min(placed.y_nm + half_w, high)
+                drawing.add("m1", x - VIA // 2, bottom, x + VIA // 2, top)
+                drawing.add("v1", x - VIA // 2, bottom + STRAP_INSET, x + VIA // 2, top - STRAP_INSET)
+                drawing.add("m2", x - PAD2 // 2, bottom, x + PAD2 // 2, top)
+                drawing.add("v2", x - VIA2 // 2, bottom + STRAP_INSET, x + VIA2 // 2, top - STRAP_INSET)
+    if not columns:
+        raise ValueError(f"the row has no stripe on {rail} to strap")
+    strap = (min(columns) - PAD2 // 2, low, max(columns) + PAD2 // 2, high)
+    drawing.add("m3", *strap)
+    left, bottom, right, top = drawing.extent
+    drawing.extent = (min(left, strap[0]), bottom, max(right, strap[2]), top)
     return drawing
 
 

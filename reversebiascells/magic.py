@@ -1,8 +1,12 @@
+import math
 from pathlib import Path
 
 from . import layout
 from .geometry import GRID_NM, generated_by, write_text
-from .router import PITCH
+from .router import WIRE_GAP
+
+# the half width of the foot of a vertical wire of one track, the router's metal 2 pad
+FOOT = layout.PAD2 // 2
 
 RAIL_USE = {"VSS": "ground", "VDD": "power"}
 
@@ -29,14 +33,17 @@ def pins(drawing):
     return list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
 
 
-def landings(drawing):
+def landings(drawing, wires=None):
     """Every net of a routed primitive as (net, x, y, layer) on its bus or its rail, where the router lands.
 
     The router lands on a pin with a via1 and a metal 2 pad, so each pin moves from its label along its bus to
     the nearest point where that pad keeps the metal 2 spacing (met2.2) to the primitive's own metal 2, or else
-    to a via1 of the bus's own, which the router's via1 then covers exactly. The rail's pin, which may land
-    anywhere along the primitive, also keeps a routing pitch from the other pins, so that its vertical wire
-    clears theirs."""
+    to a via1 of the bus's own, which the router's via1 then covers exactly. wires gives, for each net that the
+    router reaches, the half width of its vertical wire and whether it runs up. A routed pin keeps clear of the
+    wire of every routed pin landed before it whose wire runs beside its own, and the rail's pin, which may
+    land anywhere along the primitive, keeps clear of every pin landed before it, each by the feet of both wires
+    and the metal 3 spacing."""
+    wires = wires or {}
     rail, rail_bottom, rail_top = drawing.rail
     left, _, right, _ = drawing.extent
     shapes = dict(drawing.buses)
@@ -44,18 +51,38 @@ def landings(drawing):
     metal2 = [rect[1:] for rect in drawing.rects if rect[0] == "m2"]
     vias = [rect[1:] for rect in drawing.rects if rect[0] == "v1"]
     found = []
+    landed = []
     for net, x, y, layer in pins(drawing):
-        shape = shapes.get(net)
-        taken = [at for _, at, _, _ in found] if net == rail else []
-        found.append((net, landing(net, x, y, shape, metal2, taken, vias), y, layer))
+        half, up = wires.get(net, (0, None))
+        foot = max(half, FOOT)
+        span = _span(y, foot, up)
+        if net == rail:
+            taken = [(at, other_foot) for at, other_foot, _ in landed]
+        elif span is None:
+            taken = []
+        else:
+            taken = [(at, other_foot) for at, other_foot, other in landed
+                     if other is not None and other[0] < span[1] + WIRE_GAP and span[0] < other[1] + WIRE_GAP]
+        at = landing(net, x, y, shapes.get(net), metal2, taken, vias, foot)
+        found.append((net, at, y, layer))
+        landed.append((at, foot, span))
     return found
 
 
-def landing(net, x, y, shape, metal2, taken=(), vias=()):
-    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) lies a routing pitch from every
-    x in taken and clears all of metal2, or sits on a via1 of the shape's own, centred at (x, y) and of the
-    router's size, clearing the metal 2 of other nets."""
+def _span(y, foot, up):
+    """The heights that a vertical wire from a pin at y covers, or None for a pin that is not routed."""
+    if up is None:
+        return None
+    return (y - foot, math.inf) if up else (-math.inf, y + foot)
+
+
+def landing(net, x, y, shape, metal2, taken=(), vias=(), foot=None):
+    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) clears all of metal2, or sits
+    on a via1 of the shape's own, centred at (x, y) and of the router's size, clearing the metal 2 of other nets.
+    A vertical wire of half width foot there must also keep the metal 3 spacing from the wire of each (x, foot)
+    in taken."""
     reach = layout.PAD2 // 2 + layout.MET2_SPACING
+    foot = FOOT if foot is None else foot
 
     def near(at, rect):
         x1, y1, x2, y2 = rect
@@ -69,7 +96,7 @@ def landing(net, x, y, shape, metal2, taken=(), vias=()):
                 own[(via[0] + via[2]) // 2] = [rect for rect in metal2 if _touch(rect, via)]
 
     def clear(at):
-        if any(abs(at - other) < PITCH for other in taken):
+        if any(abs(at - other) < foot + other_foot + WIRE_GAP for other, other_foot in taken):
             return False
         return not any(near(at, rect) and rect not in own.get(at, ()) for rect in metal2)
 

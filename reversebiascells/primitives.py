@@ -125,8 +125,16 @@ class Primitive:
 
 
 class Mirror(Primitive):
-    def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, diode=True, pdk_root=None):
+    """Groups A and B of one unit in a row, common-centroid, with dummies at the row's ends.
+
+    With source_strap, a metal 3 strap over the row joins every source stripe along its height, so that the
+    units' sources differ only by the strap's small resistance and not by the rail's. The strap meets the
+    rail's pin only where the router's wire from that pin rises through the row to a channel above it."""
+
+    def __init__(self, device, w, l, ratio="1:1", pattern="ABBA", dummies=1, nf=1, diode=True, pdk_root=None,
+                 source_strap=False):
         dummies = _check_dummies(dummies)
+        self.source_strap = bool(source_strap)
         self.unit = unit(device, w, l, nf, pdk_root)
         self.rail = RAILS[self.unit.device.polarity]
         self.ratio = ratio
@@ -163,6 +171,12 @@ class Mirror(Primitive):
                 source=self.rail,
                 body=self.rail,
             ))
+
+    def route(self):
+        drawing = layout.route_row(self.geometry, self.rail)
+        if self.source_strap:
+            layout.strap_sources(drawing, self.geometry.units, self.rail)
+        return drawing
 
 
 class UnitArray(Primitive):

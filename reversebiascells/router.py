@@ -78,37 +78,54 @@ def wire_width(tracks):
     return tracks * PITCH - TRACK_GAP
 
 
+def half_width(currents, net, block):
+    """Half the width of the vertical wire from a block's pin of a net, set by the pin's own current where
+    currents holds one under (net, block), and else by the net's."""
+    return wire_width(tracks_for(currents.get((net, block), currents.get(net)), "m3")) // 2
+
+
+def plan(pins, channels, ports):
+    """The pin of each net in each block that the router reaches, the first drawn, and the channel (by index in
+    channels, a sorted list of Channel) of each net that is routed: every net with pins in two or more blocks,
+    and every port. A net takes the channel nearest its pins, the lower one on a tie."""
+    reached = {}
+    for pin in pins:
+        reached.setdefault(pin.net, {}).setdefault(pin.block, pin)
+    missing = sorted(set(ports) - set(reached))
+    if missing:
+        raise ValueError(f"ports {', '.join(missing)} have no pin to route")
+    chosen = {}
+    for net in sorted(net for net, found in reached.items() if len(found) > 1 or net in ports):
+        ends = reached[net].values()
+        chosen[net] = min(range(len(channels)),
+                          key=lambda index: (sum(abs(pin.y - channels[index].middle) for pin in ends), index))
+    return reached, chosen
+
+
 def route(pins, blocks, channels, ports, currents, keep_clear):
     """Give every net with pins in two or more blocks, and every port, its tracks in one channel.
 
     pins is a list of Pin in drawing order, blocks maps each block to its box, channels is a list of
-    (bottom, top) bands, currents maps nets to mA at 100 C and keep_clear names blocks that no route may cross."""
+    (bottom, top) bands, currents maps nets, and (net, block) pairs for the pin of one block, to mA at 100 C,
+    and keep_clear names blocks that no route may cross."""
     channels = [Channel(bottom, top) for bottom, top in sorted(channels)]
     if not channels:
         raise ValueError("the floorplan has no routing channel")
     known = {pin.net for pin in pins}
-    unknown = sorted(set(currents) - known)
+    unknown = sorted({key for key in currents if isinstance(key, str)} - known)
     if unknown:
         raise ValueError(f"currents given for {', '.join(unknown)}, which are not nets of the cell")
+    pinned = {(pin.net, pin.block) for pin in pins}
+    unknown = sorted(f"{net} of {block}" for key in currents if not isinstance(key, str)
+                     for net, block in [key] if (net, block) not in pinned)
+    if unknown:
+        raise ValueError(f"currents given for {', '.join(unknown)}, which the block has no pin of")
     for name in keep_clear:
         if name not in blocks:
             raise ValueError(f"{name} is marked as a block that no route may cross, but it is not a block")
 
-    # one pin of each net in each block, the first drawn
-    reached = {}
-    for pin in pins:
-        reached.setdefault(pin.net, {}).setdefault(pin.block, pin)
-    nets = sorted(net for net, found in reached.items() if len(found) > 1 or net in ports)
-    missing = sorted(set(ports) - set(reached))
-    if missing:
-        raise ValueError(f"ports {', '.join(missing)} have no pin to route")
-
-    # each net in the channel nearest its pins, the lower one on a tie
-    chosen = {}
-    for net in nets:
-        ends = reached[net].values()
-        chosen[net] = min(range(len(channels)),
-                          key=lambda index: (sum(abs(pin.y - channels[index].middle) for pin in ends), index))
+    reached, chosen = plan(pins, channels, ports)
+    nets = sorted(chosen)
 
     routing = Routing()
     wires = []
@@ -124,12 +141,12 @@ def route(pins, blocks, channels, ports, currents, keep_clear):
             high = low + wire_width(count)
             next_track += count
 
-            half = wire_width(tracks_for(currents.get(net), "m3")) // 2
             ends = sorted(reached[net].values(), key=lambda pin: (pin.x, pin.y, pin.block))
-            right = ends[-1].x + half + LABEL_ROOM
-            routing.add("m2", ends[0].x - half, low, right, high)
+            halves = [half_width(currents, net, pin.block) for pin in ends]
+            right = max(pin.x + half for pin, half in zip(ends, halves)) + LABEL_ROOM
+            routing.add("m2", min(pin.x - half for pin, half in zip(ends, halves)), low, right, high)
             routing.labels[net] = (right - LABEL_ROOM // 2, _grid_middle(low, high), "m2")
-            for pin in ends:
+            for pin, half in zip(ends, halves):
                 wires.append((net, pin.block, _vertical(routing, pin, half, low, high)))
 
     for name in keep_clear:

@@ -293,7 +293,7 @@ def test_check_without_names_judges_every_drawn_cell(monkeypatch, capsys):
     judged = []
     monkeypatch.setattr(layout_check, "check_cell", lambda obj, name, root: judged.append(name) or [])
     assert main(CELLS, "python -m channel", ["check"]) == 0
-    assert judged == ["capbank3", "dac4", "rx_input"]
+    assert judged == ["capbank3", "dac4", "rx_input", "rx_output"]
 
     # the channel's composite is not drawn, so a set of it alone has nothing to check
     assert main({"rx_channel": CELLS["rx_channel"]}, "python -m channel", ["check"]) == 1

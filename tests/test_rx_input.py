@@ -125,8 +125,8 @@ def test_the_rail_keeps_a_routing_pitch_from_every_other_pin():
         others = [x for net, x, _, _ in found if net != rail]
         at = next(x for net, x, _, _ in found if net == rail)
         assert min(abs(at - x) for x in others) >= PITCH
-    assert magic.landing("A", 0, 0, (-2000, -200, 2000, 200), [], taken=[0, PITCH - 5]) == -PITCH
-    assert magic.landing("A", 0, 0, (-2000, -200, 2000, 200), [], taken=[-PITCH + 5, 0]) == PITCH
+    assert magic.landing("A", 0, 0, (-2000, -200, 2000, 200), [], taken=[(0, 200), (PITCH - 5, 200)]) == -PITCH
+    assert magic.landing("A", 0, 0, (-2000, -200, 2000, 200), [], taken=[(-PITCH + 5, 200), (0, 200)]) == PITCH
 
 
 def test_the_composites_matched_groups_are_its_parts_and_no_single_device():

@@ -108,6 +108,28 @@ The bottom plates of bit k's units and the drains of its switches meet on the in
 
 The layout check on rx_input judges the centroids of dac4's bit groups only. A Composite holds no rings and no dummy count of its own, so dac4's dummies and ring are judged in dac4's own check and not again here.
 
+## Cell rx_output
+
+`rx_output` is the channel's output block, a Composite built in `channel/rx_channel.py` from the same units as rx_channel. It holds the output mirror, the cascodes XMCA on its A unit and XMCB on its B units, and the cascode bias XMCR on its triode step XMCU. The mirror is a 1:4 Mirror of nfet_01v8_lvt units of eight 15/1.1 µm fingers in the order D B B A B B D, with its gates on D1 and no diode, in a ptap ring. XMCA is 120/0.5 µm in 8 fingers, XMCB 480/0.5 µm in 32, XMCR 40/0.5 µm in 4 and XMCU 5.4/1.1 µm. The mirror lies under one routing channel and the four single devices lie above it, with XMCB and XMCA on either side of the mirror's pins, so that D1, NA and NB cross the channel almost straight. The cell measures 87.5 by 50.0 µm.
+
+| Port | Connects |
+|---|---|
+| D1 | XMCA's drain and the mirror's gates |
+| OUT | XMCB's drain |
+| VBC | gates of XMCA, XMCB and XMCU, and XMCR's drain and gate |
+| VSS | the mirror's sources, dummies and ring, XMCU's source, and every body |
+
+The inner nets NA (the A drain and XMCA's source), NB (the B drains and XMCB's source) and NRC (XMCR's source and XMCU's drain) are labelled on their tracks. The routes are sized for 2.2 mA on OUT and NB, 0.7 mA on D1 and NA and 3.0 mA on VSS. The wire from the mirror's rail takes 2.9 mA of VSS, and the wires from the bodies of XMCA, XMCB and XMCR are sized for no current.
+
+The mirror is drawn with `source_strap=True`, which lays a metal 3 strap over its row and joins every source stripe to it by via columns along the stripe. The router's VSS wire from the mirror's rail rises through the strap to the channel, so all units reach VSS through the strap near the A unit. `python3 -m channel.source_drops` extracts the built cell with the resistance of every net, sinks 0.55 mA shared among the A unit's fingers and 2.2 mA among the B units' fingers, and prints the mean source voltage of each side. The sides must differ by less than 0.3 mV.
+
+| Mirror source | B side above A side |
+|---|---|
+| metal 1 rail alone | 4.22 mV |
+| with the metal 3 strap | 0.076 mV |
+
+The layout check on rx_output judges the centroids of A and B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
+
 ## Channel rx_channel
 
 `rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3 and its input block rx_input are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
