@@ -123,6 +123,8 @@ The inner nets NA (the A drain and XMCA's source), NB (the B drains and XMCB's s
 
 The mirror is drawn with `source_strap=True`, which lays a metal 3 strap over its row and joins every source stripe to it by via columns along the stripe. The router's VSS wire from the mirror's rail rises through the strap to the channel, so all units reach VSS through the strap near the A unit. `python3 -m channel.source_drops` extracts the built cell with the resistance of every net, sinks 0.55 mA shared among the A unit's fingers and 2.2 mA among the B units' fingers, and prints the mean source voltage of each side. The sides must differ by less than 0.3 mV.
 
+The table gives `python3 -m channel.source_drops` on the layout of commit 78185bf, and the same measurement on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap.
+
 | Mirror source | B side above A side |
 |---|---|
 | metal 1 rail alone | 4.22 mV |
