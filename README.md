@@ -107,7 +107,7 @@ The bottom plates of bit k's units and the drains of its switches meet on the in
 | VDD | the n-well ring of M1's tub |
 | VSS | sources and taps of XMIB and dac4, and XMSH1's body |
 
-The layout check on rx_input judges the centroids of dac4's bit groups only. A Composite holds no rings and no dummy count of its own, so dac4's dummies and ring are judged in dac4's own check and not again here.
+The layout check on rx_input judges the centroids of dac4's bit groups, and dac4's dummies and ring, which it names by dac4's subcell, rx_input_off.
 
 ## Cell rx_output
 
@@ -135,7 +135,7 @@ The layout check on rx_output judges the centroids of A and B, the dummies at bo
 
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3 and its input block rx_input are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3, its input block rx_input, its fold source fold_source and its output block rx_output are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -172,7 +172,7 @@ A Composite is laid out from a floorplan in its source. `outline(width_nm, heigh
 
 Blocks keep the kit's n-well spacing of 1.27 µm apart, a tub keeps 4.1 µm to other blocks and 5.5 µm to another tub, and no block may overlap a channel. A floorplan that breaks one of these, a block outside the outline, a block without a place and a place off the grid raise ValueError before anything is written.
 
-The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad clears the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source, and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
+The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad, and the vertical wire at its width, clear the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source (`current(net, mA, block)` sets one block's pin alone, and may be zero for a body), and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
 
 ## Layout check and gradient study
 
