@@ -160,9 +160,7 @@ def rx_channel():
     cell.device("XMCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD")
 
     # output mirror under low-voltage cascodes, and the cascode bias
-    mirror = Mirror("nfet_01v8_lvt", nf=MIRROR_FINGERS, ratio="1:4", pattern="ABBA", dummies=1, diode=False,
-                    **MIRROR_FINGER)
-    cell.add(mirror, "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
+    cell.add(output_mirror(), "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
     cell.device("XMCA", unit("nfet_01v8_lvt", nf=MIRROR_FINGERS, **CASCODE_FINGER), "D1", "VBC", "NA", "VSS")
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
     cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")

@@ -44,15 +44,20 @@ def check_cell(obj, cell, root="."):
 
     if obj.grouped:
         array = [device for device in found if signature(device) in groups]
+        parts = part_devices(obj, array)
         if not array:
             failures.append(f"nothing to judge: {cell} (no device of its groups in the layout)")
-        failures += symmetry(cell, array, groups, matched)
+        if parts:
+            failures += part_symmetry(cell, parts)
+        else:
+            failures += symmetry(cell, array, groups, matched)
 
         # only the rows of the matched array need dummies, so a row of switches beside it is left out
         failures += dummies(cell, [device for device in array if groups[signature(device)] in {*matched, "D"}],
                             obj)
     else:
         array = found
+        parts = part_devices(obj, array)
         if not array:
             failures.append(f"nothing to judge: {cell} (no device in the layout)")
     for ring in obj.geometry.rings:
@@ -60,12 +65,22 @@ def check_cell(obj, cell, root="."):
 
     # A composite holds no dummies or rings of its own, so each part's are judged on the part's devices and
     # named by the part's subcell.
-    for prefix, (part, members, part_groups) in part_devices(obj, array).items():
+    for prefix, (part, members, part_groups) in parts.items():
         owner = subcell_name(cell, prefix)
         row = [device for device in members if part_groups[signature(device)] in {*part.matched_groups(), "D"}]
         failures += dummies(owner, row, part)
         for ring in part.geometry.rings:
             failures += ring_failures(cell, layout, ring, members, owner)
+    return failures
+
+
+def part_symmetry(cell, parts):
+    """The symmetry of each part's matched groups among themselves, each group named by the part's prefix
+    and its name in the part, so that two parts' groups of one name are never judged together."""
+    failures = []
+    for prefix, (part, members, part_groups) in parts.items():
+        named = {key: prefix + group for key, group in part_groups.items()}
+        failures += symmetry(cell, members, named, [prefix + group for group in part.matched_groups()])
     return failures
 
 

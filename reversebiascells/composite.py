@@ -113,14 +113,9 @@ class Composite(Primitive):
         return self._single(name, unit, terminals=(r0, r1, body))
 
     def matched_groups(self):
-        """The matched groups of the parts, which keep their names in the composite. Single devices match
-        nothing."""
-        groups = {}
-        for prefix, part in self.parts.items():
-            for group in part.matched_groups():
-                if groups.setdefault(group, prefix) != prefix:
-                    raise ValueError(f"parts {groups[group]!r} and {prefix!r} both hold a matched group {group}")
-        return sorted(groups)
+        """The matched groups of the parts, each named by its part's prefix and its name in the part, as each
+        part's groups match among themselves alone. Single devices match nothing."""
+        return sorted(prefix + group for prefix, part in self.parts.items() for group in part.matched_groups())
 
     @property
     def drawn(self):

@@ -4,7 +4,7 @@ import pytest
 
 from reversebiascells import Composite, Mirror, layout, magic, router, unit
 from reversebiascells.cells import mirror_1x4
-from reversebiascells.check import part_devices
+from reversebiascells.check import part_devices, part_symmetry
 from reversebiascells.composite import BLOCK_GAP, block_box
 from reversebiascells.extracted import Device
 from reversebiascells.geometry import Placed
@@ -132,6 +132,43 @@ def test_a_shared_signature_goes_to_the_part_whose_block_holds_it():
     assert found["on_"][1] == [inside_second]
     assert found["om_"][2][("IN", frozenset({"OUT", "VSS"}))] == "B"
     assert found["on_"][2][("REF", frozenset({"COPY", "VSS"}))] == "B"
+
+
+def two_rows(first_shift=0, second_shift=0):
+    """Each mirror's A unit with a B unit on either side, its right B unit moved by a shift in nm, so that its
+    B centroid lies half the shift from A's."""
+    cell = two_mirrors()
+    blocks = dict(cell.blocks())
+    found = []
+    for prefix, (gate, output), shift in (("om_", ("IN", "OUT"), first_shift), ("on_", ("REF", "COPY"), second_shift)):
+        middle = (blocks[prefix][0] + blocks[prefix][2]) // 2
+        found += [device(middle, gate, (gate, "VSS")), device(middle - 1000, gate, (output, "VSS")),
+                  device(middle + 1000 + shift, gate, (output, "VSS"))]
+    return cell, found
+
+
+def test_each_parts_groups_are_judged_among_themselves_under_the_parts_prefix():
+    cell, found = two_rows()
+    assert part_symmetry("pair", part_devices(cell, found)) == []
+    cell, found = two_rows(second_shift=5)
+    assert part_symmetry("pair", part_devices(cell, found)) == [
+        "not centroid-symmetric: pair on_A on_B (centroid of on_B +2.500 nm in x, +0.000 nm in y from on_A)"]
+    cell, found = two_rows(first_shift=-5)
+    assert part_symmetry("pair", part_devices(cell, found)) == [
+        "not centroid-symmetric: pair om_A om_B (centroid of om_B -2.500 nm in x, +0.000 nm in y from om_A)"]
+
+
+def test_two_parts_whose_errors_cancel_in_a_pooled_group_both_fail():
+    cell, found = two_rows(first_shift=5, second_shift=-5)
+    assert part_symmetry("pair", part_devices(cell, found)) == [
+        "not centroid-symmetric: pair om_A om_B (centroid of om_B +2.500 nm in x, +0.000 nm in y from om_A)",
+        "not centroid-symmetric: pair on_A on_B (centroid of on_B -2.500 nm in x, +0.000 nm in y from on_A)"]
+
+
+def test_a_part_without_devices_in_the_layout_misses_its_groups():
+    cell, found = two_rows()
+    assert part_symmetry("pair", part_devices(cell, found[:3])) == ["group missing: pair on_A",
+                                                                    "group missing: pair on_B"]
 
 
 def test_an_object_without_parts_has_none():

@@ -130,12 +130,11 @@ def test_the_rail_keeps_a_routing_pitch_from_every_other_pin():
 
 
 def test_the_composites_matched_groups_are_its_parts_and_no_single_device():
-    assert rx_input().matched_groups() == ["bit0", "bit1", "bit2", "bit3"]
+    assert rx_input().matched_groups() == ["off_bit0", "off_bit1", "off_bit2", "off_bit3"]
     cell = Composite(("IN", "OUT", "VSS", "A", "B"))
     cell.add(mirror_1x4(), "om_", {"IN": "IN", "OUT": "OUT", "VSS": "VSS"})
     cell.add(mirror_1x4(), "on_", {"IN": "A", "OUT": "B", "VSS": "VSS"})
-    with pytest.raises(ValueError, match="both hold a matched group"):
-        cell.matched_groups()
+    assert cell.matched_groups() == ["om_A", "om_B", "on_A", "on_B"]
     single = Composite(("A", "VSS"))
     single.device("XMA", unit("nfet_01v8_lvt", w=2, l=0.5), "A", "A", "VSS", "VSS")
     assert single.matched_groups() == []

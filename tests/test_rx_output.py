@@ -158,8 +158,8 @@ def test_the_centred_copy_passes_the_layout_check(drawn):
 def test_one_b_unit_moved_one_grid_step_fails(drawn):
     # XB2 moved 5 nm puts the B centroid 1.25 nm from A's
     cell = "rx_output_b_one_step"
-    assert drawn[0][cell] == [f"not centroid-symmetric: {cell} A B (centroid of B +1.250 nm in x, +0.000 nm in y "
-                              "from A)"]
+    assert drawn[0][cell] == [f"not centroid-symmetric: {cell} om_A om_B (centroid of om_B +1.250 nm in x, +0.000 nm "
+                              "in y from om_A)"]
 
 
 def test_a_missing_dummy_of_the_mirror_fails_in_the_composite(drawn):
