@@ -131,7 +131,7 @@ The table gives `python3 -m channel.source_drops` on the layout of commit 78185b
 | metal 1 rail alone | 4.22 mV |
 | with the metal 3 strap | 0.076 mV |
 
-The layout check on rx_output judges the centroids of A and B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
+The layout check on rx_output judges the centroids of the mirror's groups, om_A and om_B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
 
 ## Channel rx_channel
 
@@ -178,7 +178,7 @@ The router gives every net with pins in two or more blocks, and every port, its 
 
 Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads the centre of each MOS device's gate and of each MIM unit's cap, with its nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. Each failure names the cell.
 
-The check fails when the centroids of any two matched groups do not coincide exactly in x and in y. A MOS device weighs its W in a centroid and a MIM unit its area. The extracted places lie on the 5 nm layout grid and are summed exactly, so a single unit moved by one grid step fails. The check also fails when a row end lacks its dummies, and in an array of more than one row, such as a CapBank's, when the bottom or top end of a column does, so the dummies must border such an array on all four sides. A dummy has every terminal on the rail. Last, it fails when a guard ring is not one closed loop on each of its layers around every device.
+The check fails when the centroids of any two matched groups do not coincide exactly in x and in y. In a composite, each part's groups are compared among themselves and named by the part's prefix, such as off_bit0. A MOS device weighs its W in a centroid and a MIM unit its area. The extracted places lie on the 5 nm layout grid and are summed exactly, so a single unit moved by one grid step fails. The check also fails when a row end lacks its dummies, and in an array of more than one row, such as a CapBank's, when the bottom or top end of a column does, so the dummies must border such an array on all four sides. A dummy has every terminal on the rail. Last, it fails when a guard ring is not one closed loop on each of its layers around every device.
 
 `python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
 
