@@ -113,14 +113,9 @@ class Composite(Primitive):
         return self._single(name, unit, terminals=(r0, r1, body))
 
     def matched_groups(self):
-        """The matched groups of the parts, which keep their names in the composite. Single devices match
-        nothing."""
-        groups = {}
-        for prefix, part in self.parts.items():
-            for group in part.matched_groups():
-                if groups.setdefault(group, prefix) != prefix:
-                    raise ValueError(f"parts {groups[group]!r} and {prefix!r} both hold a matched group {group}")
-        return sorted(groups)
+        """The matched groups of the parts, each named by its part's prefix and its name in the part, as each
+        part's groups match among themselves alone. Single devices match nothing."""
+        return sorted(prefix + group for prefix, part in self.parts.items() for group in part.matched_groups())
 
     @property
     def drawn(self):
@@ -142,11 +137,16 @@ class Composite(Primitive):
         """A band across the whole outline from y_nm up, kept for routing tracks, which no block may overlap."""
         self.channels.append((y_nm, height_nm))
 
-    def current(self, net, ma):
-        """The DC current of a net at 100 C in mA, which sets the width of its routes."""
-        if isinstance(ma, bool) or not isinstance(ma, (int, float)) or not ma > 0 or ma == float("inf"):
-            raise ValueError(f"the current of {net} must be a positive number of mA, not {ma!r}")
-        self.currents[net] = ma
+    def current(self, net, ma, block=None):
+        """The DC current of a net at 100 C in mA, which sets the width of its routes. With block, the current
+        of that block's pin of the net, which sets the width of the vertical wire from that pin alone, and may
+        be zero for a pin that carries no DC current, such as a body's."""
+        least = 0 if block is not None else None
+        if (isinstance(ma, bool) or not isinstance(ma, (int, float)) or ma == float("inf")
+                or not (ma > 0 or ma == least)):
+            kind = "a positive number or zero" if block is not None else "a positive number"
+            raise ValueError(f"the current of {net} must be {kind} of mA, not {ma!r}")
+        self.currents[net if block is None else (net, block)] = ma
 
     def branch(self, net, name, blocks):
         """Route the pins of the port net on the given blocks (parts' prefixes or single devices' names) as a
@@ -169,13 +169,29 @@ class Composite(Primitive):
             raise ValueError(f"branch {name} names {', '.join(repeated)} more than once")
         self.branches[name] = (net, tuple(blocks))
 
-    def pin_cuts(self, block, net):
-        """The via1 and via2 cuts with which the router lands on the pin of net on a block, set by its branch's
-        current if the block is in a branch of the net, or else by the net's."""
+    def route_current(self, block, net):
+        """The current of the route that the pin of net on a block joins: its branch's if the block is in a branch
+        of the net, or else the net's."""
         current = self.currents.get(net)
         for name, (owner, members) in self.branches.items():
             if owner == net and block in members:
                 current = self.currents.get(name)
+        return current
+
+    def pin_current(self, block, net):
+        """The current of the pin of net on a block, as the router takes it: the pin's own if one is given, or
+        else its route's."""
+        return self.currents.get((net, block), self.route_current(block, net))
+
+    def wire_reach(self, block, net):
+        """Half the width of metal 3 that the router's wire from the pin of net on a block keeps clear of other
+        wires, with its junction to its tracks, as router.reach() gives it."""
+        return router.reach(self.route_current(block, net), self.pin_current(block, net))
+
+    def pin_cuts(self, block, net):
+        """The via1 and via2 cuts with which the router lands on the pin of net on a block, set by the pin's
+        current."""
+        current = self.pin_current(block, net)
         return router.cuts_for(current, "v1"), router.cuts_for(current, "v2")
 
     def no_route(self, name):
@@ -316,13 +332,14 @@ class Composite(Primitive):
         cell of its own (a strapped cell on its rail, a deep n-well tub or a resistor unit), and every net labelled
         at one of its pins."""
         blocks = dict(self.blocks())
-        subcells = {prefix: f"{cell}_{prefix.rstrip('_') or prefix}" for prefix in self.parts}
+        subcells = {prefix: subcell_name(cell, prefix) for prefix in self.parts}
         repeated = sorted({name for name in subcells.values() if list(subcells.values()).count(name) > 1})
         if repeated:
             raise ValueError(f"parts would share the subcell names {', '.join(repeated)}")
 
         lines = [generated_by(command, "#"), ""]
         lines += ["drc off", "snap internal", "tech unlock *", ""]
+        wires = self._wires(blocks)
         found = []
         for prefix, part in self.parts.items():
             lines.append(f"# part {prefix}")
@@ -331,7 +348,8 @@ class Composite(Primitive):
             left, bottom, _, _ = block_box(part)
             x, y = blocks[prefix][:2]
             cuts = {net: self.pin_cuts(prefix, nets[net]) for net in nets}
-            for net, px, py, layer, room, bounds in magic.landing_rooms(part.route(), block_box(part), cuts):
+            for net, px, py, layer, room, bounds in magic.landing_rooms(part.route(), block_box(part), cuts,
+                                                                        wires[prefix]):
                 room = (room[0] - left + x, room[1] - bottom + y, room[2] - left + x, room[3] - bottom + y)
                 found.append(router.Pin(nets[net], prefix, px - left + x, py - bottom + y, layer, room, bounds))
 
@@ -355,8 +373,10 @@ class Composite(Primitive):
             lines += single_tcl(placed, subcell)
             lines += [f"load {cell} -silent", f"getcell {subcell} child 0 0 parent {magic.grid(x)} {magic.grid(y)}",
                       ""]
-            cuts = {net: self.pin_cuts(placed.name, net) for net, *_ in single_pins(placed, 0, 0)}
-            for net, px, py, layer, room, bounds, along in single_landings(placed, cuts):
+            nets = {net for net, *_ in single_pins(placed, 0, 0)}
+            cuts = {net: self.pin_cuts(placed.name, net) for net in nets}
+            halves = {net: router.wire_half(self.pin_current(placed.name, net)) for net in nets}
+            for net, px, py, layer, room, bounds, along in single_landings(placed, cuts, halves):
                 room = (room[0] + x, room[1] + y, room[2] + x, room[3] + y)
                 found.append(router.Pin(net, placed.name, px + x, py + y, layer, room, bounds, along))
 
@@ -402,6 +422,35 @@ class Composite(Primitive):
         lines += magic.footer(cell)
         return "\n".join(lines)
 
+    def _wires(self, blocks):
+        """For each part, the vertical wire of each of its nets that the router will draw, as the half width that
+        wire_reach() gives and whether it runs up, so that the part's pins land clear of each other's wires. The
+        router chooses a net's channel by the heights of its pins alone, so the pins' labels stand in for their
+        landings."""
+        labels = []
+        for prefix, part in self.parts.items():
+            left, bottom, _, _ = block_box(part)
+            x, y = blocks[prefix][:2]
+            labels += [router.Pin(self.part_nets[prefix][net], prefix, px - left + x, py - bottom + y, layer)
+                       for net, px, py, layer in magic.pins(part.route())]
+        for placed in self.singles():
+            left, bottom, _, _ = single_box(placed)
+            x, y = blocks[placed.name][0] - left, blocks[placed.name][1] - bottom
+            labels += [router.Pin(net, placed.name, px, py, layer) for net, px, py, layer in single_pins(placed, x, y)]
+
+        wires = {prefix: {} for prefix in self.parts}
+        if not self.channels:
+            return wires
+        channels = [router.Channel(y, y + height) for y, height in sorted(self.channels)]
+        reached, chosen = router.plan(labels, channels, self.port_order)
+        for prefix in self.parts:
+            for net, composite_net in self.part_nets[prefix].items():
+                pin = reached.get(composite_net, {}).get(prefix)
+                if composite_net in chosen and pin is not None:
+                    up = channels[chosen[composite_net]].middle > pin.y
+                    wires[prefix][net] = (self.wire_reach(prefix, composite_net), up)
+        return wires
+
     def _check_unit(self, name, unit, kind, call):
         if not isinstance(unit, Unit) or unit.kind != kind:
             raise ValueError(f"{call}() takes a {kind} unit, not {unit!r}")
@@ -425,6 +474,11 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"device names repeat: {', '.join(repeated)}")
         self.geometry.units.extend(units)
+
+
+def subcell_name(cell, prefix):
+    """The name of the subcell that draws a part of a composite cell."""
+    return f"{cell}_{prefix.rstrip('_') or prefix}"
 
 
 def _check_grid(what, *values_nm):
@@ -533,11 +587,15 @@ def single_pins(placed, x, y):
     return [(net, x + px, y + py, layer) for net, px, py, layer in found]
 
 
-def single_landings(placed, cuts=None):
+def single_landings(placed, cuts=None, halves=None):
     """The pins of a single device's cell as router.Pin takes them, in the coordinates of its cell: (net, x, y,
     layer, room, bounds, along). The room that the cell leaves for the router's landing and what bounds it come
-    from the metal that the cell's Tcl paints, as magic.land() finds them for the cuts given for each net, one
+    from the metal that the cell's Tcl paints, as magic.slide() finds them for the cuts given for each net, one
     via1 and one via2 unless given. The metal 1 under a pin is its strap.
+
+    A pin whose arrays do not fit at its label moves along its strap to the nearest room for them, and these pins
+    are landed first. A pin that then lies too near the wire of a pin that moved moves too. Each keeps the metal
+    3 spacing from the wires of the pins landed before it, with the half widths that halves gives for each net.
 
     A strap taller than it is wide, such as a tub's n-well ring or a resistor's pin stripes, takes its via1
     along its length, as magic.stripe_room() gives the room. A resistor's pins lie at the cell's edges, and
@@ -548,23 +606,48 @@ def single_landings(placed, cuts=None):
     metal2 = [rect for layer, *rect in painted if layer == "m2"]
     vias = [rect for layer, *rect in painted if layer == "v1"]
     half = layout.PAD2 // 2
-    found = []
-    for net, x, y, layer in single_pins(placed, 0, 0):
-        straps = [rect for layer, *rect in painted
-                  if layer == "m1" and rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3]]
-        if not straps:
-            found.append((net, x, y, layer, (x - half, y - half, x + half, y + half), "the pin lies on no strap", "x"))
-            continue
-        strap = (min(rect[0] for rect in straps), min(rect[1] for rect in straps),
-                 max(rect[2] for rect in straps), max(rect[3] for rect in straps))
-        if kind == "resistor":
-            strap = max(straps, key=lambda rect: (rect[3] - rect[1], rect))
-        if strap[3] - strap[1] > strap[2] - strap[0]:
-            found.append((net, x, y, layer, *magic.stripe_room(x, y, strap, metal2, box), "y"))
+    pins = single_pins(placed, 0, 0)
+
+    straps = []
+    for net, x, y, layer in pins:
+        under = [rect for layer, *rect in painted
+                 if layer == "m1" and rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3]]
+        strap = None
+        if under:
+            strap = (min(rect[0] for rect in under), min(rect[1] for rect in under),
+                     max(rect[2] for rect in under), max(rect[3] for rect in under))
+            if kind == "resistor":
+                strap = max(under, key=lambda rect: (rect[3] - rect[1], rect))
+        straps.append(strap)
+
+    # the bars whose arrays do not fit at their labels land first
+    def bar(index):
+        strap = straps[index]
+        return strap is not None and strap[3] - strap[1] <= strap[2] - strap[0]
+
+    def cut(index):
+        return (cuts or {}).get(pins[index][0], (1, 1))
+
+    refused = {index for index in range(len(pins)) if bar(index)
+               and magic.land(*pins[index][1:3], straps[index], metal2, vias, box, cut(index))[1]}
+    found, landed, moved = {}, [], []
+    for index in sorted(range(len(pins)), key=lambda index: (index not in refused, index)):
+        net, x, y, layer = pins[index]
+        foot = max((halves or {}).get(net, 0), magic.FOOT)
+        if straps[index] is None:
+            found[index] = (net, x, y, layer, (x - half, y - half, x + half, y + half), "the pin lies on no strap", "x")
+        elif not bar(index):
+            found[index] = (net, x, y, layer, *magic.stripe_room(x, y, straps[index], metal2, box), "y")
         else:
-            free = magic.land(x, y, strap, metal2, vias, box, (cuts or {}).get(net, (1, 1)))
-            found.append((net, x, y, layer, *free, "x"))
-    return found
+            near = any(abs(x - other) < foot + other_foot + router.WIRE_GAP for other, other_foot in moved)
+            must = index in refused or near
+            at, free, bounds = magic.slide(x, y, straps[index], metal2, vias, box, cut(index), foot,
+                                           landed if must else (), must)
+            found[index] = (net, at, y, layer, free, bounds, "x")
+            if at != x:
+                moved.append((at, foot))
+        landed.append((found[index][1], foot))
+    return [found[index] for index in range(len(pins))]
 
 
 def _painted(lines):

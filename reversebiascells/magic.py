@@ -1,8 +1,12 @@
+import math
 from pathlib import Path
 
 from . import layout
 from .geometry import GRID_NM, generated_by, write_text
-from .router import PITCH
+from .router import WIRE_GAP
+
+# the half width of the foot of a vertical wire of one track, the router's metal 2 pad
+FOOT = layout.PAD2 // 2
 
 RAIL_USE = {"VSS": "ground", "VDD": "power"}
 
@@ -29,25 +33,29 @@ def pins(drawing):
     return list(drawing.labels) + [(rail, 0, layout.grid_middle(rail_bottom, rail_top), "m1")]
 
 
-def landings(drawing):
+def landings(drawing, wires=None):
     """Every net of a routed primitive as (net, x, y, layer) on its bus or its rail, where the router lands.
 
     The router lands on a pin with a via1 and a metal 2 pad, so each pin moves from its label along its bus to
     the nearest point where that pad keeps the metal 2 spacing (met2.2) to the primitive's own metal 2, or else
-    to a via1 of the bus's own, which the router's via1 then covers exactly. The rail's pin, which may land
-    anywhere along the primitive, also keeps a routing pitch from the other pins, so that its vertical wire
-    clears theirs."""
-    return [found[:4] for found in landing_rooms(drawing, None)]
+    to a via1 of the bus's own, which the router's via1 then covers exactly. wires gives, for each net that the
+    router reaches, the half width of its vertical wire and whether it runs up. A routed pin keeps clear of the
+    wire of every routed pin landed before it whose wire runs beside its own, and the rail's pin, which may
+    land anywhere along the primitive, keeps clear of every pin landed before it, each by the feet of both wires
+    and the metal 3 spacing."""
+    return [found[:4] for found in landing_rooms(drawing, None, None, wires)]
 
 
-def landing_rooms(drawing, box, cuts=None):
+def landing_rooms(drawing, box, cuts=None, wires=None):
     """The landings of a routed primitive as landings() gives them, each with the room that the primitive
     leaves for the router's landing inside box and what bounds that room: (net, x, y, layer, room, bounds).
 
     cuts maps nets to the count of via1 and via2 cuts that the router lands with, one of each unless given. A
-    landing moves along its bus to the nearest point where row_room() finds room for its arrays. Where there is
-    none, it keeps the place of a single pad and the room that land() finds there, which the router then
-    refuses. A pin that is not on a bus has room for a single pad."""
+    landing moves along its bus to the nearest point that keeps clear of the wires beside it, as landings()
+    does, and where row_room() also finds room for its arrays. Where there is none, it keeps the place of a
+    single pad and the room that land() finds there, which the router then refuses. A pin that is not on a bus
+    has room for a single pad."""
+    wires = wires or {}
     rail, rail_bottom, rail_top = drawing.rail
     left, _, right, _ = drawing.extent
     shapes = dict(drawing.buses)
@@ -56,28 +64,49 @@ def landing_rooms(drawing, box, cuts=None):
     vias = _Binned([rect[1:] for rect in drawing.rects if rect[0] == "v1"])
     half = layout.PAD2 // 2
     found = []
+    landed = []
     for net, x, y, layer in pins(drawing):
         shape = shapes.get(net)
-        taken = [at for _, at, *_ in found] if net == rail else []
+
+        # the wires already landed that this pin's wire runs beside
+        wire, up = wires.get(net, (0, None))
+        foot = max(wire, FOOT)
+        span = _span(y, foot, up)
+        if net == rail:
+            taken = [(at, other_foot) for at, other_foot, _ in landed]
+        elif span is None:
+            taken = []
+        else:
+            taken = [(at, other_foot) for at, other_foot, other in landed
+                     if other is not None and other[0] < span[1] + WIRE_GAP and span[0] < other[1] + WIRE_GAP]
+
         if shape is None or box is None:
-            at = _land(net, x, y, shape, metal2, taken, vias)[0]
+            at = _land(net, x, y, shape, metal2, taken, vias, foot=foot)[0]
             found.append((net, at, y, layer, (at - half, y - half, at + half, y + half), "the pin lies on no bus"))
+            landed.append((at, foot, span))
             continue
         count, column = (cuts or {}).get(net, (1, 1))
-        span = (count - 1) * layout.VIA_PITCH
-        reach = span + layout.PAD2 // 2 + layout.MET2_SPACING
+        reach = (count - 1) * layout.VIA_PITCH + layout.PAD2 // 2 + layout.MET2_SPACING
 
         def fit(at):
             return row_room(at, y, count, (column - 1) * layout.VIA2_PITCH + layout.PAD2, shape,
                             metal2.within(at - reach, at + reach), vias.within(at - reach, at + reach), box)
 
         try:
-            at, free = _land(net, x, y, shape, metal2, taken, vias, fit)
+            at, free = _land(net, x, y, shape, metal2, taken, vias, fit, foot)
             found.append((net, at, y, layer, free, ""))
         except ValueError:
-            at = _land(net, x, y, shape, metal2, taken, vias)[0]
+            at = _land(net, x, y, shape, metal2, taken, vias, foot=foot)[0]
             found.append((net, at, y, layer, *land(at, y, shape, metal2.rects, vias.rects, box, (count, column))))
+        landed.append((at, foot, span))
     return found
+
+
+def _span(y, foot, up):
+    """The heights that a vertical wire from a pin at y covers, or None for a pin that is not routed."""
+    if up is None:
+        return None
+    return (y - foot, math.inf) if up else (-math.inf, y + foot)
 
 
 class _Binned:
@@ -99,17 +128,19 @@ class _Binned:
                 if self.rects[index][0] <= x2 and x1 <= self.rects[index][2]]
 
 
-def landing(net, x, y, shape, metal2, taken=(), vias=()):
-    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) lies a routing pitch from every
-    x in taken and clears all of metal2, or sits on a via1 of the shape's own, centred at (x, y) and of the
-    router's size, clearing the metal 2 of other nets."""
-    return _land(net, x, y, shape, _Binned(metal2), taken, _Binned(vias))[0]
+def landing(net, x, y, shape, metal2, taken=(), vias=(), foot=None):
+    """The x nearest to x on the shape where the router's metal 2 pad at (x, y) clears all of metal2, or sits
+    on a via1 of the shape's own, centred at (x, y) and of the router's size, clearing the metal 2 of other nets.
+    A vertical wire of half width foot there must also keep the metal 3 spacing from the wire of each (x, foot)
+    in taken."""
+    return _land(net, x, y, shape, _Binned(metal2), taken, _Binned(vias), foot=foot)[0]
 
 
-def _land(net, x, y, shape, metal2, taken=(), vias=(), fit=None):
+def _land(net, x, y, shape, metal2, taken=(), vias=(), fit=None, foot=None):
     """landing() on metal2 and vias filed by _Binned, and where fit is given the nearest x at which fit also
     finds room. Returns the x and what fit found there."""
     reach = layout.PAD2 // 2 + layout.MET2_SPACING
+    foot = FOOT if foot is None else foot
 
     def near(at, rect):
         x1, y1, x2, y2 = rect
@@ -121,7 +152,7 @@ def _land(net, x, y, shape, metal2, taken=(), vias=(), fit=None):
                for at, via in _own_vias(y, shape, vias.rects).items()}
 
     def clear(at):
-        if any(abs(at - other) < PITCH for other in taken):
+        if any(abs(at - other) < foot + other_foot + WIRE_GAP for other, other_foot in taken):
             return False
         return not any(near(at, rect) and rect not in own.get(at, ()) for rect in metal2.within(at - reach, at + reach))
 
@@ -159,6 +190,29 @@ def land(x, y, strap, metal2, vias, box, cuts=(1, 1)):
     fewer = (row_room(x, y, fewer, length, strap, metal2, vias, box) for fewer in range(count - 1, 0, -1))
     free = next((found for found in fewer if found is not None), clear)
     return free, f"{clear[2] - clear[0]} nm of the strap clear of the block's metal 2, from {bounds}"
+
+
+def slide(x, y, strap, metal2, vias, box, cuts=(1, 1), foot=FOOT, taken=(), moved=False):
+    """The landing on a strap of metal 1 as land() gives it, moved along the strap where land() refuses it at
+    x, or where moved is set: the x nearest to x where row_room() finds room for the arrays and a vertical wire
+    of half width foot keeps the metal 3 spacing from the wire of each (x, foot) in taken, with that room.
+    Where there is none, the landing stays at x with what land() found. Returns (x, room, bounds)."""
+    free, bounds = land(x, y, strap, metal2, vias, box, cuts)
+    if not bounds and not moved:
+        return x, free, bounds
+    count, column = cuts
+    length = (column - 1) * layout.VIA2_PITCH + layout.PAD2
+    reach = (count - 1) * layout.VIA_PITCH + layout.PAD2 // 2 + layout.MET2_SPACING
+    metal2, vias = _Binned(metal2), _Binned(vias)
+    low, high = max(strap[0], box[0] + layout.PAD2 // 2), min(strap[2], box[2] - layout.PAD2 // 2)
+    for at in sorted(range(low - low % GRID_NM, high + 1, GRID_NM), key=lambda at: (abs(at - x), at)):
+        if any(abs(at - other) < foot + other_foot + WIRE_GAP for other, other_foot in taken):
+            continue
+        room = row_room(at, y, count, length, strap, metal2.within(at - reach, at + reach),
+                        vias.within(at - reach, at + reach), box)
+        if room is not None:
+            return at, room, ""
+    return x, free, bounds
 
 
 def _own_vias(y, shape, vias):

@@ -97,44 +97,82 @@ def wire_width(tracks):
     return tracks * PITCH - TRACK_GAP
 
 
+def pin_current(currents, name, pin):
+    """The current of a pin on the route name, a net or a branch: the pin's own where currents holds one under
+    (net, block), and else the route's."""
+    return currents.get((pin.net, pin.block), currents.get(name))
+
+
+def reach(route_ma, pin_ma):
+    """Half the width of metal 3 that the vertical wire from a pin keeps clear of other wires, for a pin of
+    current pin_ma on a route of current route_ma. It holds the wire and the junction with the route's tracks,
+    which widens to one side where the tracks are too narrow for its via2 cuts and is counted on both here."""
+    half = wire_half(pin_ma)
+    rows = wire_width(tracks_for(route_ma, "m2")) // VIA2_PITCH
+    return max(half, -(-cuts_for(pin_ma, "v2") // rows) * VIA2_PITCH - half)
+
+
+def half_width(currents, net, block):
+    """Half the width of the vertical wire from a block's pin of a net, set by the pin's own current where
+    currents holds one under (net, block), and else by the net's."""
+    return wire_half(currents.get((net, block), currents.get(net)))
+
+
+def wire_half(current_ma):
+    """Half the width of a vertical wire that carries current_ma."""
+    return wire_width(tracks_for(current_ma, "m3")) // 2
+
+
+def plan(pins, channels, ports):
+    """The pin of each net in each block that the router reaches, the first drawn, and the channel (by index in
+    channels, a sorted list of Channel) of each net that is routed: every net with pins in two or more blocks,
+    and every port. A net takes the channel nearest its pins, the lower one on a tie."""
+    reached = {}
+    for pin in pins:
+        reached.setdefault(pin.net, {}).setdefault(pin.block, pin)
+    missing = sorted(set(ports) - set(reached))
+    if missing:
+        raise ValueError(f"ports {', '.join(missing)} have no pin to route")
+    chosen = {}
+    for net in sorted(net for net, found in reached.items() if len(found) > 1 or net in ports):
+        ends = reached[net].values()
+        chosen[net] = min(range(len(channels)),
+                          key=lambda index: (sum(abs(pin.y - channels[index].middle) for pin in ends), index))
+    return reached, chosen
+
+
 def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
     """Give every net with pins in two or more blocks, and every port, its tracks in one channel.
 
     pins is a list of Pin in drawing order, blocks maps each block to its box, channels is a list of
-    (bottom, top) bands, currents maps nets and branches to mA at 100 C and keep_clear names blocks that no route
-    may cross. branches maps a branch's name to its port net and its blocks, whose pins of that net take tracks of
-    their own, joined to the net's tracks only beside the net's label.
+    (bottom, top) bands, currents maps nets, branches, and (net, block) pairs for the pin of one block, to mA at
+    100 C, and keep_clear names blocks that no route may cross. branches maps a branch's name to its port net and
+    its blocks, whose pins of that net take tracks of their own, joined to the net's tracks only beside the net's
+    label.
 
-    The current of a net, or of a branch for its pins, sets the width of its tracks and wires and the count of
-    via1 and via2 cuts at each pin, where each wire meets the tracks and in each branch's tie."""
+    The current of a net, or of a branch, sets the width of its tracks and the count of via2 cuts in each
+    branch's tie. The current of a pin, its own where currents holds one and else its route's, sets the width of
+    its vertical wire and the count of via1 and via2 cuts at the pin and where its wire meets the tracks."""
     channels = [Channel(bottom, top) for bottom, top in sorted(channels)]
     if not channels:
         raise ValueError("the floorplan has no routing channel")
     branches = dict(branches or {})
     known = {pin.net for pin in pins}
-    unknown = sorted(set(currents) - known - set(branches))
+    unknown = sorted({key for key in currents if isinstance(key, str)} - known - set(branches))
     if unknown:
         raise ValueError(f"currents given for {', '.join(unknown)}, which are not nets of the cell")
+    pinned = {(pin.net, pin.block) for pin in pins}
+    unknown = sorted(f"{net} of {block}" for key in currents if not isinstance(key, str)
+                     for net, block in [key] if (net, block) not in pinned)
+    if unknown:
+        raise ValueError(f"currents given for {', '.join(unknown)}, which the block has no pin of")
     for name in keep_clear:
         if name not in blocks:
             raise ValueError(f"{name} is marked as a block that no route may cross, but it is not a block")
 
-    # one pin of each net in each block, the first drawn
-    reached = {}
-    for pin in pins:
-        reached.setdefault(pin.net, {}).setdefault(pin.block, pin)
-    nets = sorted(net for net, found in reached.items() if len(found) > 1 or net in ports)
-    missing = sorted(set(ports) - set(reached))
-    if missing:
-        raise ValueError(f"ports {', '.join(missing)} have no pin to route")
+    reached, chosen = plan(pins, channels, ports)
+    nets = sorted(chosen)
     split = _split(reached, branches, ports, known)
-
-    # each net in the channel nearest its pins, the lower one on a tie
-    chosen = {}
-    for net in nets:
-        ends = reached[net].values()
-        chosen[net] = min(range(len(channels)),
-                          key=lambda index: (sum(abs(pin.y - channels[index].middle) for pin in ends), index))
 
     # a net's branches take the tracks above its own
     routing = Routing()
@@ -154,25 +192,27 @@ def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
                 next_track += count
 
     # the vertical wires with their landings on the pins
-    halves = {name: wire_width(tracks_for(currents.get(name), "m3")) // 2 for name in spans}
+    halves = {name: wire_half(currents.get(name)) for name in spans}
     ends = {name: sorted(split.get(name, {}).values(), key=lambda pin: (pin.x, pin.y, pin.block)) for name in spans}
     wires, pads = [], []
     for name in spans:
         for pin in ends[name]:
-            box, drawn = _landing(routing, name, pin, halves[name], *spans[name], currents.get(name))
+            flow = pin_current(currents, name, pin)
+            box, drawn = _landing(routing, name, pin, wire_half(flow), *spans[name], flow)
             wires.append((name, pin.block, box))
             pads += [(name, pin.block, pad) for pad in drawn]
 
     # the via2 arrays where the wires meet their tracks, widened on metal 3 to one side where the tracks are too
-    # narrow for them
+    # narrow for them. Wires of one route that meet at one x share the cuts of the largest current among them.
     junctions = {}
     for name in spans:
-        for pin in ends[name]:
-            if (name, pin.x) not in junctions:
-                junctions[name, pin.x] = _junction(name, pin, halves[name], spans[name], currents.get(name), wires)
-                box = junctions[name, pin.x][0]
-                if box[2] - box[0] > 2 * halves[name]:
-                    wires.append((name, pin.block, box))
+        for x in sorted({pin.x for pin in ends[name]}):
+            pin = max((pin for pin in ends[name] if pin.x == x), key=lambda pin: pin_current(currents, name, pin) or 0)
+            flow = pin_current(currents, name, pin)
+            junctions[name, x] = _junction(name, pin, wire_half(flow), spans[name], flow, wires)
+            box = junctions[name, x][0]
+            if box[2] - box[0] > 2 * wire_half(flow):
+                wires.append((name, pin.block, box))
 
     for net, names in groups.items():
         wires += _tracks(routing, net, names, spans, halves, ends, junctions, currents)
@@ -235,8 +275,8 @@ def _tracks(routing, net, names, spans, halves, ends, junctions, currents):
         right = ties[name][1] if name in ties else max((end for _, end in ties.values()), default=reach + LABEL_ROOM)
         routing.add("m2", left, low, right, high)
         for x in sorted({pin.x for pin in ends[name]}):
-            (start, _, end, _), cuts = junctions[name, x]
-            if end - start > 2 * halves[name]:
+            (start, _, end, _), cuts, half = junctions[name, x]
+            if end - start > 2 * half:
                 routing.add("m3", start, low, end, high)
             for cut in cuts:
                 _cut(routing, "v2", *cut)
@@ -286,7 +326,9 @@ def _landing(routing, name, pin, half, low, high, current):
         wanted = y - PAD2 // 2 if low > y else y + PAD2 // 2 - length
         return min(max(wanted, bottom), top - length)
 
-    # Metal 1 reaches past via1 above and below it, as a narrow diffusion stripe does not reach past its sides.
+    # Metal 1 reaches past a single via1 above and below it, as a narrow diffusion stripe does not reach past its
+    # sides. A row of via1 reaches past its end cuts instead and stays as near to a narrow bus as the kit's
+    # enclosure allows, because the generators' metal 1 under the bus is not in the block's drawing.
     if "v1" in vias:
         count = cuts_for(current, "v1")
         length = (count - 1) * VIA_PITCH + PAD2
@@ -297,8 +339,11 @@ def _landing(routing, name, pin, half, low, high, current):
         if pin.along == "x":
             middle = min(max(x, left + length // 2), right - length // 2)
             first = middle - (count - 1) * VIA_PITCH // 2
-            routing.add("m1", first - VIA // 2, y - VIA_PAD // 2, first + (count - 1) * VIA_PITCH + VIA // 2,
-                        y + VIA_PAD // 2)
+            last = first + (count - 1) * VIA_PITCH
+            if count == 1:
+                routing.add("m1", first - VIA // 2, y - VIA_PAD // 2, last + VIA // 2, y + VIA_PAD // 2)
+            else:
+                routing.add("m1", first - VIA_PAD // 2, y - VIA // 2, last + VIA_PAD // 2, y + VIA // 2)
             cuts = [(first + index * VIA_PITCH, y) for index in range(count)]
             pads.append((middle - length // 2, y - PAD2 // 2, middle + length // 2, y + PAD2 // 2))
         else:
@@ -330,18 +375,19 @@ def _landing(routing, name, pin, half, low, high, current):
 
 
 def _junction(name, pin, half, span, current, wires):
-    """The box of metal 3 where a wire meets its tracks and its via2 cuts. A box wider than the wire reaches
-    out to the right of it, or else to the left, on the first side clear of every other route's wire."""
+    """The box of metal 3 where a wire meets its tracks, its via2 cuts and the wire's half width. A box wider
+    than the wire reaches out to the right of it, or else to the left, on the first side clear of every other
+    route's wire."""
     low, high = span
     count = cuts_for(current, "v2")
     rows = (high - low) // VIA2_PITCH
     width = max(2 * half, -(-count // rows) * VIA2_PITCH)
     sides = [(pin.x - half, low, pin.x - half + width, high), (pin.x + half - width, low, pin.x + half, high)]
     if width == 2 * half:
-        return sides[0], _array(sides[0], count)
+        return sides[0], _array(sides[0], count), half
     for box in sides:
         if not any(other != name and _overlap(box, near, WIRE_GAP) for other, _, near in wires):
-            return box, _array(box, count)
+            return box, _array(box, count), half
     flow = "" if current is None else f" for {current:g} mA"
     raise ValueError(f"{count} via2 cuts{flow} where {name} from {pin.block} meets its tracks need {width} nm of "
                      f"metal 3 across {high - low} nm of track, but other wires lie within {WIRE_GAP} nm on both "

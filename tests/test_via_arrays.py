@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from reversebiascells import magic, router
+from reversebiascells import Composite, magic, router, unit
 from reversebiascells.layout import PAD2, VIA, VIA2, VIA2_PITCH, VIA_PITCH
 from reversebiascells.router import CUT_LIMIT_MA, Pin, cuts_for
 from test_resistor_unit import judge
@@ -330,3 +330,145 @@ def test_a_current_too_large_for_the_drain_strap_of_a_sink_is_refused(tmp_path):
                                          r"to the block's metal 2 at \d+ nm on the right\)"):
         cell.write_magic(tmp_path / "lay" / "refused.tcl")
     assert not any(tmp_path.iterdir())
+
+
+# per-pin currents and the wires beside a landing
+
+@pytest.mark.parametrize("quiet", ["one", "two"])
+def test_a_pin_of_its_own_current_takes_its_own_cuts(quiet):
+    """A at 0.8 mA takes three via1 and two via2 at each pin, except the pin given no current of its own."""
+    pins = [Pin("A", "one", 0, 2000, "m1"), Pin("A", "two", 0, 20000, "m1")]
+    blocks = {pin.block: (pin.x - 3000, pin.y - 2000, pin.x + 3000, pin.y + 2000) for pin in pins}
+    routing = router.route(pins, blocks, [(10000, 14000)], (), {"A": 0.8, ("A", quiet): 0}, [])
+    for block, low, high in (("one", 0, 4000), ("two", 18000, 22000)):
+        row, column = cuts_at(routing, "v1", low, high), cuts_at(routing, "v2", low, high)
+        assert (len(row), len(column)) == ((1, 1) if block == quiet else (3, 2))
+
+
+@pytest.mark.parametrize("below, above", [(0.3, 1.0), (1.0, 0.3)])
+def test_two_pins_that_meet_their_tracks_at_one_x_share_the_cuts_of_the_larger_current(below, above):
+    pins = [Pin("A", "one", 0, 2000, "m1"), Pin("A", "two", 0, 20000, "m1")]
+    blocks = {pin.block: (pin.x - 3000, pin.y - 2000, pin.x + 3000, pin.y + 2000) for pin in pins}
+    currents = {("A", "one"): below, ("A", "two"): above}
+    routing = router.route(pins, blocks, [(10000, 14000)], (), currents, [])
+    low = 10000 + router.TRACK_GAP
+    assert len(cuts_at(routing, "v2", low, low + router.TRACK)) == cuts_for(1.0, "v2") == 3
+
+
+@pytest.mark.parametrize("route, pin, reach", [
+    (None, 0.48, 200), (None, 0.481, 600), (1.2, 0.96, 200), (1.2, 0.961, 600), (None, None, 200),
+], ids=str)
+def test_the_reach_of_a_wire_holds_its_junction_on_both_sides(route, pin, reach):
+    """One track holds one row of via2 and two tracks hold two, so the junction widens by a column of cuts
+    just past each multiple of the rows."""
+    assert router.reach(route, pin) == reach
+
+
+def test_the_bodies_of_rx_output_land_with_one_cut_and_its_mirror_rail_with_its_own_current():
+    from channel import rx_output
+
+    cell = rx_output()
+    for block in ("XMCA", "XMCB", "XMCR"):
+        assert cell.pin_cuts(block, "VSS") == (1, 1)
+    assert cell.pin_cuts("XMCU", "VSS") == (1, 1)
+    assert cell.pin_cuts("om_", "VSS") == (cuts_for(2.9, "v1"), cuts_for(2.9, "v2")) == (10, 7)
+    assert cell.pin_cuts("XMCB", "NB") == (cuts_for(2.2, "v1"), cuts_for(2.2, "v2")) == (8, 5)
+
+
+def test_a_composite_pin_takes_its_own_current_before_its_branchs_and_its_nets():
+    cell = Composite(("S",), {"S": "supply"})
+    device = unit("nfet_01v8", w=4, l=1)
+    for name in ("XMA", "XMB", "XMC"):
+        cell.device(name, device, "S", "S", "S", "S")
+    cell.branch("S", "S_B", ["XMB", "XMC"])
+    cell.current("S", 1.0)
+    cell.current("S_B", 0.5)
+    cell.current("S", 0, "XMC")
+    assert [cell.pin_current(name, "S") for name in ("XMA", "XMB", "XMC")] == [1.0, 0.5, 0]
+    assert [cell.pin_cuts(name, "S") for name in ("XMA", "XMB", "XMC")] == [(4, 3), (2, 2), (1, 1)]
+
+
+def crowded_buses():
+    """P's and Q's buses, with two risers of another net crossing Q's bus 500 nm and 1300 nm left of the labels,
+    which leave room between them for a single pad at -700 nm and none for a row."""
+    from test_composite_parts import two_buses
+
+    drawing = two_buses()
+    drawing.rects += [("m2", -1300, 1900, -1040, 2100), ("m2", -360, 1900, -100, 2100)]
+    return drawing
+
+
+@pytest.mark.parametrize("cuts, wires, at", [
+    ({}, {"P": (200, True), "Q": (200, True)}, -700),
+    ({"Q": (3, 1)}, {"P": (200, True), "Q": (200, True)}, 700),
+    ({"Q": (3, 1)}, {}, 240),
+], ids=["a pad beside the wire", "a row beside the wire", "a row without a wire beside it"])
+def test_a_landing_moves_on_to_room_for_its_arrays_clear_of_the_wire_beside_it(cuts, wires, at):
+    found = {net: (x, bounds) for net, x, _, _, _, bounds in
+             magic.landing_rooms(crowded_buses(), (-5000, -1000, 5000, 3000), cuts, wires)}
+    assert found["Q"] == (at, "")
+    assert found["P"] == (0, "")
+
+
+STRAP = (0, 0, 6000, 400)
+CROSSING = [(900, -3000, 1160, 3000)]
+
+
+def test_a_landing_that_a_strap_refuses_at_its_label_slides_to_the_nearest_room():
+    """A row of three via1 holding the pad at 500 nm ends at the crossing metal 2 830 nm from the strap's end.
+    Right of the crossing, the first row that holds the pad begins a metal 2 spacing from it."""
+    assert magic.land(500, 200, STRAP, CROSSING, [], BOX, (3, 1))[1]
+    at, room, bounds = magic.slide(500, 200, STRAP, CROSSING, [], BOX, (3, 1))
+    assert (at, room[0::2], bounds) == (1500, (1300, 2340), "")
+
+    # a wire landed there before moves it on by the feet of both wires and the metal 3 spacing
+    at, _, _ = magic.slide(500, 200, STRAP, CROSSING, [], BOX, (3, 1), 200, [(1500, 200)])
+    assert at == 1500 + 200 + 200 + router.WIRE_GAP
+
+    # a pin with room at its label stays unless told to move
+    assert magic.slide(500, 200, STRAP, CROSSING, [], BOX, (1, 1))[0] == 500
+    assert magic.slide(500, 200, STRAP, CROSSING, [], BOX, (1, 1), 200, [(500, 200)], True)[0] == 1500
+
+
+@pytest.mark.parametrize("end, slides", [(2270, True), (2265, False)])
+def test_a_strap_without_room_for_the_row_keeps_the_landing_at_its_label_and_says_why(end, slides):
+    """The row right of the crossing ends 70 nm past the end of the strap at the most."""
+    at, _, bounds = magic.slide(500, 200, (0, 0, end, 400), CROSSING, [], BOX, (3, 1))
+    assert (at, bool(bounds)) == ((1500, False) if slides else (500, True))
+
+
+def test_the_cascodes_of_rx_output_land_with_their_arrays_clear_of_each_others_wires():
+    """XMCB's OUT and NB straps hold their rows only at the device's left end, so both move there, and VBC moves
+    on from OUT's wire."""
+    from channel import rx_output
+    from reversebiascells.composite import single_landings, single_pins
+
+    cell = rx_output()
+    placed = next(placed for placed in cell.singles() if placed.name == "XMCB")
+    nets = [net for net, *_ in single_pins(placed, 0, 0)]
+    halves = {net: router.wire_half(cell.pin_current("XMCB", net)) for net in nets}
+    found = single_landings(placed, {net: cell.pin_cuts("XMCB", net) for net in nets}, halves)
+    assert all(bounds == "" for *_, bounds, _ in found)
+    labels = {net: x for net, x, _, _ in single_pins(placed, 0, 0)}
+    landed = {net: x for net, x, *_ in found}
+    assert {net for net in nets if landed[net] != labels[net]} == {"OUT", "NB", "VBC"}
+    for first in nets:
+        for second in nets:
+            if first < second:
+                assert abs(landed[first] - landed[second]) >= 2 * magic.FOOT + router.WIRE_GAP
+
+
+@pytest.mark.parametrize("current, count", [(0.29, 1), (0.291, 2), (0.87, 3)], ids=str)
+def test_a_row_of_via1_keeps_its_metal_1_near_its_bus_and_reaches_past_its_end_cuts(current, count):
+    """A single via1 takes metal 1 of the via's width reaching 160 nm above and below it, and a row takes metal
+    1 of the via's height reaching 160 nm past its end cuts, so that it stays within 130 nm of the pin's
+    height, the via1 enclosure on every side."""
+    routing = one_net(current)
+    row = cuts_at(routing, "v1", 0, 4000)
+    metal1 = [rect[1:] for rect in routing.rects if rect[0] == "m1" and rect[2] < 4000]
+    first, last = row[0][0], row[-1][0]
+    if count == 1:
+        assert metal1 == [(first - VIA // 2, 2000 - 160, last + VIA // 2, 2000 + 160)]
+    else:
+        assert metal1 == [(first - 160, 2000 - VIA // 2, last + 160, 2000 + VIA // 2)]
+    assert len(row) == count

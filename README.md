@@ -107,11 +107,35 @@ The bottom plates of bit k's units and the drains of its switches meet on the in
 | VDD | the n-well ring of M1's tub |
 | VSS | sources and taps of XMIB and dac4, and XMSH1's body |
 
-The layout check on rx_input judges the centroids of dac4's bit groups only. A Composite holds no rings and no dummy count of its own, so dac4's dummies and ring are judged in dac4's own check and not again here.
+The layout check on rx_input judges the centroids of dac4's bit groups, and dac4's dummies and ring, which it names by dac4's subcell, rx_input_off.
+
+## Cell rx_output
+
+`rx_output` is the channel's output block, a Composite built in `channel/rx_channel.py` from the same units as rx_channel. It holds the output mirror, the cascodes XMCA on its A unit and XMCB on its B units, and the cascode bias XMCR on its triode step XMCU. The mirror is a 1:4 Mirror of nfet_01v8_lvt units of eight 15/1.1 µm fingers in the order D B B A B B D, with its gates on D1 and no diode, in a ptap ring. XMCA is 120/0.5 µm in 8 fingers, XMCB 480/0.5 µm in 32, XMCR 40/0.5 µm in 4 and XMCU 5.4/1.1 µm. The mirror lies under one routing channel and the four single devices lie above it, with XMCB and XMCA on either side of the mirror's pins, so that D1, NA and NB cross the channel almost straight. The cell measures 87.5 by 50.0 µm.
+
+| Port | Connects |
+|---|---|
+| D1 | XMCA's drain and the mirror's gates |
+| OUT | XMCB's drain |
+| VBC | gates of XMCA, XMCB and XMCU, and XMCR's drain and gate |
+| VSS | the mirror's sources, dummies and ring, XMCU's source, and every body |
+
+The inner nets NA (the A drain and XMCA's source), NB (the B drains and XMCB's source) and NRC (XMCR's source and XMCU's drain) are labelled on their tracks. The routes are sized for 2.2 mA on OUT and NB, 0.7 mA on D1 and NA and 3.0 mA on VSS. The wire from the mirror's rail takes 2.9 mA of VSS, and the wires from the bodies of XMCA, XMCB and XMCR are sized for no current.
+
+The mirror is drawn with `source_strap=True`, which lays a metal 3 strap over its row and joins every source stripe to it by via columns along the stripe. The router's VSS wire from the mirror's rail rises through the strap to the channel, so all units reach VSS through the strap near the A unit. `python3 -m channel.source_drops` extracts the built cell with the resistance of every net, sinks 0.55 mA shared among the A unit's fingers and 2.2 mA among the B units' fingers, and prints the mean source voltage of each side. The sides must differ by less than 0.3 mV.
+
+The table gives `python3 -m channel.source_drops` on the layout of commit 78185bf, and the same measurement on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap.
+
+| Mirror source | B side above A side |
+|---|---|
+| metal 1 rail alone | 4.22 mV |
+| with the metal 3 strap | 0.076 mV |
+
+The layout check on rx_output judges the centroids of the mirror's groups, om_A and om_B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
 
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3 and its input block rx_input are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3, its input block rx_input, its fold source fold_source and its output block rx_output are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -148,13 +172,13 @@ A Composite is laid out from a floorplan in its source. `outline(width_nm, heigh
 
 Blocks keep the kit's n-well spacing of 1.27 µm apart, a tub keeps 4.1 µm to other blocks and 5.5 µm to another tub, and no block may overlap a channel. A floorplan that breaks one of these, a block outside the outline, a block without a place and a place off the grid raise ValueError before anything is written.
 
-The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad clears the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source, and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
+The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad, and the vertical wire at its width, clear the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source (`current(net, mA, block)` sets one block's pin alone, and may be zero for a body), and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
 
 ## Layout check and gradient study
 
 Extraction gives only resistance and capacitance, so the project checks the matching of each drawn cell from its layout. `python -m reversebiascells check CELL` flattens the cell from its GDS, extracts it with Magic and reads the centre of each MOS device's gate and of each MIM unit's cap, with its nets. `python -m channel check CELL` does the same for the channel's cells, and either command without a cell judges every drawn cell of its package. Each failure names the cell.
 
-The check fails when the centroids of any two matched groups do not coincide exactly in x and in y. A MOS device weighs its W in a centroid and a MIM unit its area. The extracted places lie on the 5 nm layout grid and are summed exactly, so a single unit moved by one grid step fails. The check also fails when a row end lacks its dummies, and in an array of more than one row, such as a CapBank's, when the bottom or top end of a column does, so the dummies must border such an array on all four sides. A dummy has every terminal on the rail. Last, it fails when a guard ring is not one closed loop on each of its layers around every device.
+The check fails when the centroids of any two matched groups do not coincide exactly in x and in y. In a composite, each part's groups are compared among themselves and named by the part's prefix, such as off_bit0. A MOS device weighs its W in a centroid and a MIM unit its area. The extracted places lie on the 5 nm layout grid and are summed exactly, so a single unit moved by one grid step fails. The check also fails when a row end lacks its dummies, and in an array of more than one row, such as a CapBank's, when the bottom or top end of a column does, so the dummies must border such an array on all four sides. A dummy has every terminal on the rail. Last, it fails when a guard ring is not one closed loop on each of its layers around every device.
 
 `python -m reversebiascells study gradient CELL` adds a threshold offset of 0.1 mV/µm along x and then along y to the devices of a drawn mirror, at their places in the layout, and simulates the current ratio. It fails with `gradient error` when the ratio moves by more than 0.05 %.
 
