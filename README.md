@@ -124,12 +124,12 @@ The inner nets NA (the A drain and XMCA's source), NB (the B drains and XMCB's s
 
 The mirror is drawn with `source_strap=True`, which lays a metal 3 strap over its row and joins every source stripe to it by via columns along the stripe. The router's VSS wire from the mirror's rail rises through the strap to the channel, so all units reach VSS through the strap near the A unit. `python3 -m channel.source_drops` extracts the built cell with the resistance of every net, sinks 0.55 mA shared among the A unit's fingers and 2.2 mA among the B units' fingers, and prints the mean source voltage of each side. The sides must differ by less than 0.3 mV.
 
-The table gives `python3 -m channel.source_drops` on the layout of commit 78185bf, and the same measurement on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap.
+The table gives `python3 -m channel.source_drops` on the layout of commit 7fa044c, and the same measurement at commit 78185bf on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap.
 
 | Mirror source | B side above A side |
 |---|---|
 | metal 1 rail alone | 4.22 mV |
-| with the metal 3 strap | 0.076 mV |
+| with the metal 3 strap | 0.077 mV |
 
 The layout check on rx_output judges the centroids of the mirror's groups, om_A and om_B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
 
@@ -172,7 +172,7 @@ A Composite is laid out from a floorplan in its source. `outline(width_nm, heigh
 
 Blocks keep the kit's n-well spacing of 1.27 µm apart, a tub keeps 4.1 µm to other blocks and 5.5 µm to another tub, and no block may overlap a channel. A floorplan that breaks one of these, a block outside the outline, a block without a place and a place off the grid raise ValueError before anything is written.
 
-The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad, and the vertical wire at its width, clear the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source (`current(net, mA, block)` sets one block's pin alone, and may be zero for a body), and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
+The router gives every net with pins in two or more blocks, and every port, its tracks in the nearest channel. Tracks are horizontal metal 2 of 0.4 µm at a 0.7 µm pitch, one net to a track, and each pin is reached by a vertical metal 3 wire with its vias stacked at both ends. A part's pin moves along its bus to where the router's metal 2 pad, and the vertical wire at its width, clear the part's own metal 2. A net's track count comes from its current, which `current(net, mA)` enters in a table of the composite's source (`current(net, mA, block)` sets one block's pin alone, and may be zero for a body), and the kit's DC limits of 2.8 mA/µm on metal 2 and 6.8 mA/µm on metal 3. Those limits are the kit's figures for 90 °C, as its technology LEF gives no figure for 100 °C. `branch(net, name, blocks)` routes a port net's pins on the named blocks on tracks of their own, tied to the net's other tracks only beside its port label, so that two currents share no metal but at the pin. `shared_resistance` in `reversebiascells/extracted.py` reads the resistance that two such paths share from Magic's resistance extraction. `no_route(name)` keeps wires off a block. Each pin lands through a row of via1 cuts and a column of via2 cuts, and each wire meets its tracks through an array of via2 cuts, as many as the current needs at the kit's per-cut limits of 0.29 mA for via1 and 0.48 mA for via2 (the same technology LEF). A pin's own current sets its cuts where one is given, else its branch's or its net's. A pin moves along its strap or bus to the nearest place with room for its arrays, and a landing without such room raises ValueError naming what bounds it. Vertical wires of two nets that would touch, and a wire over a block that no route may cross, raise ValueError. Every routed net is labelled on its track, and the ports are pins.
 
 ## Layout check and gradient study
 
