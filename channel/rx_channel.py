@@ -105,13 +105,14 @@ FOLD_PORTS = ("D1", "PBF", "PBC", "VDD")
 
 def fold_source():
     """The cascoded fold source and its two bias diodes in one row, in one n-well inside an ntap ring. The row
-    reads XMFD, XMF1, XMF2, XMCD from the left, so that PBF and FS each join neighbours and D1 runs over
-    XMCD alone to its pin right of the row."""
+    reads XFD, XF1, XF2, XCD from the left, so that PBF and FS each join neighbours and D1 runs over
+    XCD alone to its pin right of the row. Added to rx_channel with the prefix M, they become XMFD, XMF1,
+    XMF2 and XMCD."""
     row = DeviceRow([
-        ("XMFD", unit("pfet_01v8_lvt", **FOLD_DIODE), "PBF", "PBF", "VDD", "VDD"),
-        ("XMF1", unit("pfet_01v8_lvt", **FOLD_SOURCE), "FS", "PBF", "VDD", "VDD"),
-        ("XMF2", unit("pfet_01v8_lvt", **FOLD_CASCODE), "D1", "PBC", "FS", "VDD"),
-        ("XMCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD"),
+        ("XFD", unit("pfet_01v8_lvt", **FOLD_DIODE), "PBF", "PBF", "VDD", "VDD"),
+        ("XF1", unit("pfet_01v8_lvt", **FOLD_SOURCE), "FS", "PBF", "VDD", "VDD"),
+        ("XF2", unit("pfet_01v8_lvt", **FOLD_CASCODE), "D1", "PBC", "FS", "VDD"),
+        ("XCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD"),
     ], ports=FOLD_PORTS)
     GuardRing(around=[row], tap="ntap")
     return row
@@ -154,10 +155,7 @@ def rx_channel():
     cell.add(capbank3(), "cb_", {"TOP": "G1", "C0": "C0", "C1": "C1", "C2": "C2", "VSS": "VSS"})
 
     # fold source, cascoded, and its bias
-    cell.device("XMF1", unit("pfet_01v8_lvt", w=10, l=0.7, nf=130), "FS", "PBF", "VDD", "VDD")
-    cell.device("XMF2", unit("pfet_01v8_lvt", w=10, l=0.35, nf=90), "D1", "PBC", "FS", "VDD")
-    cell.device("XMFD", unit("pfet_01v8_lvt", w=10, l=0.7, nf=10), "PBF", "PBF", "VDD", "VDD")
-    cell.device("XMCD", unit("pfet_01v8_lvt", **FOLD_CASCODE_DIODE), "PBC", "PBC", "VDD", "VDD")
+    cell.add(fold_source(), "M", {net: net for net in (*FOLD_PORTS, "FS")})
 
     # output mirror under low-voltage cascodes, and the cascode bias
     cell.add(output_mirror(), "om_", {"G": "D1", "DA": "NA", "DB": "NB", "VSS": "VSS"})
@@ -165,6 +163,7 @@ def rx_channel():
     cell.device("XMCB", unit("nfet_01v8_lvt", nf=4 * MIRROR_FINGERS, **CASCODE_FINGER), "OUT", "VBC", "NB", "VSS")
     cell.device("XMCR", unit("nfet_01v8_lvt", nf=CASCODE_BIAS_UNITS, **CASCODE_BIAS_FINGER), "VBC", "VBC", "NRC", "VSS")
     cell.device("XMCU", unit("nfet_01v8_lvt", **CASCODE_STEP_FINGER), "NRC", "VBC", "VSS", "VSS")
+    channel_floorplan(cell)
     return cell
 
 
@@ -299,3 +298,102 @@ def rx_output():
         x += singles[name][0] + BLOCK_GAP
     cell.no_route("om_")
     return cell
+
+
+# DC currents at 100 C in mA. OUT and NB carry the B units at the most mirror current, D1 and NA M1's largest
+# current, IN the input bias sink and dac4 at code 1111, VDD the fold source, the cascode bias and the bias
+# sources together.
+CHANNEL_CURRENTS = {"OUT": 2.2, "NB": 2.2, "D1": 0.7, "NA": 0.7, "FS": 0.7, "IN": 0.8, "VDD": 3.0, "VSS": 4.0,
+                    "VBC": 0.1, "NRC": 0.1, "TAIL": 0.05, "PBF": 0.07, "VSS_OUT": 2.9, "VSS_BIAS": 1.1, "VSS_BODY": 0.01}
+
+# Wires from VDD pins that carry less than the whole supply. The router sizes a branch's wires by the branch's
+# current alone, so VSS's pins are sized by their branches.
+CHANNEL_PIN_CURRENTS = {("VDD", "XMRS"): 0, ("VDD", "XMP2"): 0.05, ("VDD", "XM1"): 0, ("VDD", "M"): 0.8,
+                        ("VDD", "XMPC"): 0.1, ("VDD", "XMPB"): 0.03, ("VDD", "XMPS1"): 0.03, ("VDD", "XMPS2"): 0.03,
+                        ("VDD", "XMLOAD"): 0.03}
+
+# The output mirror returns to the VSS pin on a branch of its own, and the reference, the sinks and the bias
+# sinks on a second that carries bias current alone (third review, T2). The bodies, which carry no DC current,
+# share a third. The B cascode's body joins them, as a wire of the output branch's width from it would touch
+# its NB wire.
+VSS_BRANCHES = {"VSS_OUT": ("om_",),
+                "VSS_BIAS": ("XMREF", "XMIB", "off_", "XMTAIL", "XMNB", "XMNF", "XMNC", "XMRS", "XMCU"),
+                "VSS_BODY": ("XMSH1", "XMRU", "XMP1", "XMP2", "XMCA", "XMCB", "XMCR", "cb_")}
+
+CHANNEL_ROWS = [
+    ["off_", "XMREF", "XMTAIL", "XMNB", "om_"],
+    ["XMSH1", "XM1", "XMIB", "XMP1", "XMP2", "XMRU", "XMRS", "XMPS1", "XMPS2", "XMCB", "XMCA", "XMCR", "XMCU"],
+    ["XMLOAD", "XMPB", "XMPC", "cb_", "XMNF", "XMNC"],
+    ["M"],
+]
+CHANNEL_HEIGHTS = [4200, 14000, 14000, 10000, 6000]
+
+# room left of a block beyond the least gap, so that its wires clear those of the row below or above
+CHANNEL_ROOM = {"XMRU": 2000, "XMLOAD": 3000, "XMPS1": 2000}
+
+# The fold source has its pins at its right end, so its row ends right of the others, and the wires from those
+# pins come down clear of the rows below and right of the ties of VSS's branches.
+FOLD_SHIFT = 12000
+
+# room right of the rows for the ties of VSS's branches, which lie right of every wire of VSS
+TIE_ROOM = 5000
+
+
+def channel_floorplan(cell):
+    """Rows of blocks between routing channels, from the bottom: dac4, the reference and sinks and the output
+    mirror; M1 with the input sink, the booster and the output block's single devices; the CapBank with the
+    PMOS sources; the fold source."""
+    for net, current in CHANNEL_CURRENTS.items():
+        cell.current(net, current)
+    for (net, block), current in CHANNEL_PIN_CURRENTS.items():
+        cell.current(net, current, block)
+    for name, blocks in VSS_BRANCHES.items():
+        cell.branch("VSS", name, blocks)
+
+    sizes = {prefix: _size(block_box(part)) for prefix, part in cell.parts.items()}
+    sizes |= {placed.name: _size(single_box(placed)) for placed in cell.singles()}
+    tubs = {placed.name for placed in cell.singles() if placed.body == placed.source and placed.body != "VSS"}
+
+    def gap(first, second):
+        return NWELL_CLEARANCE if {first, second} & tubs else BLOCK_GAP
+
+    def row_width(row):
+        return sum(sizes[name][0] for name in row) + sum(gap(a, b) for a, b in zip(row, row[1:]))
+
+    width = max(row_width(row) for row in CHANNEL_ROWS)
+
+    # The output mirror's pins rise through the channel above it and the row over it, so XMCB ends left of
+    # their wires and XMCA begins right of them, as in rx_output.
+    mirror = cell.parts["om_"]
+    mirror_x = MARGIN + width - sizes["om_"][0]
+    nets = cell.part_nets["om_"]
+    rising = {net: (router.half_width(cell.currents, name, "om_"), True) for net, name in nets.items()}
+    offset = mirror_x - block_box(mirror)[0]
+    feet = [(x + offset, max(rising[net][0], magic.FOOT)) for net, x, _, _ in magic.landings(mirror.route(), rising)]
+    gap_left = min(x - foot for x, foot in feet) - router.WIRE_GAP - magic.FOOT
+    gap_right = max(x + foot for x, foot in feet) + router.WIRE_GAP + magic.FOOT
+    pins = {placed.name: [x for _, x, _, _ in single_pins(placed, -single_box(placed)[0], 0)]
+            for placed in cell.singles()}
+    fixed = {"om_": mirror_x,
+             "XMCB": (gap_left - max(pins["XMCB"])) // GRID_NM * GRID_NM,
+             "XMCA": -(-(gap_right - min(pins["XMCA"])) // GRID_NM) * GRID_NM}
+
+    y = MARGIN
+    for number, (row, height) in enumerate(zip(CHANNEL_ROWS, CHANNEL_HEIGHTS)):
+        cell.channel(y, height)
+        y += height
+        x = MARGIN + (width + FOLD_SHIFT - row_width(row) if number == len(CHANNEL_ROWS) - 1 else 0)
+        previous = None
+        for name in row:
+            if previous is not None:
+                x += gap(previous, name)
+            x = max(x + CHANNEL_ROOM.get(name, 0), fixed.get(name, x))
+            cell.place(name, x, y)
+            x += sizes[name][0]
+            previous = name
+        y += max(sizes[name][1] for name in row)
+    cell.channel(y, CHANNEL_HEIGHTS[-1])
+    y += CHANNEL_HEIGHTS[-1]
+    cell.outline(width + max(FOLD_SHIFT, TIE_ROOM) + 2 * MARGIN, y + MARGIN)
+    cell.no_route("om_")
+    cell.no_route("cb_")

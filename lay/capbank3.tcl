@@ -8,26 +8,26 @@ tech unlock *
 load capbank3_ring -silent
 select top cell
 erase *
-box values -10020 -5014 -9900 3060; paint psd
-box values -10020 -5014 -9900 3060; paint li
-box values -10020 -5014 -9900 3060; paint m1
+box values -10300 -5014 -10180 3060; paint psd
+box values -10300 -5014 -10180 3060; paint li
+box values -10300 -5014 -10180 3060; paint m1
 box values 10192 -5014 10312 3060; paint psd
 box values 10192 -5014 10312 3060; paint li
 box values 10192 -5014 10312 3060; paint m1
-box values -9900 -5014 10192 -4894; paint psd
-box values -9900 -5014 10192 -4894; paint li
-box values -9900 -5014 10192 -4894; paint m1
-box values -9900 2940 10192 3060; paint psd
-box values -9900 2940 10192 3060; paint li
-box values -9900 2940 10192 3060; paint m1
-box values -9977 -4971 -9943 3017; paint psc
-box values -9977 -4971 -9943 3017; paint mcon
+box values -10180 -5014 10192 -4894; paint psd
+box values -10180 -5014 10192 -4894; paint li
+box values -10180 -5014 10192 -4894; paint m1
+box values -10180 2940 10192 3060; paint psd
+box values -10180 2940 10192 3060; paint li
+box values -10180 2940 10192 3060; paint m1
+box values -10257 -4971 -10223 3017; paint psc
+box values -10257 -4971 -10223 3017; paint mcon
 box values 10235 -4971 10269 3017; paint psc
 box values 10235 -4971 10269 3017; paint mcon
-box values -9977 -4971 10269 -4937; paint psc
-box values -9977 -4971 10269 -4937; paint mcon
-box values -9977 2983 10269 3017; paint psc
-box values -9977 2983 10269 3017; paint mcon
+box values -10257 -4971 10269 -4937; paint psc
+box values -10257 -4971 10269 -4937; paint mcon
+box values -10257 2983 10269 3017; paint psc
+box values -10257 2983 10269 3017; paint mcon
 
 load capbank3 -silent
 select top cell
@@ -217,7 +217,8 @@ box values 7712 -3318 7832 -860; paint m3
 box values 7732 -3318 7812 -3238; paint m2
 box values 7746 -3304 7798 -3252; paint v1
 box values 7744 -3306 7800 -3250; paint v2
-box values -9780 -2898 -9620 2820; paint m4
+box values -9780 -2898 -9620 740; paint m4
+box values -9780 1100 -9620 2820; paint m4
 box values 9912 -2898 10072 2820; paint m4
 box values -9780 2660 10072 2820; paint m4
 box values -9780 -2898 10072 -2660; paint m4
@@ -231,6 +232,9 @@ box values 9966 -2884 10018 -2832; paint v1
 box values 9964 -2886 10020 -2830; paint v2
 box values 9942 -2908 10042 -2808; paint m3
 box values 9960 -2890 10024 -2826; paint v3
+box values -9960 820 -6800 1020; paint m4
+box values -10060 870 -9860 970; paint m3
+box values -9942 888 -9878 952; paint v3
 box values -8199 -2040 -7820 -1640; paint m4
 box values -9000 -2660 -8600 -2441; paint m4
 box values -5999 -2040 -5620 -1640; paint m4
@@ -389,11 +393,11 @@ box values -70 -3038 1198 -2958; paint m1
 box values -86 -4494 26 -4414; paint m1
 box values -4486 -4634 4426 -4554; paint m1
 box values -6686 -4774 6626 -4694; paint m1
-box values -9960 -2898 10252 -2818; paint m1
+box values -10240 -2898 10252 -2818; paint m1
 
 # ports
-box values -10 910 10 930
-label TOP c m4
+box values -10020 910 -10000 930
+label TOP c m3
 port make 1
 port TOP class inout
 port TOP use signal

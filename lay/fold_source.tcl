@@ -38,21 +38,21 @@ getcell fold_source_ring child 0 0 parent 0 0
 
 # units
 box values 0 -950 0 -950
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XMFD w 10 l 0.7 nf 10 m 1 guard 0 topc 1 botc 1 full_metal 1
-select cell XMFD
-if {[box values] ne {0 -950 2110 1250}} {error "XMFD landed at [box values]"}
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XFD w 10 l 0.7 nf 10 m 1 guard 0 topc 1 botc 1 full_metal 1
+select cell XFD
+if {[box values] ne {0 -950 2110 1250}} {error "XFD landed at [box values]"}
 box values 2210 -950 2210 -950
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XMF1 w 10 l 0.7 nf 130 m 1 guard 0 topc 1 botc 1 full_metal 1
-select cell XMF1
-if {[box values] ne {2210 -950 28080 1250}} {error "XMF1 landed at [box values]"}
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XF1 w 10 l 0.7 nf 130 m 1 guard 0 topc 1 botc 1 full_metal 1
+select cell XF1
+if {[box values] ne {2210 -950 28080 1250}} {error "XF1 landed at [box values]"}
 box values 28180 -950 28180 -950
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XMF2 w 10 l 0.35 nf 90 m 1 guard 0 topc 1 botc 1 full_metal 1
-select cell XMF2
-if {[box values] ne {28180 -950 39830 1250}} {error "XMF2 landed at [box values]"}
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XF2 w 10 l 0.35 nf 90 m 1 guard 0 topc 1 botc 1 full_metal 1
+select cell XF2
+if {[box values] ne {28180 -950 39830 1250}} {error "XF2 landed at [box values]"}
 box values 39930 -1250 39930 -1250
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XMCD w 11.5 l 1.5 nf 3 m 1 guard 0 topc 1 botc 1 full_metal 1
-select cell XMCD
-if {[box values] ne {39930 -1250 41134 1250}} {error "XMCD landed at [box values]"}
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt XCD w 11.5 l 1.5 nf 3 m 1 guard 0 topc 1 botc 1 full_metal 1
+select cell XCD
+if {[box values] ne {39930 -1250 41134 1250}} {error "XCD landed at [box values]"}
 
 # straps
 box values 39 -850 91 -786; paint m1

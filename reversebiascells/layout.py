@@ -730,8 +730,6 @@ def route_capacitor_bank(capacitors, switches, rail, top, plate_nets, gate_nets)
     bus = (min(placed.x_nm for placed in active) - STUB_HALF, bus_low,
            max(placed.x_nm for placed in active) + STUB_HALF, bus_high)
     drawing.add("m4", *bus)
-    drawing.buses[top] = bus
-    drawing.labels.append((top, grid_middle(bus[0], bus[2]), grid_middle(bus_low, bus_high), "m4"))
 
     levels = capacitor_bank_levels(capacitors[0].unit, bottom, len(plate_nets), switches[0].unit)
     rail_bottom, rail_top = levels.rail
@@ -760,12 +758,25 @@ def route_capacitor_bank(capacitors, switches, rail, top, plate_nets, gate_nets)
     side_left = (left - WIDE_GAP - FRAME, left - WIDE_GAP)
     side_right = (right + WIDE_GAP, right + WIDE_GAP + FRAME)
     frame_top = (ceiling + WIDE_GAP, ceiling + WIDE_GAP + FRAME)
-    drawing.add("m4", side_left[0], rail_bottom, side_left[1], frame_top[1])
+    drawing.add("m4", side_left[0], rail_bottom, side_left[1], bus_low - WIDE_GAP)
+    drawing.add("m4", side_left[0], bus_high + WIDE_GAP, side_left[1], frame_top[1])
     drawing.add("m4", side_right[0], rail_bottom, side_right[1], frame_top[1])
     drawing.add("m4", side_left[0], frame_top[0], side_right[1], frame_top[1])
     drawing.add("m4", side_left[0], rail_bottom, side_right[1], bottom - WIDE_GAP)
     for side in (side_left, side_right):
         stacked_via(drawing, grid_middle(*side), grid_middle(rail_bottom, rail_top), "m4")
+
+    # The top plates' bus leaves through a gap in the frame's left side and comes down to metal 3 there, since
+    # the router reaches metal 3 at most. Its pin then lies outside the frame, and no route crosses the array.
+    # The pin stands on the metal 3 a pad's width left of the via3, since Magic would move a label drawn over
+    # the via onto it.
+    via_x = side_left[0] - WIDE_GAP - PAD3 // 2
+    exit_x = via_x - PAD3
+    exit_y = grid_middle(bus_low, bus_high)
+    drawing.add("m4", via_x - PAD3 // 2, bus_low, bus[0], bus_high)
+    drawing.add("m3", exit_x - PAD3 // 2, exit_y - PAD3 // 2, via_x + PAD3 // 2, exit_y + PAD3 // 2)
+    drawing.add("v3", via_x - VIA3 // 2, exit_y - VIA3 // 2, via_x + VIA3 // 2, exit_y + VIA3 // 2)
+    drawing.labels.append((top, exit_x, exit_y, "m3"))
 
     # each dummy's top plate joined to its bottom plate's contact column, and tied to the nearest side
     for placed in capacitors:
@@ -832,7 +843,7 @@ def route_capacitor_bank(capacitors, switches, rail, top, plate_nets, gate_nets)
         drawing.labels.append((net, grid_middle(bus[0], bus[2]), grid_middle(low, low + BUS), "m1"))
     keep_labels_off_vias(drawing)
 
-    extent_left = min([side_left[0]] + [bus[0] for bus in drawing.buses.values()])
+    extent_left = min([exit_x - PAD3 // 2] + [bus[0] for bus in drawing.buses.values()])
     extent_right = max([side_right[1]] + [bus[2] for bus in drawing.buses.values()])
     extent_bottom = min(gate_low.values())
     for placed in switches:

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from channel import CELLS, capbank3, dac4
-from reversebiascells import GuardRing, Mirror
+from reversebiascells import Composite, GuardRing, Mirror, unit
 from reversebiascells import check as layout_check
 from reversebiascells.__main__ import main
 from reversebiascells.cells import mirror_1x4
@@ -293,15 +293,20 @@ def test_check_without_names_judges_every_drawn_cell(monkeypatch, capsys):
     judged = []
     monkeypatch.setattr(layout_check, "check_cell", lambda obj, name, root: judged.append(name) or [])
     assert main(CELLS, "python -m channel", ["check"]) == 0
-    assert judged == ["capbank3", "dac4", "fold_source", "rx_input", "rx_output"]
+    assert judged == ["capbank3", "dac4", "fold_source", "rx_channel", "rx_input", "rx_output"]
 
-    # the channel's composite is not drawn, so a set of it alone has nothing to check
-    assert main({"rx_channel": CELLS["rx_channel"]}, "python -m channel", ["check"]) == 1
+    # a composite without a floorplan is not drawn, so a set of it alone has nothing to check
+    def undrawn():
+        cell = Composite(("D", "G", "VSS"))
+        cell.device("XM", unit("nfet_01v8", w=1, l=0.5), "D", "G", "VSS", "VSS")
+        return cell
+
+    assert main({"undrawn": undrawn}, "python -m channel", ["check"]) == 1
     assert "nothing to check" in capsys.readouterr().err
 
 
 # metal 4 labels in Magic's sky130 GDS output
-MET4_LABEL = (71, 5)
+MET3_LABEL = (70, 5)
 
 
 def test_capbank3_passes(found):
@@ -373,7 +378,7 @@ def test_capbank3_labels(root):
         for shape in top.shapes(index).each():
             if shape.is_text():
                 labels[shape.text.string] = (info.layer, info.datatype)
-    assert labels == {"TOP": MET4_LABEL} | {name: MET1_LABEL for name in
+    assert labels == {"TOP": MET3_LABEL} | {name: MET1_LABEL for name in
                                              ("C0", "C1", "C2", "VSS", "BOT0", "BOT1", "BOT2")}
 
 

@@ -31,10 +31,10 @@ WORKERS = 2
 
 # the fold source as rx_channel nets it, name: (nets, W, L, nf)
 FOLD = {
-    "XMFD": (("PBF", "PBF", "VDD", "VDD"), 100, 0.7, 10),
-    "XMF1": (("FS", "PBF", "VDD", "VDD"), 1300, 0.7, 130),
-    "XMF2": (("D1", "PBC", "FS", "VDD"), 900, 0.35, 90),
-    "XMCD": (("PBC", "PBC", "VDD", "VDD"), 34.5, 1.5, 3),
+    "XFD": (("PBF", "PBF", "VDD", "VDD"), 100, 0.7, 10),
+    "XF1": (("FS", "PBF", "VDD", "VDD"), 1300, 0.7, 130),
+    "XF2": (("D1", "PBC", "FS", "VDD"), 900, 0.35, 90),
+    "XCD": (("PBC", "PBC", "VDD", "VDD"), 34.5, 1.5, 3),
 }
 
 
@@ -98,7 +98,7 @@ def test_every_net_is_a_port_by_default_with_the_rail_last():
 def test_devices_lie_left_to_right_clear_of_each_other_and_of_their_gate_risers():
     row = fold_source()
     units = row.geometry.units
-    assert [placed.name for placed in units] == ["XMFD", "XMF1", "XMF2", "XMCD"]
+    assert [placed.name for placed in units] == ["XFD", "XF1", "XF2", "XCD"]
     shapes = [unit_shape(placed.unit) for placed in units]
     assert len({placed.y_nm + shape.gate_y for placed, shape in zip(units, shapes)}) == 1
     for (left, left_shape), (right, right_shape) in zip(zip(units, shapes), zip(units[1:], shapes[1:])):
@@ -121,8 +121,9 @@ def test_the_fold_source_netlist_holds_each_device_on_its_nets():
 def test_the_fold_source_has_the_channels_units_and_nets():
     channel = {placed.name: placed for placed in rx_channel().geometry.units}
     for placed in fold_source().geometry.units:
-        assert placed.unit == channel[placed.name].unit, placed.name
-        assert placed.nets == channel[placed.name].nets, placed.name
+        name = "XM" + placed.name[1:]
+        assert placed.unit == channel[name].unit, name
+        assert placed.nets == channel[name].nets, name
 
 
 def test_the_fold_source_is_a_channel_cell_in_an_ntap_ring_around_every_device():
@@ -159,7 +160,7 @@ def test_each_net_lands_in_a_column_of_its_own_right_of_the_row():
 def test_a_composite_adds_the_fold_source_and_routes_its_nets_to_a_bias_sink():
     cell = Composite(("D1", "VDD", "VSS", "IREF"), {"VDD": "supply", "VSS": "supply", "IREF": "input"})
     units = cell.add(fold_source(), "fs_", {"D1": "D1", "PBF": "PBF", "PBC": "PBC", "VDD": "VDD"})
-    assert [placed.name for placed in units] == ["Xfs_MFD", "Xfs_MF1", "Xfs_MF2", "Xfs_MCD"]
+    assert [placed.name for placed in units] == ["Xfs_FD", "Xfs_F1", "Xfs_F2", "Xfs_CD"]
     assert units[2].nets == ("D1", "PBC", "fs_FS", "VDD")
     cell.device("XMNF", bias_unit(5), "PBF", "IREF", "VSS", "VSS")
     cell.device("XMNC", bias_unit(2), "PBC", "IREF", "VSS", "VSS")
