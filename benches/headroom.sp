@@ -133,7 +133,7 @@ foreach code 6 15
       echo "v{$node}_$point = $&value"
     end
 
-    * branch currents of the replicas for the operating-point report; no margin reads them
+    * output current and the replicas' branch currents for the operating-point report; no margin reads them
     let value = i(vout)
     echo "iout_$point = $&value"
     let value = @m.xreplica_m1.msky130_fd_pr__nfet_01v8_lvt[id]

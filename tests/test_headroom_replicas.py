@@ -1,3 +1,4 @@
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -24,8 +25,9 @@ CHANNEL_PPM = 100
 
 def within(name, replica, device):
     """Whether a figure of the replica bench agrees with the same figure read from the channel's own
-    devices. The replicas draw nothing from the channel, so its node voltages and output current must
-    stay as they are."""
+    devices. A replica's saturation voltage follows its terminal voltages and hardly its width, so a
+    replica of the wrong width shows in its current alone. The replicas draw nothing from the channel,
+    so its node voltages and output current must stay as they are."""
     if name.startswith(("vdsat_", "vds_")):
         return abs(replica - device) <= SATURATION_MV * 1e-3
     if name.startswith("id_"):
@@ -40,21 +42,60 @@ def compared():
     return names
 
 
-def test_replicas_against_the_devices(tmp_path):
-    started = {}
-    for name, deck in (("replicas", "headroom"), ("devices", DEVICES)):
-        (tmp_path / name).mkdir()
-        started[name] = benchrun.start(deck, "rx_channel", tmp_path / name, **CONDITIONS)
-    logs = {name: benchrun.finish(process, name) for name, process in started.items()}
+def renumbered(netlist):
+    """A copy of the channel's netlist with its devices renumbered, as extraction leaves them, under the
+    name rx_channel_renumbered, beside the channel that benchrun includes."""
+    number = itertools.count(1)
+    lines = [re.sub(r"^\S+", f"X{next(number)}", line) if re.match(r"[xX]", line) else line
+             for line in netlist.splitlines()]
+    text, found = re.subn(r"(?m)^\.subckt rx_channel ", ".subckt rx_channel_renumbered ", "\n".join(lines) + "\n")
+    assert found == 1
+    return text
 
+
+def start_both(folder, cell="rx_channel"):
+    """The runs of the replica bench and of the deck that reads the channel's devices, on the given cell."""
+    started = {}
+    for name, deck in (("replicas", BENCH), ("devices", DEVICES)):
+        (folder / name).mkdir(parents=True)
+        text = deck.read_text()
+        assert text.count(" c2 rx_channel\n") == 1
+        copy = folder / name / deck.name
+        copy.write_text(text.replace(" c2 rx_channel\n", f" c2 {cell}\n"))
+        extra = [f'.include "{folder / f"{cell}.spice"}"'] if cell != "rx_channel" else []
+        started[name] = benchrun.start(copy, "rx_channel", folder / name, extra=extra, **CONDITIONS)
+    return started
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """{figure: value} printed by the replica bench and by the deck that reads the channel's devices."""
+    started = start_both(tmp_path_factory.mktemp("schematic"))
+    logs = {name: benchrun.finish(process, name) for name, process in started.items()}
+    return {name: printed_once(log, compared()) for name, log in logs.items()}
+
+
+def test_replicas_against_the_devices(schematic):
     names = compared()
-    replica = printed_once(logs["replicas"], names)
-    device = printed_once(logs["devices"], names)
+    replica, device = schematic["replicas"], schematic["devices"]
     apart = [f"{name}: {replica[name]:.6g} from the replica, {device[name]:.6g} from the channel's device"
              for name in names if not within(name, replica[name], device[name])]
     worst = max(abs(replica[name] - device[name]) for name in names if name.startswith(("vdsat_", "vds_")))
     print(f"{len(names)} figures compared, saturation voltages at most {worst * 1e3:.4f} mV apart")
     assert not apart, "\n".join(apart)
+
+
+def test_renumbered_devices(tmp_path, schematic):
+    # Only the replica bench runs once the channel's devices are renumbered, and it prints what it
+    # printed on the schematic.
+    (tmp_path / "rx_channel_renumbered.spice").write_text(renumbered(NETLIST.read_text()))
+    started = start_both(tmp_path, "rx_channel_renumbered")
+    log = benchrun.finish(started["replicas"], "replicas")
+    stdout, stderr = started["devices"].communicate()
+    assert "Error: no such device or model name m.xdut.xm" in stdout + stderr
+
+    value = printed_once(log, compared())
+    assert not [name for name in value if not within(name, value[name], schematic["replicas"][name])]
 
 
 @pytest.mark.parametrize("name, device, limit", [
