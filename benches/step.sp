@@ -6,7 +6,7 @@ Iref vdd iref_port 25u
 * photocurrent into IN beside the diode capacitance, read through Vin
 * The diode capacitance is 1.0 pF unless a study sets cdiode (0.8 to 1.2 pF in the specification).
 .param cdiode = 1p
-Iph 0 iph_port dc 150u pulse(150u 150u 40n 0.1n 0.1n 49.9n 200n)
+Iph 0 iph_port dc 150u pulse(150u 150u 5n 0.1n 0.1n 44.9n 200n)
 Vin iph_port in_port 0
 Cdiode in_port 0 {cdiode}
 
@@ -61,13 +61,19 @@ let iphoff_ua = ($nominal - (i(vout) - $iout_0) / $dc_gain) / 1u
 print iphoff_ua
 set iphoff_ua = $&iphoff_ua
 
-* Ipheff -150 uA for 40 ns, +150 uA for 50 ns, then -150 uA for 50 ns
+* Ipheff -150 uA for 5 ns, +150 uA for 45 ns, then -150 uA for 45 ns
+* The transient starts at the operating point of the low level, so the first phase only holds it.
+* Each edge has the 15 ns limit and 30 ns more, because a tail of up to 0.08 % of the level with a time
+* constant near 10 ns follows the edge, and settle.py takes the end value from the last 2 ns.
+* A 50 ps step read settle_ns within 0.03 ns of a 10 ps step, at ss, 100 C, 1.2 V, code 1111
+* and at tt, 20 C, 1.2 V, code 0110.
+* tests/test_step_short.py holds this form to the long one in tests/cases/step/long.sp.
 let low = ($iphoff_ua - 150) * 1u
 let high = ($iphoff_ua + 150) * 1u
 set low = $&low
 set high = $&high
-alter @iph[pulse] = [ $low $high 40n 0.1n 0.1n 49.9n 200n ]
-tran 10p 140n
+alter @iph[pulse] = [ $low $high 5n 0.1n 0.1n 44.9n 200n ]
+tran 50p 95n
 
 * written into the run folder for benches/settle.py
 let iout = i(vout)
