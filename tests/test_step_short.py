@@ -54,14 +54,16 @@ def forms(tmp_path_factory):
         folder = tmp_path_factory.mktemp(name)
         begin = time.monotonic()
         log = benchrun.run(at_code(deck, folder, CODE), "rx_channel", folder, **CONDITIONS)
-        found[name] = figures(folder, log), time.monotonic() - begin
+        seconds = time.monotonic() - begin
+        found[name] = figures(folder, log), seconds
     return found
 
 
 def test_short_form_holds_to_the_long_form(forms, capsys):
     (short, short_seconds), (long, long_seconds) = forms["short"], forms["long"]
     with capsys.disabled():
-        print(f"\nstep at ss, 100 C, 1.2 V, code 1111: short form {short_seconds:.1f} s, long form {long_seconds:.1f} s")
+        print(f"\nstep at ss, 100 C, 1.2 V, code 1111, ngspice run time: "
+              f"short form {short_seconds:.1f} s, long form {long_seconds:.1f} s")
         print(f"gain {short['gain']:.4f} against {long['gain']:.4f} A/A, "
               f"settle_ns {short['settle_ns']:.3f} against {long['settle_ns']:.3f}")
 
