@@ -320,13 +320,18 @@ VSS_BRANCHES = {"VSS_OUT": ("om_",),
                 "VSS_BIAS": ("XMREF", "XMIB", "off_", "XMTAIL", "XMNB", "XMNF", "XMNC", "XMRS", "XMCU"),
                 "VSS_BODY": ("XMSH1", "XMRU", "XMP1", "XMP2", "XMCA", "XMCB", "XMCR", "cb_")}
 
+# The bias branch carries about 1.1 mA past the reference diode and the sinks that copy it. A source of a
+# sink that sits 1 mV from the diode's moves its current by about 2 %, so the branch's tracks are sized for
+# their drop.
+VSS_TRACKS = {"VSS_BIAS": 16}
+
 CHANNEL_ROWS = [
-    ["off_", "XMREF", "XMTAIL", "XMNB", "om_"],
+    ["off_", "XMREF", "XMTAIL", "XMNB", "XMNF", "XMNC", "om_"],
     ["XMSH1", "XM1", "XMIB", "XMP1", "XMP2", "XMRU", "XMRS", "XMPS1", "XMPS2", "XMCB", "XMCA", "XMCR", "XMCU"],
-    ["XMLOAD", "XMPB", "XMPC", "cb_", "XMNF", "XMNC"],
+    ["XMLOAD", "XMPB", "XMPC", "cb_"],
     ["M"],
 ]
-CHANNEL_HEIGHTS = [4200, 14000, 14000, 10000, 6000]
+CHANNEL_HEIGHTS = [4200, 25000, 14000, 10000, 6000]
 
 # room left of a block beyond the least gap, so that its wires clear those of the row below or above
 CHANNEL_ROOM = {"XMRU": 2000, "XMLOAD": 3000, "XMPS1": 2000}
@@ -349,6 +354,8 @@ def channel_floorplan(cell):
         cell.current(net, current, block)
     for name, blocks in VSS_BRANCHES.items():
         cell.branch("VSS", name, blocks)
+    for name, count in VSS_TRACKS.items():
+        cell.tracks(name, count)
 
     sizes = {prefix: _size(block_box(part)) for prefix, part in cell.parts.items()}
     sizes |= {placed.name: _size(single_box(placed)) for placed in cell.singles()}

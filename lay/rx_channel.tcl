@@ -3077,9 +3077,9 @@ erase *
 
 # parts
 getcell rx_channel_off child -5944 -1423 parent 200 1040
-getcell rx_channel_cb child -10325 -5039 parent 30248 14498
-getcell rx_channel_M child -301 -1678 parent 14024 24622
-getcell rx_channel_om child -8563 -1983 parent 36834 1040
+getcell rx_channel_cb child -10325 -5039 parent 30248 16698
+getcell rx_channel_M child -301 -1678 parent 10374 26822
+getcell rx_channel_om child -8563 -1983 parent 33184 1040
 
 # single devices
 load rx_channel_XMREF -silent
@@ -3333,7 +3333,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 7842 2160}
 
 load rx_channel -silent
-getcell rx_channel_XMIB child 0 0 parent 5463 7989
+getcell rx_channel_XMIB child 0 0 parent 5463 10189
 
 load rx_channel_XMTAIL -silent
 select top cell
@@ -3547,7 +3547,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 1908 2160}
 
 load rx_channel -silent
-getcell rx_channel_XMNF child 0 0 parent 51189 14523
+getcell rx_channel_XMNF child 0 0 parent 20887 1065
 
 load rx_channel_XMNC -silent
 select top cell
@@ -3610,7 +3610,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 1134 2160}
 
 load rx_channel -silent
-getcell rx_channel_XMNC child 0 0 parent 53401 14523
+getcell rx_channel_XMNC child 0 0 parent 23099 1065
 
 load rx_channel_XMPB -silent
 select top cell
@@ -3741,7 +3741,7 @@ port VDD class inout
 property FIXED_BBOX {0 0 4818 2614}
 
 load rx_channel -silent
-getcell rx_channel_XMPB child 0 0 parent 6513 14523
+getcell rx_channel_XMPB child 0 0 parent 6513 16723
 
 load rx_channel_XMPS1 -silent
 select top cell
@@ -3875,7 +3875,7 @@ port VDD class inout
 property FIXED_BBOX {0 0 4818 2614}
 
 load rx_channel -silent
-getcell rx_channel_XMPS1 child 0 0 parent 19641 7989
+getcell rx_channel_XMPS1 child 0 0 parent 19641 10189
 
 load rx_channel_XMPS2 -silent
 select top cell
@@ -4009,7 +4009,7 @@ port VDD class inout
 property FIXED_BBOX {0 0 4818 2614}
 
 load rx_channel -silent
-getcell rx_channel_XMPS2 child 0 0 parent 25329 7989
+getcell rx_channel_XMPS2 child 0 0 parent 25329 10189
 
 load rx_channel_XMLOAD -silent
 select top cell
@@ -4143,7 +4143,7 @@ port VDD class inout
 property FIXED_BBOX {0 0 4818 2614}
 
 load rx_channel -silent
-getcell rx_channel_XMLOAD child 0 0 parent 825 14523
+getcell rx_channel_XMLOAD child 0 0 parent 825 16723
 
 load rx_channel_XMPC -silent
 select top cell
@@ -4517,7 +4517,7 @@ port VDD class inout
 property FIXED_BBOX {0 0 17202 2614}
 
 load rx_channel -silent
-getcell rx_channel_XMPC child 0 0 parent 12201 14523
+getcell rx_channel_XMPC child 0 0 parent 12201 16723
 
 load rx_channel_XM1 -silent
 select top cell
@@ -4672,7 +4672,7 @@ port make 4
 port VDD use power
 
 load rx_channel -silent
-getcell rx_channel_XM1 child 0 0 parent 3241 9630
+getcell rx_channel_XM1 child 0 0 parent 3241 11830
 
 load rx_channel_XMSH1 -silent
 select top cell
@@ -4735,7 +4735,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 934 2560}
 
 load rx_channel -silent
-getcell rx_channel_XMSH1 child 0 0 parent 225 7989
+getcell rx_channel_XMSH1 child 0 0 parent 225 10189
 
 load rx_channel_XMRU -silent
 select top cell
@@ -4793,7 +4793,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 876 1040}
 
 load rx_channel -silent
-getcell rx_channel_XMRU child 0 0 parent 16485 7989
+getcell rx_channel_XMRU child 0 0 parent 16485 10189
 
 load rx_channel_XMRS -silent
 select top cell
@@ -4851,7 +4851,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 706 1560}
 
 load rx_channel -silent
-getcell rx_channel_XMRS child 0 0 parent 17665 7989
+getcell rx_channel_XMRS child 0 0 parent 17665 10189
 
 load rx_channel_XMP1 -silent
 select top cell
@@ -4917,7 +4917,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 934 2560}
 
 load rx_channel -silent
-getcell rx_channel_XMP1 child 0 0 parent 13609 7989
+getcell rx_channel_XMP1 child 0 0 parent 13609 10189
 
 load rx_channel_XMP2 -silent
 select top cell
@@ -4983,7 +4983,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 934 2560}
 
 load rx_channel -silent
-getcell rx_channel_XMP2 child 0 0 parent 14847 7989
+getcell rx_channel_XMP2 child 0 0 parent 14847 10189
 
 load rx_channel_XMCA -silent
 select top cell
@@ -5091,7 +5091,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 2002 3684}
 
 load rx_channel -silent
-getcell rx_channel_XMCA child 0 0 parent 45607 7989
+getcell rx_channel_XMCA child 0 0 parent 41957 10189
 
 load rx_channel_XMCB -silent
 select top cell
@@ -5319,7 +5319,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 5794 3684}
 
 load rx_channel -silent
-getcell rx_channel_XMCB child 0 0 parent 39113 7989
+getcell rx_channel_XMCB child 0 0 parent 35463 10189
 
 load rx_channel_XMCR -silent
 select top cell
@@ -5392,7 +5392,7 @@ port VSS class inout
 property FIXED_BBOX {0 0 1250 2560}
 
 load rx_channel -silent
-getcell rx_channel_XMCR child 0 0 parent 47913 7989
+getcell rx_channel_XMCR child 0 0 parent 44263 10189
 
 load rx_channel_XMCU -silent
 select top cell
@@ -5450,56 +5450,91 @@ port VSS class inout
 property FIXED_BBOX {0 0 896 1640}
 
 load rx_channel -silent
-getcell rx_channel_XMCU child 0 0 parent 49467 7989
+getcell rx_channel_XMCU child 0 0 parent 45817 10189
 
 # routes
+box values 5647 12154 5699 12218; paint m1
+box values 5647 12160 5699 12212; paint v1
+box values 5633 12146 5713 12226; paint m2
+box values 5645 12158 5701 12214; paint v2
+box values 5633 260 5713 12226; paint m3
+box values 6024 3286 6076 3350; paint m1
+box values 6024 3292 6076 3344; paint v1
+box values 6010 3278 6090 3358; paint m2
+box values 6022 3290 6078 3346; paint v2
+box values 6010 260 6090 3358; paint m3
+box values 16101 3030 16153 3094; paint m1
+box values 16101 3036 16153 3088; paint v1
+box values 16087 3022 16167 3102; paint m2
+box values 16099 3034 16155 3090; paint v2
+box values 16087 260 16167 3102; paint m3
+box values 17679 3030 17731 3094; paint m1
+box values 17679 3036 17731 3088; paint v1
+box values 17665 3022 17745 3102; paint m2
+box values 17677 3034 17733 3090; paint v2
+box values 17665 260 17745 3102; paint m3
+box values 19633 3030 19685 3094; paint m1
+box values 19633 3036 19685 3088; paint v1
+box values 19619 3022 19699 3102; paint m2
+box values 19631 3034 19687 3090; paint v2
+box values 19619 260 19699 3102; paint m3
+box values 21071 3030 21123 3094; paint m1
+box values 21071 3036 21123 3088; paint v1
+box values 21057 3022 21137 3102; paint m2
+box values 21069 3034 21125 3090; paint v2
+box values 21057 260 21137 3102; paint m3
+box values 23283 3030 23335 3094; paint m1
+box values 23283 3036 23335 3088; paint v1
+box values 23269 3022 23349 3102; paint m2
+box values 23281 3034 23337 3090; paint v2
+box values 23269 260 23349 3102; paint m3
 box values 11970 1313 12022 1377; paint m1
 box values 11970 1319 12022 1371; paint v1
 box values 11956 1305 12036 1385; paint m2
 box values 11968 1317 12024 1373; paint v2
-box values 11956 260 12036 1385; paint m3
+box values 11956 400 12036 1385; paint m3
 box values 12310 1313 12362 1377; paint m1
 box values 12310 1319 12362 1371; paint v1
 box values 12296 1305 12376 1385; paint m2
 box values 12308 1317 12364 1373; paint v2
-box values 12296 400 12376 1385; paint m3
+box values 12296 540 12376 1385; paint m3
 box values 13048 1313 13100 1377; paint m1
 box values 13048 1319 13100 1371; paint v1
 box values 13034 1305 13114 1385; paint m2
 box values 13046 1317 13102 1373; paint v2
-box values 13034 540 13114 1385; paint m3
+box values 13034 680 13114 1385; paint m3
 box values 14524 1313 14576 1377; paint m1
 box values 14524 1319 14576 1371; paint v1
 box values 14510 1305 14590 1385; paint m2
 box values 14522 1317 14578 1373; paint v2
-box values 14510 680 14590 1385; paint m3
-box values 374 8127 566 8179; paint m1
-box values 380 8127 432 8179; paint v1
-box values 444 8127 496 8179; paint v1
-box values 508 8127 560 8179; paint v1
-box values 366 8113 574 8193; paint m2
-box values 395 8033 475 8193; paint m2
-box values 407 8045 463 8101; paint v2
-box values 407 8125 463 8181; paint v2
-box values 395 5224 475 8193; paint m3
-box values 2219 8426 2411 8478; paint m1
-box values 2225 8426 2277 8478; paint v1
-box values 2289 8426 2341 8478; paint v1
-box values 2353 8426 2405 8478; paint v1
-box values 2211 8412 2419 8492; paint m2
-box values 2314 8332 2394 8492; paint m2
-box values 2326 8344 2382 8400; paint v2
-box values 2326 8424 2382 8480; paint v2
-box values 2314 5224 2394 8492; paint m3
-box values 5457 10083 5649 10135; paint m1
-box values 5463 10083 5515 10135; paint v1
-box values 5527 10083 5579 10135; paint v1
-box values 5591 10083 5643 10135; paint v1
-box values 5449 10069 5657 10149; paint m2
-box values 5493 9989 5573 10149; paint m2
-box values 5505 10001 5561 10057; paint v2
-box values 5505 10081 5561 10137; paint v2
-box values 5493 5224 5573 10149; paint m3
+box values 14510 820 14590 1385; paint m3
+box values 374 10327 566 10379; paint m1
+box values 380 10327 432 10379; paint v1
+box values 444 10327 496 10379; paint v1
+box values 508 10327 560 10379; paint v1
+box values 366 10313 574 10393; paint m2
+box values 395 10233 475 10393; paint m2
+box values 407 10245 463 10301; paint v2
+box values 407 10325 463 10381; paint v2
+box values 395 5224 475 10393; paint m3
+box values 2219 10626 2411 10678; paint m1
+box values 2225 10626 2277 10678; paint v1
+box values 2289 10626 2341 10678; paint v1
+box values 2353 10626 2405 10678; paint v1
+box values 2211 10612 2419 10692; paint m2
+box values 2314 10532 2394 10692; paint m2
+box values 2326 10544 2382 10600; paint v2
+box values 2326 10624 2382 10680; paint v2
+box values 2314 5224 2394 10692; paint m3
+box values 5457 12283 5649 12335; paint m1
+box values 5463 12283 5515 12335; paint v1
+box values 5527 12283 5579 12335; paint v1
+box values 5591 12283 5643 12335; paint v1
+box values 5449 12269 5657 12349; paint m2
+box values 5493 12189 5573 12349; paint m2
+box values 5505 12201 5561 12257; paint v2
+box values 5505 12281 5561 12337; paint v2
+box values 5493 5224 5573 12349; paint m3
 box values 11920 3993 12112 4045; paint m1
 box values 11926 3993 11978 4045; paint v1
 box values 11990 3993 12042 4045; paint v1
@@ -5509,128 +5544,113 @@ box values 12035 3979 12115 4139; paint m2
 box values 12047 3991 12103 4047; paint v2
 box values 12047 4071 12103 4127; paint v2
 box values 12035 3979 12115 5304; paint m3
-box values 5647 9954 5699 10018; paint m1
-box values 5647 9960 5699 10012; paint v1
-box values 5633 9946 5713 10026; paint m2
-box values 5645 9958 5701 10014; paint v2
-box values 5633 5364 5713 10026; paint m3
-box values 6024 3286 6076 3350; paint m1
-box values 6024 3292 6076 3344; paint v1
-box values 6010 3278 6090 3358; paint m2
-box values 6022 3290 6078 3346; paint v2
-box values 6010 3278 6090 5444; paint m3
-box values 16101 3030 16153 3094; paint m1
-box values 16101 3036 16153 3088; paint v1
-box values 16087 3022 16167 3102; paint m2
-box values 16099 3034 16155 3090; paint v2
-box values 16087 3022 16167 5444; paint m3
-box values 17679 3030 17731 3094; paint m1
-box values 17679 3036 17731 3088; paint v1
-box values 17665 3022 17745 3102; paint m2
-box values 17677 3034 17733 3090; paint v2
-box values 17665 3022 17745 5444; paint m3
-box values 19633 3030 19685 3094; paint m1
-box values 19633 3036 19685 3088; paint v1
-box values 19619 3022 19699 3102; paint m2
-box values 19631 3034 19687 3090; paint v2
-box values 19619 3022 19699 5444; paint m3
-box values 51373 16488 51425 16552; paint m1
-box values 51373 16494 51425 16546; paint v1
-box values 51359 16480 51439 16560; paint m2
-box values 51371 16492 51427 16548; paint v2
-box values 51359 5364 51439 16560; paint m3
-box values 53585 16488 53637 16552; paint m1
-box values 53585 16494 53637 16546; paint v1
-box values 53571 16480 53651 16560; paint m2
-box values 53583 16492 53639 16548; paint v2
-box values 53571 5364 53651 16560; paint m3
-box values 44959 4833 45151 4885; paint m1
-box values 44965 4833 45017 4885; paint v1
-box values 45029 4833 45081 4885; paint v1
-box values 45093 4833 45145 4885; paint v1
-box values 44951 4819 45159 4899; paint m2
-box values 44985 4819 45065 4979; paint m2
-box values 44997 4831 45053 4887; paint v2
-box values 44997 4911 45053 4967; paint v2
-box values 44985 4819 45065 5584; paint m3
-box values 47423 8127 47615 8179; paint m1
-box values 47429 8127 47481 8179; paint v1
-box values 47493 8127 47545 8179; paint v1
-box values 47557 8127 47609 8179; paint v1
-box values 47415 8113 47623 8193; paint m2
-box values 47499 8033 47579 8193; paint m2
-box values 47511 8045 47567 8101; paint v2
-box values 47511 8125 47567 8181; paint v2
-box values 47499 5504 47579 8193; paint m3
-box values 39134 8127 39646 8179; paint m1
-box values 39140 8127 39192 8179; paint v1
-box values 39204 8127 39256 8179; paint v1
-box values 39268 8127 39320 8179; paint v1
-box values 39332 8127 39384 8179; paint v1
-box values 39396 8127 39448 8179; paint v1
-box values 39460 8127 39512 8179; paint v1
-box values 39524 8127 39576 8179; paint v1
-box values 39588 8127 39640 8179; paint v1
-box values 39126 8113 39654 8193; paint m2
-box values 39574 7964 39654 8364; paint m2
-box values 39586 7976 39642 8032; paint v2
-box values 39586 8056 39642 8112; paint v2
-box values 39586 8136 39642 8192; paint v2
-box values 39586 8216 39642 8272; paint v2
-box values 39586 8296 39642 8352; paint v2
-box values 39574 5644 39654 8364; paint m3
-box values 43989 4693 44501 4745; paint m1
-box values 43995 4693 44047 4745; paint v1
-box values 44059 4693 44111 4745; paint v1
-box values 44123 4693 44175 4745; paint v1
-box values 44187 4693 44239 4745; paint v1
-box values 44251 4693 44303 4745; paint v1
-box values 44315 4693 44367 4745; paint v1
-box values 44379 4693 44431 4745; paint v1
-box values 44443 4693 44495 4745; paint v1
-box values 43981 4679 44509 4759; paint m2
-box values 44429 4679 44509 5079; paint m2
-box values 44441 4691 44497 4747; paint v2
-box values 44441 4771 44497 4827; paint v2
-box values 44441 4851 44497 4907; paint v2
-box values 44441 4931 44497 4987; paint v2
-box values 44441 5011 44497 5067; paint v2
-box values 44429 4679 44509 5864; paint m3
-box values 48097 8121 48149 8185; paint m1
-box values 48097 8127 48149 8179; paint v1
-box values 48083 8113 48163 8193; paint m2
-box values 48095 8125 48151 8181; paint v2
-box values 48083 5924 48163 8193; paint m3
-box values 49511 9557 49563 9621; paint m1
-box values 49511 9563 49563 9615; paint v1
-box values 49497 9549 49577 9629; paint m2
-box values 49509 9561 49565 9617; paint v2
-box values 49497 5924 49577 9629; paint m3
-box values 16669 8121 16721 8185; paint m1
-box values 16669 8127 16721 8179; paint v1
-box values 16655 8113 16735 8193; paint m2
-box values 16667 8125 16723 8181; paint v2
-box values 16655 6064 16735 8193; paint m3
-box values 17709 9477 17761 9541; paint m1
-box values 17709 9483 17761 9535; paint v1
-box values 17695 9469 17775 9549; paint m2
-box values 17707 9481 17763 9537; paint v2
-box values 17695 6064 17775 9549; paint m3
-box values 14447 8121 14499 8185; paint m1
-box values 14447 8127 14499 8179; paint v1
-box values 14433 8113 14513 8193; paint m2
-box values 14445 8125 14501 8181; paint v2
-box values 14433 6204 14513 8193; paint m3
-box values 15685 8121 15737 8185; paint m1
-box values 15685 8127 15737 8179; paint v1
-box values 15671 8113 15751 8193; paint m2
-box values 15683 8125 15739 8181; paint v2
-box values 15671 6204 15751 8193; paint m3
+box values 41309 4833 41501 4885; paint m1
+box values 41315 4833 41367 4885; paint v1
+box values 41379 4833 41431 4885; paint v1
+box values 41443 4833 41495 4885; paint v1
+box values 41301 4819 41509 4899; paint m2
+box values 41335 4819 41415 4979; paint m2
+box values 41347 4831 41403 4887; paint v2
+box values 41347 4911 41403 4967; paint v2
+box values 41335 4819 41415 5444; paint m3
+box values 43773 10327 43965 10379; paint m1
+box values 43779 10327 43831 10379; paint v1
+box values 43843 10327 43895 10379; paint v1
+box values 43907 10327 43959 10379; paint v1
+box values 43765 10313 43973 10393; paint m2
+box values 43849 10233 43929 10393; paint m2
+box values 43861 10245 43917 10301; paint v2
+box values 43861 10325 43917 10381; paint v2
+box values 43849 5364 43929 10393; paint m3
+box values 35484 10327 35996 10379; paint m1
+box values 35490 10327 35542 10379; paint v1
+box values 35554 10327 35606 10379; paint v1
+box values 35618 10327 35670 10379; paint v1
+box values 35682 10327 35734 10379; paint v1
+box values 35746 10327 35798 10379; paint v1
+box values 35810 10327 35862 10379; paint v1
+box values 35874 10327 35926 10379; paint v1
+box values 35938 10327 35990 10379; paint v1
+box values 35476 10313 36004 10393; paint m2
+box values 35924 10164 36004 10564; paint m2
+box values 35936 10176 35992 10232; paint v2
+box values 35936 10256 35992 10312; paint v2
+box values 35936 10336 35992 10392; paint v2
+box values 35936 10416 35992 10472; paint v2
+box values 35936 10496 35992 10552; paint v2
+box values 35924 5504 36004 10564; paint m3
+box values 40339 4693 40851 4745; paint m1
+box values 40345 4693 40397 4745; paint v1
+box values 40409 4693 40461 4745; paint v1
+box values 40473 4693 40525 4745; paint v1
+box values 40537 4693 40589 4745; paint v1
+box values 40601 4693 40653 4745; paint v1
+box values 40665 4693 40717 4745; paint v1
+box values 40729 4693 40781 4745; paint v1
+box values 40793 4693 40845 4745; paint v1
+box values 40331 4679 40859 4759; paint m2
+box values 40779 4679 40859 5079; paint m2
+box values 40791 4691 40847 4747; paint v2
+box values 40791 4771 40847 4827; paint v2
+box values 40791 4851 40847 4907; paint v2
+box values 40791 4931 40847 4987; paint v2
+box values 40791 5011 40847 5067; paint v2
+box values 40779 4679 40859 5724; paint m3
+box values 44447 10321 44499 10385; paint m1
+box values 44447 10327 44499 10379; paint v1
+box values 44433 10313 44513 10393; paint m2
+box values 44445 10325 44501 10381; paint v2
+box values 44433 5784 44513 10393; paint m3
+box values 45861 11757 45913 11821; paint m1
+box values 45861 11763 45913 11815; paint v1
+box values 45847 11749 45927 11829; paint m2
+box values 45859 11761 45915 11817; paint v2
+box values 45847 5784 45927 11829; paint m3
+box values 23143 3153 23195 3217; paint m1
+box values 23143 3159 23195 3211; paint v1
+box values 23129 3145 23209 3225; paint m2
+box values 23141 3157 23197 3213; paint v2
+box values 23129 3145 23209 6004; paint m3
+box values 52173 30103 52225 30167; paint m1
+box values 52173 30109 52225 30161; paint v1
+box values 52159 30095 52239 30175; paint m2
+box values 52171 30107 52227 30163; paint v2
+box values 52159 5924 52239 30175; paint m3
+box values 20931 3153 20983 3217; paint m1
+box values 20931 3159 20983 3211; paint v1
+box values 20917 3145 20997 3225; paint m2
+box values 20929 3157 20985 3213; paint v2
+box values 20917 3145 20997 6144; paint m3
+box values 51893 29823 51945 29887; paint m1
+box values 51893 29829 51945 29881; paint v1
+box values 51879 29815 51959 29895; paint m2
+box values 51891 29827 51947 29883; paint v2
+box values 51879 6064 51959 29895; paint m3
+box values 16669 10321 16721 10385; paint m1
+box values 16669 10327 16721 10379; paint v1
+box values 16655 10313 16735 10393; paint m2
+box values 16667 10325 16723 10381; paint v2
+box values 16655 6204 16735 10393; paint m3
+box values 17709 11677 17761 11741; paint m1
+box values 17709 11683 17761 11735; paint v1
+box values 17695 11669 17775 11749; paint m2
+box values 17707 11681 17763 11737; paint v2
+box values 17695 6204 17775 11749; paint m3
+box values 14447 10321 14499 10385; paint m1
+box values 14447 10327 14499 10379; paint v1
+box values 14433 10313 14513 10393; paint m2
+box values 14445 10325 14501 10381; paint v2
+box values 14433 6344 14513 10393; paint m3
+box values 15685 10321 15737 10385; paint m1
+box values 15685 10327 15737 10379; paint v1
+box values 15671 10313 15751 10393; paint m2
+box values 15683 10325 15739 10381; paint v2
+box values 15671 6344 15751 10393; paint m3
 box values 17539 3153 17591 3217; paint m1
 box values 17539 3159 17591 3211; paint v1
 box values 17525 3145 17605 3225; paint m2
 box values 17537 3157 17593 3213; paint v2
-box values 17525 3145 17605 6284; paint m3
+box values 17525 3145 17605 6424; paint m3
 box values 6242 1459 6498 1511; paint m1
 box values 6248 1459 6300 1511; paint v1
 box values 6312 1459 6364 1511; paint v1
@@ -5641,18 +5661,18 @@ box values 6362 1395 6442 1635; paint m2
 box values 6374 1407 6430 1463; paint v2
 box values 6374 1487 6430 1543; paint v2
 box values 6374 1567 6430 1623; paint v2
-box values 6362 1395 6442 6984; paint m3
-box values 13055 8004 13311 8056; paint m1
-box values 13061 8004 13113 8056; paint v1
-box values 13125 8004 13177 8056; paint v1
-box values 13189 8004 13241 8056; paint v1
-box values 13253 8004 13305 8056; paint v1
-box values 13047 7990 13319 8070; paint m2
-box values 13195 7964 13275 8204; paint m2
-box values 13207 7976 13263 8032; paint v2
-box values 13207 8056 13263 8112; paint v2
-box values 13207 8136 13263 8192; paint v2
-box values 13195 6904 13275 8204; paint m3
+box values 6362 1395 6442 9224; paint m3
+box values 13055 10204 13311 10256; paint m1
+box values 13061 10204 13113 10256; paint v1
+box values 13125 10204 13177 10256; paint v1
+box values 13189 10204 13241 10256; paint v1
+box values 13253 10204 13305 10256; paint v1
+box values 13047 10190 13319 10270; paint m2
+box values 13195 10164 13275 10404; paint m2
+box values 13207 10176 13263 10232; paint v2
+box values 13207 10256 13263 10312; paint v2
+box values 13207 10336 13263 10392; paint v2
+box values 13195 7044 13275 10404; paint m3
 box values 16139 1080 16395 1132; paint m1
 box values 16145 1080 16197 1132; paint v1
 box values 16209 1080 16261 1132; paint v1
@@ -5663,18 +5683,18 @@ box values 16227 1066 16307 1306; paint m2
 box values 16239 1078 16295 1134; paint v2
 box values 16239 1158 16295 1214; paint v2
 box values 16239 1238 16295 1294; paint v2
-box values 16227 1066 16307 6984; paint m3
-box values 18121 8004 18377 8056; paint m1
-box values 18127 8004 18179 8056; paint v1
-box values 18191 8004 18243 8056; paint v1
-box values 18255 8004 18307 8056; paint v1
-box values 18319 8004 18371 8056; paint v1
-box values 18113 7990 18385 8070; paint m2
-box values 18261 7964 18341 8204; paint m2
-box values 18273 7976 18329 8032; paint v2
-box values 18273 8056 18329 8112; paint v2
-box values 18273 8136 18329 8192; paint v2
-box values 18261 6904 18341 8204; paint m3
+box values 16227 1066 16307 9224; paint m3
+box values 18121 10204 18377 10256; paint m1
+box values 18127 10204 18179 10256; paint v1
+box values 18191 10204 18243 10256; paint v1
+box values 18255 10204 18307 10256; paint v1
+box values 18319 10204 18371 10256; paint v1
+box values 18113 10190 18385 10270; paint m2
+box values 18261 10164 18341 10404; paint m2
+box values 18273 10176 18329 10232; paint v2
+box values 18273 10256 18329 10312; paint v2
+box values 18273 10336 18329 10392; paint v2
+box values 18261 7044 18341 10404; paint m3
 box values 18895 1080 19151 1132; paint m1
 box values 18901 1080 18953 1132; paint v1
 box values 18965 1080 19017 1132; paint v1
@@ -5685,7 +5705,7 @@ box values 19035 1066 19115 1306; paint m2
 box values 19047 1078 19103 1134; paint v2
 box values 19047 1158 19103 1214; paint v2
 box values 19047 1238 19103 1294; paint v2
-box values 19035 1066 19115 6984; paint m3
+box values 19035 1066 19115 9224; paint m3
 box values 20333 1080 20589 1132; paint m1
 box values 20339 1080 20391 1132; paint v1
 box values 20403 1080 20455 1132; paint v1
@@ -5696,347 +5716,335 @@ box values 20473 1066 20553 1306; paint m2
 box values 20485 1078 20541 1134; paint v2
 box values 20485 1158 20541 1214; paint v2
 box values 20485 1238 20541 1294; paint v2
-box values 20473 1066 20553 6984; paint m3
-box values 50113 8004 50369 8056; paint m1
-box values 50119 8004 50171 8056; paint v1
-box values 50183 8004 50235 8056; paint v1
-box values 50247 8004 50299 8056; paint v1
-box values 50311 8004 50363 8056; paint v1
-box values 50105 7990 50377 8070; paint m2
-box values 50253 7964 50333 8204; paint m2
-box values 50265 7976 50321 8032; paint v2
-box values 50265 8056 50321 8112; paint v2
-box values 50265 8136 50321 8192; paint v2
-box values 50253 6904 50333 8204; paint m3
-box values 52847 14538 53103 14590; paint m1
-box values 52853 14538 52905 14590; paint v1
-box values 52917 14538 52969 14590; paint v1
-box values 52981 14538 53033 14590; paint v1
-box values 53045 14538 53097 14590; paint v1
-box values 52839 14524 53111 14604; paint m2
-box values 52987 14498 53067 14738; paint m2
-box values 52999 14510 53055 14566; paint v2
-box values 52999 14590 53055 14646; paint v2
-box values 52999 14670 53055 14726; paint v2
-box values 52987 6904 53067 14738; paint m3
-box values 54285 14538 54541 14590; paint m1
-box values 54291 14538 54343 14590; paint v1
-box values 54355 14538 54407 14590; paint v1
-box values 54419 14538 54471 14590; paint v1
-box values 54483 14538 54535 14590; paint v1
-box values 54277 14524 54549 14604; paint m2
-box values 54425 14498 54505 14738; paint m2
-box values 54437 14510 54493 14566; paint v2
-box values 54437 14590 54493 14646; paint v2
-box values 54437 14670 54493 14726; paint v2
-box values 54425 6904 54505 14738; paint m3
-box values 1063 7998 1115 8062; paint m1
-box values 1063 8004 1115 8056; paint v1
-box values 1049 7990 1129 8070; paint m2
-box values 1061 8002 1117 8058; paint v2
-box values 1049 7044 1129 8070; paint m3
-box values 14307 7998 14359 8062; paint m1
-box values 14307 8004 14359 8056; paint v1
-box values 14293 7990 14373 8070; paint m2
-box values 14305 8002 14361 8058; paint v2
-box values 14293 7044 14373 8070; paint m3
-box values 15545 7998 15597 8062; paint m1
-box values 15545 8004 15597 8056; paint v1
-box values 15531 7990 15611 8070; paint m2
-box values 15543 8002 15599 8058; paint v2
-box values 15531 7044 15611 8070; paint m3
-box values 17265 7998 17317 8062; paint m1
-box values 17265 8004 17317 8056; paint v1
-box values 17251 7990 17331 8070; paint m2
-box values 17263 8002 17319 8058; paint v2
-box values 17251 7044 17331 8070; paint m3
-box values 40267 16647 40319 16711; paint m1
-box values 40267 16653 40319 16705; paint v1
-box values 40253 16639 40333 16719; paint m2
-box values 40265 16651 40321 16707; paint v2
-box values 40253 7044 40333 16719; paint m3
-box values 44671 7998 44723 8062; paint m1
-box values 44671 8004 44723 8056; paint v1
-box values 44657 7990 44737 8070; paint m2
-box values 44669 8002 44725 8058; paint v2
-box values 44657 7044 44737 8070; paint m3
-box values 47373 7998 47425 8062; paint m1
-box values 47373 8004 47425 8056; paint v1
-box values 47359 7990 47439 8070; paint m2
-box values 47371 8002 47427 8058; paint v2
-box values 47359 7044 47439 8070; paint m3
-box values 49067 7998 49119 8062; paint m1
-box values 49067 8004 49119 8056; paint v1
-box values 49053 7990 49133 8070; paint m2
-box values 49065 8002 49121 8058; paint v2
-box values 49053 7044 49133 8070; paint m3
-box values 45473 1319 46113 1371; paint m1
-box values 45479 1319 45531 1371; paint v1
-box values 45543 1319 45595 1371; paint v1
-box values 45607 1319 45659 1371; paint v1
-box values 45671 1319 45723 1371; paint v1
-box values 45735 1319 45787 1371; paint v1
-box values 45799 1319 45851 1371; paint v1
-box values 45863 1319 45915 1371; paint v1
-box values 45927 1319 45979 1371; paint v1
-box values 45991 1319 46043 1371; paint v1
-box values 46055 1319 46107 1371; paint v1
-box values 45465 1305 46121 1385; paint m2
-box values 45647 1305 45727 1865; paint m2
-box values 45659 1317 45715 1373; paint v2
-box values 45659 1397 45715 1453; paint v2
-box values 45659 1477 45715 1533; paint v2
-box values 45659 1557 45715 1613; paint v2
-box values 45659 1637 45715 1693; paint v2
-box values 45659 1717 45715 1773; paint v2
-box values 45659 1797 45715 1853; paint v2
-box values 45577 1235 45797 7544; paint m3
-box values 40547 15051 40599 15115; paint m1
-box values 40547 15057 40599 15109; paint v1
-box values 40533 15043 40613 15123; paint m2
-box values 40545 15055 40601 15111; paint v2
-box values 40533 11758 40613 15123; paint m3
-box values 40407 14911 40459 14975; paint m1
-box values 40407 14917 40459 14969; paint v1
-box values 40393 14903 40473 14983; paint m2
-box values 40405 14915 40461 14971; paint v2
-box values 40393 11898 40473 14983; paint m3
-box values 40687 14771 40739 14835; paint m1
-box values 40687 14777 40739 14829; paint v1
-box values 40673 14763 40753 14843; paint m2
-box values 40685 14775 40741 14831; paint v2
-box values 40673 12038 40753 14843; paint m3
-box values 2012 10800 2204 10852; paint m1
-box values 2018 10800 2070 10852; paint v1
-box values 2082 10800 2134 10852; paint v1
-box values 2146 10800 2198 10852; paint v1
-box values 2004 10786 2212 10866; paint m2
-box values 2034 10786 2114 10946; paint m2
-box values 2046 10798 2102 10854; paint v2
-box values 2046 10878 2102 10934; paint v2
-box values 2034 10786 2114 12258; paint m3
-box values 45301 4552 45493 4604; paint m1
-box values 45307 4552 45359 4604; paint v1
-box values 45371 4552 45423 4604; paint v1
-box values 45435 4552 45487 4604; paint v1
-box values 45293 4538 45501 4618; paint m2
-box values 45357 4538 45437 4698; paint m2
-box values 45369 4550 45425 4606; paint v2
-box values 45369 4630 45425 4686; paint v2
-box values 45357 4538 45437 12258; paint m3
-box values 45601 11483 45793 11535; paint m1
-box values 45607 11483 45659 11535; paint v1
-box values 45671 11483 45723 11535; paint v1
-box values 45735 11483 45787 11535; paint v1
-box values 45593 11469 45801 11549; paint m2
-box values 45637 11469 45717 11629; paint m2
-box values 45649 11481 45705 11537; paint v2
-box values 45649 11561 45705 11617; paint v2
-box values 45637 11469 45717 12258; paint m3
-box values 55253 28049 55445 28101; paint m1
-box values 55259 28049 55311 28101; paint v1
-box values 55323 28049 55375 28101; paint v1
-box values 55387 28049 55439 28101; paint v1
-box values 55245 28035 55453 28115; paint m2
-box values 55309 27955 55389 28115; paint m2
-box values 55321 27967 55377 28023; paint v2
-box values 55321 28047 55377 28103; paint v2
-box values 55309 12178 55389 28115; paint m3
-box values 869 17065 921 17129; paint m1
-box values 869 17071 921 17123; paint v1
-box values 855 17057 935 17137; paint m2
-box values 867 17069 923 17125; paint v2
-box values 855 12318 935 17137; paint m3
-box values 2188 10653 2240 10717; paint m1
-box values 2188 10659 2240 10711; paint v1
-box values 2174 10645 2254 10725; paint m2
-box values 2186 10657 2242 10713; paint v2
-box values 2174 10645 2254 12398; paint m3
-box values 13653 10477 13705 10541; paint m1
-box values 13653 10483 13705 10535; paint v1
-box values 13639 10469 13719 10549; paint m2
-box values 13651 10481 13707 10537; paint v2
-box values 13639 10469 13719 12398; paint m3
-box values 30523 12318 30603 20497; paint m3
-box values 39164 11483 39676 11535; paint m1
-box values 39170 11483 39222 11535; paint v1
-box values 39234 11483 39286 11535; paint v1
-box values 39298 11483 39350 11535; paint v1
-box values 39362 11483 39414 11535; paint v1
-box values 39426 11483 39478 11535; paint v1
-box values 39490 11483 39542 11535; paint v1
-box values 39554 11483 39606 11535; paint v1
-box values 39618 11483 39670 11535; paint v1
-box values 39156 11469 39684 11549; paint m2
-box values 39156 11298 39236 11698; paint m2
-box values 39168 11310 39224 11366; paint v2
-box values 39168 11390 39224 11446; paint v2
-box values 39168 11470 39224 11526; paint v2
-box values 39168 11550 39224 11606; paint v2
-box values 39168 11630 39224 11686; paint v2
-box values 39156 11298 39236 12678; paint m3
-box values 1009 16942 1061 17006; paint m1
-box values 1009 16948 1061 17000; paint v1
-box values 995 16934 1075 17014; paint m2
-box values 1007 16946 1063 17002; paint v2
-box values 995 12738 1075 17014; paint m3
-box values 6557 16942 6609 17006; paint m1
-box values 6557 16948 6609 17000; paint v1
-box values 6543 16934 6623 17014; paint m2
-box values 6555 16946 6611 17002; paint v2
-box values 6543 12738 6623 17014; paint m3
-box values 12385 16942 12437 17006; paint m1
-box values 12385 16948 12437 17000; paint v1
-box values 12371 16934 12451 17014; paint m2
-box values 12383 16946 12439 17002; paint v2
-box values 12371 12738 12451 17014; paint m3
+box values 20473 1066 20553 9224; paint m3
+box values 22545 1080 22801 1132; paint m1
+box values 22551 1080 22603 1132; paint v1
+box values 22615 1080 22667 1132; paint v1
+box values 22679 1080 22731 1132; paint v1
+box values 22743 1080 22795 1132; paint v1
+box values 22537 1066 22809 1146; paint m2
+box values 22685 1066 22765 1306; paint m2
+box values 22697 1078 22753 1134; paint v2
+box values 22697 1158 22753 1214; paint v2
+box values 22697 1238 22753 1294; paint v2
+box values 22685 1066 22765 9224; paint m3
+box values 23983 1080 24239 1132; paint m1
+box values 23989 1080 24041 1132; paint v1
+box values 24053 1080 24105 1132; paint v1
+box values 24117 1080 24169 1132; paint v1
+box values 24181 1080 24233 1132; paint v1
+box values 23975 1066 24247 1146; paint m2
+box values 24123 1066 24203 1306; paint m2
+box values 24135 1078 24191 1134; paint v2
+box values 24135 1158 24191 1214; paint v2
+box values 24135 1238 24191 1294; paint v2
+box values 24123 1066 24203 9224; paint m3
+box values 46463 10204 46719 10256; paint m1
+box values 46469 10204 46521 10256; paint v1
+box values 46533 10204 46585 10256; paint v1
+box values 46597 10204 46649 10256; paint v1
+box values 46661 10204 46713 10256; paint v1
+box values 46455 10190 46727 10270; paint m2
+box values 46603 10164 46683 10404; paint m2
+box values 46615 10176 46671 10232; paint v2
+box values 46615 10256 46671 10312; paint v2
+box values 46615 10336 46671 10392; paint v2
+box values 46603 7044 46683 10404; paint m3
+box values 1063 10198 1115 10262; paint m1
+box values 1063 10204 1115 10256; paint v1
+box values 1049 10190 1129 10270; paint m2
+box values 1061 10202 1117 10258; paint v2
+box values 1049 9284 1129 10270; paint m3
+box values 14307 10198 14359 10262; paint m1
+box values 14307 10204 14359 10256; paint v1
+box values 14293 10190 14373 10270; paint m2
+box values 14305 10202 14361 10258; paint v2
+box values 14293 9284 14373 10270; paint m3
+box values 15545 10198 15597 10262; paint m1
+box values 15545 10204 15597 10256; paint v1
+box values 15531 10190 15611 10270; paint m2
+box values 15543 10202 15599 10258; paint v2
+box values 15531 9284 15611 10270; paint m3
+box values 17265 10198 17317 10262; paint m1
+box values 17265 10204 17317 10256; paint v1
+box values 17251 10190 17331 10270; paint m2
+box values 17263 10202 17319 10258; paint v2
+box values 17251 9284 17331 10270; paint m3
+box values 40267 18847 40319 18911; paint m1
+box values 40267 18853 40319 18905; paint v1
+box values 40253 18839 40333 18919; paint m2
+box values 40265 18851 40321 18907; paint v2
+box values 40253 9284 40333 18919; paint m3
+box values 41021 10198 41073 10262; paint m1
+box values 41021 10204 41073 10256; paint v1
+box values 41007 10190 41087 10270; paint m2
+box values 41019 10202 41075 10258; paint v2
+box values 41007 9284 41087 10270; paint m3
+box values 43723 10198 43775 10262; paint m1
+box values 43723 10204 43775 10256; paint v1
+box values 43709 10190 43789 10270; paint m2
+box values 43721 10202 43777 10258; paint v2
+box values 43709 9284 43789 10270; paint m3
+box values 45417 10198 45469 10262; paint m1
+box values 45417 10204 45469 10256; paint v1
+box values 45403 10190 45483 10270; paint m2
+box values 45415 10202 45471 10258; paint v2
+box values 45403 9284 45483 10270; paint m3
+box values 41823 1319 42463 1371; paint m1
+box values 41829 1319 41881 1371; paint v1
+box values 41893 1319 41945 1371; paint v1
+box values 41957 1319 42009 1371; paint v1
+box values 42021 1319 42073 1371; paint v1
+box values 42085 1319 42137 1371; paint v1
+box values 42149 1319 42201 1371; paint v1
+box values 42213 1319 42265 1371; paint v1
+box values 42277 1319 42329 1371; paint v1
+box values 42341 1319 42393 1371; paint v1
+box values 42405 1319 42457 1371; paint v1
+box values 41815 1305 42471 1385; paint m2
+box values 41997 1305 42077 1865; paint m2
+box values 42009 1317 42065 1373; paint v2
+box values 42009 1397 42065 1453; paint v2
+box values 42009 1477 42065 1533; paint v2
+box values 42009 1557 42065 1613; paint v2
+box values 42009 1637 42065 1693; paint v2
+box values 42009 1717 42065 1773; paint v2
+box values 42009 1797 42065 1853; paint v2
+box values 41927 1235 42147 9784; paint m3
+box values 40547 17251 40599 17315; paint m1
+box values 40547 17257 40599 17309; paint v1
+box values 40533 17243 40613 17323; paint m2
+box values 40545 17255 40601 17311; paint v2
+box values 40533 13958 40613 17323; paint m3
+box values 40407 17111 40459 17175; paint m1
+box values 40407 17117 40459 17169; paint v1
+box values 40393 17103 40473 17183; paint m2
+box values 40405 17115 40461 17171; paint v2
+box values 40393 14098 40473 17183; paint m3
+box values 40687 16971 40739 17035; paint m1
+box values 40687 16977 40739 17029; paint v1
+box values 40673 16963 40753 17043; paint m2
+box values 40685 16975 40741 17031; paint v2
+box values 40673 14238 40753 17043; paint m3
+box values 2012 13000 2204 13052; paint m1
+box values 2018 13000 2070 13052; paint v1
+box values 2082 13000 2134 13052; paint v1
+box values 2146 13000 2198 13052; paint v1
+box values 2004 12986 2212 13066; paint m2
+box values 2034 12986 2114 13146; paint m2
+box values 2046 12998 2102 13054; paint v2
+box values 2046 13078 2102 13134; paint v2
+box values 2034 12986 2114 14458; paint m3
+box values 41651 4552 41843 4604; paint m1
+box values 41657 4552 41709 4604; paint v1
+box values 41721 4552 41773 4604; paint v1
+box values 41785 4552 41837 4604; paint v1
+box values 41643 4538 41851 4618; paint m2
+box values 41707 4538 41787 4698; paint m2
+box values 41719 4550 41775 4606; paint v2
+box values 41719 4630 41775 4686; paint v2
+box values 41707 4538 41787 14458; paint m3
+box values 41951 13683 42143 13735; paint m1
+box values 41957 13683 42009 13735; paint v1
+box values 42021 13683 42073 13735; paint v1
+box values 42085 13683 42137 13735; paint v1
+box values 41943 13669 42151 13749; paint m2
+box values 41987 13669 42067 13829; paint m2
+box values 41999 13681 42055 13737; paint v2
+box values 41999 13761 42055 13817; paint v2
+box values 41987 13669 42067 14458; paint m3
+box values 51603 30249 51795 30301; paint m1
+box values 51609 30249 51661 30301; paint v1
+box values 51673 30249 51725 30301; paint v1
+box values 51737 30249 51789 30301; paint v1
+box values 51595 30235 51803 30315; paint m2
+box values 51659 30155 51739 30315; paint m2
+box values 51671 30167 51727 30223; paint v2
+box values 51671 30247 51727 30303; paint v2
+box values 51659 14378 51739 30315; paint m3
+box values 869 19265 921 19329; paint m1
+box values 869 19271 921 19323; paint v1
+box values 855 19257 935 19337; paint m2
+box values 867 19269 923 19325; paint v2
+box values 855 14518 935 19337; paint m3
+box values 2188 12853 2240 12917; paint m1
+box values 2188 12859 2240 12911; paint v1
+box values 2174 12845 2254 12925; paint m2
+box values 2186 12857 2242 12913; paint v2
+box values 2174 12845 2254 14598; paint m3
+box values 13653 12677 13705 12741; paint m1
+box values 13653 12683 13705 12735; paint v1
+box values 13639 12669 13719 12749; paint m2
+box values 13651 12681 13707 12737; paint v2
+box values 13639 12669 13719 14598; paint m3
+box values 30523 14518 30603 22697; paint m3
+box values 35514 13683 36026 13735; paint m1
+box values 35520 13683 35572 13735; paint v1
+box values 35584 13683 35636 13735; paint v1
+box values 35648 13683 35700 13735; paint v1
+box values 35712 13683 35764 13735; paint v1
+box values 35776 13683 35828 13735; paint v1
+box values 35840 13683 35892 13735; paint v1
+box values 35904 13683 35956 13735; paint v1
+box values 35968 13683 36020 13735; paint v1
+box values 35506 13669 36034 13749; paint m2
+box values 35506 13498 35586 13898; paint m2
+box values 35518 13510 35574 13566; paint v2
+box values 35518 13590 35574 13646; paint v2
+box values 35518 13670 35574 13726; paint v2
+box values 35518 13750 35574 13806; paint v2
+box values 35518 13830 35574 13886; paint v2
+box values 35506 13498 35586 14878; paint m3
+box values 1009 19142 1061 19206; paint m1
+box values 1009 19148 1061 19200; paint v1
+box values 995 19134 1075 19214; paint m2
+box values 1007 19146 1063 19202; paint v2
+box values 995 14938 1075 19214; paint m3
+box values 6557 19142 6609 19206; paint m1
+box values 6557 19148 6609 19200; paint v1
+box values 6543 19134 6623 19214; paint m2
+box values 6555 19146 6611 19202; paint v2
+box values 6543 14938 6623 19214; paint m3
+box values 12385 19142 12437 19206; paint m1
+box values 12385 19148 12437 19200; paint v1
+box values 12371 19134 12451 19214; paint m2
+box values 12383 19146 12439 19202; paint v2
+box values 12371 14938 12451 19214; paint m3
 box values 19493 3153 19545 3217; paint m1
 box values 19493 3159 19545 3211; paint v1
 box values 19479 3145 19559 3225; paint m2
 box values 19491 3157 19547 3213; paint v2
-box values 19479 3145 19559 12818; paint m3
-box values 19825 10408 19877 10472; paint m1
-box values 19825 10414 19877 10466; paint v1
-box values 19811 10400 19891 10480; paint m2
-box values 19823 10412 19879 10468; paint v2
-box values 19811 10400 19891 12818; paint m3
-box values 25513 10408 25565 10472; paint m1
-box values 25513 10414 25565 10466; paint v1
-box values 25499 10400 25579 10480; paint m2
-box values 25511 10412 25567 10468; paint v2
-box values 25499 10400 25579 12818; paint m3
-box values 269 10354 321 10418; paint m1
-box values 269 10360 321 10412; paint v1
-box values 255 10346 335 10426; paint m2
-box values 267 10358 323 10414; paint v2
-box values 255 10346 335 12958; paint m3
-box values 13793 10354 13845 10418; paint m1
-box values 13793 10360 13845 10412; paint v1
-box values 13779 10346 13859 10426; paint m2
-box values 13791 10358 13847 10414; paint v2
-box values 13779 10346 13859 12958; paint m3
-box values 19685 10531 19737 10595; paint m1
-box values 19685 10537 19737 10589; paint v1
-box values 19671 10523 19751 10603; paint m2
-box values 19683 10535 19739 10591; paint v2
-box values 19671 10523 19751 12958; paint m3
-box values 15031 10354 15083 10418; paint m1
-box values 15031 10360 15083 10412; paint v1
-box values 15017 10346 15097 10426; paint m2
-box values 15029 10358 15085 10414; paint v2
-box values 15017 10346 15097 13098; paint m3
-box values 16529 8834 16581 8898; paint m1
-box values 16529 8840 16581 8892; paint v1
-box values 16515 8826 16595 8906; paint m2
-box values 16527 8838 16583 8894; paint v2
-box values 16515 8826 16595 13098; paint m3
-box values 25373 10531 25425 10595; paint m1
-box values 25373 10537 25425 10589; paint v1
-box values 25359 10523 25439 10603; paint m2
-box values 25371 10535 25427 10591; paint v2
-box values 25359 10523 25439 13098; paint m3
-box values 12245 17065 12297 17129; paint m1
-box values 12245 17071 12297 17123; paint v1
-box values 12231 17057 12311 17137; paint m2
-box values 12243 17069 12299 17125; paint v2
-box values 12231 13158 12311 17137; paint m3
-box values 39310 11354 39362 11418; paint m1
-box values 39310 11360 39362 11412; paint v1
-box values 39296 11346 39376 11426; paint m2
-box values 39308 11358 39364 11414; paint v2
-box values 39296 11346 39376 13238; paint m3
-box values 45791 11354 45843 11418; paint m1
-box values 45791 11360 45843 11412; paint v1
-box values 45777 11346 45857 11426; paint m2
-box values 45789 11358 45845 11414; paint v2
-box values 45777 11346 45857 13238; paint m3
-box values 47957 10354 48009 10418; paint m1
-box values 47957 10360 48009 10412; paint v1
-box values 47943 10346 48023 10426; paint m2
-box values 47955 10358 48011 10414; paint v2
-box values 47943 10346 48023 13238; paint m3
-box values 49651 9434 49703 9498; paint m1
-box values 49651 9440 49703 9492; paint v1
-box values 49637 9426 49717 9506; paint m2
-box values 49649 9438 49705 9494; paint v2
-box values 49637 9426 49717 13238; paint m3
-box values 4432 9598 4484 9662; paint m1
-box values 4432 9604 4484 9656; paint v1
-box values 4418 9590 4498 9670; paint m2
-box values 4430 9602 4486 9658; paint v2
-box values 4418 9590 4498 13658; paint m3
-box values 5547 14568 5599 14632; paint m1
-box values 5547 14574 5599 14626; paint v1
-box values 5533 14560 5613 14640; paint m2
-box values 5545 14572 5601 14628; paint v2
-box values 5533 13298 5613 14640; paint m3
-box values 6697 14568 6749 14632; paint m1
-box values 6697 14574 6749 14626; paint v1
-box values 6683 14560 6763 14640; paint m2
-box values 6695 14572 6751 14628; paint v2
-box values 6683 13298 6763 14640; paint m3
-box values 14358 24937 14550 24989; paint m1
-box values 14364 24937 14416 24989; paint v1
-box values 14428 24937 14480 24989; paint v1
-box values 14492 24937 14544 24989; paint v1
-box values 14350 24923 14558 25003; paint m2
-box values 14350 24843 14430 25003; paint m2
-box values 14362 24855 14418 24911; paint v2
-box values 14362 24935 14418 24991; paint v2
-box values 14350 13298 14430 25003; paint m3
-box values 14891 10477 14943 10541; paint m1
-box values 14891 10483 14943 10535; paint v1
-box values 14877 10469 14957 10549; paint m2
-box values 14889 10481 14945 10537; paint v2
-box values 14877 10469 14957 13658; paint m3
-box values 17849 9354 17901 9418; paint m1
-box values 17849 9360 17901 9412; paint v1
-box values 17835 9346 17915 9426; paint m2
-box values 17847 9358 17903 9414; paint v2
-box values 17835 9346 17915 13658; paint m3
-box values 24363 8034 24415 8098; paint m1
-box values 24363 8040 24415 8092; paint v1
-box values 24349 8026 24429 8106; paint m2
-box values 24361 8038 24417 8094; paint v2
-box values 24349 8026 24429 13658; paint m3
-box values 29307 14568 29359 14632; paint m1
-box values 29307 14574 29359 14626; paint v1
-box values 29293 14560 29373 14640; paint m2
-box values 29305 14572 29361 14628; paint v2
-box values 29293 13298 29373 14640; paint m3
-box values 30051 8034 30103 8098; paint m1
-box values 30051 8040 30103 8092; paint v1
-box values 30037 8026 30117 8106; paint m2
-box values 30049 8038 30105 8094; paint v2
-box values 30037 8026 30117 13658; paint m3
-box values 53445 16611 53497 16675; paint m1
-box values 53445 16617 53497 16669; paint v1
-box values 53431 16603 53511 16683; paint m2
-box values 53443 16615 53499 16671; paint v2
-box values 53431 16603 53511 22762; paint m3
-box values 55823 27903 55875 27967; paint m1
-box values 55823 27909 55875 27961; paint v1
-box values 55809 27895 55889 27975; paint m2
-box values 55821 27907 55877 27963; paint v2
-box values 55809 22682 55889 27975; paint m3
-box values 51233 16611 51285 16675; paint m1
-box values 51233 16617 51285 16669; paint v1
-box values 51219 16603 51299 16683; paint m2
-box values 51231 16615 51287 16671; paint v2
-box values 51219 16603 51299 22902; paint m3
-box values 55543 27623 55595 27687; paint m1
-box values 55543 27629 55595 27681; paint v1
-box values 55529 27615 55609 27695; paint m2
-box values 55541 27627 55597 27683; paint v2
-box values 55529 22822 55609 27695; paint m3
-box values 11956 260 12096 340; paint m2
-box values 11968 272 12024 328; paint v2
-box values 12296 400 12436 480; paint m2
-box values 12308 412 12364 468; paint v2
-box values 13034 540 13174 620; paint m2
-box values 13046 552 13102 608; paint v2
-box values 14510 680 14650 760; paint m2
-box values 14522 692 14578 748; paint v2
+box values 19479 3145 19559 15018; paint m3
+box values 19825 12608 19877 12672; paint m1
+box values 19825 12614 19877 12666; paint v1
+box values 19811 12600 19891 12680; paint m2
+box values 19823 12612 19879 12668; paint v2
+box values 19811 12600 19891 15018; paint m3
+box values 25513 12608 25565 12672; paint m1
+box values 25513 12614 25565 12666; paint v1
+box values 25499 12600 25579 12680; paint m2
+box values 25511 12612 25567 12668; paint v2
+box values 25499 12600 25579 15018; paint m3
+box values 269 12554 321 12618; paint m1
+box values 269 12560 321 12612; paint v1
+box values 255 12546 335 12626; paint m2
+box values 267 12558 323 12614; paint v2
+box values 255 12546 335 15158; paint m3
+box values 13793 12554 13845 12618; paint m1
+box values 13793 12560 13845 12612; paint v1
+box values 13779 12546 13859 12626; paint m2
+box values 13791 12558 13847 12614; paint v2
+box values 13779 12546 13859 15158; paint m3
+box values 19685 12731 19737 12795; paint m1
+box values 19685 12737 19737 12789; paint v1
+box values 19671 12723 19751 12803; paint m2
+box values 19683 12735 19739 12791; paint v2
+box values 19671 12723 19751 15158; paint m3
+box values 15031 12554 15083 12618; paint m1
+box values 15031 12560 15083 12612; paint v1
+box values 15017 12546 15097 12626; paint m2
+box values 15029 12558 15085 12614; paint v2
+box values 15017 12546 15097 15298; paint m3
+box values 16529 11034 16581 11098; paint m1
+box values 16529 11040 16581 11092; paint v1
+box values 16515 11026 16595 11106; paint m2
+box values 16527 11038 16583 11094; paint v2
+box values 16515 11026 16595 15298; paint m3
+box values 25373 12731 25425 12795; paint m1
+box values 25373 12737 25425 12789; paint v1
+box values 25359 12723 25439 12803; paint m2
+box values 25371 12735 25427 12791; paint v2
+box values 25359 12723 25439 15298; paint m3
+box values 12245 19265 12297 19329; paint m1
+box values 12245 19271 12297 19323; paint v1
+box values 12231 19257 12311 19337; paint m2
+box values 12243 19269 12299 19325; paint v2
+box values 12231 15358 12311 19337; paint m3
+box values 35660 13554 35712 13618; paint m1
+box values 35660 13560 35712 13612; paint v1
+box values 35646 13546 35726 13626; paint m2
+box values 35658 13558 35714 13614; paint v2
+box values 35646 13546 35726 15438; paint m3
+box values 42141 13554 42193 13618; paint m1
+box values 42141 13560 42193 13612; paint v1
+box values 42127 13546 42207 13626; paint m2
+box values 42139 13558 42195 13614; paint v2
+box values 42127 13546 42207 15438; paint m3
+box values 44307 12554 44359 12618; paint m1
+box values 44307 12560 44359 12612; paint v1
+box values 44293 12546 44373 12626; paint m2
+box values 44305 12558 44361 12614; paint v2
+box values 44293 12546 44373 15438; paint m3
+box values 46001 11634 46053 11698; paint m1
+box values 46001 11640 46053 11692; paint v1
+box values 45987 11626 46067 11706; paint m2
+box values 45999 11638 46055 11694; paint v2
+box values 45987 11626 46067 15438; paint m3
+box values 4432 11798 4484 11862; paint m1
+box values 4432 11804 4484 11856; paint v1
+box values 4418 11790 4498 11870; paint m2
+box values 4430 11802 4486 11858; paint v2
+box values 4418 11790 4498 15858; paint m3
+box values 5547 16768 5599 16832; paint m1
+box values 5547 16774 5599 16826; paint v1
+box values 5533 16760 5613 16840; paint m2
+box values 5545 16772 5601 16828; paint v2
+box values 5533 15498 5613 16840; paint m3
+box values 6697 16768 6749 16832; paint m1
+box values 6697 16774 6749 16826; paint v1
+box values 6683 16760 6763 16840; paint m2
+box values 6695 16772 6751 16828; paint v2
+box values 6683 15498 6763 16840; paint m3
+box values 10708 27137 10900 27189; paint m1
+box values 10714 27137 10766 27189; paint v1
+box values 10778 27137 10830 27189; paint v1
+box values 10842 27137 10894 27189; paint v1
+box values 10700 27123 10908 27203; paint m2
+box values 10700 27043 10780 27203; paint m2
+box values 10712 27055 10768 27111; paint v2
+box values 10712 27135 10768 27191; paint v2
+box values 10700 15498 10780 27203; paint m3
+box values 14891 12677 14943 12741; paint m1
+box values 14891 12683 14943 12735; paint v1
+box values 14877 12669 14957 12749; paint m2
+box values 14889 12681 14945 12737; paint v2
+box values 14877 12669 14957 15858; paint m3
+box values 17849 11554 17901 11618; paint m1
+box values 17849 11560 17901 11612; paint v1
+box values 17835 11546 17915 11626; paint m2
+box values 17847 11558 17903 11614; paint v2
+box values 17835 11546 17915 15858; paint m3
+box values 24363 10234 24415 10298; paint m1
+box values 24363 10240 24415 10292; paint v1
+box values 24349 10226 24429 10306; paint m2
+box values 24361 10238 24417 10294; paint v2
+box values 24349 10226 24429 15858; paint m3
+box values 29307 16768 29359 16832; paint m1
+box values 29307 16774 29359 16826; paint v1
+box values 29293 16760 29373 16840; paint m2
+box values 29305 16772 29361 16828; paint v2
+box values 29293 15498 29373 16840; paint m3
+box values 30051 10234 30103 10298; paint m1
+box values 30051 10240 30103 10292; paint v1
+box values 30037 10226 30117 10306; paint m2
+box values 30049 10238 30105 10294; paint v2
+box values 30037 10226 30117 15858; paint m3
+box values 5633 260 23409 340; paint m2
+box values 5645 272 5701 328; paint v2
+box values 6022 272 6078 328; paint v2
+box values 16099 272 16155 328; paint v2
+box values 17677 272 17733 328; paint v2
+box values 19631 272 19687 328; paint v2
+box values 21069 272 21125 328; paint v2
+box values 23281 272 23337 328; paint v2
+box values 11956 400 12096 480; paint m2
+box values 11968 412 12024 468; paint v2
+box values 12296 540 12436 620; paint m2
+box values 12308 552 12364 608; paint v2
+box values 13034 680 13174 760; paint m2
+box values 13046 692 13102 748; paint v2
+box values 14510 820 14650 900; paint m2
+box values 14522 832 14578 888; paint v2
 box values 395 5224 12255 5304; paint m2
 box values 395 5224 555 5304; paint m3
 box values 407 5236 463 5292; paint v2
@@ -6044,209 +6052,192 @@ box values 487 5236 543 5292; paint v2
 box values 2314 5224 2474 5304; paint m3
 box values 2326 5236 2382 5292; paint v2
 box values 2406 5236 2462 5292; paint v2
-box values 5493 5224 5653 5304; paint m3
+box values 5413 5224 5573 5304; paint m3
+box values 5425 5236 5481 5292; paint v2
 box values 5505 5236 5561 5292; paint v2
-box values 5585 5236 5641 5292; paint v2
 box values 12035 5224 12195 5304; paint m3
 box values 12047 5236 12103 5292; paint v2
 box values 12127 5236 12183 5292; paint v2
-box values 5633 5364 53711 5444; paint m2
-box values 5645 5376 5701 5432; paint v2
-box values 6022 5376 6078 5432; paint v2
-box values 16099 5376 16155 5432; paint v2
-box values 17677 5376 17733 5432; paint v2
-box values 19631 5376 19687 5432; paint v2
-box values 51371 5376 51427 5432; paint v2
-box values 53583 5376 53639 5432; paint v2
-box values 44985 5504 47719 5584; paint m2
-box values 44985 5504 45145 5584; paint m3
-box values 44997 5516 45053 5572; paint v2
-box values 45077 5516 45133 5572; paint v2
-box values 47499 5504 47659 5584; paint m3
-box values 47511 5516 47567 5572; paint v2
-box values 47591 5516 47647 5572; paint v2
-box values 39574 5644 44729 5864; paint m2
-box values 39574 5644 39814 5864; paint m3
-box values 39586 5686 39642 5742; paint v2
-box values 39666 5686 39722 5742; paint v2
-box values 39746 5686 39802 5742; paint v2
-box values 39586 5766 39642 5822; paint v2
-box values 39666 5766 39722 5822; paint v2
-box values 44429 5644 44669 5864; paint m3
-box values 44441 5686 44497 5742; paint v2
-box values 44521 5686 44577 5742; paint v2
-box values 44601 5686 44657 5742; paint v2
-box values 44441 5766 44497 5822; paint v2
-box values 44521 5766 44577 5822; paint v2
-box values 48083 5924 49637 6004; paint m2
-box values 48095 5936 48151 5992; paint v2
-box values 49509 5936 49565 5992; paint v2
-box values 16655 6064 17835 6144; paint m2
-box values 16667 6076 16723 6132; paint v2
-box values 17707 6076 17763 6132; paint v2
-box values 14433 6204 17665 6284; paint m2
-box values 14445 6216 14501 6272; paint v2
-box values 15683 6216 15739 6272; paint v2
-box values 17537 6216 17593 6272; paint v2
-box values 54665 6344 55385 6844; paint m2
-box values 6362 6904 54965 6984; paint m2
-box values 6362 6904 6602 6984; paint m3
-box values 6374 6916 6430 6972; paint v2
-box values 6454 6916 6510 6972; paint v2
-box values 6534 6916 6590 6972; paint v2
-box values 13195 6904 13435 6984; paint m3
-box values 13207 6916 13263 6972; paint v2
-box values 13287 6916 13343 6972; paint v2
-box values 13367 6916 13423 6972; paint v2
-box values 16227 6904 16467 6984; paint m3
-box values 16239 6916 16295 6972; paint v2
-box values 16319 6916 16375 6972; paint v2
-box values 16399 6916 16455 6972; paint v2
-box values 18261 6904 18501 6984; paint m3
-box values 18273 6916 18329 6972; paint v2
-box values 18353 6916 18409 6972; paint v2
-box values 18433 6916 18489 6972; paint v2
-box values 19035 6904 19275 6984; paint m3
-box values 19047 6916 19103 6972; paint v2
-box values 19127 6916 19183 6972; paint v2
-box values 19207 6916 19263 6972; paint v2
-box values 20473 6904 20713 6984; paint m3
-box values 20485 6916 20541 6972; paint v2
-box values 20565 6916 20621 6972; paint v2
-box values 20645 6916 20701 6972; paint v2
-box values 50253 6904 50493 6984; paint m3
-box values 50265 6916 50321 6972; paint v2
-box values 50345 6916 50401 6972; paint v2
-box values 50425 6916 50481 6972; paint v2
-box values 52987 6904 53227 6984; paint m3
-box values 52999 6916 53055 6972; paint v2
-box values 53079 6916 53135 6972; paint v2
-box values 53159 6916 53215 6972; paint v2
-box values 54425 6904 54665 6984; paint m3
-box values 54437 6916 54493 6972; paint v2
-box values 54517 6916 54573 6972; paint v2
-box values 54597 6916 54653 6972; paint v2
-box values 1049 7044 55105 7124; paint m2
-box values 1061 7056 1117 7112; paint v2
-box values 14305 7056 14361 7112; paint v2
-box values 15543 7056 15599 7112; paint v2
-box values 17263 7056 17319 7112; paint v2
-box values 40265 7056 40321 7112; paint v2
-box values 44669 7056 44725 7112; paint v2
-box values 47371 7056 47427 7112; paint v2
-box values 49065 7056 49121 7112; paint v2
-box values 45577 7184 55385 7544; paint m2
-box values 45619 7216 45675 7272; paint v2
-box values 45699 7216 45755 7272; paint v2
-box values 45619 7296 45675 7352; paint v2
-box values 45699 7296 45755 7352; paint v2
-box values 45619 7376 45675 7432; paint v2
-box values 45699 7376 45755 7432; paint v2
-box values 45619 7456 45675 7512; paint v2
-box values 54725 6344 54965 6984; paint m3
-box values 54817 6486 54873 6542; paint v2
-box values 54817 6566 54873 6622; paint v2
-box values 54817 6646 54873 6702; paint v2
-box values 54737 6916 54793 6972; paint v2
-box values 54817 6916 54873 6972; paint v2
-box values 54897 6916 54953 6972; paint v2
-box values 55025 6344 55105 7124; paint m3
-box values 55037 6566 55093 6622; paint v2
-box values 55037 7056 55093 7112; paint v2
-box values 55165 6344 55385 7544; paint m3
-box values 55207 6446 55263 6502; paint v2
-box values 55287 6446 55343 6502; paint v2
-box values 55207 6526 55263 6582; paint v2
-box values 55287 6526 55343 6582; paint v2
-box values 55207 6606 55263 6662; paint v2
-box values 55287 6606 55343 6662; paint v2
-box values 55207 6686 55263 6742; paint v2
-box values 55207 7216 55263 7272; paint v2
-box values 55287 7216 55343 7272; paint v2
-box values 55207 7296 55263 7352; paint v2
-box values 55287 7296 55343 7352; paint v2
-box values 55207 7376 55263 7432; paint v2
-box values 55287 7376 55343 7432; paint v2
-box values 55207 7456 55263 7512; paint v2
-box values 40533 11758 40673 11838; paint m2
-box values 40545 11770 40601 11826; paint v2
-box values 40393 11898 40533 11978; paint m2
-box values 40405 11910 40461 11966; paint v2
-box values 40673 12038 40813 12118; paint m2
-box values 40685 12050 40741 12106; paint v2
-box values 1954 12178 55529 12258; paint m2
-box values 1954 12178 2114 12258; paint m3
-box values 1966 12190 2022 12246; paint v2
-box values 2046 12190 2102 12246; paint v2
-box values 45357 12178 45517 12258; paint m3
-box values 45369 12190 45425 12246; paint v2
-box values 45449 12190 45505 12246; paint v2
-box values 45557 12178 45717 12258; paint m3
-box values 45569 12190 45625 12246; paint v2
-box values 45649 12190 45705 12246; paint v2
-box values 55309 12178 55469 12258; paint m3
-box values 55321 12190 55377 12246; paint v2
-box values 55401 12190 55457 12246; paint v2
-box values 45517 12178 45557 12258; paint m3
-box values 855 12318 30663 12398; paint m2
-box values 867 12330 923 12386; paint v2
-box values 2186 12330 2242 12386; paint v2
-box values 13651 12330 13707 12386; paint v2
-box values 30535 12330 30591 12386; paint v2
-box values 38996 12458 39296 12678; paint m2
-box values 38996 12458 39236 12678; paint m3
-box values 39008 12500 39064 12556; paint v2
-box values 39088 12500 39144 12556; paint v2
-box values 39168 12500 39224 12556; paint v2
-box values 39008 12580 39064 12636; paint v2
-box values 39088 12580 39144 12636; paint v2
-box values 995 12738 25639 12818; paint m2
-box values 1007 12750 1063 12806; paint v2
-box values 6555 12750 6611 12806; paint v2
-box values 12383 12750 12439 12806; paint v2
-box values 19491 12750 19547 12806; paint v2
-box values 19823 12750 19879 12806; paint v2
-box values 25511 12750 25567 12806; paint v2
-box values 255 12878 19811 12958; paint m2
-box values 267 12890 323 12946; paint v2
-box values 13791 12890 13847 12946; paint v2
-box values 19683 12890 19739 12946; paint v2
-box values 15017 13018 25499 13098; paint m2
-box values 15029 13030 15085 13086; paint v2
-box values 16527 13030 16583 13086; paint v2
-box values 25371 13030 25427 13086; paint v2
-box values 12231 13158 49777 13238; paint m2
-box values 12243 13170 12299 13226; paint v2
-box values 39308 13170 39364 13226; paint v2
-box values 45789 13170 45845 13226; paint v2
-box values 47955 13170 48011 13226; paint v2
-box values 49649 13170 49705 13226; paint v2
-box values 4418 13298 30177 13658; paint m2
-box values 4430 13450 4486 13506; paint v2
-box values 5545 13450 5601 13506; paint v2
-box values 6695 13450 6751 13506; paint v2
-box values 14362 13410 14418 13466; paint v2
-box values 14362 13490 14418 13546; paint v2
-box values 14889 13450 14945 13506; paint v2
-box values 17847 13450 17903 13506; paint v2
-box values 24361 13450 24417 13506; paint v2
-box values 29305 13450 29361 13506; paint v2
-box values 30049 13450 30105 13506; paint v2
-box values 53431 22682 55949 22762; paint m2
-box values 53443 22694 53499 22750; paint v2
-box values 55821 22694 55877 22750; paint v2
-box values 51219 22822 55669 22902; paint m2
-box values 51231 22834 51287 22890; paint v2
-box values 55541 22834 55597 22890; paint v2
+box values 41335 5364 44069 5444; paint m2
+box values 41335 5364 41495 5444; paint m3
+box values 41347 5376 41403 5432; paint v2
+box values 41427 5376 41483 5432; paint v2
+box values 43849 5364 44009 5444; paint m3
+box values 43861 5376 43917 5432; paint v2
+box values 43941 5376 43997 5432; paint v2
+box values 35924 5504 41079 5724; paint m2
+box values 35924 5504 36164 5724; paint m3
+box values 35936 5546 35992 5602; paint v2
+box values 36016 5546 36072 5602; paint v2
+box values 36096 5546 36152 5602; paint v2
+box values 35936 5626 35992 5682; paint v2
+box values 36016 5626 36072 5682; paint v2
+box values 40779 5504 41019 5724; paint m3
+box values 40791 5546 40847 5602; paint v2
+box values 40871 5546 40927 5602; paint v2
+box values 40951 5546 41007 5602; paint v2
+box values 40791 5626 40847 5682; paint v2
+box values 40871 5626 40927 5682; paint v2
+box values 44433 5784 45987 5864; paint m2
+box values 44445 5796 44501 5852; paint v2
+box values 45859 5796 45915 5852; paint v2
+box values 23129 5924 52299 6004; paint m2
+box values 23141 5936 23197 5992; paint v2
+box values 52171 5936 52227 5992; paint v2
+box values 20917 6064 52019 6144; paint m2
+box values 20929 6076 20985 6132; paint v2
+box values 51891 6076 51947 6132; paint v2
+box values 16655 6204 17835 6284; paint m2
+box values 16667 6216 16723 6272; paint v2
+box values 17707 6216 17763 6272; paint v2
+box values 14433 6344 17665 6424; paint m2
+box values 14445 6356 14501 6412; paint v2
+box values 15683 6356 15739 6412; paint v2
+box values 17537 6356 17593 6412; paint v2
+box values 46683 6484 47243 6984; paint m2
+box values 6362 7044 46823 9224; paint m2
+box values 6374 8026 6430 8082; paint v2
+box values 6374 8106 6430 8162; paint v2
+box values 6374 8186 6430 8242; paint v2
+box values 13207 8026 13263 8082; paint v2
+box values 13207 8106 13263 8162; paint v2
+box values 13207 8186 13263 8242; paint v2
+box values 16239 8026 16295 8082; paint v2
+box values 16239 8106 16295 8162; paint v2
+box values 16239 8186 16295 8242; paint v2
+box values 18273 8026 18329 8082; paint v2
+box values 18273 8106 18329 8162; paint v2
+box values 18273 8186 18329 8242; paint v2
+box values 19047 8026 19103 8082; paint v2
+box values 19047 8106 19103 8162; paint v2
+box values 19047 8186 19103 8242; paint v2
+box values 20485 8026 20541 8082; paint v2
+box values 20485 8106 20541 8162; paint v2
+box values 20485 8186 20541 8242; paint v2
+box values 22697 8026 22753 8082; paint v2
+box values 22697 8106 22753 8162; paint v2
+box values 22697 8186 22753 8242; paint v2
+box values 24135 8026 24191 8082; paint v2
+box values 24135 8106 24191 8162; paint v2
+box values 24135 8186 24191 8242; paint v2
+box values 46615 8026 46671 8082; paint v2
+box values 46615 8106 46671 8162; paint v2
+box values 46615 8186 46671 8242; paint v2
+box values 1049 9284 46963 9364; paint m2
+box values 1061 9296 1117 9352; paint v2
+box values 14305 9296 14361 9352; paint v2
+box values 15543 9296 15599 9352; paint v2
+box values 17263 9296 17319 9352; paint v2
+box values 40265 9296 40321 9352; paint v2
+box values 41019 9296 41075 9352; paint v2
+box values 43721 9296 43777 9352; paint v2
+box values 45415 9296 45471 9352; paint v2
+box values 41927 9424 47243 9784; paint m2
+box values 41969 9456 42025 9512; paint v2
+box values 42049 9456 42105 9512; paint v2
+box values 41969 9536 42025 9592; paint v2
+box values 42049 9536 42105 9592; paint v2
+box values 41969 9616 42025 9672; paint v2
+box values 42049 9616 42105 9672; paint v2
+box values 41969 9696 42025 9752; paint v2
+box values 46743 6484 46823 9224; paint m3
+box values 46755 6626 46811 6682; paint v2
+box values 46755 6706 46811 6762; paint v2
+box values 46755 6786 46811 6842; paint v2
+box values 46755 8026 46811 8082; paint v2
+box values 46755 8106 46811 8162; paint v2
+box values 46755 8186 46811 8242; paint v2
+box values 46883 6484 46963 9364; paint m3
+box values 46895 6706 46951 6762; paint v2
+box values 46895 9296 46951 9352; paint v2
+box values 47023 6484 47243 9784; paint m3
+box values 47065 6586 47121 6642; paint v2
+box values 47145 6586 47201 6642; paint v2
+box values 47065 6666 47121 6722; paint v2
+box values 47145 6666 47201 6722; paint v2
+box values 47065 6746 47121 6802; paint v2
+box values 47145 6746 47201 6802; paint v2
+box values 47065 6826 47121 6882; paint v2
+box values 47065 9456 47121 9512; paint v2
+box values 47145 9456 47201 9512; paint v2
+box values 47065 9536 47121 9592; paint v2
+box values 47145 9536 47201 9592; paint v2
+box values 47065 9616 47121 9672; paint v2
+box values 47145 9616 47201 9672; paint v2
+box values 47065 9696 47121 9752; paint v2
+box values 40533 13958 40673 14038; paint m2
+box values 40545 13970 40601 14026; paint v2
+box values 40393 14098 40533 14178; paint m2
+box values 40405 14110 40461 14166; paint v2
+box values 40673 14238 40813 14318; paint m2
+box values 40685 14250 40741 14306; paint v2
+box values 1954 14378 51879 14458; paint m2
+box values 1954 14378 2114 14458; paint m3
+box values 1966 14390 2022 14446; paint v2
+box values 2046 14390 2102 14446; paint v2
+box values 41707 14378 41867 14458; paint m3
+box values 41719 14390 41775 14446; paint v2
+box values 41799 14390 41855 14446; paint v2
+box values 41907 14378 42067 14458; paint m3
+box values 41919 14390 41975 14446; paint v2
+box values 41999 14390 42055 14446; paint v2
+box values 51659 14378 51819 14458; paint m3
+box values 51671 14390 51727 14446; paint v2
+box values 51751 14390 51807 14446; paint v2
+box values 41867 14378 41907 14458; paint m3
+box values 855 14518 30663 14598; paint m2
+box values 867 14530 923 14586; paint v2
+box values 2186 14530 2242 14586; paint v2
+box values 13651 14530 13707 14586; paint v2
+box values 30535 14530 30591 14586; paint v2
+box values 35346 14658 35646 14878; paint m2
+box values 35346 14658 35586 14878; paint m3
+box values 35358 14700 35414 14756; paint v2
+box values 35438 14700 35494 14756; paint v2
+box values 35518 14700 35574 14756; paint v2
+box values 35358 14780 35414 14836; paint v2
+box values 35438 14780 35494 14836; paint v2
+box values 995 14938 25639 15018; paint m2
+box values 1007 14950 1063 15006; paint v2
+box values 6555 14950 6611 15006; paint v2
+box values 12383 14950 12439 15006; paint v2
+box values 19491 14950 19547 15006; paint v2
+box values 19823 14950 19879 15006; paint v2
+box values 25511 14950 25567 15006; paint v2
+box values 255 15078 19811 15158; paint m2
+box values 267 15090 323 15146; paint v2
+box values 13791 15090 13847 15146; paint v2
+box values 19683 15090 19739 15146; paint v2
+box values 15017 15218 25499 15298; paint m2
+box values 15029 15230 15085 15286; paint v2
+box values 16527 15230 16583 15286; paint v2
+box values 25371 15230 25427 15286; paint v2
+box values 12231 15358 46127 15438; paint m2
+box values 12243 15370 12299 15426; paint v2
+box values 35658 15370 35714 15426; paint v2
+box values 42139 15370 42195 15426; paint v2
+box values 44305 15370 44361 15426; paint v2
+box values 45999 15370 46055 15426; paint v2
+box values 4418 15498 30177 15858; paint m2
+box values 4430 15650 4486 15706; paint v2
+box values 5545 15650 5601 15706; paint v2
+box values 6695 15650 6751 15706; paint v2
+box values 10712 15610 10768 15666; paint v2
+box values 10712 15690 10768 15746; paint v2
+box values 14889 15650 14945 15706; paint v2
+box values 17847 15650 17903 15706; paint v2
+box values 24361 15650 24417 15706; paint v2
+box values 29305 15650 29361 15706; paint v2
+box values 30049 15650 30105 15706; paint v2
 
 # ports
-box values 30137 13468 30157 13488
+box values 30137 15668 30157 15688
 paint m2
 label VDD c m2
 port make 1
 port VDD class inout
 port VDD use power
-box values 54685 6584 54705 6604
+box values 46703 6724 46723 6744
 paint m2
 label VSS c m2
 port make 2
@@ -6258,55 +6249,55 @@ label IN c m2
 port make 3
 port IN class inout
 port IN use signal
-box values 39256 12558 39276 12578
+box values 35606 14758 35626 14778
 paint m2
 label OUT c m2
 port make 4
 port OUT class output
 port OUT use signal
-box values 53671 5394 53691 5414
+box values 23369 290 23389 310
 paint m2
 label IREF c m2
 port make 5
 port IREF class input
 port IREF use signal
-box values 12056 290 12076 310
+box values 12056 430 12076 450
 paint m2
 label X0 c m2
 port make 6
 port X0 class input
 port X0 use signal
-box values 12396 430 12416 450
+box values 12396 570 12416 590
 paint m2
 label X1 c m2
 port make 7
 port X1 class input
 port X1 use signal
-box values 13134 570 13154 590
+box values 13134 710 13154 730
 paint m2
 label X2 c m2
 port make 8
 port X2 class input
 port X2 use signal
-box values 14610 710 14630 730
+box values 14610 850 14630 870
 paint m2
 label X3 c m2
 port make 9
 port X3 class input
 port X3 use signal
-box values 40633 11788 40653 11808
+box values 40633 13988 40653 14008
 paint m2
 label C0 c m2
 port make 10
 port C0 class input
 port C0 use signal
-box values 40493 11928 40513 11948
+box values 40493 14128 40513 14148
 paint m2
 label C1 c m2
 port make 11
 port C1 class input
 port C1 use signal
-box values 40773 12068 40793 12088
+box values 40773 14268 40793 14288
 paint m2
 label C2 c m2
 port make 12
@@ -6314,55 +6305,55 @@ port C2 class input
 port C2 use signal
 
 # inner nets
-box values 55489 12208 55509 12228
+box values 51839 14408 51859 14428
 paint m2
 label D1 c m2
-box values 55699 27785 55719 27805
+box values 52049 29985 52069 30005
 paint m1
 label FS c m1
-box values 30623 12348 30643 12368
+box values 30623 14548 30643 14568
 paint m2
 label G1 c m2
-box values 47679 5534 47699 5554
+box values 44029 5394 44049 5414
 paint m2
 label NA c m2
-box values 44689 5744 44709 5764
+box values 41039 5604 41059 5624
 paint m2
 label NB c m2
-box values 49597 5954 49617 5974
+box values 45947 5814 45967 5834
 paint m2
 label NRC c m2
-box values 25599 12768 25619 12788
+box values 25599 14968 25619 14988
 paint m2
 label PB c m2
-box values 55909 22712 55929 22732
+box values 52259 5954 52279 5974
 paint m2
 label PBC c m2
-box values 55629 22852 55649 22872
+box values 51979 6094 51999 6114
 paint m2
 label PBF c m2
-box values 17795 6094 17815 6114
+box values 17795 6234 17815 6254
 paint m2
 label RSW c m2
-box values 19771 12908 19791 12928
+box values 19771 15108 19791 15128
 paint m2
 label SH1 c m2
-box values 25459 13048 25479 13068
+box values 25459 15248 25479 15268
 paint m2
 label SH2 c m2
-box values 17625 6234 17645 6254
+box values 17625 6374 17645 6394
 paint m2
 label TAIL c m2
-box values 49737 13188 49757 13208
+box values 46087 15388 46107 15408
 paint m2
 label VBC c m2
-box values 41127 16529 41147 16549
+box values 41127 18729 41147 18749
 paint m1
 label cb_BOT0 c m1
-box values 41127 16389 41147 16409
+box values 41127 18589 41147 18609
 paint m1
 label cb_BOT1 c m1
-box values 41127 16249 41147 16269
+box values 41127 18449 41147 18469
 paint m1
 label cb_BOT2 c m1
 box values 9082 3869 9102 3889

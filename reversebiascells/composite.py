@@ -50,6 +50,7 @@ class Composite(Primitive):
         self.currents = {}
         self.keep_clear = []
         self.branches = {}
+        self.least_tracks = {}
         self._next_row = 0
         self._single_row = None
         self._single_column = 0
@@ -168,6 +169,13 @@ class Composite(Primitive):
         if repeated:
             raise ValueError(f"branch {name} names {', '.join(repeated)} more than once")
         self.branches[name] = (net, tuple(blocks))
+
+    def tracks(self, name, count):
+        """The least count of tracks of a net or a branch, for a route whose drop and not its current sets its
+        width."""
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"the track count of {name} must be a whole number of at least 1, not {count!r}")
+        self.least_tracks[name] = count
 
     def route_current(self, block, net):
         """The current of the route that the pin of net on a block joins: its branch's if the block is in a branch
@@ -383,7 +391,7 @@ class Composite(Primitive):
         # Without a channel the cell is drawn unrouted, and nets that span blocks stay open.
         if self.channels:
             routing = router.route(found, blocks, [(y, y + h) for y, h in self.channels], self.port_order,
-                                   self.currents, self.keep_clear, self.branches)
+                                   self.currents, self.keep_clear, self.branches, self.least_tracks)
             width, height = self.cell_outline
             outside = [rect for rect in routing.rects
                        if rect[1] < 0 or rect[2] < 0 or rect[3] > width or rect[4] > height]

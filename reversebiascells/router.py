@@ -141,14 +141,15 @@ def plan(pins, channels, ports):
     return reached, chosen
 
 
-def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
+def route(pins, blocks, channels, ports, currents, keep_clear, branches=None, least_tracks=None):
     """Give every net with pins in two or more blocks, and every port, its tracks in one channel.
 
     pins is a list of Pin in drawing order, blocks maps each block to its box, channels is a list of
     (bottom, top) bands, currents maps nets, branches, and (net, block) pairs for the pin of one block, to mA at
     100 C, and keep_clear names blocks that no route may cross. branches maps a branch's name to its port net and
     its blocks, whose pins of that net take tracks of their own, joined to the net's tracks only beside the net's
-    label.
+    label. least_tracks maps nets and branches to a least count of tracks, for a route whose drop and not its
+    current sets its width.
 
     The current of a net, or of a branch, sets the width of its tracks and the count of via2 cuts in each
     branch's tie. The current of a pin, its own where currents holds one and else its route's, sets the width of
@@ -157,7 +158,11 @@ def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
     if not channels:
         raise ValueError("the floorplan has no routing channel")
     branches = dict(branches or {})
+    least_tracks = dict(least_tracks or {})
     known = {pin.net for pin in pins}
+    unknown = sorted(set(least_tracks) - known - set(branches))
+    if unknown:
+        raise ValueError(f"track counts given for {', '.join(unknown)}, which are neither nets nor branches of the cell")
     unknown = sorted({key for key in currents if isinstance(key, str)} - known - set(branches))
     if unknown:
         raise ValueError(f"currents given for {', '.join(unknown)}, which are not nets of the cell")
@@ -182,7 +187,7 @@ def route(pins, blocks, channels, ports, currents, keep_clear, branches=None):
         for net in (net for net in nets if chosen[net] == index):
             groups[net] = [net, *sorted(name for name, (owner, _) in branches.items() if owner == net)]
             for name in groups[net]:
-                count = tracks_for(currents.get(name), "m2")
+                count = max(tracks_for(currents.get(name), "m2"), least_tracks.get(name, 1))
                 if next_track + count > channel.capacity:
                     raise ValueError(f"channel {channel.bottom} to {channel.top} nm holds {channel.capacity} tracks, "
                                      f"too few for {name} and the nets below it")

@@ -83,15 +83,15 @@ The drains of bit k's units and the sources of its switches meet on the inner ne
 
 ## Cell capbank3
 
-`capbank3` is the channel's CapBank, built in `channel/rx_channel.py` and added whole to `rx_channel` with the prefix `cb_`. It holds 27 MIM units of 7 × 7 µm in three rows of nine. The middle row reads D 2 1 2 0 2 1 2 D by bit, so bit k has 2^k units of about 102 fF, and the other 20 units are dummies with both plates on VSS. Every active unit has its own nfet_01v8_lvt switch of 4/0.15 µm in the row under the array, so the switches of bits 0 to 2 are 4, 8 and 16 µm wide. A ptap guard ring goes around the array and the switches, and the cell measures 101.7 by 40.4 µm over the ring.
+`capbank3` is the channel's CapBank, built in `channel/rx_channel.py` and added whole to `rx_channel` with the prefix `cb_`. It holds 27 MIM units of 7 × 7 µm in three rows of nine. The middle row reads D 2 1 2 0 2 1 2 D by bit, so bit k has 2^k units of about 102 fF, and the other 20 units are dummies with both plates on VSS. Every active unit has its own nfet_01v8_lvt switch of 4/0.15 µm in the row under the array, so the switches of bits 0 to 2 are 4, 8 and 16 µm wide. A ptap guard ring goes around the array and the switches, and the cell measures 103.1 by 40.4 µm over the ring.
 
 | Port | Layer | Connects |
 |---|---|---|
-| TOP | metal 4 | top plates of the active units |
+| TOP | metal 3 | top plates of the active units |
 | C0 to C2 | metal 1 | switch gates of bits 0 to 2 |
 | VSS | metal 1 | switch sources and bodies, both plates of the dummies, and the guard ring |
 
-The bottom plates of bit k's units and the drains of its switches meet on the inner net BOTk, which the layout labels on metal 1 without making it a port. The layout check judges the centroids of the three bit groups, the dummies on all four sides of the array and the ring around every device, switches included.
+The top plates' metal 4 bus leaves the frame through a gap in its left side and comes down to metal 3 through one via3 outside it, where the TOP pin lies, because the router reaches metal 3 at most. No route of a cell that holds the CapBank then needs to cross the array. The bottom plates of bit k's units and the drains of its switches meet on the inner net BOTk, which the layout labels on metal 1 without making it a port. The layout check judges the centroids of the three bit groups, the dummies on all four sides of the array and the ring around every device, switches included.
 
 ## Cell rx_input
 
@@ -150,18 +150,18 @@ The layout check on rx_output judges the centroids of the mirror's groups, om_A 
 
 ## Cell fold_source
 
-`fold_source` is the channel's fold source, a DeviceRow built by `fold_source()` in `channel/rx_channel.py` and drawn in an ntap ring on VDD. From the left it holds the diode XMFD that sets the fold current, the source XMF1, the cascode XMF2 and the cascode's bias diode XMCD, all pfet_01v8_lvt with the sizes of rx_channel. FS, between XMF1 and XMF2, is an inner net. The layout check judges its ring only, as a row holds no matched group. rx_channel does not use the cell yet.
+`fold_source` is the channel's fold source, a DeviceRow built by `fold_source()` in `channel/rx_channel.py` and drawn in an ntap ring on VDD. From the left it holds the diode XFD that sets the fold current, the source XF1, the cascode XF2 and the cascode's bias diode XCD, all pfet_01v8_lvt. FS, between XF1 and XF2, is an inner net. rx_channel adds the cell whole with the prefix M, which names its devices XMFD, XMF1, XMF2 and XMCD there. The layout check judges its ring only, as a row holds no matched group.
 
 | Port | Connects |
 |---|---|
-| D1 | XMF2's drain |
-| PBF | gates of XMFD and XMF1, and XMFD's drain |
-| PBC | gates of XMF2 and XMCD, and XMCD's drain |
-| VDD | sources of XMFD, XMF1 and XMCD, and the n-well with its ring |
+| D1 | XF2's drain |
+| PBF | gates of XFD and XF1, and XFD's drain |
+| PBC | gates of XF2 and XCD, and XCD's drain |
+| VDD | sources of XFD, XF1 and XCD, and the n-well with its ring |
 
 ## Composite layout
 
-A Composite is laid out from a floorplan in its source. `outline(width_nm, height_nm)` sets the cell's outline, `place(name, x_nm, y_nm)` puts a part (by its prefix) or a single device (by its name) with the lower-left corner of its box on a point of the 5 nm grid, and `channel(y_nm, height_nm)` reserves a horizontal band of the outline for routing. A composite without an outline is not drawn, which is the case of rx_channel today.
+A Composite is laid out from a floorplan in its source. `outline(width_nm, height_nm)` sets the cell's outline, `place(name, x_nm, y_nm)` puts a part (by its prefix) or a single device (by its name) with the lower-left corner of its box on a point of the 5 nm grid, and `channel(y_nm, height_nm)` reserves a horizontal band of the outline for routing. A composite without an outline is not drawn.
 
 | Block | Drawn as |
 |---|---|
