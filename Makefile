@@ -2,6 +2,7 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG = signoff/channel.toml
+LAYOUT_CONFIG = signoff/rx_channel_layout.toml
 CELLS = $(basename $(notdir $(wildcard lay/*.tcl)))
 SCHEMATICS = $(basename $(notdir $(wildcard sch/*.sch)))
 
@@ -46,6 +47,7 @@ check-layout: layout
 
 lvs drc pex: layout schematics
 	signoff run $(CONFIG) --only $@
+	signoff run $(LAYOUT_CONFIG) --only $@
 
 signoff: layout schematics
 	signoff run $(CONFIG)
@@ -53,6 +55,7 @@ signoff: layout schematics
 test: fresh-views layout schematics
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
+	signoff run $(LAYOUT_CONFIG) --only drc,lvs,pex
 	signoff run $(CONFIG)
 	@echo "open items in signoff/pending:"
 	@grep -v '^#' signoff/pending

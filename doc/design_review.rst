@@ -109,7 +109,7 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
 Findings of the review of the changed plan
 ------------------------------------------
 
-T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) are not answered yet. Their open item is ``todo:cell:rx_channel``.
+T3 (CI time on the extracted netlist) is not answered yet. Its open item is ``todo:cell:rx_channel``.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +125,11 @@ T2 (the channel's two VSS branches) and T3 (CI time on the extracted netlist) ar
      - high
      - The IN reference is a stack of a diode of the bias unit's device at 6.7 times the unit's current density on a copy of the bit 0 switch, fed with 25 µA, and the booster holds IN one lvt level shift below its top. No resistor sets IN. The cascode bias resistor XRRC went from 0.6 to 0.55 µm, because at ff with high passives it left the A cascode short of drain-source voltage (rx_channel operating point, section IN reference), and finding V1 later replaced it by a transistor. The five crossings are corners of the project's configuration, so every row without its own corners runs there, and the rows that a crossing threatens have ``_crossing`` rows at the crossings' own temperature and supply.
      - ``headroom_in`` and ``headroom_g1`` with ``headroom_in_crossing`` and ``headroom_g1_crossing``, met on the schematic in ``signoff run`` and not yet judged on the extracted netlist (``todo:cell:rx_channel``). Their figures at each crossing stand in the rx_channel operating point, section Crossings, and the start-up row ``startup`` in its section Start-up. ``tests/test_crossings.py`` checks the corners and the crossing rows of the configuration and runs the headroom bench at each crossing.
+   * - T2
+     - The plan limited only the difference between the A and B source drops of the output mirror. A resistance shared by the output current's return and the bias sinks lowers the gain by about 1.3 % per ohm (3.918 to 3.802 A/A with 2.5 Ω at ss, 100 °C, 1.08 V), because IF and Ib + Iphoff are set from the reference diode.
+     - high
+     - rx_channel routes VSS in three branches that meet only beside VSS's label: VSS_OUT for the output mirror, VSS_BIAS for the reference diode, the sinks, dac4, XMRS and XMCU, and VSS_BODY for the bodies without DC current. VSS_BIAS is 16 tracks wide for its drop, and the sinks sit beside the reference diode. Not met: the extraction gives 0.221 Ω shared, over the 0.2 Ω of the layout rules.
+     - ``tests/test_rx_channel_layout.py`` reads the shared resistance from Magic's resistance extraction of the drawn channel and fails above 0.2 Ω, a listed miss (``miss:rx_channel:shared_vss``) at commit 6efe0ca. The planted case just past the limit in a small composite is ``test_a_shared_stretch_of_the_route_just_past_the_limit_fails`` in ``tests/test_branches.py``. The figures are in the rx_channel operating point, section Layout. The gain rows are not yet simulated on the extracted netlist (``todo:cell:rx_channel``).
    * - T4
      - The schematic netlist carried no ad, as, pd or ps, so every schematic bench ran without junction capacitance. The 80/0.5 output mirror gave a pair 3σ of 3.35 % in a 60-sample Monte Carlo, over the 2.3 % target, and larger units load D1.
      - medium

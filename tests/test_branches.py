@@ -58,6 +58,34 @@ def test_a_branch_takes_the_width_of_its_own_current():
     assert routing.tracks == {"S": (0, (0,)), "S_B": (0, (1, 2))}
 
 
+@pytest.mark.parametrize("least, tracks", [(None, (1,)), (1, (1,)), (3, (1, 2, 3))])
+def test_a_least_track_count_widens_a_branch_beyond_its_current(least, tracks):
+    blocks = {pin.block: (pin.x - 1000, pin.y - 1000, pin.x + 1000, pin.y + 1000) for pin in PINS}
+    least_tracks = {} if least is None else {"S_B": least}
+    routing = router.route(PINS, blocks, [(10000, 16000)], ("S",), {}, [], {"S_B": ("S", ("three",))}, least_tracks)
+    assert routing.tracks == {"S": (0, (0,)), "S_B": (0, tracks)}
+
+
+def test_a_least_track_count_below_the_current_keeps_the_current():
+    one_track = router.EM_LIMIT_MA_PER_UM["m2"] * router.TRACK / 1000
+    blocks = {pin.block: (pin.x - 1000, pin.y - 1000, pin.x + 1000, pin.y + 1000) for pin in PINS}
+    routing = router.route(PINS, blocks, [(10000, 16000)], ("S",), {"S": 2.5 * one_track}, [], None, {"S": 2})
+    assert routing.tracks == {"S": (0, (0, 1, 2))}
+
+
+def test_a_least_track_count_of_no_net_is_refused():
+    blocks = {pin.block: (pin.x - 1000, pin.y - 1000, pin.x + 1000, pin.y + 1000) for pin in PINS}
+    with pytest.raises(ValueError, match="track counts given for T, which are neither nets nor branches"):
+        router.route(PINS, blocks, [(10000, 16000)], ("S",), {}, [], None, {"T": 2})
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True, "2"])
+def test_a_composite_refuses_a_track_count_that_is_not_a_whole_number(count):
+    cell = two_sinks()
+    with pytest.raises(ValueError, match="must be a whole number of at least 1"):
+        cell.tracks("VSS", count)
+
+
 def test_no_branches_and_an_empty_table_route_alike():
     blocks = {pin.block: (pin.x - 1000, pin.y - 1000, pin.x + 1000, pin.y + 1000) for pin in PINS}
     plain = router.route(PINS, blocks, [(10000, 16000)], ("S",), {}, [])

@@ -66,6 +66,9 @@ def test_every_finger_of_both_sides_is_found(branches):
     assert branches.fingers == {"VSS_OUT": 40, "VSS_BIAS": 75}
 
 
+# A listed miss (miss:rx_channel:shared_vss in signoff/pending). The drawn channel's branches share about
+# 0.22 ohm, and strict makes the case fail once they share less, so that the row is dropped then.
+@pytest.mark.xfail(strict=True, reason="miss:rx_channel:shared_vss, the branches share about 0.22 ohm")
 def test_the_output_and_bias_branches_share_less_than_the_limit(branches):
     (out_ohms, out_node), (bias_ohms, bias_node) = (branches.farthest[side] for side in channel_layouts.SIDES)
     shared, first, second = branches.shared

@@ -135,7 +135,7 @@ The layout check on rx_output judges the centroids of the mirror's groups, om_A 
 
 ## Channel rx_channel
 
-`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. Of the channel, its offset sink dac4, its CapBank capbank3, its input block rx_input, its fold source fold_source and its output block rx_output are laid out so far. The channel itself exists as a schematic and netlist, and signoff judges its rows on the schematic.
+`rx_channel` is one receiver channel, composed in `channel/rx_channel.py` from the library's primitives and single kit devices. It converts the photocurrent into IN into an output current four times larger, sunk at OUT from a 100 Ω load. A regulated cascode holds IN at a reference voltage, a cascoded PMOS source folds the signal into the 1:4 output mirror, and a 4-bit offset sink and a 3-bit CapBank on the input loop complete it. The channel is laid out whole as one Magic cell from the same Composite, on the floorplan of `channel_floorplan()` (rx_channel operating point, section Layout). Its offset sink dac4, its CapBank capbank3, its fold source fold_source and its output mirror are parts of it with their own subcells and rings, and rx_input and rx_output are cells of their own built from the same units. signoff judges the channel's layout in DRC, LVS and extraction in `signoff/rx_channel_layout.toml`, and its rows on the schematic in `signoff/channel.toml` (section Sign-off).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -146,7 +146,17 @@ The layout check on rx_output judges the centroids of the mirror's groups, om_A 
 | X0 to X3 | input | offset sink code, Iphoff = (X0 + 2·X1 + 4·X2 + 8·X3) · 25 µA |
 | C0 to C2 | input | CapBank code on the input loop |
 
-`python -m channel views` writes its schematic, symbol and netlist, and `make views` writes those of every cell.
+`python -m channel views` writes its schematic, symbol, netlist and Magic script, and `make views` writes those of every cell.
+
+VSS is routed in three branches that meet only beside VSS's label, so that the output current's return and the bias sinks share as little metal as the router allows (design review, T2).
+
+| Branch | Blocks | Tracks |
+|---|---|---|
+| VSS_OUT | the output mirror | 3, for 2.9 mA |
+| VSS_BIAS | XMREF, XMIB, dac4, XMTAIL, XMNB, XMNF, XMNC, XMRS, XMCU | 16, for the drop between the reference diode and its copies |
+| VSS_BODY | the bodies of XMSH1, XMRU, XMP1, XMP2, XMCA, XMCB, XMCR and capbank3 | 1 |
+
+`Composite.tracks(name, count)` sets a route's least count of tracks where its drop and not its current sets its width.
 
 ## Cell fold_source
 

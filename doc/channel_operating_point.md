@@ -473,3 +473,38 @@ At the crossings the best code of each capacitance settles as below.
 | ff_high_passives, 100 °C, 1.32 V | 5.766 ns | 5.923 ns | 6.096 ns |
 
 The best code was expected to grow with the diode capacitance. It does not in this run, where code 000 is the best at every capacitance by at least 0.9 ns. The run at commit f61a746 found the waveform effects behind that, overshoot of the rising edge that grows with the diode capacitance, a slow tail of the falling edge at code 111, and a late rise of about 1 % at ss_low_passives_hot that moved the settling figure by 2.4 ns where it met the band edge. Those were read from the waveforms of that run with the functions of `benches/settle.py` applied to each edge, in a scratch script that is not kept, and were not read again after the repair.
+
+## Layout
+
+rx_channel is drawn from its Composite on the floorplan of `channel_floorplan()` in `channel/rx_channel.py`, as five rows of blocks between routing channels. The bottom row holds the offset sink dac4 at the left edge, then the reference diode XMREF and the sinks XMTAIL, XMNB, XMNF and XMNC beside it, and the output mirror at the right edge. The second row holds M1 in its tub over dac4 with the level shift XMSH1 and the input sink XMIB beside it, the booster, the PMOS sources of the level shifts, and the output block's cascodes and cascode bias over the mirror. The third row holds the PMOS sources XMLOAD, XMPB and XMPC and the CapBank, and the fold source runs along the top in its ntap ring. dac4, capbank3, the fold source and the output mirror are parts with their own subcells and rings, and every other device is a single cell.
+
+![rx_channel layout](figures/rx_channel.png)
+
+The picture is made by `python3 studies/layout_picture.py` from `build/gds/rx_channel.gds`.
+
+VSS is routed in three branches that meet only beside VSS's label. VSS_OUT carries the output mirror, VSS_BIAS the reference diode, the sinks, dac4, XMRS and XMCU, and VSS_BODY the bodies that carry no DC current, among them the B cascode's. A source of a sink 1 mV from XMREF's moves the sink's current by about 2 %, so VSS_BIAS takes 16 tracks of metal 2 (10.9 µm) rather than the one that its 1.1 mA needs for electromigration, and the sinks sit beside XMREF so that the bias current runs along the bus past all of them together.
+
+`python3 studies/channel_layout.py` at commit 6efe0ca gave these figures. The capacitances are those of a flat Magic extraction with every capacitance kept, wires and wells to the substrate and to every other net. The junctions of the devices' diffusions are in the device models and not in these figures. The resistances come from Magic's resistance extraction, from VSS's label to the farthest source of each branch, and the shared figure is the worst of every pair of a source of VSS_OUT and one of VSS_BIAS.
+
+| Figure | Value |
+|---|---|
+| Cell | 262.4 × 151.7 µm |
+| IN | 139.5 fF |
+| G1 | 121.1 fF |
+| D1 | 386.3 fF |
+| VSS_OUT, label to the farthest mirror source | 95.7 Ω |
+| VSS_BIAS, label to the farthest bias source (XMRS) | 109.8 Ω |
+| Shared by VSS_OUT and VSS_BIAS | 0.221 Ω |
+
+A hand estimate of IN's capacitance from Magic's areas of each layer on IN and the kit's plate and fringe capacitances, with the p-well of M1's tub, gives 101.6 fF, 0.73 of the extracted figure. IN's 93.5 µm² of diffusion is in the device models and in neither figure, so the input capacitance against its budget of 0.3 pF above the photodiode is not judged here.
+
+The two branches share 0.221 Ω, over the 0.2 Ω that the layout rules allow, and the case stands as a listed miss (`miss:rx_channel:shared_vss`). The worst pairs join a mirror source with a source of dac4's units. The farthest figures of both branches hold the resistance of the source diffusion and its contacts from the device's terminal in the extraction. Two of the five source stripes of every mirror unit, the end stripes, read 95.7 Ω where the inner three read 10.2 Ω, although the end stripes carry the same contacts and via columns. This was not explained.
+
+Items of the layout rules that are not met or not checked yet:
+
+| Item | State |
+|---|---|
+| VSS branches share at most 0.2 Ω | 0.221 Ω, listed miss |
+| IN on the left edge, OUT on the right, VDD along the top, VSS along the bottom | not met: each port's label lies on its track right of the net's wires, as the router places it |
+| IN, G1 and D1 on the shortest tracks, no track of OUT or VDD beside IN | not checked |
+| Rows simulated on the extracted netlist | not run in CI, see the README, Sign-off |
