@@ -56,13 +56,14 @@ def extract(cell, gds, folder, pdk_root=None):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
-    # A tolerance of 1 keeps every net's network whole, so that a drop of a few microvolts is not merged away.
+    # The flat cell keeps the top cell's labels alone. A block's own label on its pin would give the pin's node the
+    # net's name, and so join it to the port's node with no resistance, losing every wire between them.
     script = folder / "extract.tcl"
     script.write_text("\n".join([
         "gds readonly true",
         f"gds read {gds}",
         f"load {cell}",
-        f"flatten {cell}_flat",
+        f"flatten -dotoplabels {cell}_flat",
         f"load {cell}_flat",
         "select top cell",
         "extract do resistance",

@@ -1,5 +1,7 @@
 import os
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -7,7 +9,12 @@ from channel import rx_channel, source_drops
 from channel.source_drops import (DropError, Sink, bias_rows, channel_sinks, deck, gm_id_deck, judge, offset_bits,
                                   rail_deck, read_gm_id, read_netlist, read_voltages, reference_of, run_ngspice,
                                   side_drops, simulate, sink_sources, sources, unit_gm_id)
+from drawn import draw_alone
 from reversebiascells.tools import ToolError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+import drop_layouts  # noqa: E402
 
 # One finger of A on 1 ohm and two fingers of B on 2 ohm each, all from a node 1 ohm above the port. With
 # A at 0.55 mA and B at 1.1 mA a finger, that node sits at 2.75 mV, A's source at 3.30 mV and B's at 4.95 mV.
@@ -104,6 +111,25 @@ def test_ngspice_missing_or_failing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="not on PATH"):
         simulate(tmp_path, text)
+
+
+def test_the_extraction_keeps_the_wire_between_a_blocks_pin_and_the_label(tmp_path):
+    """Two drawings differ only in the length of a metal 2 strip 0.4 um wide, 10 and 30 um, from the device's VSS
+    pin to the label of VSS, so 1 mA sunk at its source drops 6.25 mV more in the longer, on 50 squares of 0.125
+    ohm (RPERSQ of met2 in the nominal tech LEF of sky130_fd_sc_hd). The device's cell labels its pin VSS too, and
+    a flat cell that kept that label would join the pin to the label's node and lose the strip."""
+    drops = {}
+    for length in (10000, 30000):
+        folder = tmp_path / str(length)
+        gds, _ = draw_alone(drop_layouts.source_strip("strip", length), "strip", folder)
+        netlist = source_drops.extract("strip", gds, folder / "drops")
+        devices, resistors = read_netlist(netlist.read_text(), netlist)
+        sink = Sink("XM", "D", "G", **drop_layouts.FINGER, fingers=1, ua=1000)
+        found = sink_sources(devices, [sink], netlist)
+        deck_text = rail_deck(resistors, {"XM": (found["XM"], 1e-3)}, drop_layouts.COMMAND)
+        drops[length] = side_drops(found, simulate(folder / "deck", deck_text))["XM"]
+    print(f"\n1 mA at the source: {drops[10000]:.4f} mV on 10 um of strip, {drops[30000]:.4f} mV on 30 um")
+    assert drops[30000] - drops[10000] == pytest.approx(6.25, rel=0.1)
 
 
 def test_a_missing_layout_fails(tmp_path, capsys):
