@@ -184,4 +184,4 @@ def test_the_source_drops_differ_by_less_than_the_limit(drawn):
 def test_without_the_strap_the_source_drops_fail(drawn):
     # the sources then meet only on the metal 1 rail, and the outer B units sit millivolts above A
     difference, failure = source_drops.judge(drawn[1]["rx_output_unstrapped"])
-    assert difference > 10 * source_drops.LIMIT_MV and failure.startswith("source drops differ")
+    assert difference > 5 * source_drops.LIMIT_MV and failure.startswith("source drops differ")

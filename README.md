@@ -124,12 +124,14 @@ The inner nets NA (the A drain and XMCA's source), NB (the B drains and XMCB's s
 
 The mirror is drawn with `source_strap=True`, which lays a metal 3 strap over its row and joins every source stripe to it by via columns along the stripe. The router's VSS wire from the mirror's rail rises through the strap to the channel, so all units reach VSS through the strap near the A unit. `python3 -m channel.source_drops` extracts the built cell with the resistance of every net, sinks 0.55 mA shared among the A unit's fingers and 2.2 mA among the B units' fingers, and prints the mean source voltage of each side. The sides must differ by less than 0.3 mV.
 
-The table gives `python3 -m channel.source_drops` on the layout of commit 7fa044c, and the same measurement at commit 78185bf on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap.
+The table gives `python3 -m channel.source_drops rx_output` at commit e68693b, and the same measurement at commit 6d0a328 on its test copy `rx_output_unstrapped` from `tests/cases/output_layouts.py`, drawn without the strap. The command flattens the cell with the top cell's labels alone. Before commit 6d0a328 it kept every block's own VSS label, which joined each block's pin to the port with no resistance, and it read 0.077 mV and 4.22 mV.
 
 | Mirror source | B side above A side |
 |---|---|
-| metal 1 rail alone | 4.22 mV |
-| with the metal 3 strap | 0.077 mV |
+| metal 1 rail alone | 2.92 mV |
+| with the metal 3 strap | 0.037 mV |
+
+`python3 -m channel.source_drops rx_channel` reads the output mirror of the drawn channel the same way, and `python3 -m channel.source_drops --bias` prints the source drop of each of the channel's bias devices above VSS's label with its difference from the reference diode's (rx_channel operating point, section Layout).
 
 The layout check on rx_output judges the centroids of the mirror's groups, om_A and om_B, the dummies at both ends of the mirror's row and the mirror's ring. It names the dummies and the ring by the mirror's subcell, rx_output_om.
 

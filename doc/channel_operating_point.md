@@ -500,6 +500,22 @@ A hand estimate of IN's capacitance from Magic's areas of each layer on IN and t
 
 The two branches share 0.221 Ω, over the 0.2 Ω that the layout rules allow, and the case stands as a listed miss (`miss:rx_channel:shared_vss`). The worst pairs join a mirror source with a source of dac4's units. The farthest figures of both branches hold the resistance of the source diffusion and its contacts from the device's terminal in the extraction. Two of the five source stripes of every mirror unit, the end stripes, read 95.7 Ω where the inner three read 10.2 Ω, although the end stripes carry the same contacts and via columns. This was not explained.
 
+`python3 -m channel.source_drops --bias` at commit e68693b sinks each bias device's nominal current, and the output mirror's 2.75 mA, at the finger sources of Magic's resistance extraction of the drawn channel, and prints each source's mean drop above VSS's label. A copy whose source lies above XMREF's has less gate drive than the diode it copies, and the current error is that difference times gm/Id of one bias unit, 15.47 /V from one ngspice op at tt, 20 °C, 1.2 V. XMRS and XMCU copy nothing, and their drops are given alone. The same command on a scratch copy with VSS_BIAS on one track and the former channel heights read XMREF 34.9 mV above the label and the copies from -7.2 to +5.3 mV from it.
+
+| Device | Current | Drop, code 1111 | From XMREF | Current error | From XMREF, code 0110 |
+|---|---|---|---|---|---|
+| XMREF | 25 µA | 5.40 mV | 0 | 0 | 0 |
+| XMIB | 350 µA | 7.93 mV | +2.53 mV | -3.9 % | +2.19 mV |
+| XMTAIL | 50 µA | 5.63 mV | +0.23 mV | -0.4 % | +0.28 mV |
+| XMNB | 25 µA | 5.19 mV | -0.21 mV | +0.3 % | -0.15 mV |
+| XMNF | 62.5 µA | 5.65 mV | +0.25 mV | -0.4 % | +0.34 mV |
+| XMNC | 25 µA | 5.01 mV | -0.39 mV | +0.6 % | -0.27 mV |
+| dac4 | 375 µA at 1111, 150 µA at 0110 | 8.17 mV | +2.77 mV | -4.3 % | +1.44 mV |
+| XMRS | 25 µA | 7.43 mV | | | |
+| XMCU | 100 µA | 14.05 mV | | | |
+
+The input bias sink and the offset sink, the two large currents, sit 2.5 and 2.8 mV above the diode, so on the drawn channel Ib reads about 3.9 % and Iphoff about 4.3 % low at code 1111, by this first-order figure. Most of the difference lies between the bias track and the two blocks' own sources, along their pin wires and the metal 1 source buses inside the blocks. XMCU's 14 mV raises NRC and VBC by about as much. These are not yet judged by any row on the extracted netlist.
+
 Items of the layout rules that are not met or not checked yet:
 
 | Item | State |
@@ -507,4 +523,5 @@ Items of the layout rules that are not met or not checked yet:
 | VSS branches share at most 0.2 Ω | 0.221 Ω, listed miss |
 | IN on the left edge, OUT on the right, VDD along the top, VSS along the bottom | not met: each port's label lies on its track right of the net's wires, as the router places it |
 | IN, G1 and D1 on the shortest tracks, no track of OUT or VDD beside IN | not checked |
+| Bias copies at the reference diode's source voltage | not met: XMIB +2.5 mV and dac4 +2.8 mV at code 1111 |
 | Rows simulated on the extracted netlist | not run in CI, see the README, Sign-off |
