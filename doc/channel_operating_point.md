@@ -516,7 +516,7 @@ The two branches share 0.221 Ω, over the 0.2 Ω that the layout rules allow, an
 
 The input bias sink and the offset sink, the two large currents, sit 2.5 and 2.8 mV above the diode, so on the drawn channel Ib reads about 3.9 % and Iphoff about 4.3 % low at code 1111, by this first-order figure. Most of the difference lies between the bias track and the two blocks' own sources, along their pin wires and the metal 1 source buses inside the blocks. XMCU's 14 mV raises NRC and VBC by about as much. These are not yet judged by any row on the extracted netlist.
 
-Items of the layout rules that are not met or not checked yet:
+Items of the layout that are not met or not checked yet:
 
 | Item | State |
 |---|---|
