@@ -271,6 +271,7 @@ def offset_bits(code):
 
 
 def block_of(obj, placed):
+    """The block that holds a unit of a composite: its own name for a single device, else its part's prefix."""
     if placed.group == "single":
         return placed.name
     owners = [prefix for prefix in obj.parts if placed.name.startswith("X" + prefix)]

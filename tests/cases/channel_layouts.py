@@ -8,6 +8,7 @@ from pathlib import Path
 
 from channel import rx_channel
 from channel.rx_channel import VSS_BRANCHES
+from channel.source_drops import block_of, net_of
 from reversebiascells.extracted import (SPICE_NUMBER, ExtractionError, effective_resistances, extract_resistance,
                                         network, shared_failures, worst_shared)
 from reversebiascells.geometry import GRID_NM
@@ -58,21 +59,6 @@ def draw(cell, root):
 
 
 # the sources of each VSS branch, from the extracted devices
-
-def net_of(node):
-    """The net of a node of the resistance network: VSS for VSS, VSS.t4 and VSS.n17."""
-    return re.sub(r"\.[nt]\d+$", "", node)
-
-
-def block_of(obj, placed):
-    """The block that holds a unit of a composite: its own name for a single device, else its part's prefix."""
-    if placed.group == "single":
-        return placed.name
-    owners = [prefix for prefix in obj.parts if placed.name.startswith("X" + prefix)]
-    if len(owners) != 1:
-        raise ValueError(f"unit {placed.name} belongs to {len(owners)} parts")
-    return owners[0]
-
 
 def branch_units(obj, branch):
     """The units whose sources return to VSS through a branch's blocks. Dummies carry no current, and a device
