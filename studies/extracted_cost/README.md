@@ -97,4 +97,4 @@ From the worktree's root, with the layouts and schematics built (`make layout sc
     python3 studies/extracted_cost/cost.py own_VARIANT_pair build/extracted_cost/own_VARIANT.toml pair --samples 2
     python3 studies/extracted_cost/table.py
 
-The last two `cost.py` lines ran for supplies, lumped and merged only. `configs.py` writes the study's configurations under build/extracted_cost from signoff/channel.toml. `channel.toml` gives rx_channel `layout = "build/gds/rx_channel.gds"` and `parasitics = "rc"` and each of its seven benches `minutes = 20`. `channel_klu.toml` adds `[spice] options = "klu"`, and each `own_VARIANT.toml` adds `extracted` with the variant's netlist and a name of its own. Each `cost.py` call runs one `signoff sim` at `--corner tt --at temp=20 --at vdd=1.2 -j 1` (with `--samples 0` unless given), keeps signoff's output in build/extracted_cost/NAME.out and its timings and figures in NAME.json. `table.py` prints the tables above from those files. The tests in `test_study.py` run with `python3 -m pytest studies/extracted_cost`.
+The last two `cost.py` lines ran for supplies, lumped and merged only. `configs.py` writes the study's configurations under build/extracted_cost from signoff/channel.toml. `channel.toml` gives rx_channel `layout = "build/gds/rx_channel.gds"` and `parasitics = "rc"` and each of its seven benches `minutes = 20`. `channel_klu.toml` adds `[spice] options = "klu"`, and each `own_VARIANT.toml` adds `extracted` with the variant's netlist and a name of its own. Each `cost.py` call runs one `signoff sim` at `--corner tt --at temp=20 --at vdd=1.2 -j 1` (with `--samples 0` unless given), keeps signoff's output in build/extracted_cost/NAME.out and its timings and figures in NAME.json. `table.py` prints the tables above from those files. Its tests are `tests/test_extracted_cost.py`.
