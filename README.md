@@ -231,3 +231,32 @@ The locked limits name three corners, and `signoff/channel.toml` adds five cross
 | ss_low_passives | ss | 20 °C | 1.08 V | low |
 | ss_low_passives_hot | ss | 100 °C | 1.08 V | low |
 | ff_high_passives | ff | 100 °C | 1.32 V | high |
+
+`signoff/rx_channel_layout.toml` holds rx_channel's layout alone, and `make test` runs its DRC, LVS and extraction (`signoff run signoff/rx_channel_layout.toml --only drc,lvs,pex`, which ends SIGNOFF PARTIAL) before the channel's sign-off. The layout joins the cell rx_channel of `signoff/channel.toml` once its rows can be simulated on the extracted netlist within CI's time, and until then every row of the channel is judged on the schematic alone and keeps its open item in `signoff/pending`. The table gives the measured seconds of one run of each bench at tt, 20 °C, 1.2 V with one ngspice thread, on the schematic and on signoff's RC netlist of the drawn channel, from `studies/extracted_cost` at commit ebc74c9 (its README gives the commands). The RC netlist holds 585 MOS fingers, 27 MIM units, 37,898 resistors and 597 capacitors. KLU is ngspice's sparse solver, which `.option klu` selects; it gave the same figures as the default solver within 2.5e-4.
+
+| Bench | Runs in the sign-off | Schematic | RC netlist, default solver | RC netlist, KLU |
+|---|---|---|---|---|
+| ac | 48 | 0.7 s | 152 s | 39.5 s |
+| headroom | 213 | 1.1 s | 168 s | 29.7 s |
+| dac | 168 | 3.5 s | 984 s | 185 s |
+| inl | 48 | 3.7 s | over 1200 s | 244 s |
+| startup | 2 | 3.7 s | over 1200 s | 343 s |
+| step | 96 | 1.8 s | 839 s | 133 s |
+| pair | 120 | 1.1 s | not run | 41.1 s |
+| all 695 runs | | 22 CPU-minutes | at least 6130 CPU-minutes | 1156 CPU-minutes |
+
+CI has 120 CPU-minutes on 2 cores for everything, so the rows on the RC netlist would take about ten times the whole budget even with KLU. The same fingers with no wire resistance still took 253 CPU-minutes.
+
+The step bench runs its short form, 5 ns at the low level, then 45 ns after each edge at a time step of 50 ps, about 5 times faster than the long form of 40, 50 and 50 ns at 10 ps that `tests/cases/step/long.sp` keeps. `tests/test_step_short.py` holds the two within 0.2 ns of settling and 0.1 % of gain at ss, 100 °C, 1.2 V, code 1111. The headroom bench reads every saturation voltage from a replica of the device in the bench itself, whose terminals copy the voltages of the channel's labelled nets, so that it needs no probe of a device inside the channel. `tests/test_headroom_replicas.py` holds each replica to its device's size in `netlist/rx_channel.spice` and, at tt, 20 °C, 1.2 V, to its device's own probe within 5 mV.
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there and judges by the check that names it. Every patch begins with lines that say that it is a deliberate test bug, and `tests/test_faults.py` checks that each applies to the sources.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| broken_ring | every guard ring loses its tap diffusion and tap contacts over 1 µm of its top side | the layout check on mirror_1x4, `ring open` |
+| swapped_centroid | the A unit of mirror_1x4 changes places with its left neighbour, a B unit | the layout check on mirror_1x4, `not centroid-symmetric` |
+| swapped_centroid_gradient | the same patch | the gradient study, `gradient error` |
+| open_dac_drain_lvs | the drain strap of the first unit of bit 3 left out of the Magic writer of every SwitchedArray | `lvs` |
+| drop_output_finger | the output mirror loses its B unit XB3 from its geometry object | `spec:gain_ac`, with the gain near 3 A/A |
+
+drop_output_finger rebuilds the schematics as well as the views and layouts, since the gain rows are judged on the schematic while rx_channel's layout is outside `signoff/channel.toml`. open_dac_drain, which leaves out the drain strap in the layout alone, needs the rows on the extracted netlist and is not planted yet.
