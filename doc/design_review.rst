@@ -109,8 +109,6 @@ The studies behind S1, S2 and S4 are described, with their commands and figures,
 Findings of the review of the changed plan
 ------------------------------------------
 
-T3 (CI time on the extracted netlist) is not answered yet. Its open item is ``todo:cell:rx_channel``.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 29 28
@@ -130,6 +128,11 @@ T3 (CI time on the extracted netlist) is not answered yet. Its open item is ``to
      - high
      - rx_channel routes VSS in three branches that meet only beside VSS's label: VSS_OUT for the output mirror, VSS_BIAS for the reference diode, the sinks, dac4, XMRS and XMCU, and VSS_BODY for the bodies without DC current. VSS_BIAS is 16 tracks wide for its drop, and the sinks sit beside the reference diode. Not met: the extraction gives 0.221 Ω shared, over the 0.2 Ω of the layout rules.
      - ``tests/test_rx_channel_layout.py`` reads the shared resistance from Magic's resistance extraction of the drawn channel and fails above 0.2 Ω, a listed miss (``miss:rx_channel:shared_vss``) at commit 6efe0ca. The planted case just past the limit in a small composite is ``test_a_shared_stretch_of_the_route_just_past_the_limit_fails`` in ``tests/test_branches.py``. The figures are in the rx_channel operating point, section Layout. The gain rows are not yet simulated on the extracted netlist (``todo:cell:rx_channel``).
+   * - T3
+     - The CI budget assumed 8 s of model loading a run. The combined library loads in 0.5 s, and the cost is in extracted transients. A step run on a finger-level netlist of the channel took 76 s, so step and settling at code 1111 at 18 points cost at least 46 CPU-minutes on the extracted netlist, before RC.
+     - medium
+     - CI is budgeted by the measured time of each bench. The step bench runs a short form about 5 times faster than its long form on the schematic. Not met: on signoff's RC netlist of the drawn channel one run takes 30 to 340 s with KLU and the sign-off's 695 runs would take 1156 CPU-minutes, against 120 for the whole CI on 2 cores, so the rows are not yet simulated on the extracted netlist.
+     - The table of seconds a run by bench in the README, section Sign-off, from ``studies/extracted_cost`` at commit ebc74c9 with ``tests/test_extracted_cost.py``. ``tests/test_step_short.py`` holds the short step form to the long one at ss, 100 °C, 1.2 V, code 1111. The CI times of each issue stand in its closing note. The open item is ``todo:cell:rx_channel``.
    * - T4
      - The schematic netlist carried no ad, as, pd or ps, so every schematic bench ran without junction capacitance. The 80/0.5 output mirror gave a pair 3σ of 3.35 % in a 60-sample Monte Carlo, over the 2.3 % target, and larger units load D1.
      - medium
@@ -156,5 +159,5 @@ Findings of the review of the changed design
    * - V2
      - Every project corner runs every row at its six temperature and supply points, so the step bench runs 96 times. At the 76 s that one finger-level step run took (T3), that is 122 CPU-minutes, 61 minutes on 2 cores, before RC and before the other benches.
      - medium
-     - Not answered yet. The benches' extracted short forms, with the time step and stop time set by the settling window and checked once against the long form at the slowest point, come with the channel's extracted sign-off. No corner, point or row is dropped.
-     - CI time by bench on the schematic and the extracted netlist, measured in the issue "Extracted sign-off of every binding row, headroom on the extracted netlist, and the gain and offset faults", with ``taskset -c 0,1``. Its open item is ``todo:cell:rx_channel``.
+     - The step bench's short form, 5 ns before the step and 45 ns after each edge at 50 ps, checked against the long form at the slowest point (ss, 100 °C, 1.2 V, code 1111). No corner, point or row is dropped. Not met on the extracted netlist: at the measured 133 s a short step run on signoff's RC netlist with KLU, the 96 step runs alone would take 213 CPU-minutes.
+     - ``tests/test_step_short.py``, and the table of seconds a run by bench in the README, section Sign-off. The open item is ``todo:cell:rx_channel``.
