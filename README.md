@@ -211,9 +211,9 @@ make test
 | `layout` | runs Magic in batch on `lay/*.tcl` and writes `build/mag/` and `build/gds/` |
 | `schematics` | writes the netlist of each cell's schematic with xschem into `build/xschem/`, for simulation and LVS |
 | `check-layout` | the layout check on every drawn cell |
-| `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check |
+| `drc`, `lvs`, `pex` | `signoff run signoff/channel.toml --only` that check, then the same on `signoff/rx_channel_layout.toml` |
 | `signoff` | `signoff run signoff/channel.toml` |
-| `test` | builds fresh views, layouts and schematics, runs pytest and the layout check, then the whole sign-off, and prints `signoff/pending` |
+| `test` | builds fresh views, layouts and schematics, runs pytest and the layout check, then DRC, LVS and extraction of rx_channel's layout and the whole sign-off, and prints `signoff/pending` |
 
 ## Sign-off
 
