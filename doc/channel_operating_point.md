@@ -516,6 +516,17 @@ The two branches share 0.221 Ω, over the 0.2 Ω that the layout rules allow, an
 
 The input bias sink and the offset sink, the two large currents, sit 2.5 and 2.8 mV above the diode, so on the drawn channel Ib reads about 3.9 % and Iphoff about 4.3 % low at code 1111, by this first-order figure. Most of the difference lies between the bias track and the two blocks' own sources, along their pin wires and the metal 1 source buses inside the blocks. XMCU's 14 mV raises NRC and VBC by about as much. These are not yet judged by any row on the extracted netlist.
 
+One point was simulated on signoff's RC netlist of the drawn channel, outside CI, with `python3 studies/extracted_cost/configs.py` and `signoff sim build/extracted_cost/channel_klu.toml ac headroom --corner tt --at temp=20 --at vdd=1.2` at commit d3c1a83, against the schematic's figures of the `signoff run` of the same commit. Iphoff reads 3.1 % low, where the offset sink's source drop at code 0110 gives 2.2 % by the first-order figure above, and the bandwidth reads 26 % lower. What sets the bandwidth's loss was not traced. The rows are not judged at the other 17 points or the crossings.
+
+| Figure at tt, 20 °C, 1.2 V | Schematic | RC netlist |
+|---|---|---|
+| Iphoff at code 0110 | 143.32 µA | 138.88 µA |
+| gain_ac | 3.9585 A/A | 3.9113 A/A |
+| bandwidth | 161.5 MHz | 119.6 MHz |
+| headroom_in | 64.25 mV | 75.02 mV |
+| headroom_drains | 13.58 mV | 11.58 mV |
+| headroom_mirror | 64.82 mV | 81.45 mV |
+
 Items of the layout that are not met or not checked yet:
 
 | Item | State |
